@@ -15,6 +15,8 @@ namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb output Y function {!A} arcs {A negative_unate}} \
         zoted__tap   {kind physical} \
+        zoted__fill1 {kind physical} \
+        zoted__fill2 {kind physical} \
     ]
     variable index [dict create \
         tt {slew {2 8 32 128 512}         load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \

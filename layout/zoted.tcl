@@ -1,22 +1,10 @@
-# zoted.tcl -- Magic 8.3 layout procedures for zoted cells.  A cell script
-# (cells/FUNC/FUNC.tcl) sources this file, then calls:
-#
-#   zl::begin CELL SITES          new empty cell, SITES x zoted_site
-#   zl::rails                     met1 rails, li1 straps and mcons, n-well,
-#                                 implants (and LVTN/HVTP where asked)
-#   zl::device KIND X Y PARAMS    a kit gencell (sky130::sky130_fd_pr__KIND_draw,
-#                                 guard ring off), centred at X Y, flattened
-#   zl::rect LAYER X1 Y1 X2 Y2    paint one rectangle (um)
-#   zl::pin NAME LAYER X Y ...    label a port on LAYER at a template point
-#   zl::finish                    write build/gds/CELL.gds and build/lef/CELL.lef
-#
-# Lengths are um.  Template numbers come from tech/template.tcl only.
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc CELLSCRIPT
+# Magic layout procedures for zoted cells
 
 source [file join [file dirname [info script]] .. tech template.tcl]
 
 namespace eval zl {
     variable cell ""
+    variable class_name CORE
     variable width 0
     variable outdir [file normalize [file join [file dirname [info script]] .. build]]
     variable ports {}
@@ -41,8 +29,9 @@ proc zl::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc zl::begin {name sites} {
+proc zl::begin {name sites {class CORE}} {
     variable cell $name
+    variable class_name $class
     variable width [expr {$sites * [zoted::tpl site_w]}]
     variable ports {}
     variable hints {}
@@ -62,9 +51,10 @@ proc zl::begin {name sites} {
 #   -hvtp 1   HVTP over the upper half (cells whose p-devices are all hvt)
 #   -nsdm {x1 y1 x2 y2 ...} -psdm {...}  implant boxes that replace the halves
 #                                        (the tap cell)
+#   -implants 0  rails and n-well only (fill cells)
 proc zl::rails {args} {
     variable width
-    set opt [dict merge {-lvtn 0 -hvtp 0 -nsdm "" -psdm ""} $args]
+    set opt [dict merge {-lvtn 0 -hvtp 0 -nsdm "" -psdm "" -implants 1} $args]
     set h [zoted::tpl height]
     set wy [zoted::tpl well_y]
     set rw [expr {[zoted::tpl rail_w] / 2.0}]
@@ -78,6 +68,7 @@ proc zl::rails {args} {
         }
     }
     rect nwell 0 $wy $width $h
+    if {![dict get $opt -implants]} return
     set nsdm [dict get $opt -nsdm]
     set psdm [dict get $opt -psdm]
     if {$nsdm eq ""} { set nsdm [list 0 0 $width $wy] }
@@ -123,6 +114,53 @@ proc zl::device {kind x y params} {
 }
 set ::zl::ndev 0
 
+# One inverter stage centred at xc: NF fingers of an n-device in the lower
+# half under NF of a p-device in the upper half, gates joined by a poly bar
+# on track row ROW with the input contact above the first diffusion column.
+# Even columns run to the rails; the odd columns are joined on li1 along
+# the bar as the output.  Returns the positions that a cell script needs to
+# wire the input and output.
+proc zl::inverter {xc nf args} {
+    set opt [dict merge {-wn 0.42 -wp 0.65 -l 0.15 -n nfet_01v8_lvt -p pfet_01v8 -row 7} $args]
+    set wn [dict get $opt -wn]; set wp [dict get $opt -wp]; set l [dict get $opt -l]
+    # The generator's finger pitch: contact, two gate spacings and the
+    # effective gate length (at least 0.19 um).
+    set pitch [expr {max($l, 0.19) + 0.29}]
+    set ybar [zoted::track_y [dict get $opt -row]]
+    set yn [expr {$ybar - 0.085 - 0.19 - $wn / 2.0}]          ;# licon to diff 0.19
+    set yp [expr {[zoted::tpl well_y] + 0.18 + $wp / 2.0}]    ;# n-well over pdiff 0.18
+    zl::device [dict get $opt -n] $xc $yn [list w $wn l $l nf $nf]
+    zl::device [dict get $opt -p] $xc $yp [list w $wp l $l nf $nf]
+    set ndtop [expr {$yn + $wn / 2.0}]
+    set pdbot [expr {$yp - $wp / 2.0}]
+
+    # Gates, poly bar and the input contact above the first column
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$x0 + ($i + 0.5) * $pitch}]
+        zl::rect poly [expr {$xg - $l / 2}] $ndtop [expr {$xg + $l / 2}] $pdbot
+    }
+    zl::rect poly [expr {$x0 - 0.165}] [expr {$ybar - 0.135}] [expr {$x0 + ($nf - 0.5) * $pitch + $l / 2}] [expr {$ybar + 0.135}]
+    zl::rect polycont [expr {$x0 - 0.085}] [expr {$ybar - 0.085}] [expr {$x0 + 0.085}] [expr {$ybar + 0.085}]
+
+    # Even columns to the rails, odd columns joined as the output
+    set ytop [zoted::tpl height]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        if {$i % 2 == 0} {
+            zl::rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $yn
+            zl::rect locali [expr {$x - 0.085}] $yp [expr {$x + 0.085}] $ytop
+        } else {
+            zl::rect locali [expr {$x - 0.085}] $yn [expr {$x + 0.085}] $yp
+            set xlast $x
+        }
+    }
+    set xfirst [expr {$x0 + $pitch}]
+    zl::rect locali [expr {$xfirst - 0.085}] [expr {$ybar - 0.085}] [expr {$xlast + 0.085}] [expr {$ybar + 0.085}]
+    return [dict create xin $x0 ybar $ybar xout_first $xfirst xout_last $xlast \
+        left [expr {$x0 - 0.145}] right [expr {$x0 + $nf * $pitch + 0.145}] pitch $pitch]
+}
+
 # A port: label NAME on LAYER at (x, y), which must lie on that layer's
 # shape.  -use signal|power|ground, -dir input|output|inout.
 proc zl::pin {name layer x y args} {
@@ -159,7 +197,7 @@ proc zl::finish {} {
         foreach v $boxes { lappend values [iu $v] }
         property MASKHINTS_$layer [join $values " "]
     }
-    property LEFclass CORE
+    property LEFclass $zl::class_name
     property LEFsite [zoted::tpl site_name]
     property LEFsymmetry "X Y"
     box values 0 0 0 0
