@@ -5,6 +5,7 @@
 #   make all       build every view and run signoff (the main job)
 #   make test      the unit tests (last line: 'N passed, N failed')
 #   make views     layout, LEF, extraction, Liberty and Verilog only
+#   make block     the placed and routed block ted_reg8 (build/block/)
 #   make update    copy the rebuilt LEF, Liberty and Verilog over the committed ones
 #   make limits    copy the specification's limits file (shared) into signoff/
 
@@ -33,7 +34,7 @@ BUILTV   := $(CELLS:%=build/verilog/%.v)
 .PHONY: all views layout extract lib verilog signoff test update limits template clean
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: views block signoff
 
 views: layout extract lib verilog
 
@@ -61,6 +62,8 @@ lib: extract
 
 verilog: lib
 	tclsh char/verilog.tcl build/lib/zoted__tt_025C_0v50.lib $(CELLS)
+
+include block/block.mk
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,0 +1,22 @@
+// ted_reg8, Release 1 block
+module ted_reg8 (clk, d, q_n, clkd, id);
+    input clk;
+    input [7:0] d;
+    output [7:0] q_n;
+    output clkd;
+    output [1:0] id;
+
+    zoted__inv_4 drive_0 (.A(d[0]), .Y(q_n[0]));
+    zoted__inv_4 drive_1 (.A(d[1]), .Y(q_n[1]));
+    zoted__inv_4 drive_2 (.A(d[2]), .Y(q_n[2]));
+    zoted__inv_4 drive_3 (.A(d[3]), .Y(q_n[3]));
+    zoted__inv_4 drive_4 (.A(d[4]), .Y(q_n[4]));
+    zoted__inv_4 drive_5 (.A(d[5]), .Y(q_n[5]));
+    zoted__inv_4 drive_6 (.A(d[6]), .Y(q_n[6]));
+    zoted__inv_4 drive_7 (.A(d[7]), .Y(q_n[7]));
+
+    zoted__clkbuf_8 clock_buffer (.A(clk), .X(clkd));
+
+    zoted__tiehi id_high (.HI(id[1]));
+    zoted__tielo id_low (.LO(id[0]));
+endmodule
