@@ -1,10 +1,4 @@
-# characterise.tcl -- characterise every cell at every corner and write the
-# Liberty files build/lib/zoted__CORNER.lib (committed copies in lib/, see
-# `make lib`).  One ngspice session per cell and corner (char/char_one.tcl),
-# as many at once as the machine has cores; each session's time is logged
-# to build/char/times.txt and printed.
-#
-#   tclsh char/characterise.tcl ?-jobs N? ?CELL ...?
+# Characterise every cell at every corner
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spice ngspice.tcl]

@@ -1,14 +1,7 @@
-# liberty.tcl -- the Liberty writer of zoted, and a reader of its own tables.
-#
-#   zoted::lib::write CORNER RESULTS OUT   RESULTS: dict CELL -> result dict
-#                                          of char/char_one.tcl; area from
-#                                          each cell's committed LEF
-#   zoted::lib::load DIR CELLS             results from build/char/CORNER/CELL.dict
-#   zoted::lib::table LIBFILE CELL PIN RELATED TABLE  -> list of rows (read back)
-#   zoted::lib::attribute LIBFILE CELL PIN ATTR       -> value of a pin attribute
-#
-# Units: time 1 ns, capacitance 1 pF, energy 1 pJ, leakage 1 nW, voltage 1 V.
-# Thresholds: delay at 50 %, slew from 20 to 80 % (architecture, section 5).
+# Liberty writer and reader of its own tables
+
+# Units: time 1 ns, capacitance 1 pF, energy 1 pJ, leakage 1 nW, voltage
+# 1 V.  Thresholds: delay at 50 %, slew from 20 to 80 %.
 
 namespace eval zoted::lib {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -78,6 +71,86 @@ proc zoted::lib::tables {t tabs tmpl slews loads cell} {
         check_shape $rows [llength $slews] [llength $loads] "$cell $tab"
         lappend l "        $tab ($tmpl) {" "          [values $rows]" "        }"
     }
+    return $l
+}
+
+# The lines of a combinational cell: leakage by state, input pins, and the
+# output with one timing group for each input and sense.
+proc zoted::lib::comb {cell r slews loads} {
+    set info [dict get $r info]
+    set out [dict get $info output]
+    set inputs [dict get $info inputs]
+    foreach key {timing power capacitance leakage} {
+        if {![dict exists $r $key]} { error "liberty: the result of $cell has no $key" }
+    }
+    set leak [dict get $r leakage]
+    set states [expr {1 << [llength $inputs]}]
+    if {[dict size $leak] != $states} {
+        error "liberty: $cell has leakage for [dict size $leak] input states, not $states"
+    }
+    set l {}
+    set sum 0.0
+    dict for {when value} $leak {
+        if {![string is double -strict $value]} { error "liberty: $cell leakage '$value' is not a number" }
+        set sum [expr {$sum + $value}]
+    }
+    lappend l "    cell_leakage_power : [fmt [expr {$sum / $states}]] ;"
+    dict for {when value} $leak {
+        lappend l "    leakage_power () {" "      when : \"$when\" ;" "      value : [fmt $value] ;" "    }"
+    }
+    foreach pin $inputs {
+        if {![dict exists $r capacitance $pin]} { error "liberty: $cell has no capacitance of $pin" }
+        set cap [dict get $r capacitance $pin]
+        lappend l "    pin ($pin) {"
+        lappend l "      direction : input ;"
+        lappend l "      related_power_pin : VPWR ;"
+        lappend l "      related_ground_pin : VGND ;"
+        lappend l "      capacitance : [fmt [worst [dict get $cap rise] [dict get $cap fall]]] ;"
+        lappend l "      rise_capacitance : [fmt [dict get $cap rise]] ;"
+        lappend l "      fall_capacitance : [fmt [dict get $cap fall]] ;"
+        lappend l "      max_transition : [fmt [lindex $slews end]] ;"
+        lappend l "    }"
+    }
+    lappend l "    pin ($out) {"
+    lappend l "      direction : output ;"
+    lappend l "      related_power_pin : VPWR ;"
+    lappend l "      related_ground_pin : VGND ;"
+    lappend l "      function : \"[dict get $info function]\" ;"
+    lappend l "      max_capacitance : [fmt [lindex $loads end]] ;"
+    foreach key [lsort [dict keys [dict get $r timing]]] {
+        lassign $key pin sense
+        lappend l "      timing () {"
+        lappend l "        related_pin : \"$pin\" ;"
+        lappend l "        timing_sense : $sense ;"
+        lappend l "        timing_type : combinational ;"
+        lappend l {*}[tables [dict get $r timing $key] {cell_rise rise_transition cell_fall fall_transition} delay_tmpl $slews $loads $cell]
+        lappend l "      }"
+    }
+    foreach pin $inputs {
+        if {![dict exists $r power $pin]} { error "liberty: $cell has no energy of $pin" }
+        lappend l "      internal_power () {"
+        lappend l "        related_pin : \"$pin\" ;"
+        lappend l {*}[tables [dict get $r power $pin] {rise_power fall_power} energy_tmpl $slews $loads $cell]
+        lappend l "      }"
+    }
+    lappend l "    }"
+    return $l
+}
+
+# The lines of a tie cell: its leakage and a constant output.
+proc zoted::lib::tie {cell r} {
+    set info [dict get $r info]
+    if {![dict exists $r leakage] || ![string is double -strict [dict get $r leakage]]} {
+        error "liberty: the result of $cell has no leakage"
+    }
+    set l {}
+    lappend l "    cell_leakage_power : [fmt [dict get $r leakage]] ;"
+    lappend l "    pin ([dict get $info output]) {"
+    lappend l "      direction : output ;"
+    lappend l "      related_power_pin : VPWR ;"
+    lappend l "      related_ground_pin : VGND ;"
+    lappend l "      function : \"[dict get $info function]\" ;"
+    lappend l "    }"
     return $l
 }
 
@@ -163,46 +236,9 @@ proc zoted::lib::write {corner results libfile} {
         lappend l "      pg_type : primary_ground ;"
         lappend l "      voltage_name : VGND ;"
         lappend l "    }"
-        if {[dict get $info kind] eq "comb"} {
-            set t [dict get $r tables]
-            set pin [dict get $r pin]
-            set out [dict get $r out]
-            set leak [dict get $t leakage]
-            foreach k {0 1} { if {![dict exists $leak $k]} { error "liberty: $cell has no leakage with $pin = $k" } }
-            lappend l "    cell_leakage_power : [fmt [expr {([dict get $leak 0] + [dict get $leak 1]) / 2.0}]] ;"
-            foreach k {0 1} when [list "!$pin" $pin] {
-                lappend l "    leakage_power () {"
-                lappend l "      when : \"$when\" ;"
-                lappend l "      value : [fmt [dict get $leak $k]] ;"
-                lappend l "    }"
-            }
-            set cap [dict get $t capacitance]
-            lappend l "    pin ($pin) {"
-            lappend l "      direction : input ;"
-            lappend l "      related_power_pin : VPWR ;"
-            lappend l "      related_ground_pin : VGND ;"
-            lappend l "      capacitance : [fmt [worst [dict get $cap rise] [dict get $cap fall]]] ;"
-            lappend l "      rise_capacitance : [fmt [dict get $cap rise]] ;"
-            lappend l "      fall_capacitance : [fmt [dict get $cap fall]] ;"
-            lappend l "      max_transition : [fmt [lindex $slews end]] ;"
-            lappend l "    }"
-            lappend l "    pin ($out) {"
-            lappend l "      direction : output ;"
-            lappend l "      related_power_pin : VPWR ;"
-            lappend l "      related_ground_pin : VGND ;"
-            lappend l "      function : \"[dict get $info function]\" ;"
-            lappend l "      max_capacitance : [fmt [lindex $loads end]] ;"
-            lappend l "      timing () {"
-            lappend l "        related_pin : \"$pin\" ;"
-            lappend l "        timing_sense : [lindex [dict get $info arcs] 1] ;"
-            lappend l "        timing_type : combinational ;"
-            lappend l {*}[tables $t {cell_rise rise_transition cell_fall fall_transition} delay_tmpl $slews $loads $cell]
-            lappend l "      }"
-            lappend l "      internal_power () {"
-            lappend l "        related_pin : \"$pin\" ;"
-            lappend l {*}[tables $t {rise_power fall_power} energy_tmpl $slews $loads $cell]
-            lappend l "      }"
-            lappend l "    }"
+        switch -- [dict get $info kind] {
+            comb { lappend l {*}[comb $cell $r $slews $loads] }
+            tie  { lappend l {*}[tie $cell $r] }
         }
         lappend l "  }"
     }
@@ -223,31 +259,52 @@ proc zoted::lib::text {libfile} {
 }
 
 # The body of the first group "KIND (NAME) {" in TEXT, braces balanced.
-proc zoted::lib::group {text kind name} {
-    set re [format {%s\s*\(\s*"?%s"?\s*\)\s*\{} $kind [string map {( \\( ) \\)} $name]]
-    if {![regexp -indices $re $text found]} { return "" }
-    set start [expr {[lindex $found 1] + 1}]
-    set depth 1
-    for {set i $start} {$i < [string length $text]} {incr i} {
-        switch -- [string index $text $i] {
-            "\{" { incr depth }
-            "\}" { incr depth -1; if {$depth == 0} { return [string range $text $start [expr {$i - 1}]] } }
+# The bodies of the groups "KIND (NAME) {" in TEXT, braces balanced.
+proc zoted::lib::groups {text kind name} {
+    set re [format {\y%s\s*\(\s*"?%s"?\s*\)\s*\{} $kind [string map {( \\( ) \\)} $name]]
+    set found {}
+    foreach match [regexp -all -indices -inline $re $text] {
+        set start [expr {[lindex $match 1] + 1}]
+        set depth 1
+        for {set i $start} {$i < [string length $text] && $depth > 0} {incr i} {
+            switch -- [string index $text $i] {
+                "\{" { incr depth }
+                "\}" { incr depth -1 }
+            }
         }
+        if {$depth} { error "liberty: group $kind ($name) is not closed" }
+        lappend found [string range $text $start [expr {$i - 2}]]
     }
-    error "liberty: group $kind ($name) is not closed"
+    return $found
 }
 
-proc zoted::lib::table {libfile cell pin related tab} {
+# The body of the first such group, or nothing.
+proc zoted::lib::group {text kind name} {
+    return [lindex [groups $text $kind $name] 0]
+}
+
+# One table of the timing or power group of PIN related to RELATED (and
+# of SENSE where an input has two), as a list of rows.
+proc zoted::lib::table {libfile cell pin related tab {sense ""}} {
     set text [text $libfile]
     set c [group $text cell $cell]
     if {$c eq ""} { error "liberty: $libfile has no cell $cell" }
     set p [group $c pin $pin]
     if {$p eq ""} { error "liberty: cell $cell in $libfile has no pin $pin" }
     set kind [expr {[string match *power $tab] ? "internal_power" : "timing"}]
-    set g [group $p $kind ""]
-    if {$g eq "" || ![regexp "related_pin\\s*:\\s*\"$related\"" $g]} {
-        error "liberty: pin $pin of $cell has no $kind group related to $related"
+    set matching {}
+    foreach g [groups $p $kind ""] {
+        if {![regexp "related_pin\\s*:\\s*\"$related\"" $g]} continue
+        if {$sense ne "" && ![regexp "timing_sense\\s*:\\s*$sense\\s*;" $g]} continue
+        lappend matching $g
     }
+    if {[llength $matching] == 0} {
+        error "liberty: pin $pin of $cell has no $kind group related to $related[expr {$sense eq "" ? "" : " ($sense)"}]"
+    }
+    if {[llength $matching] > 1} {
+        error "liberty: pin $pin of $cell has [llength $matching] $kind groups related to $related: name the sense"
+    }
+    set g [lindex $matching 0]
     set re [format {%s\s*\(\s*\w+\s*\)\s*\{\s*values\s*\(([^;]*)\)\s*;} $tab]
     if {![regexp $re $g -> body]} {
         error "liberty: pin $pin of $cell has no $tab table"

@@ -1,19 +1,17 @@
-# setup.tcl -- what the characteriser knows of each cell and corner.
+# What the characteriser knows of each cell and corner
+
+# Cells: kind comb (one output, its Liberty function of its inputs), tie
+# (a constant output) or physical (no signal pin: taps and fills, which
+# Liberty lists with their area and supply pins only).
 #
-# Cells: kind comb (one output, its function and the sense of each arc) or
-# physical (no signal pin: taps and fills, which Liberty lists with their
-# area and supply pins only).
-#
-# Index points: slews are 20-80 % times of the input ramp (ns), loads are
-# pF.  The slew index is the project's own choice until the ring bench
-# (benches/ring5.sp, a later issue) sets it from the ring's 20-80 times;
-# ss sits about 100x slower than tt at 0.5 V (cells/inv/sizing.tcl).
-# tprobe_ns is the stop time of the first, generous run in each session,
-# which measures the slowest delay; every later window is derived from it.
+# Slews are 20-80 % times of the input ramp (ns) and loads are pF.  ss sits
+# about 100x slower than tt at 0.5 V (reports/inv_sizing.md).  tprobe_ns is
+# the stop time of the first, generous run in each session, which measures
+# the slowest delay; every later window is derived from it.
 
 namespace eval zoted::char {
     variable cells [dict create \
-        zoted__inv_4 {kind comb output Y function {!A} arcs {A negative_unate}} \
+        zoted__inv_4 {kind comb inputs A output Y function {!A}} \
         zoted__tap   {kind physical} \
         zoted__fill1 {kind physical} \
         zoted__fill2 {kind physical} \

@@ -1,11 +1,4 @@
-# verilog.tcl -- functional Verilog models with specify delays from the tt
-# Liberty (architecture, section 5).  For each cell, build/verilog/CELL.v
-# (committed copies beside each cell, see `make verilog`).
-#
-#   tclsh char/verilog.tcl LIBFILE CELL ...
-#
-# Each path delay is the Liberty's cell_rise / cell_fall at the middle index
-# point (the middle slew and the middle load of the tables).
+# Verilog models with specify delays from the tt Liberty
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spice ngspice.tcl]
@@ -44,11 +37,25 @@ proc zoted::verilog::model {libfile cell} {
         lappend l "`endcelldefine"
         return [join $l \n]\n
     }
-    lassign [dict get $info arcs] pin sense
     set out [dict get $info output]
-    set rise [zoted::verilog::middle [zoted::lib::table $libfile $cell $out $pin cell_rise]]
-    set fall [zoted::verilog::middle [zoted::lib::table $libfile $cell $out $pin cell_fall]]
-    lappend l "// Path delays (ns): cell_rise and cell_fall at the tables' middle point."
+    if {[dict get $info kind] eq "tie"} {
+        lappend l "// Constant output."
+        lappend l "`celldefine"
+        lappend l "module $cell ("
+        lappend l "`ifdef USE_POWER_PINS"
+        lappend l "    inout VPWR,"
+        lappend l "    inout VGND,"
+        lappend l "`endif"
+        lappend l "    output $out"
+        lappend l ");"
+        lappend l "    assign $out = 1'b[dict get $info function];"
+        lappend l "endmodule"
+        lappend l "`endcelldefine"
+        return [join $l \n]\n
+    }
+    set inputs [dict get $info inputs]
+    lappend l "// Path delays (ns): cell_rise and cell_fall at the tables' middle point,"
+    lappend l "// the larger of the two senses where an input has both."
     lappend l "`timescale 1ns / 1ps"
     lappend l "`celldefine"
     lappend l "module $cell ("
@@ -56,12 +63,24 @@ proc zoted::verilog::model {libfile cell} {
     lappend l "    inout VPWR,"
     lappend l "    inout VGND,"
     lappend l "`endif"
-    lappend l "    input $pin,"
+    foreach pin $inputs { lappend l "    input $pin," }
     lappend l "    output $out"
     lappend l ");"
     lappend l "    assign $out = [expression [dict get $info function]];"
     lappend l "    specify"
-    lappend l "        ($pin => $out) = ([format %.4g $rise], [format %.4g $fall]);"
+    foreach pin $inputs {
+        set rise {}; set fall {}
+        foreach sense {positive_unate negative_unate} {
+            if {[catch {zoted::lib::table $libfile $cell $out $pin cell_rise $sense} rows]} {
+                if {[string match "*has no timing group*" $rows]} continue
+                error $rows
+            }
+            lappend rise [middle $rows]
+            lappend fall [middle [zoted::lib::table $libfile $cell $out $pin cell_fall $sense]]
+        }
+        if {![llength $rise]} { error "verilog: $cell has no timing from $pin to $out in $libfile" }
+        lappend l "        ($pin => $out) = ([format %.4g [tcl::mathfunc::max {*}$rise]], [format %.4g [tcl::mathfunc::max {*}$fall]]);"
+    }
     lappend l "    endspecify"
     lappend l "endmodule"
     lappend l "`endcelldefine"

@@ -57,7 +57,7 @@ test lib-2 {cell_fall row 0 col 2 and row 2 col 0 read back as written} -body {
 test lib-3 {every table reads back equal to the result, value by value} -body {
     set bad {}
     foreach tab {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set want [dict get $results zoted__inv_4 tables $tab]
+        set want [expr {[string match *power $tab] ? [dict get $results zoted__inv_4 power A $tab] : [dict get $results zoted__inv_4 timing {A negative_unate} $tab]}]
         set got [zoted::lib::table $lib zoted__inv_4 Y A $tab]
         if {[llength $got] != 3} { lappend bad "$tab rows [llength $got]" }
         for {set i 0} {$i < 3} {incr i} {
@@ -103,12 +103,12 @@ test lib-9 {worst fails on a non-number in the first place too} -body {
 } -returnCodes error -match glob -result "*is not a number"
 
 test lib-10 {capacitance written is the larger of rise and fall (rise larger)} -body {
-    set l [write_lib cap_rise [with_inv tables capacitance {rise 0.0045 fall 0.0042}]]
+    set l [write_lib cap_rise [with_inv capacitance A {rise 0.0045 fall 0.0042}]]
     lmap a {capacitance rise_capacitance fall_capacitance} { zoted::lib::attribute $l zoted__inv_4 A $a }
 } -result {0.0045 0.0045 0.0042}
 
 test lib-11 {capacitance written is the larger of rise and fall (fall larger)} -body {
-    set l [write_lib cap_fall [with_inv tables capacitance {rise 0.0042 fall 0.0045}]]
+    set l [write_lib cap_fall [with_inv capacitance A {rise 0.0042 fall 0.0045}]]
     lmap a {capacitance rise_capacitance fall_capacitance} { zoted::lib::attribute $l zoted__inv_4 A $a }
 } -result {0.0045 0.0042 0.0045}
 
@@ -121,24 +121,24 @@ test lib-12 {cell_leakage_power is the mean of the two states, each state listed
 # --- bad results fail ------------------------------------------------------
 
 test lib-13 {a result with a word in place of a table value fails} -body {
-    write_lib garbled [with_inv tables cell_fall {{21.1 21.2 21.3} {22.1 oops 22.3} {23.1 23.2 23.3}}]
+    write_lib garbled [with_inv timing {A negative_unate} cell_fall {{21.1 21.2 21.3} {22.1 oops 22.3} {23.1 23.2 23.3}}]
 } -returnCodes error -match glob -result "*table value 'oops' is not a number*"
 
 test lib-14 {a result with a missing table fails} -body {
-    write_lib missing [without_inv tables fall_transition]
+    write_lib missing [without_inv timing {A negative_unate} fall_transition]
 } -returnCodes error -match glob -result "*fall_transition*"
 
 test lib-15 {a result with a short row fails} -body {
-    write_lib short [with_inv tables rise_power {{0.00511 0.00512 0.00513} {0.00521 0.00522} {0.00531 0.00532 0.00533}}]
+    write_lib short [with_inv power A rise_power {{0.00511 0.00512 0.00513} {0.00521 0.00522} {0.00531 0.00532 0.00533}}]
 } -returnCodes error -result "liberty: zoted__inv_4 rise_power has a row of 2 values, not 3"
 
 test lib-16 {a result with a missing row fails} -body {
-    write_lib rows [with_inv tables cell_rise {{11.1 11.2 11.3} {12.1 12.2 12.3}}]
+    write_lib rows [with_inv timing {A negative_unate} cell_rise {{11.1 11.2 11.3} {12.1 12.2 12.3}}]
 } -returnCodes error -result "liberty: zoted__inv_4 cell_rise has 2 rows, not 3"
 
 test lib-17 {a result with a missing leakage state fails} -body {
-    write_lib leak [with_inv tables leakage {0 0.2}]
-} -returnCodes error -match glob -result "*no leakage with A = 1*"
+    write_lib leak [with_inv leakage {!A 0.2}]
+} -returnCodes error -match glob -result "*leakage for 1 input states, not 2*"
 
 test lib-18 {a result for another corner fails} -body {
     write_lib corner [with_inv corner ss]
