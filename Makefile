@@ -17,12 +17,14 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
-FUNCS    := inv tap fill
-CELLS    := zoted__inv_4 zoted__tap zoted__fill1 zoted__fill2
+FUNCS    := inv tap fill tie
+CELLS    := zoted__inv_4 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__tap   := tap
 CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill
+CELLDIR_zoted__tiehi := tie
+CELLDIR_zoted__tielo := tie
 LIBS     := zoted__tt_025C_0v50 zoted__ss_n40C_0v50
 
 GDS      := $(CELLS:%=build/gds/%.gds)
