@@ -12,6 +12,8 @@
 namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb inputs A output Y function {!A}} \
+        zoted__tiehi {kind tie output HI function 1} \
+        zoted__tielo {kind tie output LO function 0} \
         zoted__tap   {kind physical} \
         zoted__fill1 {kind physical} \
         zoted__fill2 {kind physical} \

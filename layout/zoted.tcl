@@ -71,12 +71,18 @@ proc zl::rails {args} {
     if {![dict get $opt -implants]} return
     set nsdm [dict get $opt -nsdm]
     set psdm [dict get $opt -psdm]
-    if {$nsdm eq ""} { set nsdm [list 0 0 $width $wy] }
-    if {$psdm eq ""} { set psdm [list 0 $wy $width $h] }
+    # Stop the implants short of the rails: across a shared rail the
+    # neighbouring row's cells may hold other implants or none (fill, tap),
+    # and halves meeting there corner to corner break width and spacing.
+    set inset [zoted::tpl implant_inset]
+    set low [list 0 $inset $width $wy]
+    set high [list 0 $wy $width [expr {$h - $inset}]]
+    if {$nsdm eq ""} { set nsdm $low }
+    if {$psdm eq ""} { set psdm $high }
     hint NSDM $nsdm
     hint PSDM $psdm
-    if {[dict get $opt -lvtn]} { hint LVTN [list 0 0 $width $wy] }
-    if {[dict get $opt -hvtp]} { hint HVTP [list 0 $wy $width $h] }
+    if {[dict get $opt -lvtn]} { hint LVTN $low }
+    if {[dict get $opt -hvtp]} { hint HVTP $high }
 }
 
 proc zl::hint {layer boxes} {

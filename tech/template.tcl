@@ -29,6 +29,7 @@ namespace eval zoted {
         rail_w       0.96 \
         rail_li_w    0.34 \
         well_y       2.72 \
+        implant_inset 0.19 \
         site_name    zoted_site \
     ]
     dict set template height [expr {[dict get $template tracks] * [dict get $template track_pitch]}]

@@ -19,7 +19,7 @@ proc near {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 # so the test gives tt a 3x3 index for as long as it runs.
 set saved_index $zoted::char::index
 dict set zoted::char::index tt {slew {2 8 32} load {0.001 0.004 0.016} tprobe_ns 2e4}
-set cells {zoted__inv_4 zoted__tap}
+set cells {zoted__inv_4 zoted__tap zoted__tiehi zoted__tielo}
 set results [zoted::lib::load [file join $cases lib_3x3] $cells]
 
 # Write RESULTS at tt to build/test/liberty/NAME.lib; return the path.
@@ -87,6 +87,19 @@ test lib-6 {the physical cell is listed with its area from the LEF, no pin, dont
     list [zoted::lib::attribute $lib zoted__tap "" area] [zoted::lib::attribute $lib zoted__tap "" dont_use] \
         [regexp {\ypin\s*\(} $c] [zoted::lib::attribute $lib zoted__inv_4 "" area]
 } -result {5.0048 true 0 15.0144}
+
+test lib-6a {a tie cell has its constant function, its leakage and no timing} -body {
+    set hi [zoted::lib::group [zoted::lib::text $lib] cell zoted__tiehi]
+    list [zoted::lib::attribute $lib zoted__tiehi HI function] [zoted::lib::attribute $lib zoted__tielo LO function] \
+        [zoted::lib::attribute $lib zoted__tiehi "" cell_leakage_power] [zoted::lib::attribute $lib zoted__tielo "" cell_leakage_power] \
+        [regexp {timing|internal_power} $hi]
+} -result {1 0 0.0025 0.0035 0}
+
+test lib-6b {a tie result without its leakage fails} -body {
+    set r $results
+    dict unset r zoted__tiehi leakage
+    write_lib tie_leak $r
+} -returnCodes error -match glob -result "*zoted__tiehi has no leakage*"
 
 # --- worst, capacitance and leakage --------------------------------------
 
@@ -212,7 +225,7 @@ proc sta_read {libfile} {
 
 test lib-25 {OpenSTA reads the written lib with no Warning and no Error} -body {
     sta_read $lib
-} -result {{} {zoted__tt_025C_0v50 zoted__inv_4 zoted__tap}}
+} -result {{} {zoted__tt_025C_0v50 zoted__inv_4 zoted__tap zoted__tiehi zoted__tielo}}
 
 test lib-26 {the check sees a warning: a copy with a short row makes OpenSTA warn} -body {
     set t [text_of $lib]

@@ -61,6 +61,12 @@ test verilog-8 {a physical cell's model has no specify block and no signal port}
     list [regexp {specify} $m] [regexp {\y(input|output)\y} $m] [regexp {module zoted__tap \(} $m] [regexp {endmodule} $m]
 } -result {0 0 1 1}
 
+test verilog-8a {tie models drive their constants, high for tiehi and low for tielo} -body {
+    set hi [zoted::verilog::model $libtt zoted__tiehi]
+    set lo [zoted::verilog::model $libtt zoted__tielo]
+    list [regexp {assign HI = 1'b1;} $hi] [regexp {assign LO = 1'b0;} $lo] [regexp {specify|input} $hi$lo]
+} -result {1 1 0}
+
 test verilog-9 {a cell unknown to char/setup.tcl fails} -body {
     zoted::verilog::model $libtt zoted__nocell
 } -returnCodes error -match glob -result "*no description of cell 'zoted__nocell' in char/setup.tcl*"

@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] .. .. layout zoted.tcl]
 
 namespace eval tap {
-    variable inset 0.19   ;# implant inside each edge: half the 0.38 um spacing
     variable tw 0.29      ;# tap width: 0.17 contact, 0.06 each side
     variable th 0.41      ;# tap height: 0.17 contact, 0.12 each end (licon.7)
 }
@@ -19,7 +18,8 @@ proc tap::one {diff cont x y yrail} {
 }
 
 proc tap::draw {} {
-    variable inset; variable th
+    variable th
+    set inset [zoted::tpl implant_inset]
     zl::begin zoted__tap 2 "CORE WELLTAP"
     set w $zl::width
     set h [zoted::tpl height]
