@@ -19,7 +19,7 @@ proc near {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 # so the test gives tt a 3x3 index for as long as it runs.
 set saved_index $zoted::char::index
 dict set zoted::char::index tt {slew {2 8 32} load {0.001 0.004 0.016} tprobe_ns 2e4}
-set cells {zoted__inv_4 zoted__tap}
+set cells {zoted__inv_4 zoted__tap zoted__tiehi zoted__tielo}
 set results [zoted::lib::load [file join $cases lib_3x3] $cells]
 
 # Write RESULTS at tt to build/test/liberty/NAME.lib; return the path.
@@ -57,7 +57,7 @@ test lib-2 {cell_fall row 0 col 2 and row 2 col 0 read back as written} -body {
 test lib-3 {every table reads back equal to the result, value by value} -body {
     set bad {}
     foreach tab {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set want [dict get $results zoted__inv_4 tables $tab]
+        set want [expr {[string match *power $tab] ? [dict get $results zoted__inv_4 power A $tab] : [dict get $results zoted__inv_4 timing {A negative_unate} $tab]}]
         set got [zoted::lib::table $lib zoted__inv_4 Y A $tab]
         if {[llength $got] != 3} { lappend bad "$tab rows [llength $got]" }
         for {set i 0} {$i < 3} {incr i} {
@@ -88,6 +88,19 @@ test lib-6 {the physical cell is listed with its area from the LEF, no pin, dont
         [regexp {\ypin\s*\(} $c] [zoted::lib::attribute $lib zoted__inv_4 "" area]
 } -result {5.0048 true 0 15.0144}
 
+test lib-6a {a tie cell has its constant function, its leakage and no timing} -body {
+    set hi [zoted::lib::group [zoted::lib::text $lib] cell zoted__tiehi]
+    list [zoted::lib::attribute $lib zoted__tiehi HI function] [zoted::lib::attribute $lib zoted__tielo LO function] \
+        [zoted::lib::attribute $lib zoted__tiehi "" cell_leakage_power] [zoted::lib::attribute $lib zoted__tielo "" cell_leakage_power] \
+        [regexp {timing|internal_power} $hi]
+} -result {1 0 0.0025 0.0035 0}
+
+test lib-6b {a tie result without its leakage fails} -body {
+    set r $results
+    dict unset r zoted__tiehi leakage
+    write_lib tie_leak $r
+} -returnCodes error -match glob -result "*zoted__tiehi has no leakage*"
+
 # --- worst, capacitance and leakage --------------------------------------
 
 test lib-7 {worst returns the larger in both orders} -body {
@@ -103,12 +116,12 @@ test lib-9 {worst fails on a non-number in the first place too} -body {
 } -returnCodes error -match glob -result "*is not a number"
 
 test lib-10 {capacitance written is the larger of rise and fall (rise larger)} -body {
-    set l [write_lib cap_rise [with_inv tables capacitance {rise 0.0045 fall 0.0042}]]
+    set l [write_lib cap_rise [with_inv capacitance A {rise 0.0045 fall 0.0042}]]
     lmap a {capacitance rise_capacitance fall_capacitance} { zoted::lib::attribute $l zoted__inv_4 A $a }
 } -result {0.0045 0.0045 0.0042}
 
 test lib-11 {capacitance written is the larger of rise and fall (fall larger)} -body {
-    set l [write_lib cap_fall [with_inv tables capacitance {rise 0.0042 fall 0.0045}]]
+    set l [write_lib cap_fall [with_inv capacitance A {rise 0.0042 fall 0.0045}]]
     lmap a {capacitance rise_capacitance fall_capacitance} { zoted::lib::attribute $l zoted__inv_4 A $a }
 } -result {0.0045 0.0042 0.0045}
 
@@ -121,24 +134,24 @@ test lib-12 {cell_leakage_power is the mean of the two states, each state listed
 # --- bad results fail ------------------------------------------------------
 
 test lib-13 {a result with a word in place of a table value fails} -body {
-    write_lib garbled [with_inv tables cell_fall {{21.1 21.2 21.3} {22.1 oops 22.3} {23.1 23.2 23.3}}]
+    write_lib garbled [with_inv timing {A negative_unate} cell_fall {{21.1 21.2 21.3} {22.1 oops 22.3} {23.1 23.2 23.3}}]
 } -returnCodes error -match glob -result "*table value 'oops' is not a number*"
 
 test lib-14 {a result with a missing table fails} -body {
-    write_lib missing [without_inv tables fall_transition]
+    write_lib missing [without_inv timing {A negative_unate} fall_transition]
 } -returnCodes error -match glob -result "*fall_transition*"
 
 test lib-15 {a result with a short row fails} -body {
-    write_lib short [with_inv tables rise_power {{0.00511 0.00512 0.00513} {0.00521 0.00522} {0.00531 0.00532 0.00533}}]
+    write_lib short [with_inv power A rise_power {{0.00511 0.00512 0.00513} {0.00521 0.00522} {0.00531 0.00532 0.00533}}]
 } -returnCodes error -result "liberty: zoted__inv_4 rise_power has a row of 2 values, not 3"
 
 test lib-16 {a result with a missing row fails} -body {
-    write_lib rows [with_inv tables cell_rise {{11.1 11.2 11.3} {12.1 12.2 12.3}}]
+    write_lib rows [with_inv timing {A negative_unate} cell_rise {{11.1 11.2 11.3} {12.1 12.2 12.3}}]
 } -returnCodes error -result "liberty: zoted__inv_4 cell_rise has 2 rows, not 3"
 
 test lib-17 {a result with a missing leakage state fails} -body {
-    write_lib leak [with_inv tables leakage {0 0.2}]
-} -returnCodes error -match glob -result "*no leakage with A = 1*"
+    write_lib leak [with_inv leakage {!A 0.2}]
+} -returnCodes error -match glob -result "*leakage for 1 input states, not 2*"
 
 test lib-18 {a result for another corner fails} -body {
     write_lib corner [with_inv corner ss]
@@ -212,7 +225,7 @@ proc sta_read {libfile} {
 
 test lib-25 {OpenSTA reads the written lib with no Warning and no Error} -body {
     sta_read $lib
-} -result {{} {zoted__tt_025C_0v50 zoted__inv_4 zoted__tap}}
+} -result {{} {zoted__tt_025C_0v50 zoted__inv_4 zoted__tap zoted__tiehi zoted__tielo}}
 
 test lib-26 {the check sees a warning: a copy with a short row makes OpenSTA warn} -body {
     set t [text_of $lib]
