@@ -15,32 +15,25 @@ set own {}
 foreach inst [[ord::get_db_block] getInsts] {
     if {[[$inst getMaster] getName] eq "zoted__clkbuf_8"} { lappend own [$inst getName] }
 }
-set buffer_lib [get_lib_cells -quiet */zoted__clkbuf_8]
-zoted::block::say "clock clk reaches $sinks register clock pins; netlist clock buffers: [expr {[llength $own] ? [join $own {, }] : {none}}]"
+set own_text [expr {[llength $own] ? "the netlist's own zoted__clkbuf_8 ([join $own {, }])" : "none"}]
+zoted::block::say "clock clk reaches $sinks register clock pins; buffer on the clock: $own_text"
 
-# Buffer the clock with zoted__clkbuf_8 only
-set before [llength [[ord::get_db_block] getInsts]]
-if {[llength $buffer_lib]} {
-    clock_tree_synthesis -buf_list zoted__clkbuf_8 -root_buf zoted__clkbuf_8
-} elseif {$sinks == 0} {
-    zoted::block::say "clock_tree_synthesis not run: zoted__clkbuf_8 has no Liberty cell in [file tail [zoted::block::setting liberty]] and the clock has no sink"
+# Buffer the clock with zoted__clkbuf_8 only.  With no sink there is no tree
+# to build, and clock_tree_synthesis is not called: OpenROAD 26Q2 stops it
+# with RSZ-0022 (no buffers found) before it looks at the nets, because its
+# resizer leaves clock buffers out and the library has no other buffer.
+if {$sinks == 0} {
+    zoted::block::say "no clock tree: clk reaches no register clock pin, so there is nothing to buffer and clock_tree_synthesis is not run; buffer on the clock: $own_text"
 } else {
-    error "block: the clock has $sinks sinks but zoted__clkbuf_8 has no Liberty cell in [zoted::block::setting liberty]"
-}
-set added [expr {[llength [[ord::get_db_block] getInsts]] - $before}]
-
-if {$added > 0} {
-    zoted::block::say "clock_tree_synthesis added $added zoted__clkbuf_8"
+    if {![llength [get_lib_cells -quiet */zoted__clkbuf_8]]} {
+        error "block: the clock has $sinks sinks but zoted__clkbuf_8 has no Liberty cell in [zoted::block::setting liberty]"
+    }
+    set before [llength [[ord::get_db_block] getInsts]]
+    clock_tree_synthesis -buf_list zoted__clkbuf_8 -root_buf zoted__clkbuf_8
+    set added [expr {[llength [[ord::get_db_block] getInsts]] - $before}]
+    zoted::block::say "clock_tree_synthesis added $added zoted__clkbuf_8 for $sinks sinks"
     detailed_placement
     check_placement
-} elseif {$sinks == 0} {
-    if {[llength $own]} {
-        zoted::block::say "no clock tree: clk has no register sink, so there is nothing to buffer; the buffer on the clock is the netlist's own zoted__clkbuf_8 ([join $own {, }])"
-    } else {
-        zoted::block::say "no clock tree: clk has no register sink, so there is nothing to buffer, and the netlist has no zoted__clkbuf_8"
-    }
-} else {
-    zoted::block::say "clock_tree_synthesis added no buffer for $sinks sinks"
 }
 
 zoted::block::write_step cts
