@@ -17,9 +17,10 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
-FUNCS    := inv tap fill
-CELLS    := zoted__inv_4 zoted__tap zoted__fill1 zoted__fill2
+FUNCS    := inv clkbuf tap fill
+CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__tap zoted__fill1 zoted__fill2
 CELLDIR_zoted__inv_4 := inv
+CELLDIR_zoted__clkbuf_8 := clkbuf
 CELLDIR_zoted__tap   := tap
 CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill

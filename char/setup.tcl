@@ -14,6 +14,7 @@
 namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb output Y function {!A} arcs {A negative_unate}} \
+        zoted__clkbuf_8 {kind comb output X function {A} arcs {A positive_unate}} \
         zoted__tap   {kind physical} \
         zoted__fill1 {kind physical} \
         zoted__fill2 {kind physical} \

@@ -114,6 +114,13 @@ proc zl::device {kind x y params} {
 }
 set ::zl::ndev 0
 
+# The generator's finger pitch: contact, two gate spacings and the
+# effective gate length.  The generator stretches the gate to 0.19 um only
+# between fingers, so a single finger keeps its drawn length.
+proc zl::finger_pitch {nf l} {
+    return [expr {($nf == 1 ? $l : max($l, 0.19)) + 0.29}]
+}
+
 # One inverter stage centred at xc: NF fingers of an n-device in the lower
 # half under NF of a p-device in the upper half, gates joined by a poly bar
 # on track row ROW with the input contact above the first diffusion column.
@@ -123,9 +130,7 @@ set ::zl::ndev 0
 proc zl::inverter {xc nf args} {
     set opt [dict merge {-wn 0.42 -wp 0.65 -l 0.15 -n nfet_01v8_lvt -p pfet_01v8 -row 7} $args]
     set wn [dict get $opt -wn]; set wp [dict get $opt -wp]; set l [dict get $opt -l]
-    # The generator's finger pitch: contact, two gate spacings and the
-    # effective gate length (at least 0.19 um).
-    set pitch [expr {max($l, 0.19) + 0.29}]
+    set pitch [finger_pitch $nf $l]
     set ybar [zoted::track_y [dict get $opt -row]]
     set yn [expr {$ybar - 0.085 - 0.19 - $wn / 2.0}]          ;# licon to diff 0.19
     set yp [expr {[zoted::tpl well_y] + 0.18 + $wp / 2.0}]    ;# n-well over pdiff 0.18
