@@ -7,10 +7,11 @@
 #
 # Per index point (input slew s, load c) one transient with one input rise
 # and one input fall: 50 % delays, 20-80 % output transitions, the supply's
-# energy per edge and the input's charge.  Before the points, a first run
-# at the smallest slew and largest load, with the corner's generous
-# tprobe_ns, measures the slowest delay; each point's window is then
-# 3 ramps + 12 x that delay scaled by the load, and the output must have
+# energy per edge and the input's charge.  Before the points, two runs at
+# the smallest slew, with the corner's generous tprobe_ns, measure the
+# delay at the largest load (the slowest) and at the smallest; each point's
+# window is then 3 ramps + 12 x the larger of the slowest delay scaled by
+# the load and the smallest load's delay, and the output must have
 # settled within 5 % of its rail at the end of each window, or the point
 # fails.  Leakage: two more copies of the cell hold the input at each level.
 
@@ -85,6 +86,14 @@ proc zoted::char::deck {cell corner netlist} {
     append b [measures probe $half $lo $hi $e1 $e2]
     append b "let d1 = probe_out1 - probe_in1\nlet d2 = probe_out2 - probe_in2\n"
     append b "let dmax = (d1 + d2)/2 + abs(d1 - d2)/2\necho \"probe_dmax = \$&dmax\"\nset dmax = \"\$&dmax\"\n"
+    # Probe the smallest load too.  A buffer's first stage keeps most of its
+    # delay as the load goes to zero, which the load scaling would miss.
+    set cmin [tcl::mathfunc::min {*}$loads]
+    append b "alterparam cload=${cmin}p\nreset\n"
+    append b "tran \$tstep \$tstop 0 \$tstep\n"
+    append b [measures probemin $half $lo $hi $e1 $e2]
+    append b "let d1 = probemin_out1 - probemin_in1\nlet d2 = probemin_out2 - probemin_in2\n"
+    append b "let dmin = (d1 + d2)/2 + abs(d1 - d2)/2\necho \"probe_dmin = \$&dmin\"\nset dmin = \"\$&dmin\"\n"
     set c0 0.005
     set i 0
     foreach s $slews {
@@ -92,7 +101,7 @@ proc zoted::char::deck {cell corner netlist} {
         foreach c $loads {
             set tramp [expr {$s * 1e-9 / 0.6}]
             set scale [expr {($c + $c0) / ($cmax + $c0)}]
-            append b [window "[expr {3 * $tramp}] + 12*\$dmax*$scale" $steps]
+            append b [window [point_window $tramp $scale] $steps]
             append b "alterparam slew=$s\nalterparam cload=${c}p\nalterparam win=\$w\nreset\n"
             append b "tran \$tstep \$tstop 0 \$tstep\n"
             set p p_${i}_$j
@@ -110,6 +119,13 @@ proc zoted::char::deck {cell corner netlist} {
     }
     append b ".endc\n"
     return [list $b [dict create slews $slews loads $loads vdd $vdd end1 $end1 end2 $end2 e1 $e1 e2 $e2 pin $pin out $out sense $sense]]
+}
+
+# A point's window (s), as an ngspice expression of the probes' delays:
+# 3 ramps and 12 x the larger of dmax scaled by the load and dmin.
+proc zoted::char::point_window {tramp scale} {
+    set scaled "\$dmax*$scale"
+    return "[expr {3 * $tramp}] + 12*(($scaled + \$dmin)/2 + abs($scaled - \$dmin)/2)"
 }
 
 # The window of one transient from an expression W (s): the times are kept

@@ -1,0 +1,61 @@
+# test_char_window.tcl -- the characteriser's window per index point
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set fixtures [file join $root tests fixtures]
+set work [file join $root build test char_window]
+source [file join $root char char_one.tcl]
+
+# Evaluate a window expression in Tcl with the probes' delays put in
+proc window_of {tramp scale dmax dmin} {
+    set text [zoted::char::point_window $tramp $scale]
+    expr [string map [list {$dmax} $dmax {$dmin} $dmin] $text]
+}
+proc near {a b} { expr {abs($a - $b) <= 1e-9 * abs($b)} }
+
+set tramp [expr {2e-9 / 0.6}]
+set scale [expr {0.006 / 0.261}]
+
+test window-1 {an inverter's window is the slowest delay scaled by the load, as before} -body {
+    set dmax 600e-9; set dmin 5e-9
+    near [window_of $tramp $scale $dmax $dmin] [expr {3 * $tramp + 12 * $dmax * $scale}]
+} -result 1
+
+test window-2 {a buffer's window at a small load follows the smallest load's delay} -body {
+    set dmax 437e-9; set dmin 220e-9
+    near [window_of $tramp $scale $dmax $dmin] [expr {3 * $tramp + 12 * $dmin}]
+} -result 1
+
+test window-3 {either delay just past the other decides, in both orders} -body {
+    set scaled [expr {600e-9 * $scale}]
+    list [near [window_of $tramp $scale 600e-9 [expr {$scaled * 1.001}]] [expr {3 * $tramp + 12 * $scaled * 1.001}]] \
+         [near [window_of $tramp $scale 600e-9 [expr {$scaled * 0.999}]] [expr {3 * $tramp + 12 * $scaled}]]
+} -result {1 1}
+
+test window-4 {the deck probes the smallest load before the first point} -body {
+    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    set a [string first "alterparam cload=0.001p" $body]
+    set b [string first "meas tran probemin_out1" $body]
+    set c [string first "set dmin = " $body]
+    set d [string first "meas tran p_0_0_in1" $body]
+    list [expr {$a > 0 && $a < $b && $b < $c && $c < $d}] [regexp -all {\$dmin} $body]
+} -result {1 50}
+
+test window-5 {ngspice reads the window expression as Tcl does} -body {
+    set dmax 4.3684E-07; set dmin 2.2E-07
+    set b "R1 n 0 1\nV1 n 0 0\n.control\nop\n"
+    append b "set dmax = \"$dmax\"\nset dmin = \"$dmin\"\n"
+    append b "let w = [zoted::char::point_window $tramp $scale]\necho \"w = \$&w\"\n.endc\n"
+    set v [zoted::spice::values [zoted::spice::run $work window tt $b]]
+    zoted::spice::need $v w "the window run"
+    near [dict get $v w] [window_of $tramp $scale $dmax $dmin]
+} -result 1
+
+test window-6 {a window without the smallest load's delay fails in ngspice} -body {
+    set b "R1 n 0 1\nV1 n 0 0\n.control\nop\nset dmax = \"4e-7\"\n"
+    append b "let w = [zoted::char::point_window $tramp $scale]\necho \"w = \$&w\"\n.endc\n"
+    zoted::spice::need [zoted::spice::values [zoted::spice::run $work window_garbled tt $b]] w "the window run"
+} -returnCodes error -match glob -result "*ngspice failed*dmin: no such variable*"
+
+cleanupTests
