@@ -49,8 +49,11 @@ failed stands in `signoff/pending`; it is not a sign-off.
 | docs/ | the project's review table |
 
 Cells today: `zoted__inv_4` (inverter, drive 4; nfet_01v8_lvt 0.42/0.15 and
-pfet_01v8 0.65/0.15 per unit, see reports/inv_sizing.md) and `zoted__tap`
-(n-tap to VPWR, p-tap to VGND; the library's only well tie).
+pfet_01v8 0.65/0.15 per unit, see reports/inv_sizing.md), `zoted__clkbuf_8`
+(clock buffer: one first-stage finger and eight output fingers, nfet_01v8_lvt
+0.42/0.15 and pfet_01v8 2.1/0.15 each, sized for equal output slews, see
+reports/clkbuf_sizing.md) and `zoted__tap` (n-tap to VPWR, p-tap to VGND;
+the library's only well tie).
 
 ## Updating committed views
 
