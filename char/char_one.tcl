@@ -173,7 +173,21 @@ proc zoted::char::deck {cell corner netlist} {
     }
     append b "echo \"probe_dmax = \$&dmax\"\nset dmax = \"\$&dmax\"\n"
 
-    # Run every grid point, each window scaled from the probe
+    # Probe the smallest load too.  A buffer's first stage keeps most of its
+    # delay as the load goes to zero, which the load scaling would miss.
+    set cmin [tcl::mathfunc::min {*}$loads]
+    append b "alterparam cload=${cmin}p\nreset\n"
+    append b "tran \$tstep \$tstop 0 \$tstep\n"
+    append b "let dmin = 0\n"
+    foreach a [dict get $meta arcs] {
+        set p probemin_[dict get $a prefix]
+        append b [measures $p [dict get $a in] [dict get $a y] $half $lo $hi [dict get $a e1] [dict get $a e2]]
+        append b "let d = ${p}_out1 - ${p}_in1\nlet dmin = (dmin + d)/2 + abs(dmin - d)/2\n"
+        append b "let d = ${p}_out2 - ${p}_in2\nlet dmin = (dmin + d)/2 + abs(dmin - d)/2\n"
+    }
+    append b "echo \"probe_dmin = \$&dmin\"\nset dmin = \"\$&dmin\"\n"
+
+    # Run every grid point, each window scaled from the probes
     set c0 0.005
     set i 0
     foreach s $slews {
@@ -181,7 +195,7 @@ proc zoted::char::deck {cell corner netlist} {
         foreach c $loads {
             set tramp [expr {$s * 1e-9 / 0.6}]
             set scale [expr {($c + $c0) / ($cmax + $c0)}]
-            append b [window "[expr {3 * $tramp}] + 12*\$dmax*$scale" $steps]
+            append b [window [point_window $tramp $scale] $steps]
             append b "alterparam slew=$s\nalterparam cload=${c}p\nalterparam win=\$w\nreset\n"
             append b "tran \$tstep \$tstop 0 \$tstep\n"
             foreach a [dict get $meta arcs] {
@@ -202,6 +216,13 @@ proc zoted::char::deck {cell corner netlist} {
     }
     append b ".endc\n"
     return [list $b $meta]
+}
+
+# A point's window (s), as an ngspice expression of the probes' delays:
+# 3 ramps and 12 x the larger of dmax scaled by the load and dmin.
+proc zoted::char::point_window {tramp scale} {
+    set scaled "\$dmax*$scale"
+    return "[expr {3 * $tramp}] + 12*(($scaled + \$dmin)/2 + abs($scaled - \$dmin)/2)"
 }
 
 # The window of one transient from an expression W (s): the times are kept
