@@ -5,8 +5,11 @@ zoted::block::begin fill
 
 zoted::block::read_step route
 
+# Fill the rows and tie the fillers' rails to the supplies
 filler_placement {zoted__fill1 zoted__fill2}
 check_placement
+global_connect
+zoted::block::say "[zoted::block::check_supplies] supply pins on VPWR and VGND"
 
 # Name any row cell of the library that the block does not use
 set used {}
@@ -25,6 +28,7 @@ if {[llength $unused]} {
     zoted::block::say "every row cell of the library is used"
 }
 
+# Write the block's database and DEF
 set top [zoted::block::setting top]
 write_db [file join [zoted::block::setting out] $top.odb]
 write_def [file join [zoted::block::setting out] $top.def]

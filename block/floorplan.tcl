@@ -18,7 +18,7 @@ lassign [zoted::block::core_size $area $utilisation] sites rows
 zoted::block::say [format "cells %.1f um2, core of %d rows of %d sites at %.0f %% utilisation" \
     $area $rows $sites [expr {100 * $utilisation}]]
 
-# Rows with a margin of one row height and twelve sites for pins and straps
+# Make rows with a margin of one row height and twelve sites for pins and straps
 set site [zoted::tpl site_w]
 set height [zoted::tpl height]
 set margin_x [expr {12 * $site}]
@@ -31,7 +31,7 @@ initialize_floorplan -site [zoted::tpl site_name] \
     -die_area [list 0 0 $die_w $die_h] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]
 
-# Tracks from the technology LEF's pitches and offsets
+# Make tracks from the technology LEF's pitches and offsets
 make_tracks
 foreach name {li1 met1 met2 met3 met4 met5} {
     set grid [$block findTrackGrid [[ord::get_db_tech] findLayer $name]]

@@ -219,6 +219,28 @@ proc zoted::block::read_step {name} {
     read_liberty $liberty
 }
 
+# OpenROAD: every power pin on VPWR and every ground pin on VGND.
+proc zoted::block::check_supplies {} {
+    set loose {}
+    set count 0
+    foreach inst [[ord::get_db_block] getInsts] {
+        foreach iterm [$inst getITerms] {
+            set type [[$iterm getMTerm] getSigType]
+            if {$type ni {POWER GROUND}} continue
+            incr count
+            set want [expr {$type eq "POWER" ? "VPWR" : "VGND"}]
+            set net [$iterm getNet]
+            if {$net eq "NULL" || $net eq "" || [$net getName] ne $want} {
+                lappend loose "[$inst getName]/[[$iterm getMTerm] getName]"
+            }
+        }
+    }
+    if {[llength $loose]} {
+        error "block: supply pins off VPWR and VGND: [join $loose {, }]"
+    }
+    return $count
+}
+
 proc zoted::block::write_step {name} {
     write_db [odb $name]
 }

@@ -9,6 +9,7 @@ zoted::block::read_step tapcell
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VGND -pin_pattern {^VGND$} -ground
 global_connect
+zoted::block::say "[zoted::block::check_supplies] supply pins on VPWR and VGND"
 set_voltage_domain -name CORE -power VPWR -ground VGND
 
 # Build the grid: rails on the cells' own met1, straps on met4 and met5,
@@ -21,6 +22,7 @@ add_pdn_connect -grid core -layers {met1 met4}
 add_pdn_connect -grid core -layers {met4 met5}
 pdngen
 
+# Check the supply pins of the block
 foreach net {VPWR VGND} {
     set bterms [[[ord::get_db_block] findNet $net] getBTerms]
     if {![llength $bterms]} { error "block: the grid made no $net pin" }

@@ -10,6 +10,7 @@ set distance [zoted::block::tap_distance]
 zoted::block::say "tapcell -distance $distance um (template), below the latch-up rule [zoted::tpl lu_um] um"
 tapcell -distance $distance -tapcell_master zoted__tap
 
+# Count the taps
 set taps 0
 foreach inst [[ord::get_db_block] getInsts] {
     if {[[$inst getMaster] getName] eq "zoted__tap"} { incr taps }
