@@ -73,6 +73,31 @@ test block-6 {the tapcell step puts taps at whole multiples of the template dist
         [near [tcl::mathfunc::min {*}$offsets] $distance]
 } -result {1 1 1}
 
+# Supplies
+proc check_supplies {odb} {
+    global cases
+    set ::env(ZOTED_TEST_ODB) $odb
+    set code [catch {exec openroad -exit -no_init [file join $cases block_check_supplies.tcl] 2>@1} text]
+    unset ::env(ZOTED_TEST_ODB)
+    return [list $code $text]
+}
+
+test block-18 {after the grid every supply pin is on VPWR or VGND} -body {
+    lassign [run_steps supplies {floorplan tapcell pdn} [dict create \
+        TOP taps VERILOG [file join $cases block_taps.v]]] code output
+    if {$code} { error "flow failed: $output" }
+    lassign [check_supplies [file join $root build test_block supplies pdn.odb]] code text
+    list $code [regexp {supply pins (\d+)} $text -> pins] [expr {$pins > 0}]
+} -result {0 1 1}
+
+test block-19 {before the grid the supply check fails, naming the pins} -body {
+    lassign [run_steps supplies_before {floorplan tapcell} [dict create \
+        TOP taps VERILOG [file join $cases block_taps.v]]] code output
+    if {$code} { error "flow failed: $output" }
+    lassign [check_supplies [file join $root build test_block supplies_before tapcell.odb]] code text
+    list $code [regexp {supply pins off VPWR and VGND: .*drive_0/VPWR} $text]
+} -result {1 1}
+
 # Netlist against the LEFs
 test block-7 {the flow fails on an instance of a cell that no LEF defines, naming cell and instance} -body {
     lassign [run_steps nocell floorplan [dict create \
