@@ -209,9 +209,12 @@ proc zoted::lib::write {corner results libfile} {
     lappend l "  default_output_pin_cap : 0 ;"
     lappend l "  default_leakage_power_density : 0 ;"
     lappend l "  default_max_transition : [fmt [lindex $slews end]] ;"
-    foreach {tmpl kind} {delay_tmpl lu_table_template energy_tmpl power_lut_template} {
+    # Power tables name the input slew input_transition_time: OpenSTA's
+    # power model refuses input_net_transition there.
+    foreach {tmpl kind slew} {delay_tmpl lu_table_template input_net_transition
+                              energy_tmpl power_lut_template input_transition_time} {
         lappend l "  $kind ($tmpl) {"
-        lappend l "    variable_1 : input_net_transition ;"
+        lappend l "    variable_1 : $slew ;"
         lappend l "    variable_2 : total_output_net_capacitance ;"
         lappend l "    index_1 (\"[join [lmap x $slews {fmt $x}] {, }]\") ;"
         lappend l "    index_2 (\"[join [lmap x $loads {fmt $x}] {, }]\") ;"

@@ -101,6 +101,30 @@ test lib-6b {a tie result without its leakage fails} -body {
     write_lib tie_leak $r
 } -returnCodes error -match glob -result "*zoted__tiehi has no leakage*"
 
+test lib-4a {the power template names the input slew as OpenSTA's power model wants it} -body {
+    set g [zoted::lib::group [zoted::lib::text $lib] power_lut_template energy_tmpl]
+    list [regexp {variable_1 : input_transition_time ;} $g] [regexp {variable_2 : total_output_net_capacitance ;} $g]
+} -result {1 1}
+
+# OpenSTA's power report on a one-inverter netlist: it aborts (STA-0226) on
+# a power table whose axes its model does not take.
+test lib-4b {OpenSTA reports the power of a netlist of the written lib} -setup {
+    set netlist [file join $work one_inv.v]
+    set fd [open $netlist w]
+    puts $fd "module one_inv (input a, output y);\n  zoted__inv_4 u1 (.A(a), .Y(y));\nendmodule"
+    close $fd
+    set script [file join $work one_inv_power.tcl]
+    set fd [open $script w]
+    puts $fd "read_liberty {$lib}\nread_verilog {$netlist}\nlink_design one_inv"
+    puts $fd "create_clock -name c -period 1000\nset_input_transition 8 \[all_inputs\]\nset_load 0.004 \[all_outputs\]"
+    puts $fd "set_power_activity -input -activity 0.1\nreport_power"
+    close $fd
+} -body {
+    if {[auto_execok sta] eq ""} { error "sta (OpenSTA) is not on PATH" }
+    set rc [catch {exec sta -no_init -exit $script 2>@1} out]
+    list $rc [regexp {STA-0226|unsupported table axes} $out] [regexp {\yTotal\y} $out]
+} -result {0 0 1}
+
 # --- worst, capacitance and leakage --------------------------------------
 
 test lib-7 {worst returns the larger in both orders} -body {
