@@ -50,12 +50,20 @@ failed stands in `signoff/pending`; it is not a sign-off.
 | reports/ | short reports, each naming the run that made it |
 | docs/ | the project's review table |
 
-Cells today: `zoted__inv_4` (inverter, drive 4; nfet_01v8_lvt 0.42/0.15 and
-pfet_01v8 0.65/0.15 per unit, see reports/inv_sizing.md), `zoted__clkbuf_8`
-(clock buffer: one first-stage finger and eight output fingers, nfet_01v8_lvt
-0.42/0.15 and pfet_01v8 2.1/0.15 each, sized for equal output slews, see
-reports/clkbuf_sizing.md) and `zoted__tap` (n-tap to VPWR, p-tap to VGND;
-the library's only well tie).
+## Cells
+
+| cell | function | devices | sizing |
+|---|---|---|---|
+| `zoted__inv_4` | Y = !A | 4 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 0.65/0.15 | reports/inv_sizing.md |
+| `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
+| `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
+| `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
+| `zoted__tap` | n-tap to VPWR, p-tap to VGND | the library's only well tie | |
+| `zoted__fill1`, `zoted__fill2` | rails and n-well, one and two sites | | |
+
+Every implant of a row cell stops 0.19 um short of the rails, so that rows
+which share a rail never meet implant to implant, whatever the cells on
+either side.
 
 ## Updating committed views
 

@@ -13,16 +13,17 @@ for configured rows whose bench does not exist yet.
 
 Summary: 2 covered (L1, the tapcell note), 3 partly (O1, B1, B5), 11 open.
 Most findings concern the TDTB, its margin bench, sizing, the block and the
-slice. None of these is built yet: today the library holds only
-zoted__inv_4 and zoted__tap.
+slice. The library holds zoted__inv_4, zoted__clkbuf_8, zoted__tiehi,
+zoted__tielo, zoted__fill1, zoted__fill2 and zoted__tap, and the routed
+block ted_reg8 uses all of them; the TDTB and its bench are not built.
 
 | id | finding (design review) | status | covered by, or kept open by |
 |---|---|---|---|
-| O1 | slice wells float under row = false; per-cell DRC needs a tap on a non-kit site | partly | Per cell: `library.tap = "zoted__tap"` is set in the configuration, and signoff's drc check places each row cell between taps on every `make signoff` (CI). tests/test_template.tcl tpl-9, tpl-10 and tests/test_lu_rule.tcl hold the tap pitch to LU.2/LU.3. Slice: open, `plan:cell:zoted__slice8`. |
+| O1 | slice wells float under row = false; per-cell DRC needs a tap on a non-kit site | partly | Per cell: `library.tap = "zoted__tap"` is set in the configuration, and signoff's drc check places each row cell between taps on every `make signoff` (CI). tests/test_template.tcl tpl-9, tpl-10 and tests/test_lu_rule.tcl hold the tap pitch to LU.2/LU.3. In a block: signoff's routed check passes on ted_reg8, whose taps OpenROAD placed with zoted__tap (Magic's LU rules and LVS with the wells on their rails). Slice: open, `plan:cell:zoted__slice8`. |
 | O2 | `n1_lvt` may fail no row at 0.5 V | open | `plan:fault:n1_lvt`, `plan:cell:zoted__tdtb_1`. The hot quiet-window row (tdtb_false_errors_hot, tt 100 C) is configured but has no bench yet (`zoted:spec:tdtb_false_errors_hot`). |
 | O3 | K cannot be probed under a layout fault | open | `plan:cell:zoted__tdtb_1` (K and RP labels); the faults check runs once `plan:fault:*` exist. |
 | O4 | 99.9 % sizing vs all 200 CI samples | open | Same as B4: `plan:flow:sizing_acceptance`. |
-| O5 | real D slew and CLK-to-CLKD offset not in the bench | open | `plan:bench:tdtb_margin`, `plan:char:d_max_transition`, `plan:flow:clkd_offset`, `plan:block:ted_reg8`. tdtb_window_margin is configured at tt and ss (`zoted:spec:tdtb_window_margin`). |
+| O5 | real D slew and CLK-to-CLKD offset not in the bench | open | The routed block exists (block/, `make block`; ted_reg8 with zoted__clkbuf_8 on the clock, signoff's routed check passes in CI), but it holds no zoted__tdtb_1 and no DLY4 chain yet, so there is no CLK-to-CLKD offset to time: `plan:block:ted_reg8_latches`, `plan:block:ted_reg8_clkd`, `plan:flow:clkd_offset`. D's slew in the bench: `plan:bench:tdtb_margin`, `plan:char:d_max_transition`. tdtb_window_margin is configured at tt and ss (`zoted:spec:tdtb_window_margin`). |
 | L1 | own rows keyed `zoted:todo:` break every run | covered | signoff/pending holds no `zoted:todo` row; the project's own rows are `plan:` rows, and CI's `make signoff` reads the file with them (a clean-clone CI run on this date ended SIGNOFF OPEN). |
 | L2 | one absolute period serves corners 150x apart | open | `plan:bench:tdtb_margin` (measure t_CLK->CLKD and PULSE, then place the period and D edges). |
 | L3 | D at CLKD's edge is a race; a guard band is needed | open | `plan:bench:tdtb_margin`, `plan:row:tdtb_swing` (no row yet for the clean-level requirement inside the band). |
@@ -32,5 +33,5 @@ zoted__inv_4 and zoted__tap.
 | B2 | faults aimed at 200-sample rows overrun CI | open | `plan:fault:n1_lvt`, `plan:fault:keeper_tg_removed`, `plan:fault:d_clk_swapped`, `plan:row:tdtb_nominal_cold`. |
 | B3 | 1000 samples per sizing step overruns a session | open | `plan:flow:sizing`. |
 | B4 | accept on CI's own seeds, zero failures in 1000 | open | `plan:flow:sizing_acceptance`. |
-| B5 | characterisation serial; TDTB tables take too long | partly | `make lib` runs one ngspice session per cell and corner, in parallel, with a bounded step count (on this date: 4 sessions, 57 s wall time on 8 jobs); each session's time is logged to build/char/times.txt and the wall time is printed against the 15-minute budget. TDTB tables: `plan:char:tdtb_setup_hold`, `plan:char:tdtb_latch_arcs`. |
-| tapcell | `tapcell -distance` must stay below 15 um, not 30 | covered | tests/test_template.tcl tpl-9: the distance is half the even tap pitch (14.72 um) and below 15 um. tpl-10: 65 sites keep LU and 66 do not. tests/test_lu_rule.tcl: 15.0 um is read from the kit. OpenROAD's own tap placement is not run yet: `plan:flow:block`, `plan:block:ted_reg8`. It will be checked by signoff's routed DRC, which runs Magic's full style, where LU.2 and LU.3 live. |
+| B5 | characterisation serial; TDTB tables take too long | partly | `make lib` runs one ngspice session per cell and corner, in parallel, with a bounded step count (14 sessions for 7 cells at tt and ss, 84 s of wall time on 8 jobs in a `make views` run at commit 5ae4c15); each session's time is logged to build/char/times.txt and the wall time is printed against the 15-minute budget. TDTB tables: `plan:char:tdtb_setup_hold`, `plan:char:tdtb_latch_arcs`. |
+| tapcell | `tapcell -distance` must stay below 15 um, not 30 | covered | block/tapcell.tcl gives OpenROAD `tapcell -distance` from the template (14.72 um, half the even tap pitch), and block/flow.tcl refuses a distance at or past the LU rule read from the kit: tests/test_block.tcl (the template's distance, lu_um + 0.01 and lu_um refused, taps at whole multiples of the distance). signoff's routed check runs Magic's full DRC (LU.2 and LU.3) and KLayout's deck on the routed ted_reg8 in every CI run, and passes. tests/test_template.tcl tpl-9, tpl-10 and tests/test_lu_rule.tcl hold the pitch and the 15.0 um rule. |
