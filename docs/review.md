@@ -33,5 +33,5 @@ block ted_reg8 uses all of them; the TDTB and its bench are not built.
 | B2 | faults aimed at 200-sample rows overrun CI | open | `plan:fault:n1_lvt`, `plan:fault:keeper_tg_removed`, `plan:fault:d_clk_swapped`, `plan:row:tdtb_nominal_cold`. |
 | B3 | 1000 samples per sizing step overruns a session | open | `plan:flow:sizing`. |
 | B4 | accept on CI's own seeds, zero failures in 1000 | open | `plan:flow:sizing_acceptance`. |
-| B5 | characterisation serial; TDTB tables take too long | partly | `make lib` runs one ngspice session per cell and corner, in parallel, with a bounded step count (14 sessions for 7 cells at tt and ss, 84 s of wall time on 8 jobs in a `make views` run at commit 5ae4c15); each session's time is logged to build/char/times.txt and the wall time is printed against the 15-minute budget. TDTB tables: `plan:char:tdtb_setup_hold`, `plan:char:tdtb_latch_arcs`. |
+| B5 | characterisation serial; TDTB tables take too long | partly | `make lib` runs one ngspice session per cell and corner, in parallel, with a bounded step count (14 sessions for 7 cells at tt and ss, 89 s of wall time on 8 jobs in the clean-clone CI run of commit c7a0524); each session's time is logged to build/char/times.txt and the wall time is printed against the 15-minute budget. TDTB tables: `plan:char:tdtb_setup_hold`, `plan:char:tdtb_latch_arcs`. |
 | tapcell | `tapcell -distance` must stay below 15 um, not 30 | covered | block/tapcell.tcl gives OpenROAD `tapcell -distance` from the template (14.72 um, half the even tap pitch), and block/flow.tcl refuses a distance at or past the LU rule read from the kit: tests/test_block.tcl (the template's distance, lu_um + 0.01 and lu_um refused, taps at whole multiples of the distance). signoff's routed check runs Magic's full DRC (LU.2 and LU.3) and KLayout's deck on the routed ted_reg8 in every CI run, and passes. tests/test_template.tcl tpl-9, tpl-10 and tests/test_lu_rule.tcl hold the pitch and the 15.0 um rule. |
