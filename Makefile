@@ -1,13 +1,4 @@
-# zoted -- SKY130 standard cells for 0.5 V.  Every view is built from source
-# into build/; committed copies (LEF, Liberty, Verilog) are refreshed by
-# `make update` and compared with the rebuilt ones by signoff's [[rebuilt]].
-#
-#   make all       build every view and run signoff (the main job)
-#   make test      the unit tests (last line: 'N passed, N failed')
-#   make views     layout, LEF, extraction, Liberty and Verilog only
-#   make block     the placed and routed block ted_reg8 (build/block/)
-#   make update    copy the rebuilt LEF, Liberty and Verilog over the committed ones
-#   make limits    copy the specification's limits file (shared) into signoff/
+# zoted library build
 
 SHELL    := /bin/bash
 ifndef PDK_ROOT
@@ -34,12 +25,12 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views layout extract lib verilog signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
 
-views: layout extract lib verilog
+views: layout extract ring lib verilog
 
 template:
 	tclsh tech/template.tcl
@@ -59,8 +50,12 @@ extract: layout
 	@mkdir -p build/log
 	signoff extract $(CONFIG) $(CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
 
+# Ring oscillator at every corner: the slew index of the Liberty.
+ring: extract
+	tclsh benches/ring5.tcl
+
 # Liberty at every corner: one ngspice session a cell and corner, in parallel.
-lib: extract
+lib: ring
 	tclsh char/characterise.tcl
 
 verilog: lib

@@ -15,6 +15,7 @@
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root spice ngspice.tcl]
+source [file join $root char setup.tcl]
 
 namespace eval cmp {
     variable root $::root
@@ -24,9 +25,9 @@ namespace eval cmp {
     variable zoted zoted__inv_4
     variable kit sky130_fd_sc_hd__inv_4
     variable corners {tt ss}
-    # The table point: the middle slew (20-80 %, seconds) of each corner's
-    # index (char/setup.tcl) and the middle load, 0.016 pF.
-    variable slew {tt 32e-9 ss 3200e-9}
+    # The table point: the middle slew of each corner's index and the
+    # middle load, 0.016 pF.
+    variable slew {}
     variable load_pf 0.016
     variable figures {cell_rise cell_fall rise_tr fall_tr}
     variable names {cell_rise "cell_rise" cell_fall "cell_fall" rise_tr "rise_transition" fall_tr "fall_transition"}
@@ -41,9 +42,19 @@ proc cmp::netlist {cell} {
     return $path
 }
 
+# The middle slew of a corner's index, in seconds
+proc cmp::table_slew {corner} {
+    variable slew
+    if {![dict exists $slew $corner]} {
+        set slews [dict get [zoted::char::corner_index $corner] slew]
+        dict set slew $corner [expr {[lindex $slews [expr {[llength $slews] / 2}]] * 1e-9}]
+    }
+    return [dict get $slew $corner]
+}
+
 proc cmp::session {corner} {
     variable root; variable bench; variable slew; variable zoted; variable kit
-    if {![dict exists $slew $corner]} { error "compare: no table slew for corner '$corner'" }
+    table_slew $corner
     set fd [open $bench]; set body [read $fd]; close $fd
     set body [string map [list @ZOTED@ [netlist $zoted] @HD@ [netlist $kit] \
                               @SLEW@ [dict get $slew $corner]] $body]
@@ -120,6 +131,7 @@ proc cmp::ns1 {seconds} { return [format %.1f [expr {$seconds * 1e9}]] }
 
 proc cmp::write_report {results command started} {
     variable report; variable zoted; variable kit; variable corners; variable slew
+    foreach corner $corners { table_slew $corner }
     variable load_pf; variable figures; variable names; variable root
     set L {}
     lappend L "# zoted__inv_4 against sky130_fd_sc_hd__inv_4" ""

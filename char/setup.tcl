@@ -4,10 +4,13 @@
 # (a constant output) or physical (no signal pin: taps and fills, which
 # Liberty lists with their area and supply pins only).
 #
-# Slews are 20-80 % times of the input ramp (ns) and loads are pF.  ss sits
-# about 100x slower than tt at 0.5 V (reports/inv_sizing.md).  tprobe_ns is
-# the stop time of the first, generous run in each session, which measures
-# the slowest delay; every later window is derived from it.
+# Loads are pF.  The slews (20-80 % times of the input ramp, ns) come from
+# the ring oscillator's run of the same corner (benches/ring5.tcl, make
+# ring).  tprobe_ns is the stop time of the first, generous run in each
+# session, which measures the slowest delay; every later window is derived
+# from it.
+
+source [file join [file dirname [file normalize [info script]]] .. benches ring5.tcl]
 
 namespace eval zoted::char {
     variable cells [dict create \
@@ -20,8 +23,8 @@ namespace eval zoted::char {
         zoted__fill2 {kind physical} \
     ]
     variable index [dict create \
-        tt {slew {2 8 32 128 512}         load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \
-        ss {slew {200 800 3200 12800 51200} load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e6} \
+        tt {load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \
+        ss {load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e6} \
     ]
     # Thresholds (percent of vdd): delay at 50 %, slew from 20 to 80 %.
     variable thresholds {delay 50 slew_low 20 slew_high 80}
@@ -35,8 +38,14 @@ proc zoted::char::cell_info {cell} {
     return [dict get $cells $cell]
 }
 
+# A corner's index; its slews from the ring's result unless the entry
+# names its own.
 proc zoted::char::corner_index {corner} {
     variable index
     if {![dict exists $index $corner]} { error "char: no index points for corner '$corner' in char/setup.tcl" }
-    return [dict get $index $corner]
+    set entry [dict get $index $corner]
+    if {![dict exists $entry slew]} {
+        dict set entry slew [dict get [ring::load $corner] slew_index]
+    }
+    return $entry
 }

@@ -1,7 +1,7 @@
 # test_char.tcl -- tests of char/char_one.tcl, the characteriser's
 # arithmetic (zoted::char::tables on values written by hand for a 2x2 grid),
 # and the one check of its figures against a second simulation: the
-# committed tt Liberty's cell_fall of zoted__inv_4 at slew 32 ns, load
+# committed tt Liberty's cell_fall of zoted__inv_4 at the middle slew of its index, load
 # 0.016 pF against one ngspice transient of this test's own (build/test/char/).
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -260,18 +260,26 @@ test char-31 {a tie run without its level fails} -body {
 
 # One transient of this test's own on the extracted inverter (a copy in
 # tests/fixtures/), at tt, 0.5 V: an ideal linear input ramp with a 20-80 %
-# time of 32 ns (0-100 % in 32/0.6 ns), rising at 10 ns and falling at
+# time of the lib's middle index slew, rising at 10 ns and falling at
 # 600 ns, 0.016 pF on Y, a fixed 20 ps step.  Delays from the 50 % crossings
-# of the waveform, in Tcl; against the committed lib at slew 32 ns, load
+# of the waveform, in Tcl; against the committed lib at that slew, load
 # 0.016 pF (row 2, col 2 of the 5x5 tables).
 set netlist [file join $fixtures zoted__inv_4.spice]
 set libtt [file join $root lib zoted__tt_025C_0v50.lib]
+
+# The middle slew of the committed tt lib's index (ns)
+proc middle_slew {} {
+    set g [zoted::lib::group [zoted::lib::text $::libtt] lu_table_template delay_tmpl]
+    if {![regexp {index_1 \("([^"]*)"\)} $g -> index]} { error "no index_1 in $::libtt" }
+    set slews [lmap x [split $index ,] { string trim $x }]
+    return [lindex $slews [expr {[llength $slews] / 2}]]
+}
 
 proc second_simulation {} {
     global netlist work
     set vdd [dict get [zoted::spice::corner tt] vdd]
     set half [expr {$vdd / 2.0}]
-    set tramp [expr {32e-9 / 0.6}]
+    set tramp [expr {[middle_slew] * 1e-9 / 0.6}]
     set ta 10e-9
     set tb 600e-9
     set b ""
@@ -300,7 +308,7 @@ test char-sim-0 {the fixture's inverter has the ports in the order the deck uses
     zoted::char::ports $netlist zoted__inv_4
 } -result {A Y VPWR VGND}
 
-test char-sim-1 {cell_fall at slew 32 ns, 0.016 pF: the committed lib agrees with a second simulation within 5 %} -body {
+test char-sim-1 {cell_fall at the middle slew, 0.016 pF: the committed lib agrees with a second simulation within 5 %} -body {
     set v [second_simulation]
     set fall [expr {([dict get $v tout_fall] - [dict get $v tin_rise]) * 1e9}]
     set rise [expr {([dict get $v tout_rise] - [dict get $v tin_fall]) * 1e9}]

@@ -33,7 +33,12 @@ test window-3 {either delay just past the other decides, in both orders} -body {
          [near [window_of $tramp $scale 600e-9 [expr {$scaled * 0.999}]] [expr {3 * $tramp + 12 * $scaled}]]
 } -result {1 1}
 
-test window-4 {the deck probes the smallest load before the first point} -body {
+test window-4 {the deck probes the smallest load before the first point} -setup {
+    set saved_index $zoted::char::index
+    dict set zoted::char::index tt slew {2 8 32 128 512}
+} -cleanup {
+    set zoted::char::index $saved_index
+} -body {
     lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
     set a [string first "alterparam cload=0.001p" $body]
     set b [string first "meas tran probemin_a0_out1" $body]

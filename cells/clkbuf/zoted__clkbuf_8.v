@@ -13,7 +13,7 @@ module zoted__clkbuf_8 (
 );
     assign X = A;
     specify
-        (A => X) = (258.6, 258.4);
+        (A => X) = (288.6, 284.6);
     endspecify
 endmodule
 `endcelldefine

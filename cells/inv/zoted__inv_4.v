@@ -13,7 +13,7 @@ module zoted__inv_4 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (61.16, 52.94);
+        (A => Y) = (87.23, 82.97);
     endspecify
 endmodule
 `endcelldefine
