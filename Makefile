@@ -18,10 +18,11 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
-FUNCS    := inv clkbuf tap fill tie
-CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
+FUNCS    := inv clkbuf xor2 tap fill tie
+CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__clkbuf_8 := clkbuf
+CELLDIR_zoted__xor2_2 := xor2
 CELLDIR_zoted__tap   := tap
 CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill

@@ -13,6 +13,7 @@ namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb inputs A output Y function {!A}} \
         zoted__clkbuf_8 {kind comb inputs A output X function {A}} \
+        zoted__xor2_2 {kind comb inputs {A B} output X function {A^B}} \
         zoted__tiehi {kind tie output HI function 1} \
         zoted__tielo {kind tie output LO function 0} \
         zoted__tap   {kind physical} \
