@@ -229,14 +229,14 @@ proc xor2_sizing::drawn {path} {
         if {![dict exists $found $role] || [llength [lsort -unique -real [dict get $found $role]]] != 1} {
             error "xor2 sizing: $path has no single width for $role"
         }
-        set w($role) [lindex [dict get $found $role] 0]
+        set width($role) [lindex [dict get $found $role] 0]
     }
     if {$outn != $fingers} { error "xor2 sizing: $path has $outn output pull-downs, not $fingers" }
-    set si [expr {$w(invn) / 0.42}]
-    if {abs($w(invp) - 0.65 * $si) > 1e-6} {
-        error "xor2 sizing: $path has input inverters of $w(invn)/$w(invp), not a multiple of the unit 0.42/0.65"
+    set si [expr {$width(invn) / 0.42}]
+    if {abs($width(invp) - 0.65 * $si) > 1e-6} {
+        error "xor2 sizing: $path has input inverters of $width(invn)/$width(invp), not a multiple of the unit 0.42/0.65"
     }
-    return [dict create si [format %g $si] wnc $w(core_n) wpd $w(core_pd) wpx $w(core_px) wno $w(outn) wpo $w(outp)]
+    return [dict create si [format %g $si] wnc $width(core_n) wpd $width(core_pd) wpx $width(core_px) wno $width(outn) wpo $width(outp)]
 }
 
 # ---- the parent: sessions in parallel ------------------------------------
@@ -316,12 +316,12 @@ proc xor2_sizing::write_report {sessions command started} {
     lappend L "when A pulls Y down directly through the core, and ends when BN falls and the core pulls Y up through the"
     lappend L "pull-ups on BN and AN. On a falling D the pulse starts only after AN rises and the core pulls Y down"
     lappend L "through AN.B, and ends when B pulls Y up directly through the pull-ups on A and B. The inverted copies"
-    lappend L "thus lengthen the rising-D pulse at its end and shorten the falling-D pulse at its start, so the rising-D"
-    lappend L "pulse is the longer by about two input-inverter delays (B's fall and A's rise) unless the core makes up"
-    lappend L "for them. The sweep looks for the sizes that do. A wide pull-up on AN and BN (wpx) ends the rising-D"
-    lappend L "pulse sooner, and the pull-ups on A and B are kept at the kit's narrowest, $wpd um, so that B ends the"
-    lappend L "falling-D pulse late. The sweep also varies the input inverters, the core pull-downs (wnc) and the output"
-    lappend L "pull-ups (wpo, each of the $fingers fingers; the output pull-downs are $wno um)."
+    lappend L "thus lengthen the rising-D pulse at its end and shorten the falling-D pulse at its start: left to"
+    lappend L "itself, the rising-D pulse is the longer by up to two input-inverter delays (B's fall and A's rise)."
+    lappend L "The core can make up for them. A wide pull-up on AN and BN (wpx) ends the rising-D pulse sooner, and the"
+    lappend L "pull-ups on A and B are kept at the kit's narrowest, $wpd um, so that B ends the falling-D pulse late. The"
+    lappend L "sweep also varies the input inverters, the core pull-downs (wnc) and the output pull-ups (wpo, each of the"
+    lappend L "$fingers fingers; the output pull-downs are $wno um)."
     lappend L ""
 
     # The paths at the smallest point
@@ -336,6 +336,18 @@ proc xor2_sizing::write_report {sessions command started} {
     lappend L [format "At the smallest point of the grid (unit input inverters, wnc %s um, wpx %s um, wpo %s um) the two" $bwnc $bwpx $bwpo]
     lappend L "widths and the two inverter delays (input at 50 % to output at 50 %) are:" ""
     lappend L [join $rows \n] ""
+    set short 0
+    foreach c $corners {
+        set q [point $results $c $base]
+        if {[dict get $q width_rise] - [dict get $q width_fall] < [dict get $q inv_b_fall] + [dict get $q inv_a_rise]} { incr short }
+    }
+    if {$short == [llength $corners]} {
+        lappend L "The difference is smaller than the two delays at every corner, so even there the core makes up for"
+        lappend L "part of them."
+    } else {
+        lappend L "The difference reaches the two delays at [expr {[llength $corners] - $short}] of [llength $corners] corners."
+    }
+    lappend L ""
 
     lappend L "## Bench" ""
     lappend L "An ideal ramp drives a copy of zoted__inv_4 (four fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 0.65/0.15),"
@@ -406,6 +418,10 @@ proc xor2_sizing::write_report {sessions command started} {
     set spread [lmap c $corners {format %.3f [ratio [point $results $c $chosen]]}]
     lappend L "The two corners pull the ratio apart ([join $spread { and }]), so no point of the grid brings both to 1;"
     lappend L "the chosen one splits the difference."
+    set q [point $results $tt $chosen]
+    lappend L [format "The bench's own generator is not quite even either: at %s tau is %s ns on a rising D and %s ns on a" \
+        $tt [ns [dict get $q tau_rise]] [ns [dict get $q tau_fall]]]
+    lappend L [format "falling one (%.3f), part of the ratio above." [expr {[dict get $q tau_rise] / [dict get $q tau_fall]}]]
 
     set d [drawn $cdl]
     set agree [expr {abs([dict get $d si] - $csi) < 1e-6 && abs([dict get $d wnc] - $cwnc) < 1e-6 &&
