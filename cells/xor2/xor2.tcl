@@ -48,7 +48,8 @@ proc xor2::vwire {layer x y1 y2 {h 0.085}} {
 # the pull-ups are B|AN from Y to M and A|BN from M to VPWR.
 #
 # Gap rows: li1 on track rows 6 and 7.  met1 carries A (row 6), B (row 7),
-# M above the pull-ups and Y below the gap, where li1 would cross.
+# M across the pull-ups (row 9) and Y across the pull-downs (row 3), where
+# li1 would cross.
 proc xor2::draw {} {
     variable l; variable wn_in; variable wp_in; variable wn_core; variable wp_direct
     variable wp_inv; variable wn_out; variable wp_out; variable sites
@@ -128,7 +129,7 @@ proc xor2::draw {} {
     vwire locali $xj $r6 $yj
     zl::rect locali [expr {$gan + 0.22 - 0.085}] [expr {$r7 + 0.085 + 0.185}] [expr {$mid - 0.48 + 0.085}] [expr {$yj + 0.085}]
 
-    # M: the pull-ups' middle node on met1 above the join
+    # M: the pull-ups' middle node on met1 across them
     set ym [zoted::track_y 9]
     vwire locali $mid $yp_direct [expr {$ym + 0.17}]
     foreach x [list [expr {$gan - 0.22}] $mid [expr {$gbn + 0.22}]] { via $x $ym }

@@ -56,6 +56,7 @@ failed stands in `signoff/pending`; it is not a sign-off.
 |---|---|---|---|
 | `zoted__inv_4` | Y = !A | 4 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 0.65/0.15 | reports/inv_sizing.md |
 | `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
+| `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
 | `zoted__tap` | n-tap to VPWR, p-tap to VGND | the library's only well tie | |
