@@ -1,8 +1,9 @@
 // ted_reg8, Release 1 block
-module ted_reg8 (clk, d, q_n, clkd, id);
+module ted_reg8 (clk, d, q_n, parity, clkd, id);
     input clk;
     input [7:0] d;
     output [7:0] q_n;
+    output parity;
     output clkd;
     output [1:0] id;
 
@@ -14,6 +15,17 @@ module ted_reg8 (clk, d, q_n, clkd, id);
     zoted__inv_4 drive_5 (.A(d[5]), .Y(q_n[5]));
     zoted__inv_4 drive_6 (.A(d[6]), .Y(q_n[6]));
     zoted__inv_4 drive_7 (.A(d[7]), .Y(q_n[7]));
+
+    // Parity of the outputs, a tree of three levels
+    wire [3:0] pair;
+    wire [1:0] quad;
+    zoted__xor2_2 parity_0 (.A(q_n[0]), .B(q_n[1]), .X(pair[0]));
+    zoted__xor2_2 parity_1 (.A(q_n[2]), .B(q_n[3]), .X(pair[1]));
+    zoted__xor2_2 parity_2 (.A(q_n[4]), .B(q_n[5]), .X(pair[2]));
+    zoted__xor2_2 parity_3 (.A(q_n[6]), .B(q_n[7]), .X(pair[3]));
+    zoted__xor2_2 parity_4 (.A(pair[0]), .B(pair[1]), .X(quad[0]));
+    zoted__xor2_2 parity_5 (.A(pair[2]), .B(pair[3]), .X(quad[1]));
+    zoted__xor2_2 parity_6 (.A(quad[0]), .B(quad[1]), .X(parity));
 
     zoted__clkbuf_8 clock_buffer (.A(clk), .X(clkd));
 

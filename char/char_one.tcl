@@ -94,8 +94,7 @@ proc zoted::char::arcs {info} {
 
 # The deck's body for a combinational cell: one copy of the cell for each
 # arc, each with its own supply, input source and load, so that one
-# transient a grid point serves every arc; one more copy for each input
-# state holds the inputs still for leakage.
+# transient a grid point serves every arc.
 proc zoted::char::deck {cell corner netlist} {
     variable steps
     set info [cell_info $cell]
@@ -141,24 +140,7 @@ proc zoted::char::deck {cell corner netlist} {
             leak_hi [leak_name [dict merge $side [list $pin 1]]]]
         incr k
     }
-    set states {}
-    for {set s 0} {$s < (1 << [llength $inputs])} {incr s} {
-        set levels [state $inputs $s]
-        set name [leak_name $levels]
-        set map [dict create $out y$name VPWR v$name VGND 0]
-        dict for {pin v} $levels { dict set map $pin [expr {$v ? "vhigh" : "0"}] }
-        append b "v$name v$name 0 $vdd\n"
-        append b [instance x$name $cell $ports $map]\n
-        lappend states $name
-    }
-    dict set meta states $states
-
-    # Leakage of every state
     append b ".control\n"
-    append b "op\n"
-    foreach name $states {
-        append b "let $name = -i(v$name)*$vdd\necho \"$name = \$&$name\"\n"
-    }
 
     # Probe the slowest delay at the smallest slew and largest load
     set tp [expr {[dict get $idx tprobe_ns] * 1e-9}]
@@ -223,6 +205,36 @@ proc zoted::char::deck {cell corner netlist} {
 proc zoted::char::point_window {tramp scale} {
     set scaled "\$dmax*$scale"
     return "[expr {3 * $tramp}] + 12*(($scaled + \$dmin)/2 + abs($scaled - \$dmin)/2)"
+}
+
+# The leakage deck of a combinational cell: one copy of the cell for each
+# input state, its inputs held at the rails, in an operating point of its
+# own (in the arcs' deck these copies would cost every transient).
+proc zoted::char::leak_deck {cell corner netlist} {
+    set info [cell_info $cell]
+    set inputs [dict get $info inputs]
+    set out [dict get $info output]
+    set vdd [dict get [zoted::spice::corner $corner] vdd]
+    set ports [ports $netlist $cell]
+    set b ""
+    append b ".include \"$netlist\"\n"
+    append b "vhigh vhigh 0 $vdd\n"
+    set states {}
+    for {set s 0} {$s < (1 << [llength $inputs])} {incr s} {
+        set levels [state $inputs $s]
+        set name [leak_name $levels]
+        set map [dict create $out y$name VPWR v$name VGND 0]
+        dict for {pin v} $levels { dict set map $pin [expr {$v ? "vhigh" : "0"}] }
+        append b "v$name v$name 0 $vdd\n"
+        append b [instance x$name $cell $ports $map]\n
+        lappend states $name
+    }
+    append b ".control\nop\n"
+    foreach name $states {
+        append b "let $name = -i(v$name)*$vdd\necho \"$name = \$&$name\"\n"
+    }
+    append b ".endc\n"
+    return $b
 }
 
 # The window of one transient from an expression W (s): the times are kept
@@ -406,9 +418,11 @@ proc zoted::char::one {cell corner} {
     set netlist [file join $root build extracted $cell.spice]
     switch -- [dict get $info kind] {
         comb {
+            set leak [zoted::spice::run [file join $folder ${cell}_leak] ${cell}_leak $corner [leak_deck $cell $corner $netlist]]
             lassign [deck $cell $corner $netlist] body meta
             set text [zoted::spice::run [file join $folder $cell] $cell $corner $body]
-            set result [dict merge $result [combine [zoted::spice::values $text] $meta [dict get $info inputs]]]
+            set values [dict merge [zoted::spice::values $leak] [zoted::spice::values $text]]
+            set result [dict merge $result [combine $values $meta [dict get $info inputs]]]
         }
         tie {
             set text [zoted::spice::run [file join $folder $cell] $cell $corner [tie_deck $cell $corner $netlist]]

@@ -14,8 +14,8 @@ module zoted__xor2_2 (
 );
     assign X = A^B;
     specify
-        (A => X) = (232.4, 506.8);
-        (B => X) = (242.4, 431.4);
+        (A => X) = (258.5, 530.4);
+        (B => X) = (268.6, 453.1);
     endspecify
 endmodule
 `endcelldefine
