@@ -18,10 +18,11 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
-FUNCS    := inv clkbuf tap fill tie
-CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
+FUNCS    := inv clkbuf dly tap fill tie
+CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__dly4 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__clkbuf_8 := clkbuf
+CELLDIR_zoted__dly4 := dly
 CELLDIR_zoted__tap   := tap
 CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill
@@ -45,9 +46,11 @@ template:
 	tclsh tech/template.tcl
 
 # Layout: one Magic run a function; it writes build/gds/CELL.gds and build/lef/CELL.lef.
+# A function's script is cells/FUNC/FUNC.tcl unless SCRIPT_FUNC names another.
+SCRIPT_dly := cells/dly/dly4.tcl
 layout: $(FUNCS:%=build/stamp/layout_%)
 define layout_rule
-build/stamp/layout_$(1): cells/$(1)/$(1).tcl layout/zoted.tcl layout/run.tcl tech/template.tcl tech/read_lu_rule.tcl
+build/stamp/layout_$(1): $(or $(SCRIPT_$(1)),cells/$(1)/$(1).tcl) layout/zoted.tcl layout/run.tcl tech/template.tcl tech/read_lu_rule.tcl
 	@mkdir -p build/stamp build/log
 	ZOTED_SCRIPT=$$< $$(MAGIC) layout/run.tcl > build/log/layout_$(1).log 2>&1 || { tail -20 build/log/layout_$(1).log; exit 1; }
 	touch $$@

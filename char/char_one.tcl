@@ -116,7 +116,8 @@ proc zoted::char::deck {cell corner netlist} {
     # Sources, the cell copies and their loads
     set b ""
     append b ".include \"$netlist\"\n"
-    append b ".param slew=$smin cload=${cmax}p win=[dict get $idx tprobe_ns]n\n"
+    set probe [probe_ns $cell $corner]
+    append b ".param slew=$smin cload=${cmax}p win=${probe}n\n"
     append b ".param tramp={slew*1n/0.6} t1={win/10} t2={t1+win}\n"
     append b "vhigh vhigh 0 $vdd\n"
     set meta [dict create slews $slews loads $loads vdd $vdd out $out arcs {}]
@@ -161,7 +162,7 @@ proc zoted::char::deck {cell corner netlist} {
     }
 
     # Probe the slowest delay at the smallest slew and largest load
-    set tp [expr {[dict get $idx tprobe_ns] * 1e-9}]
+    set tp [expr {$probe * 1e-9}]
     append b [window $tp $steps]
     append b "tran \$tstep \$tstop 0 \$tstep\n"
     append b "let dmax = 0\n"

@@ -7,12 +7,16 @@
 # Slews are 20-80 % times of the input ramp (ns) and loads are pF.  ss sits
 # about 100x slower than tt at 0.5 V (reports/inv_sizing.md).  tprobe_ns is
 # the stop time of the first, generous run in each session, which measures
-# the slowest delay; every later window is derived from it.
+# the slowest delay; every later window is derived from it.  A cell may
+# give its own tprobe_ns for each corner, read through probe_ns: the hvt
+# pull-ups of zoted__dly4 at the largest load take about 60 us at tt and
+# 0.2 s at ss -40 C.
 
 namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb inputs A output Y function {!A}} \
         zoted__clkbuf_8 {kind comb inputs A output X function {A}} \
+        zoted__dly4 {kind comb inputs A output X function {A} tprobe_ns {tt 1e6 ss 3e9}} \
         zoted__tiehi {kind tie output HI function 1} \
         zoted__tielo {kind tie output LO function 0} \
         zoted__tap   {kind physical} \
@@ -39,4 +43,24 @@ proc zoted::char::corner_index {corner} {
     variable index
     if {![dict exists $index $corner]} { error "char: no index points for corner '$corner' in char/setup.tcl" }
     return [dict get $index $corner]
+}
+
+# The probe window (ns) of CELL at CORNER: the cell's own, else the corner's.
+proc zoted::char::probe_ns {cell corner} {
+    set info [cell_info $cell]
+    if {[dict exists $info tprobe_ns]} {
+        set own [dict get $info tprobe_ns]
+        if {[catch {dict size $own}]} { error "char: tprobe_ns of $cell in char/setup.tcl is no corner list: '$own'" }
+    }
+    if {[info exists own] && [dict exists $own $corner]} {
+        set value [dict get $own $corner]
+        set from "$cell at $corner"
+    } else {
+        set value [dict get [corner_index $corner] tprobe_ns]
+        set from "corner $corner"
+    }
+    if {![string is double -strict $value] || !($value > 0)} {
+        error "char: tprobe_ns of $from in char/setup.tcl is '$value', not a positive number of ns"
+    }
+    return $value
 }

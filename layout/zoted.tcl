@@ -9,6 +9,10 @@ namespace eval zl {
     variable outdir [file normalize [file join [file dirname [info script]] .. build]]
     variable ports {}
     variable hints {}
+    # Threshold implants: LVTN to HVTP 0.38 um (lvtn.9), each enclosing its
+    # gates by 0.18 um (lvtn.4b, hvtp.3)
+    variable vt_space 0.38
+    variable vt_enclose 0.18
 }
 
 proc zl::um {v} { return "[format %.3f $v]um" }
@@ -49,12 +53,13 @@ proc zl::begin {name sites {class CORE}} {
 # the cell's sides, so that neighbours' implants merge.  Options:
 #   -lvtn 1   LVTN over the lower half (cells whose n-devices are all lvt)
 #   -hvtp 1   HVTP over the upper half (cells whose p-devices are all hvt)
+#   -row J    the track row of the inverters' poly bars (default 7)
 #   -nsdm {x1 y1 x2 y2 ...} -psdm {...}  implant boxes that replace the halves
 #                                        (the tap cell)
 #   -implants 0  rails and n-well only (fill cells)
 proc zl::rails {args} {
-    variable width
-    set opt [dict merge {-lvtn 0 -hvtp 0 -nsdm "" -psdm "" -implants 1} $args]
+    variable width; variable vt_space
+    set opt [dict merge {-lvtn 0 -hvtp 0 -row 7 -nsdm "" -psdm "" -implants 1} $args]
     set h [zoted::tpl height]
     set wy [zoted::tpl well_y]
     set rw [expr {[zoted::tpl rail_w] / 2.0}]
@@ -81,8 +86,35 @@ proc zl::rails {args} {
     if {$psdm eq ""} { set psdm $high }
     hint NSDM $nsdm
     hint PSDM $psdm
-    if {[dict get $opt -lvtn]} { hint LVTN $low }
-    if {[dict get $opt -hvtp]} { hint HVTP $high }
+    # HVTP stops short of the sides because a neighbour's LVTN may reach the
+    # n-well edge there.  With LVTN in the cell too, the split between them
+    # follows the gates of the row's inverters (vt_split).
+    set lvtn $low
+    set hvtp [list $vt_space $wy [expr {$width - $vt_space}] [expr {$h - $inset}]]
+    if {[dict get $opt -lvtn] && [dict get $opt -hvtp]} {
+        lassign [vt_split [dict get $opt -row]] top bottom
+        lset lvtn 3 $top
+        lset hvtp 1 $bottom
+    }
+    if {[dict get $opt -lvtn]} { hint LVTN $lvtn }
+    if {[dict get $opt -hvtp]} { hint HVTP $hvtp }
+}
+
+# The top of LVTN and the bottom of HVTP in a cell with both, for inverters
+# with their poly bar on track row ROW: LVTN encloses the n-gates, and HVTP
+# starts vt_space above it.  A third value is the least p-diffusion bottom
+# that HVTP still encloses.
+proc zl::vt_split {row} {
+    variable vt_space; variable vt_enclose
+    set top [expr {[ndtop $row] + $vt_enclose}]
+    set bottom [expr {$top + $vt_space}]
+    return [list $top $bottom [expr {$bottom + $vt_enclose}]]
+}
+
+# The top of an n-diffusion under a poly bar on track row ROW: licon to
+# diffusion 0.19 um below the bar's contact.
+proc zl::ndtop {row} {
+    return [expr {[zoted::track_y $row] - 0.085 - 0.19}]
 }
 
 proc zl::hint {layer boxes} {
@@ -131,15 +163,20 @@ proc zl::finger_pitch {nf l} {
 # half under NF of a p-device in the upper half, gates joined by a poly bar
 # on track row ROW with the input contact above the first diffusion column.
 # Even columns run to the rails; the odd columns are joined on li1 along
-# the bar as the output.  Returns the positions that a cell script needs to
-# wire the input and output.
+# the bar as the output.  An lvt n-device under an hvt p-device lifts the
+# p-device to the HVTP that zl::rails draws for such a cell.  Returns the
+# positions that a cell script needs to wire the input and output.
 proc zl::inverter {xc nf args} {
     set opt [dict merge {-wn 0.42 -wp 0.65 -l 0.15 -n nfet_01v8_lvt -p pfet_01v8 -row 7} $args]
     set wn [dict get $opt -wn]; set wp [dict get $opt -wp]; set l [dict get $opt -l]
     set pitch [finger_pitch $nf $l]
     set ybar [zoted::track_y [dict get $opt -row]]
-    set yn [expr {$ybar - 0.085 - 0.19 - $wn / 2.0}]          ;# licon to diff 0.19
-    set yp [expr {[zoted::tpl well_y] + 0.18 + $wp / 2.0}]    ;# n-well over pdiff 0.18
+    set yn [expr {[ndtop [dict get $opt -row]] - $wn / 2.0}]
+    set pbot [expr {[zoted::tpl well_y] + 0.18}]              ;# n-well over pdiff 0.18
+    if {[dict get $opt -n] eq "nfet_01v8_lvt" && [dict get $opt -p] eq "pfet_01v8_hvt"} {
+        set pbot [expr {max($pbot, [lindex [vt_split [dict get $opt -row]] 2])}]
+    }
+    set yp [expr {$pbot + $wp / 2.0}]
     zl::device [dict get $opt -n] $xc $yn [list w $wn l $l nf $nf]
     zl::device [dict get $opt -p] $xc $yp [list w $wp l $l nf $nf]
     set ndtop [expr {$yn + $wn / 2.0}]
@@ -149,9 +186,9 @@ proc zl::inverter {xc nf args} {
     set x0 [expr {$xc - $nf * $pitch / 2.0}]
     for {set i 0} {$i < $nf} {incr i} {
         set xg [expr {$x0 + ($i + 0.5) * $pitch}]
-        zl::rect poly [expr {$xg - $l / 2}] $ndtop [expr {$xg + $l / 2}] $pdbot
+        zl::rect poly [expr {$xg - $l / 2.0}] $ndtop [expr {$xg + $l / 2.0}] $pdbot
     }
-    zl::rect poly [expr {$x0 - 0.165}] [expr {$ybar - 0.135}] [expr {$x0 + ($nf - 0.5) * $pitch + $l / 2}] [expr {$ybar + 0.135}]
+    zl::rect poly [expr {$x0 - 0.165}] [expr {$ybar - 0.135}] [expr {$x0 + ($nf - 0.5) * $pitch + $l / 2.0}] [expr {$ybar + 0.135}]
     zl::rect polycont [expr {$x0 - 0.085}] [expr {$ybar - 0.085}] [expr {$x0 + 0.085}] [expr {$ybar + 0.085}]
 
     # Even columns to the rails, odd columns joined as the output

@@ -58,4 +58,59 @@ test window-6 {a window without the smallest load's delay fails in ngspice} -bod
     zoted::spice::need [zoted::spice::values [zoted::spice::run $work window_garbled tt $b]] w "the window run"
 } -returnCodes error -match glob -result "*ngspice failed*dmin: no such variable*"
 
+# --- the probe window of each cell --------------------------------------
+
+test probe-1 {a cell's own probe window is read for its corner} -body {
+    list [zoted::char::probe_ns zoted__dly4 tt] [zoted::char::probe_ns zoted__dly4 ss]
+} -result {1e6 3e9}
+
+test probe-2 {a cell without its own takes the corner's} -body {
+    list [zoted::char::probe_ns zoted__inv_4 tt] [zoted::char::probe_ns zoted__inv_4 ss]
+} -result {2e4 2e6}
+
+test probe-3 {a cell with its own for one corner takes the corner's for the other} -body {
+    set saved $zoted::char::cells
+    dict set zoted::char::cells zoted__inv_4 tprobe_ns {ss 5e6}
+    list [zoted::char::probe_ns zoted__inv_4 tt] [zoted::char::probe_ns zoted__inv_4 ss]
+} -cleanup {
+    set zoted::char::cells $saved
+} -result {2e4 5e6}
+
+test probe-4 {a garbled, zero or negative own value fails, naming the cell} -body {
+    set saved $zoted::char::cells
+    set out {}
+    foreach bad {1e6x 0 -2e4 {}} {
+        dict set zoted::char::cells zoted__inv_4 tprobe_ns [list tt $bad]
+        lappend out [catch {zoted::char::probe_ns zoted__inv_4 tt} msg] [string match "*zoted__inv_4 at tt*not a positive number*" $msg]
+    }
+    set out
+} -cleanup {
+    set zoted::char::cells $saved
+} -result {1 1 1 1 1 1 1 1}
+
+test probe-5 {an own value that is no corner list fails} -body {
+    set saved $zoted::char::cells
+    dict set zoted::char::cells zoted__inv_4 tprobe_ns {tt 1e6 ss}
+    zoted::char::probe_ns zoted__inv_4 tt
+} -cleanup {
+    set zoted::char::cells $saved
+} -returnCodes error -match glob -result "*tprobe_ns of zoted__inv_4*no corner list*"
+
+test probe-6 {a garbled corner default fails} -body {
+    set saved $zoted::char::index
+    dict set zoted::char::index tt tprobe_ns 2e4ns
+    zoted::char::probe_ns zoted__inv_4 tt
+} -cleanup {
+    set zoted::char::index $saved
+} -returnCodes error -match glob -result "*tprobe_ns of corner tt*'2e4ns'*"
+
+test probe-7 {the deck's probe run spans the cell's own window} -body {
+    set saved $zoted::char::cells
+    dict set zoted::char::cells zoted__inv_4 tprobe_ns {tt 7e5}
+    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    list [regexp {win=7e5n} $body] [regexp -line {^let w = 0.0007$} $body]
+} -cleanup {
+    set zoted::char::cells $saved
+} -result {1 1}
+
 cleanupTests
