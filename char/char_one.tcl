@@ -97,7 +97,7 @@ proc zoted::char::arcs {info} {
 # transient a grid point serves every arc; one more copy for each input
 # state holds the inputs still for leakage.
 proc zoted::char::deck {cell corner netlist} {
-    variable steps
+    set steps [steps_of $cell]
     set info [cell_info $cell]
     set inputs [dict get $info inputs]
     set out [dict get $info output]

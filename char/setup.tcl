@@ -9,14 +9,14 @@
 # the stop time of the first, generous run in each session, which measures
 # the slowest delay; every later window is derived from it.  A cell may
 # give its own tprobe_ns for each corner, read through probe_ns: the hvt
-# pull-ups of zoted__dly4 at the largest load take about 60 us at tt and
-# 0.2 s at ss -40 C.
+# pull-ups of zoted__dly4 at the largest load take 43 us at tt and 0.14 s
+# at ss -40 C, past the corners' windows.
 
 namespace eval zoted::char {
     variable cells [dict create \
         zoted__inv_4 {kind comb inputs A output Y function {!A}} \
         zoted__clkbuf_8 {kind comb inputs A output X function {A}} \
-        zoted__dly4 {kind comb inputs A output X function {A} tprobe_ns {tt 1e6 ss 3e9}} \
+        zoted__dly4 {kind comb inputs A output X function {A} tprobe_ns {tt 1e6 ss 3e9} steps 20000} \
         zoted__tiehi {kind tie output HI function 1} \
         zoted__tielo {kind tie output LO function 0} \
         zoted__tap   {kind physical} \
@@ -30,6 +30,10 @@ namespace eval zoted::char {
     # Thresholds (percent of vdd): delay at 50 %, slew from 20 to 80 %.
     variable thresholds {delay 50 slew_low 20 slew_high 80}
     # Steps per transient window: each run is bounded by a count, not by time.
+    # A cell may give its own, read through steps_of.  Both edges of a run
+    # share one step: at ss, 0.256 pF and a 3.2 us slew, the output of
+    # zoted__dly4 rises 20-80 % in 0.2 s but falls in 0.78 ms, which 4000
+    # steps put 6.7 % high (signoff's arcs); 20000 steps come within 1 %.
     variable steps 4000
 }
 
@@ -61,6 +65,22 @@ proc zoted::char::probe_ns {cell corner} {
     }
     if {![string is double -strict $value] || !($value > 0)} {
         error "char: tprobe_ns of $from in char/setup.tcl is '$value', not a positive number of ns"
+    }
+    return $value
+}
+
+# The steps of each transient window of CELL: its own, else the default.
+proc zoted::char::steps_of {cell} {
+    variable steps
+    set info [cell_info $cell]
+    set value $steps
+    set from "the default"
+    if {[dict exists $info steps]} {
+        set value [dict get $info steps]
+        set from $cell
+    }
+    if {![string is integer -strict $value] || $value < 1} {
+        error "char: steps of $from in char/setup.tcl is '$value', not a positive whole number"
     }
     return $value
 }

@@ -113,4 +113,31 @@ test probe-7 {the deck's probe run spans the cell's own window} -body {
     set zoted::char::cells $saved
 } -result {1 1}
 
+# --- the steps of each cell -----------------------------------------------
+
+test steps-1 {a cell's own step count, else the default} -body {
+    list [zoted::char::steps_of zoted__dly4] [zoted::char::steps_of zoted__inv_4]
+} -result {20000 4000}
+
+test steps-2 {a garbled, fractional or zero step count fails, naming the cell} -body {
+    set saved $zoted::char::cells
+    set out {}
+    foreach bad {2e4 4000.5 0 -1 {}} {
+        dict set zoted::char::cells zoted__inv_4 steps $bad
+        lappend out [catch {zoted::char::steps_of zoted__inv_4} msg] [string match "*steps of zoted__inv_4*not a positive whole number*" $msg]
+    }
+    set out
+} -cleanup {
+    set zoted::char::cells $saved
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test steps-3 {the deck's windows take the cell's own step count} -body {
+    set saved $zoted::char::cells
+    dict set zoted::char::cells zoted__inv_4 steps 12345
+    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    list [regexp -all -line {^let tstep = w/12345$} $body] [regexp -all -line {^let tstep = w/4000$} $body]
+} -cleanup {
+    set zoted::char::cells $saved
+} -result {26 0}
+
 cleanupTests
