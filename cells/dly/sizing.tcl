@@ -534,7 +534,7 @@ proc dly_sizing::write_report {sessions command started} {
                 if {[ratio [dict get $sessions $point] $name] eq ""} { lappend bad [label $point] }
             }
             if {[llength $bad]} {
-                lappend parts "$name not settled at [join $bad {, }]"
+                lappend parts "$name not settled at [join $bad { and }]"
             } else {
                 lappend parts "$name [figure [tracking $sessions $name]]"
             }
@@ -543,6 +543,11 @@ proc dly_sizing::write_report {sessions command started} {
     }
     set last [lindex $L end]
     lset L end "[string range $last 0 end-1]."
+    lappend L ""
+    set lengths [lsort -unique -real [concat {*}[lmap st $stages {list [dict get $st lp] [dict get $st ln]}]]]
+    set widths [lsort -unique -real [lmap st $stages {dict get $st wp}]]
+    lappend L [format "The chosen cell's gates are %s um long and its pull-ups %s um wide, P1 being 1/0.15." \
+        [join $lengths { and }] [join $widths { and }]]
     lappend L ""
     set c [dict get $candidates $chosen]
     set half [lmap point [dict keys $points] {
