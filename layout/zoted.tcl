@@ -52,7 +52,8 @@ proc zl::begin {name sites {class CORE}} {
 # (mask hints, so that Magic writes them into the GDS) cover each half to
 # the cell's sides, so that neighbours' implants merge.  Options:
 #   -lvtn 1   LVTN over the lower half (cells whose n-devices are all lvt)
-#   -hvtp 1   HVTP over the upper half (cells whose p-devices are all hvt)
+#   -hvtp 1   HVTP over the upper half, short of the sides (cells whose
+#             p-devices are all hvt)
 #   -row J    the track row of the inverters' poly bars (default 7)
 #   -nsdm {x1 y1 x2 y2 ...} -psdm {...}  implant boxes that replace the halves
 #                                        (the tap cell)
