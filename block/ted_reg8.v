@@ -27,7 +27,14 @@ module ted_reg8 (clk, d, q_n, parity, clkd, id);
     zoted__xor2_2 parity_5 (.A(pair[2]), .B(pair[3]), .X(quad[1]));
     zoted__xor2_2 parity_6 (.A(quad[0]), .B(quad[1]), .X(parity));
 
-    zoted__clkbuf_8 clock_buffer (.A(clk), .X(clkd));
+    // CLKD: four delay cells, about 1.6 to 2.8 times P1's reset of K at every
+    // point of reports/dly4_sizing.md, then the CLKD spine's buffer
+    wire [3:0] delayed;
+    zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));
+    zoted__dly4 delay_1 (.A(delayed[0]), .X(delayed[1]));
+    zoted__dly4 delay_2 (.A(delayed[1]), .X(delayed[2]));
+    zoted__dly4 delay_3 (.A(delayed[2]), .X(delayed[3]));
+    zoted__clkbuf_8 clkd_buffer (.A(delayed[3]), .X(clkd));
 
     zoted__tiehi id_high (.HI(id[1]));
     zoted__tielo id_low (.LO(id[0]));

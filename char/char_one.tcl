@@ -96,7 +96,7 @@ proc zoted::char::arcs {info} {
 # arc, each with its own supply, input source and load, so that one
 # transient a grid point serves every arc.
 proc zoted::char::deck {cell corner netlist} {
-    variable steps
+    set steps [steps_of $cell]
     set info [cell_info $cell]
     set inputs [dict get $info inputs]
     set out [dict get $info output]
@@ -115,7 +115,8 @@ proc zoted::char::deck {cell corner netlist} {
     # Sources, the cell copies and their loads
     set b ""
     append b ".include \"$netlist\"\n"
-    append b ".param slew=$smin cload=${cmax}p win=[dict get $idx tprobe_ns]n\n"
+    set probe [probe_ns $cell $corner]
+    append b ".param slew=$smin cload=${cmax}p win=${probe}n\n"
     append b ".param tramp={slew*1n/0.6} t1={win/10} t2={t1+win}\n"
     append b "vhigh vhigh 0 $vdd\n"
     set meta [dict create slews $slews loads $loads vdd $vdd out $out arcs {}]
@@ -143,7 +144,7 @@ proc zoted::char::deck {cell corner netlist} {
     append b ".control\n"
 
     # Probe the slowest delay at the smallest slew and largest load
-    set tp [expr {[dict get $idx tprobe_ns] * 1e-9}]
+    set tp [expr {$probe * 1e-9}]
     append b [window $tp $steps]
     append b "tran \$tstep \$tstop 0 \$tstep\n"
     append b "let dmax = 0\n"

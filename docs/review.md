@@ -13,9 +13,10 @@ for configured rows whose bench does not exist yet.
 
 Summary: 2 covered (L1, the tapcell note), 3 partly (O1, B1, B5), 11 open.
 Most findings concern the TDTB, its margin bench, sizing, the block and the
-slice. The library holds zoted__inv_4, zoted__clkbuf_8, zoted__tiehi,
-zoted__tielo, zoted__fill1, zoted__fill2 and zoted__tap, and the routed
-block ted_reg8 uses all of them; the TDTB and its bench are not built.
+slice. The library holds zoted__inv_4, zoted__clkbuf_8, zoted__xor2_2,
+zoted__dly4, zoted__tiehi, zoted__tielo, zoted__fill1, zoted__fill2 and
+zoted__tap, and the routed block ted_reg8 uses all of them; the TDTB and
+its bench are not built.
 
 | id | finding (design review) | status | covered by, or kept open by |
 |---|---|---|---|
@@ -23,13 +24,13 @@ block ted_reg8 uses all of them; the TDTB and its bench are not built.
 | O2 | `n1_lvt` may fail no row at 0.5 V | open | `plan:fault:n1_lvt`, `plan:cell:zoted__tdtb_1`. The hot quiet-window row (tdtb_false_errors_hot, tt 100 C) is configured but has no bench yet (`zoted:spec:tdtb_false_errors_hot`). |
 | O3 | K cannot be probed under a layout fault | open | `plan:cell:zoted__tdtb_1` (K and RP labels); the faults check runs once `plan:fault:*` exist. |
 | O4 | 99.9 % sizing vs all 200 CI samples | open | Same as B4: `plan:flow:sizing_acceptance`. |
-| O5 | real D slew and CLK-to-CLKD offset not in the bench | open | The routed block exists (block/, `make block`; ted_reg8 with zoted__clkbuf_8 on the clock, signoff's routed check passes in CI), but it holds no zoted__tdtb_1 and no DLY4 chain yet, so there is no CLK-to-CLKD offset to time: `plan:block:ted_reg8_latches`, `plan:block:ted_reg8_clkd`, `plan:flow:clkd_offset`. D's slew in the bench: `plan:bench:tdtb_margin`, `plan:char:d_max_transition`. tdtb_window_margin is configured at tt and ss (`zoted:spec:tdtb_window_margin`). |
+| O5 | real D slew and CLK-to-CLKD offset not in the bench | open | The routed block ted_reg8 (block/, `make block`, signoff's routed check in CI) makes CLKD from four zoted__dly4 and a zoted__clkbuf_8, but it holds no zoted__tdtb_1 yet, so there is no CLK-to-CLKD offset at a latch pin to time: `plan:block:ted_reg8_latches`, `plan:flow:clkd_offset`. D's slew in the bench: `plan:bench:tdtb_margin`, `plan:char:d_max_transition`. tdtb_window_margin is configured at tt and ss (`zoted:spec:tdtb_window_margin`). |
 | L1 | own rows keyed `zoted:todo:` break every run | covered | signoff/pending holds no `zoted:todo` row; the project's own rows are `plan:` rows, and CI's `make signoff` reads the file with them (a clean-clone CI run on this date ended SIGNOFF OPEN). |
 | L2 | one absolute period serves corners 150x apart | open | `plan:bench:tdtb_margin` (measure t_CLK->CLKD and PULSE, then place the period and D edges). |
 | L3 | D at CLKD's edge is a race; a guard band is needed | open | `plan:bench:tdtb_margin`, `plan:row:tdtb_swing` (no row yet for the clean-level requirement inside the band). |
 | L4 | Monte-Carlo at tt 25 C only | open | `plan:row:tdtb_nominal_cold`, `plan:row:tdtb_missed_errors_hot`, `plan:flow:sizing_acceptance`. The configured rows are at tt 25 C, ss and tt 100 C only; no configured row runs at tt -40 C. |
 | L5 | N1/N2 gate assignment (PULSE on N1, CLKD on lvt N2) | open | `plan:cell:zoted__tdtb_1`: no CDL yet. Once the CDL exists, LVS will hold the layout to it. No test checks the CDL against architecture, section 3. |
-| B1 | P1 reset slow at ss; result depends on gmin | partly | gmin: tests/test_spice.tcl spice-opt-1..4 hold tech/spice_options equal to signoff's [spice] options, with every gmin of the line at most 1e-15; spice/ngspice.tcl refuses gmin above 1e-15 on every `make lib`. RP and CLKD tracking P1: open, `plan:cell:zoted__dly4`, `plan:cell:zoted__tdtb_1`, `plan:bench:tdtb_margin`. |
+| B1 | P1 reset slow at ss; result depends on gmin | partly | gmin: tests/test_spice.tcl spice-opt-1..4 hold tech/spice_options equal to signoff's [spice] options, with every gmin of the line at most 1e-15; spice/ngspice.tcl refuses gmin above 1e-15 on every `make lib`. CLKD tracking P1: zoted__dly4 has hvt pull-ups at P1's own size; cells/dly/sizing.tcl measures its delay over P1's reset time (pfet_01v8_hvt 1/0.15 charging 4 fF) at tt 25 C, tt -40 C, tt 100 C and ss -40 C: 0.40 to 0.71, a tracking figure of 1.78, against 5.83 for the best svt pull-up (reports/dly4_sizing.md); ted_reg8 makes CLKD from four of them. The P1 of the sized TDTB, the RP pulse and the margin rows: open, `plan:cell:zoted__tdtb_1`, `plan:bench:tdtb_margin`. |
 | B2 | faults aimed at 200-sample rows overrun CI | open | `plan:fault:n1_lvt`, `plan:fault:keeper_tg_removed`, `plan:fault:d_clk_swapped`, `plan:row:tdtb_nominal_cold`. |
 | B3 | 1000 samples per sizing step overruns a session | open | `plan:flow:sizing`. |
 | B4 | accept on CI's own seeds, zero failures in 1000 | open | `plan:flow:sizing_acceptance`. |
