@@ -69,7 +69,9 @@ proc zoted::char::probe_ns {cell corner} {
         set value [dict get $own $corner]
         set from "$cell at $corner"
     } else {
-        set value [dict get [corner_index $corner] tprobe_ns]
+        variable index
+        if {![dict exists $index $corner tprobe_ns]} { error "char: no tprobe_ns for corner '$corner' in char/setup.tcl" }
+        set value [dict get $index $corner tprobe_ns]
         set from "corner $corner"
     }
     if {![string is double -strict $value] || !($value > 0)} {

@@ -111,11 +111,14 @@ test probe-6 {a garbled corner default fails} -body {
 
 test probe-7 {the deck's probe run spans the cell's own window} -body {
     set saved $zoted::char::cells
+    set saved_index $zoted::char::index
+    dict set zoted::char::index tt slew {2 8 32 128 512}
     dict set zoted::char::cells zoted__inv_4 tprobe_ns {tt 7e5}
     lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
     list [regexp {win=7e5n} $body] [regexp -line {^let w = 0.0007$} $body]
 } -cleanup {
     set zoted::char::cells $saved
+    set zoted::char::index $saved_index
 } -result {1 1}
 
 # --- the steps of each cell -----------------------------------------------
@@ -138,11 +141,14 @@ test steps-2 {a garbled, fractional or zero step count fails, naming the cell} -
 
 test steps-3 {the deck's windows take the cell's own step count} -body {
     set saved $zoted::char::cells
+    set saved_index $zoted::char::index
+    dict set zoted::char::index tt slew {2 8 32 128 512}
     dict set zoted::char::cells zoted__inv_4 steps 12345
     lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
     list [regexp -all -line {^let tstep = w/12345$} $body] [regexp -all -line {^let tstep = w/4000$} $body]
 } -cleanup {
     set zoted::char::cells $saved
+    set zoted::char::index $saved_index
 } -result {26 0}
 
 cleanupTests
