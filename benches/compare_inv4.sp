@@ -1,13 +1,7 @@
-* compare_inv4.sp -- zoted__inv_4 against the kit's sky130_fd_sc_hd__inv_4,
-* both extracted (build/extracted/, `signoff extract`), in one deck.
-* A bench BODY for zoted::spice::run (the driver writes the title, models,
-* options, .temp and .param vdd).  The runner (benches/compare_inv4.tcl)
-* substitutes:
-*   @ZOTED@  @HD@  the two extracted netlists
-*   @SLEW@         the corner's table slew (20-80 % of the input, seconds)
-* Every time below is a multiple of the slew; one transient, a fixed step
-* count.  The load is the table load, 0.016 pF, on each output.
+* zoted__inv_4 against sky130_fd_sc_hd__inv_4
 
+* Both extracted netlists and the corner's middle index slew (s) are filled
+* in by benches/compare_inv4.tcl.  Every time is a multiple of the slew.
 .include "@ZOTED@"
 .include "@HD@"
 

@@ -1,17 +1,5 @@
 #!/usr/bin/env tclsh
-# compare_inv4.tcl -- zoted__inv_4 against the kit's sky130_fd_sc_hd__inv_4
-# at one table point (slew and load) per corner, both from their extracted
-# netlists, in one deck (benches/compare_inv4.sp); writes
-# reports/compare_inv4.md.
-#
-#   tclsh benches/compare_inv4.tcl          both corners, report
-#   tclsh benches/compare_inv4.tcl -run CORNER
-#                                           one ngspice session (used by
-#                                           the parent; prints a dict)
-#
-# One ngspice session per corner, in build/compare/CORNER, both at once.
-# The netlists come from
-#   signoff extract signoff/zoted.toml zoted__inv_4 sky130_fd_sc_hd__inv_4
+# zoted__inv_4 against the kit's inverter
 
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root spice ngspice.tcl]

@@ -1,6 +1,4 @@
-# run.tcl -- runs one cell script under Magic and exits non-zero when it
-# fails, so that make stops:  ZOTED_SCRIPT=cells/inv/inv.tcl magic -dnull
-# -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/run.tcl
+# Run one cell script under Magic
 if {![info exists ::env(ZOTED_SCRIPT)] || ![file readable $::env(ZOTED_SCRIPT)]} {
     puts stderr "layout: ZOTED_SCRIPT names no readable cell script"
     exit 2

@@ -1,20 +1,4 @@
-# ngspice.tcl -- the one ngspice driver of zoted (architecture, section 8).
-# It writes a deck's header from a corner and the one spice-options line
-# (tech/spice_options), runs one ngspice session on one thread in a run
-# folder of its own, and reads the values printed as "name = number".
-# The header is the one signoff's [spice] settings give: the kit's combined
-# models at the corner's process, the same options, .temp and .param vdd.
-#
-#   source spice/ngspice.tcl
-#   zoted::spice::corners                 -> dict NAME {process P vdd V temp T}
-#   zoted::spice::header CORNER ?TEMP?    -> model, option, temp and vdd lines
-#   zoted::spice::run FOLDER NAME BODY    -> log text (error on any ngspice error)
-#   zoted::spice::values TEXT             -> dict name -> number
-#   zoted::spice::need VALUES NAMES       -> error naming each absent value
-#
-# A failure of any kind (no ngspice, a deck error, a failed measure that is
-# needed, a value that is not a number) is an error: never a zero.
-
+# The one ngspice driver
 namespace eval zoted::spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable limits [file join $root signoff zoted.limits.toml]
@@ -91,7 +75,9 @@ proc zoted::spice::corner {name} {
     return [dict get $all $name]
 }
 
-# temp overrides the corner's temperature (the ring bench's -40 C / 100 C runs).
+# The deck header that signoff's [spice] settings give: the kit's combined
+# models at the corner's process, the options line, .temp and .param vdd.
+# TEMP overrides the corner's temperature.
 proc zoted::spice::header {name {temp ""} {seed 1}} {
     set c [corner $name]
     if {$temp eq ""} { set temp [dict get $c temp] }

@@ -1,15 +1,4 @@
-# read_lu_rule.tcl -- the latch-up distance of the kit, read from its Magic
-# technology file (rules LU.2: n-diffusion to p-tap, LU.3: p-diffusion to
-# n-tap).  Nothing here types the number: it is taken from the rule text
-#   "N-diff distance to P-tap must be < 15.0um (LU.2)"
-# and the least of the two rules is returned, in um.
-#
-#   source tech/read_lu_rule.tcl
-#   zoted::lu_rule_um ?techfile?      ;# default: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
-#
-# A missing file, a missing rule or a rule whose number cannot be read is an
-# error with a message naming the file and the rule.
-
+# Latch-up distance from the kit's Magic tech file
 namespace eval zoted {}
 
 proc zoted::default_techfile {} {
@@ -19,6 +8,8 @@ proc zoted::default_techfile {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 }
 
+# The least of LU.2 (n-diffusion to p-tap) and LU.3 (p-diffusion to n-tap),
+# in um, read from each rule's own message so that no number is typed here.
 proc zoted::lu_rule_um {{techfile ""}} {
     if {$techfile eq ""} { set techfile [zoted::default_techfile] }
     if {![file readable $techfile]} {

@@ -1,21 +1,4 @@
-# template.tcl -- the one source of zoted's cell template (architecture,
-# section 2).  Magic layout procedures, the LEF site, the block flow and the
-# tests read these numbers; nothing else types them.  All lengths in um.
-#
-#   source tech/template.tcl
-#   zoted::tpl height            ;# 5.44
-#   zoted::site_x K              ;# x of the K-th site centre (li1 pin column)
-#   zoted::track_y J             ;# y of the J-th met1 track row
-#   zoted::tap_pitch_ok SITES    ;# 1 when taps every SITES sites keep LU
-#
-# The tap pitch follows from the latch-up rules LU.2 and LU.3, read from the
-# kit's Magic tech file by read_lu_rule.tcl.  Within a row the taps stand
-# tap_pitch_sites apart; a diffusion between two taps lies at most half that
-# pitch from one, and that half must stay below the rule.  OpenROAD's
-# `tapcell -distance D` puts taps 2 D apart in a row and staggers alternate
-# rows by D, so D is half the pitch: below 15 um, not 30 (design review,
-# note on tapcell).
-
+# Cell template, the one source of its numbers (um)
 source [file join [file dirname [info script]] read_lu_rule.tcl]
 
 namespace eval zoted {
@@ -50,8 +33,12 @@ proc zoted::track_y {j} {
     return [expr {[tpl track_y0] + $j * [tpl track_pitch]}]
 }
 
-# 1 when taps SITES sites apart keep every diffusion within the LU distance
-# (half the pitch below the rule).
+# 1 when taps SITES sites apart keep every diffusion within the LU distance.
+# The tap pitch follows from the latch-up rules LU.2 and LU.3.  A diffusion
+# between two taps lies at most half the pitch from one, and that half must
+# stay below the rule.  OpenROAD's tapcell -distance D puts taps 2 D apart
+# in a row and staggers alternate rows by D, so D is half the pitch: below
+# the rule, not twice it.
 proc zoted::tap_pitch_ok {sites {lu ""}} {
     if {$lu eq ""} { set lu [lu_rule_um] }
     if {![string is integer -strict $sites] || $sites < 1} {

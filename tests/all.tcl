@@ -1,16 +1,7 @@
-# all.tcl -- run every tests/test_*.tcl with tcltest, each file in its own
-# tclsh, and sum the counts.
-#
-#   tclsh tests/all.tcl ?tcltest options, e.g. -match lu-*?
-#
-# The last line is "N passed, M failed" (", K skipped" after it when K > 0).
-# The exit code is 1 when a test failed or a file did not load or did not
-# reach cleanupTests; such a file counts as one failure.
-#
-# A known miss is a test marked `-constraints knownMiss`.  The constraint is
-# off, so the test is skipped; it is listed here as "known miss: NAME" and
-# does not fail the run.
-
+# Unit test runner
+# Each test file runs in a tclsh of its own.  A test marked with the
+# constraint knownMiss is skipped, listed as a known miss and does not fail
+# the run; a file that does not reach cleanupTests counts as one failure.
 if {[lindex $argv 0] eq "-child"} {
     # The child tclsh: knownMiss off, skips reported by name, then the file.
     set file [lindex $argv 1]

@@ -1,4 +1,4 @@
-# test_block.tcl -- block flow input checks and tap distance
+# Block flow input checks and tap distance
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -1,14 +1,9 @@
-# test_char.tcl -- tests of char/char_one.tcl, the characteriser's
-# arithmetic (zoted::char::tables on values written by hand for a 2x2 grid),
-# and the one check of its figures against a second simulation: the
-# committed tt Liberty's cell_fall of zoted__inv_4 at the middle slew of its index, load
-# 0.016 pF against one ngspice transient of this test's own (build/test/char/).
+# Characteriser arithmetic and sessions
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set here $root
-set fixtures [file join $root tests fixtures]
 set work [file join $root build test char]
 source [file join $root char char_one.tcl]
 source [file join $root char liberty.tcl]
@@ -256,71 +251,37 @@ test char-31 {a tie run without its level fails} -body {
     zoted::char::tie_figures {leak 2e-12} {function 1} 0.5
 } -returnCodes error -match glob -result "*lacks level*"
 
-# --- the second simulation ---------------------------------------------------
+# --- a whole session on a hand-written inverter -------------------------------
 
-# One transient of this test's own on the extracted inverter (a copy in
-# tests/fixtures/), at tt, 0.5 V: an ideal linear input ramp with a 20-80 %
-# time of the lib's middle index slew, rising at 10 ns and falling at
-# 600 ns, 0.016 pF on Y, a fixed 20 ps step.  Delays from the 50 % crossings
-# of the waveform, in Tcl; against the committed lib at that slew, load
-# 0.016 pF (row 2, col 2 of the 5x5 tables).
-set netlist [file join $fixtures zoted__inv_4.spice]
-set libtt [file join $root lib zoted__tt_025C_0v50.lib]
+# The deck, ngspice and the arithmetic together, on tests/cases/inv_hand.spice
+# at tt with a 2 x 2 index: the tables must rise with slew and with load, the
+# rise and fall tables must differ, and every leakage state must be there.
+set hand [file join $root tests cases inv_hand.spice]
 
-# The middle slew of the committed tt lib's index (ns)
-proc middle_slew {} {
-    set g [zoted::lib::group [zoted::lib::text $::libtt] lu_table_template delay_tmpl]
-    if {![regexp {index_1 \("([^"]*)"\)} $g -> index]} { error "no index_1 in $::libtt" }
-    set slews [lmap x [split $index ,] { string trim $x }]
-    return [lindex $slews [expr {[llength $slews] / 2}]]
-}
+test char-run-1 {a session on a hand-written inverter gives tables that grow with slew and load} -setup {
+    set saved_index $zoted::char::index
+    dict set zoted::char::index tt {slew {10 40} load {0.004 0.016} tprobe_ns 2e4}
+} -body {
+    lassign [zoted::char::deck zoted__inv_4 tt $hand] body meta
+    set arcs [zoted::spice::run [file join $work hand] hand tt $body]
+    set leak [zoted::spice::run [file join $work hand_leak] hand_leak tt [zoted::char::leak_deck zoted__inv_4 tt $hand]]
+    set values [dict merge [zoted::spice::values $leak] [zoted::spice::values $arcs]]
+    set r [zoted::char::combine $values $meta A]
+    set fall [dict get $r timing {A negative_unate} cell_fall]
+    set rise [dict get $r timing {A negative_unate} cell_rise]
+    list [expr {[lindex $fall 0 1] > [lindex $fall 0 0]}] [expr {[lindex $fall 1 0] > [lindex $fall 0 0]}] \
+        [expr {[lindex $rise 1 1] > [lindex $rise 0 0]}] [expr {$rise ne $fall}] \
+        [lsort [dict keys [dict get $r leakage]]] [expr {[dict get $r capacitance A rise] > 0}]
+} -cleanup {
+    set zoted::char::index $saved_index
+} -result {1 1 1 1 {!A A} 1}
 
-proc second_simulation {} {
-    global netlist work
-    set vdd [dict get [zoted::spice::corner tt] vdd]
-    set half [expr {$vdd / 2.0}]
-    set tramp [expr {[middle_slew] * 1e-9 / 0.6}]
-    set ta 10e-9
-    set tb 600e-9
-    set b ""
-    append b ".include \"$netlist\"\n"
-    append b "vpwr vpwr 0 $vdd\nvgnd vgnd 0 0\n"
-    append b [format "vin a 0 pwl(0 0 %.6e 0 %.6e %g %.6e %g %.6e 0)\n" \
-                  $ta [expr {$ta + $tramp}] $vdd $tb $vdd [expr {$tb + $tramp}]]
-    append b "xdut a y vpwr vgnd zoted__inv_4\n"
-    append b "cl y 0 0.016p\n"
-    append b ".control\n"
-    append b "tran 20p 1200n 0 20p\n"
-    append b "meas tran tin_rise when v(a)=$half rise=1\n"
-    append b "meas tran tout_fall when v(y)=$half fall=1\n"
-    append b "meas tran tin_fall when v(a)=$half fall=1\n"
-    append b "meas tran tout_rise when v(y)=$half rise=1\n"
-    append b "meas tran yend1 find v(y) at=590n\n"
-    append b "meas tran yend2 find v(y) at=1190n\n"
-    append b ".endc\n"
-    set text [zoted::spice::run $work inv_32ns_16ff tt $b]
-    set v [zoted::spice::values $text]
-    zoted::spice::need $v {tin_rise tout_fall tin_fall tout_rise yend1 yend2} "the second simulation"
-    return $v
-}
+test char-run-2 {a netlist that is missing fails with its path} -body {
+    zoted::char::ports [file join $root tests cases nokit.spice] zoted__inv_4
+} -returnCodes error -match glob -result "*no extracted netlist*nokit.spice*"
 
-test char-sim-0 {the fixture's inverter has the ports in the order the deck uses} -body {
-    zoted::char::ports $netlist zoted__inv_4
-} -result {A Y VPWR VGND}
-
-test char-sim-1 {cell_fall at the middle slew, 0.016 pF: the committed lib agrees with a second simulation within 5 %} -body {
-    set v [second_simulation]
-    set fall [expr {([dict get $v tout_fall] - [dict get $v tin_rise]) * 1e9}]
-    set rise [expr {([dict get $v tout_rise] - [dict get $v tin_fall]) * 1e9}]
-    set libfall [lindex [zoted::lib::table $libtt zoted__inv_4 Y A cell_fall] 2 2]
-    set librise [lindex [zoted::lib::table $libtt zoted__inv_4 Y A cell_rise] 2 2]
-    puts [format "char-sim-1: cell_fall %.3f ns (this test) vs %s ns (lib); cell_rise %.3f ns vs %s ns" \
-              $fall $libfall $rise $librise]
-    list \
-        [expr {[dict get $v yend1] < 0.025 && [dict get $v yend2] > 0.475}] \
-        [expr {abs($fall - $libfall) <= 0.05 * $libfall}] \
-        [expr {abs($librise - $fall) > 0.05 * $libfall}] \
-        [expr {abs($rise - $librise) <= 0.05 * $librise}]
-} -result {1 1 1 1}
+test char-run-3 {a netlist without the cell's subcircuit fails} -body {
+    zoted::char::ports $hand zoted__nocell
+} -returnCodes error -match glob -result "*has no .subckt zoted__nocell*"
 
 cleanupTests

@@ -3,7 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set fixtures [file join $root tests fixtures]
+set hand [file join $root tests cases inv_hand.spice]
 set work [file join $root build test char_window]
 source [file join $root char char_one.tcl]
 
@@ -39,7 +39,7 @@ test window-4 {the deck probes the smallest load before the first point} -setup 
 } -cleanup {
     set zoted::char::index $saved_index
 } -body {
-    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    lassign [zoted::char::deck zoted__inv_4 tt $hand] body meta
     set a [string first "alterparam cload=0.001p" $body]
     set b [string first "meas tran probemin_a0_out1" $body]
     set c [string first "set dmin = " $body]
@@ -114,7 +114,7 @@ test probe-7 {the deck's probe run spans the cell's own window} -body {
     set saved_index $zoted::char::index
     dict set zoted::char::index tt slew {2 8 32 128 512}
     dict set zoted::char::cells zoted__inv_4 tprobe_ns {tt 7e5}
-    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    lassign [zoted::char::deck zoted__inv_4 tt $hand] body meta
     list [regexp {win=7e5n} $body] [regexp -line {^let w = 0.0007$} $body]
 } -cleanup {
     set zoted::char::cells $saved
@@ -144,7 +144,7 @@ test steps-3 {the deck's windows take the cell's own step count} -body {
     set saved_index $zoted::char::index
     dict set zoted::char::index tt slew {2 8 32 128 512}
     dict set zoted::char::cells zoted__inv_4 steps 12345
-    lassign [zoted::char::deck zoted__inv_4 tt [file join $fixtures zoted__inv_4.spice]] body meta
+    lassign [zoted::char::deck zoted__inv_4 tt $hand] body meta
     list [regexp -all -line {^let tstep = w/12345$} $body] [regexp -all -line {^let tstep = w/4000$} $body]
 } -cleanup {
     set zoted::char::cells $saved

@@ -1,4 +1,4 @@
-# test_clkbuf_sizing.tcl -- tests of cells/clkbuf/sizing.tcl
+# Clock buffer sizing runner
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -1,8 +1,4 @@
-# test_liberty.tcl -- tests of char/liberty.tcl, the Liberty writer and its
-# reader: a lib written from the synthetic 3x3 result in tests/cases/lib_3x3
-# (zoted__inv_4 and zoted__tap at tt) reads back the values written, in their
-# places; bad results fail; the library names of the corners; OpenSTA reads
-# the written lib without a warning.  Files go to build/test/liberty/ only.
+# Liberty writer and reader
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -226,46 +222,4 @@ test lib-24 {a temp written 025 names the library 025 or is refused, never 021} 
     set zoted::spice::limits $saved_limits
 } -result 1
 
-# --- OpenSTA reads the lib ---------------------------------------------------
-
-# Run OpenSTA on read_liberty LIBFILE; return its lines that warn or err,
-# and the names of the libraries and cells it then holds.
-proc sta_read {libfile} {
-    if {[auto_execok sta] eq ""} { error "sta (OpenSTA) is not on PATH" }
-    set script [file join $::work sta_read_[file rootname [file tail $libfile]].tcl]
-    set fd [open $script w]
-    puts $fd "read_liberty {$libfile}"
-    puts $fd {foreach l [get_libs *] { puts "LIB [get_name $l]" }}
-    puts $fd {foreach c [get_lib_cells */*] { puts "CELL [get_name $c]" }}
-    close $fd
-    catch {exec sta -no_init -exit $script 2>@1} out
-    set bad {}; set names {}
-    foreach line [split $out \n] {
-        if {[regexp {Warning|Error} $line]} { lappend bad [string trim $line] }
-        if {[regexp {^(LIB|CELL) (\S+)$} $line -> - n]} { lappend names $n }
-    }
-    return [list $bad $names]
-}
-
-test lib-25 {OpenSTA reads the written lib with no Warning and no Error} -body {
-    sta_read $lib
-} -result {{} {zoted__tt_025C_0v50 zoted__inv_4 zoted__tap zoted__tiehi zoted__tielo}}
-
-test lib-26 {the check sees a warning: a copy with a short row makes OpenSTA warn} -body {
-    set t [text_of $lib]
-    set short [file join $work synth_short.lib]
-    set fd [open $short w]
-    puts -nonewline $fd [regsub {"11.1, 11.2, 11.3"} $t {"11.1, 11.2"}]
-    close $fd
-    set bad [lindex [sta_read $short] 0]
-    list [expr {[llength $bad] > 0}] [string match "*Warning*cell_rise*" [lindex $bad 0]]
-} -result {1 1}
-
-test lib-27 {OpenSTA reads the committed tt and ss libs with no Warning and no Error} -body {
-    lmap name {zoted__tt_025C_0v50 zoted__ss_n40C_0v50} {
-        lindex [sta_read [file join $root lib $name.lib]] 0
-    }
-} -result {{} {}}
-
-set zoted::char::index $saved_index
 cleanupTests

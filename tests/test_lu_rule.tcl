@@ -1,4 +1,4 @@
-# test_lu_rule.tcl -- tests of tech/read_lu_rule.tcl (zoted::lu_rule_um).
+# Latch-up rule reader
 package require tcltest 2.5
 namespace import ::tcltest::*
 

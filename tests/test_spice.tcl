@@ -1,7 +1,4 @@
-# test_spice.tcl -- tests of spice/ngspice.tcl, the one ngspice driver:
-# the spice-options line, the corners of the specification, the deck
-# header, reading a log, and runs of ngspice itself (a few seconds each,
-# in build/test/spice/ only).
+# ngspice driver
 package require tcltest 2.5
 namespace import ::tcltest::*
 

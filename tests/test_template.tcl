@@ -1,5 +1,4 @@
-# test_template.tcl -- tests of tech/template.tcl and the site LEF
-# tech/zoted_site.lef.  Sourcing the template reads the kit's LU rule.
+# Template numbers and the site LEF
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -51,12 +50,15 @@ test tpl-9 {the tap pitch is even, keeps LU, and OpenROAD's distance is half of 
     set p [zoted::tpl tap_pitch_sites]
     set d [zoted::tpl tapcell_distance_um]
     list [expr {$p % 2}] [zoted::tap_pitch_ok $p] \
-        [near $d [expr {$p / 2.0 * 0.46}]] [expr {$d < 15.0}]
+        [near $d [expr {$p / 2.0 * 0.46}]] [expr {$d < [zoted::lu_rule_um]}]
 } -result {0 1 1 1}
 
-test tpl-10 {65 sites keep LU (14.95 < 15), 66 do not (15.18)} -body {
-    list [zoted::tap_pitch_ok 65] [zoted::tap_pitch_ok 66]
-} -result {1 0}
+test tpl-10 {the largest pitch that keeps the kit's LU rule passes, one site more fails} -body {
+    set lu [zoted::lu_rule_um]
+    set most [expr {int(ceil(2.0 * $lu / 0.46)) - 1}]
+    list [zoted::tap_pitch_ok $most] [zoted::tap_pitch_ok [expr {$most + 1}]] \
+        [expr {$most * 0.46 / 2 < $lu}] [expr {($most + 1) * 0.46 / 2 >= $lu}]
+} -result {1 0 1 1}
 
 test tpl-11 {a tap pitch that is not a whole number of sites is an error} -body {
     zoted::tap_pitch_ok 2.5

@@ -1,7 +1,4 @@
-# test_verilog.tcl -- tests of char/verilog.tcl: the specify delays of a
-# model are the committed tt Liberty's cell_rise and cell_fall at the middle
-# point (row 2, col 2 of the 5x5 tables), the function's translation, the
-# physical cell's model, and a cell unknown to char/setup.tcl.
+# Verilog model writer
 package require tcltest 2.5
 namespace import ::tcltest::*
 

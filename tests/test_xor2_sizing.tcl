@@ -1,4 +1,4 @@
-# test_xor2_sizing.tcl -- tests of cells/xor2/sizing.tcl
+# XOR sizing runner
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -1,13 +1,8 @@
-* sizing.sp -- sizing sweep of the zoted unit inverter (thesis Section 4.1:
-* switching point near vdd/2, balanced pull-up and pull-down drive).
-* A bench BODY for zoted::spice::run: the driver writes the title, the kit's
-* models at the corner, the options line, .temp and .param vdd.  The runner
-* (cells/inv/sizing.tcl) substitutes two words before the run:
-*   @NFET@   pull-down device kind (nfet_01v8 or nfet_01v8_lvt)
-*   @TUNIT@  the corner's time unit in seconds; every time below is a
-*            multiple of it (tt 1e-9, ss -40 C 1e-7: delays are ~100x)
-* Each point prints "name_kK = number" lines, K the point's index.
+* Unit inverter sizing bench
 
+* Filled in by cells/inv/sizing.tcl: the pull-down kind (@NFET@) and the
+* corner's time unit in seconds (@TUNIT@), of which every time is a multiple.
+* Each point prints "name_kK = number" lines, K the point's index.
 .param tunit=@TUNIT@
 * ideal input edge: 0-100 % ramp, start, half period, stop, fixed step count
 .param tramp={20*tunit} tstart={20*tunit} thalf={3000*tunit}

@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
-# sizing.tcl -- runs the unit-inverter sizing sweep (cells/inv/sizing.sp) at
-# the tt and ss corners for two device pairings and writes
-# reports/inv_sizing.md.
-#
-#   tclsh cells/inv/sizing.tcl            all corners and pairings, report
-#   tclsh cells/inv/sizing.tcl -run CORNER PAIRING
-#                                         one ngspice session (used by the
-#                                         parent; prints a dict on stdout)
-#
-# One ngspice session per corner and pairing, each in its own folder
-# build/sizing/CORNER/PAIRING, at most four at once, through
-# spice/ngspice.tcl (the project's one ngspice driver).
+# Unit inverter sizing sweep
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
