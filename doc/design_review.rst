@@ -58,11 +58,12 @@ in every CI run.
      - The bench drives D and makes CLKD with the real cells; an own
        OpenSTA check of the offset at every TDTB pin of the routed block;
        D's max_transition from the bench.
-     - Partly: ted_reg8 makes CLKD from four zoted__dly4 and a
-       zoted__clkbuf_8 and passes signoff's routed check.  Open:
-       ``plan:block:ted_reg8_latches``, ``plan:flow:clkd_offset``,
-       ``plan:bench:tdtb_margin``, ``plan:char:d_max_transition``,
-       ``zoted:spec:tdtb_window_margin``.
+     - The bench makes CLK and CLKD with zoted__clkbuf_8 and eight
+       zoted__dly4, as ted_reg8 does, and drives D from zoted__inv_4; its
+       rows pass on the schematic in every CI run. ted_reg8 holds no
+       zoted__tdtb_1 yet, so there is no offset at a latch pin to time:
+       open, ``plan:block:ted_reg8_latches``, ``plan:flow:clkd_offset``,
+       ``plan:char:d_max_transition``.
    * - L1
      - Own pending rows keyed ``zoted:todo:`` name no check, and signoff
        fails every run.
@@ -76,16 +77,27 @@ in every CI run.
      - high
      - Each deck measures its own delays first and places its period and
        edges from them.
-     - Partly: benches/ring5.sp widens its window until three edges fit at
-       each temperature, in signoff's ring rows at tt and ss in every CI run
-       (periods 44 ns to 31 us, reports/ring5.md).  Margin bench: open,
-       ``plan:bench:tdtb_margin``.
+     - benches/tdtb_margin.sp measures the FO4 delay, t_d, PULSE and the
+       RP pulse in a probe run of the same sample, then places its period
+       and every D edge from them; the bench's counting refuses a run
+       whose D edges do not ask what their cases want
+       (tests/test_tdtb_count.tcl count-1b). Runs: the TDTB rows at tt 25
+       C, tt -40 C, tt 100 C and ss -40 C in every CI run, and
+       reports/tdtb_timing.md (periods from 0.33 us to 23 ms of t_d).
+       benches/ring5.sp finds its own window the same way.
    * - L3
      - D at CLKD's rise is a race; no sizing moves the nominal race point.
      - high
      - A stated guard band: only a clean ERROR level and a right Q are
        required inside it.
-     - Open: ``plan:bench:tdtb_margin``, ``zoted:spec:tdtb_error_swing``.
+     - The bench's guard band is PULSE's delay and width and two FO4
+       delays about CLKD's rise; the on-time and early cases ask for no
+       ERROR, the late case at CLKD's rise plus the guard asks for one,
+       and every cycle's ERROR level is held to error_swing_pct.
+       tests/test_tdtb_count.tcl count-6 to count-8 move a D edge one
+       step either side of each band edge. The rows pass on the schematic
+       in every CI run (error swing at least 99.99 %); the layout: open,
+       ``zoted:spec:tdtb_error_swing``.
    * - L4
      - Monte-Carlo runs at tt 25 C only, while the races are widest cold.
      - medium
@@ -102,8 +114,9 @@ in every CI run.
      - high
      - N1 (nfet_01v8, long L) on PULSE, N2 (nfet_01v8_lvt) on CLKD, as in
        the thesis's circuit.
-     - Open: ``plan:cell:zoted__tdtb_1`` (no CDL yet; LVS will then hold the
-       layout to it).
+     - Partly: cells/tdtb/zoted__tdtb_1.cdl puts N1 (nfet_01v8, L 0.25
+       um) on PULSE and N2 (nfet_01v8_lvt) on CLKD. The layout, which LVS
+       will hold to it, is open: ``plan:cell:zoted__tdtb_1``.
    * - B1
      - P1 (pfet_01v8_hvt) resets K in 0.3 ms at tt -40 C and over 1 ms at
        ss -40 C, past an svt delay; at ss the result depends on gmin.
@@ -162,8 +175,12 @@ in every CI run.
        stretch rows clkd_fo4 and reset_fo4 at every point, beside a study
        copy with P1 as pfet_01v8; the slice bench takes its period from its
        own carry path.
-     - Open: ``plan:bench:tdtb_margin`` (the stretch rows are not measured),
-       ``plan:bench:tdtb_p1_study``, ``plan:bench:slice8``.
+     - reports/tdtb_timing.md gives t_d, the RP pulse, K's reset,
+       clkd_fo4 and reset_fo4 at the four points for the cell and for a
+       study copy with P1 as pfet_01v8 (clkd_fo4 27 at tt 100 C to 2650
+       at ss -40 C; K's reset 1.07 ms at ss -40 C with the hvt P1 and 3.9
+       us with the svt one). The stretch rows run in every CI run on the
+       schematic. The slice bench: open, ``plan:bench:slice8``.
    * - C2
      - Operands launched at CLK's rise race through the open latches.
      - high
@@ -176,41 +193,59 @@ in every CI run.
      - high
      - Hold of D to CLKD's fall in Liberty and in the block's timing check;
        an "after hold" bench case.
-     - Open: ``plan:char:tdtb_setup_hold``, ``plan:flow:clkd_offset``,
-       ``plan:bench:tdtb_margin``.
+     - The bench's after-hold case moves D four FO4 past CLKD's fall plus
+       the guard and asks for no ERROR and an unchanged Q; it passes at
+       the four points and in 200 samples in every CI run. Liberty's hold
+       to CLKD's fall and the block's check: open,
+       ``plan:char:tdtb_setup_hold``, ``plan:flow:clkd_offset``.
    * - C4
      - The hot quiet window was as short as the hot t_d, far shorter than a
        fixed clock's.
      - medium
      - A longest CLK-high time of 50 ms (corner parameter quiet_ns), held in
        the quiet case at every point.
-     - quiet_ns is in both corners of signoff/zoted.limits.toml, which every
-       CI run reads.  The case: open, ``plan:bench:tdtb_margin``.
+     - The bench's quiet case holds CLK high for quiet_ns (50 ms, the
+       corner parameter of signoff/zoted.limits.toml) in a transient of
+       its own and asks for no ERROR at its end; it passes at the four
+       points in every CI run, and the counting refuses a quiet run whose
+       CLKD was not open (count-16).
    * - C5
      - A latch that never resets ERROR, or latches a wrong Q, passed every
        row.
      - high
      - A clean cycle after each error case; ERROR judged at every cycle's
        end; a wrong_q figure with nominal and Monte-Carlo rows.
-     - Open: ``zoted:spec:tdtb_wrong_q``, ``zoted:spec:tdtb_wrong_q_temp``,
-       ``zoted:spec:tdtb_wrong_q_mc``, ``plan:bench:tdtb_margin``.
+     - Each error case is followed by a clean cycle, ERROR and Q are
+       judged at every cycle's end, and wrong_q is counted:
+       tests/test_tdtb_bench.tcl runs the bench on stand-ins whose ERROR
+       never resets (3 false errors) and whose Q never takes D (4 wrong),
+       and tdtb_wrong_q, tdtb_wrong_q_temp and tdtb_wrong_q_mc pass on
+       the schematic in every CI run. The layout: open,
+       ``zoted:spec:tdtb_wrong_q``.
    * - R1
      - While RP is low P1 recharges K and erases a late error, so a window
        that opens before RP's end is blind.
      - high
      - The window opens after RP: t_d exceeds RP, which exceeds P1's
        reset; DLY4 tracks P1; a "late, window just open" case.
-     - Partly: zoted__dly4 tracks P1 within a figure of 1.78 (B1), and the
-       four zoted__dly4 of ted_reg8 delay CLK by 1.6 to 2.8 of P1's reset
-       times (P1 at W 1 um).  Open: ``zoted:spec:tdtb_window_margin``,
-       ``plan:bench:tdtb_margin``.
+     - The RP pulse comes from a copy of P1 charging about three times K,
+       and t_d from eight zoted__dly4: window_margin_ns is positive at
+       the four points (222 ns at tt 100 C, the least) and the late case
+       at CLKD's rise plus the guard raises ERROR, in every CI run on the
+       schematic; K's reset takes 0.16 to 0.19 of the RP pulse
+       (reports/tdtb_timing.md). The layout: open,
+       ``zoted:spec:tdtb_window_margin``.
    * - R2
      - The bench places edges from PULSE, which was not labelled, so every
        layout fault run would be void.
      - high
      - Every net the bench reads is labelled in the top cell; edge-placing
        measures in may_fail with nominal fallbacks.
-     - Open: ``plan:cell:zoted__tdtb_1``, ``plan:bench:tdtb_margin``.
+     - The schematic names K, RP and PULSE, and the bench reads them; its
+       edge-placing measures are in may_fail with fallbacks in the deck.
+       The labels in the layout's top cell and the fault runs: open,
+       ``plan:cell:zoted__tdtb_1``, ``plan:fault:keeper_tg_removed``,
+       ``plan:fault:d_clk_swapped``.
    * - R3
      - n1_lvt cannot fail a row at 0.5 V: lvt N1 leaks 0.87 pA at 25 C
        against a keeper of 0.14 nA.
@@ -223,7 +258,10 @@ in every CI run.
      - medium
      - The quiet case is a transient of its own with a fixed point count;
        point counts logged against the budget.
-     - Open: ``plan:bench:tdtb_margin``.
+     - The quiet case is a transient of its own whose steps are two FO4
+       delays while the cell switches and a thousand for the rest; every
+       run prints its point counts (about 7 000 at tt 25 C, 61 000 at ss
+       -40 C, the longest at 336 s; reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

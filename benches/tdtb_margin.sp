@@ -1,0 +1,360 @@
+* TDTB_1 margin bench
+
+* The clock and data as ted_reg8 makes them: CLK through zoted__clkbuf_8,
+* CLKD through eight zoted__dly4 and a zoted__clkbuf_8, D from zoted__inv_4.
+* Q and ERROR each drive a zoted__inv_4.  Every edge is placed by .control
+* from delays measured first in the same sample.
+.param ramp=1n t0=10n th=1u per=10u
+.param dt1=1u dt2=2u dt3=3u dt4=4u dt5=5u dt6=6u
+.param tick_td=1e3 tick_per=1 tick_n=1
+vpwr vpwr 0 {vdd}
+* Breakpoints only: keeps the quiet run's steps short while the cell is active
+vtick tick 0 pulse(0 1m {tick_td} {tick_per/4} {tick_per/4} {tick_per/4} {tick_per} {tick_n})
+rtick tick 0 1meg
+vclk cs 0 pulse(0 {vdd} {t0} {ramp} {ramp} {th} {per})
+* D's source is inverted by its driver: D rises at dt1, falls at dt2, ...
+vd ds 0 pwl(0 {vdd} {dt1} {vdd} {dt1+ramp} 0 {dt2} 0 {dt2+ramp} {vdd}
++ {dt3} {vdd} {dt3+ramp} 0 {dt4} 0 {dt4+ramp} {vdd} {dt5} {vdd} {dt5+ramp} 0
++ {dt6} 0 {dt6+ramp} {vdd})
+xclk cs clk vpwr 0 zoted__clkbuf_8
+xdl1 cs cd1 vpwr 0 zoted__dly4
+xdl2 cd1 cd2 vpwr 0 zoted__dly4
+xdl3 cd2 cd3 vpwr 0 zoted__dly4
+xdl4 cd3 cd4 vpwr 0 zoted__dly4
+xdl5 cd4 cd5 vpwr 0 zoted__dly4
+xdl6 cd5 cd6 vpwr 0 zoted__dly4
+xdl7 cd6 cd7 vpwr 0 zoted__dly4
+xdl8 cd7 cd8 vpwr 0 zoted__dly4
+xclkd cd8 clkd vpwr 0 zoted__clkbuf_8
+xdrv ds d vpwr 0 zoted__inv_4
+xdut d clk clkd q error vpwr 0 zoted__tdtb_1
+xqload q qn vpwr 0 zoted__inv_4
+xeload error en vpwr 0 zoted__inv_4
+
+* FO4 chain: each stage drives four inputs; stage 2 is measured
+xf1 cs f1 vpwr 0 zoted__inv_4
+xf2 f1 f2 vpwr 0 zoted__inv_4
+xf2a f1 f2a vpwr 0 zoted__inv_4
+xf2b f1 f2b vpwr 0 zoted__inv_4
+xf2c f1 f2c vpwr 0 zoted__inv_4
+xf3 f2 f3 vpwr 0 zoted__inv_4
+xf3a f2 f3a vpwr 0 zoted__inv_4
+xf3b f2 f3b vpwr 0 zoted__inv_4
+xf3c f2 f3c vpwr 0 zoted__inv_4
+* Gear integration: the steps span many FO4 delays when cold, where the
+* trapezoidal rule rings on the cell's stiff nodes
+.option method=gear
+.csparam vdd_c={vdd}
+.csparam quiet_c={quiet_ns}
+
+.control
+setplot const
+let vhalf = vdd_c/2
+
+* Find a window that holds one CLK pulse with CLKD's rise and fall: start
+* at 100 ns and widen sixteenfold, at most eight times, in coarse runs of
+* 500 steps; then run once more in 2000 steps over three times the slower
+* CLKD edge.  CLK rises at a tenth of the window and falls at a half; D
+* rises and falls with it.
+let w = 1e-7
+let found = 0
+let refine = 0
+let steps = 500
+let probe_points = 0
+repeat 9
+  setplot const
+  let p_t0 = w/10
+  let p_ramp = w/2000
+  if refine > 0
+    let p_ramp = fo4
+  end
+  let p_th = w*0.4
+  let p_per = w*10
+  let p_far = w*100
+  set t0v = "$&p_t0"
+  set rampv = "$&p_ramp"
+  set thv = "$&p_th"
+  set perv = "$&p_per"
+  set farv = "$&p_far"
+  alterparam t0 = $t0v
+  alterparam ramp = $rampv
+  alterparam th = $thv
+  alterparam per = $perv
+  alterparam dt1 = $t0v
+  let p_dt2 = p_t0 + p_ramp + p_th
+  set dtv = "$&p_dt2"
+  alterparam dt2 = $dtv
+  let p_dt = p_far
+  let i = 3
+  repeat 4
+    set iv = "$&i"
+    set dtv = "$&p_dt"
+    alterparam dt$iv = $dtv
+    let p_dt = p_dt + w
+    let i = i + 1
+  end
+  reset
+  let tstep = w/steps
+  let probe_points = probe_points + steps
+  set tstep = "$&tstep"
+  set tstop = "$&w"
+  tran $tstep $tstop
+
+  * Measure the probe
+  let probe_cb = 0
+  let probe_cbf = 0
+  let probe_drvf = 0
+  let probe_td = 0
+  let probe_tdf = 0
+  let probe_drv = 0
+  let probe_fo4r = 0
+  let probe_fo4f = 0
+  meas tran probe_cb trig v(cs) val=$&vhalf rise=1 targ v(clk) val=$&vhalf rise=1
+  meas tran probe_td trig v(clk) val=$&vhalf rise=1 targ v(clkd) val=$&vhalf rise=1
+  meas tran probe_tdf trig v(clk) val=$&vhalf fall=1 targ v(clkd) val=$&vhalf fall=1
+  meas tran probe_drv trig v(ds) val=$&vhalf fall=1 targ v(d) val=$&vhalf rise=1
+  meas tran probe_cbf trig v(cs) val=$&vhalf fall=1 targ v(clk) val=$&vhalf fall=1
+  meas tran probe_drvf trig v(ds) val=$&vhalf rise=1 targ v(d) val=$&vhalf fall=1
+  meas tran probe_fo4r trig v(f1) val=$&vhalf fall=1 targ v(f2) val=$&vhalf rise=1
+  meas tran probe_fo4f trig v(f1) val=$&vhalf rise=1 targ v(f2) val=$&vhalf fall=1
+  let probe_pd = 0
+  let probe_pw = 0
+  let probe_rpd = 0
+  let probe_rpw = 0
+  meas tran probe_pd trig v(d) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf rise=1
+  meas tran probe_pw trig v(xdut.pulse) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf fall=1
+  meas tran probe_rpd trig v(clk) val=$&vhalf rise=1 targ v(xdut.rp) val=$&vhalf fall=1
+  meas tran probe_rpw trig v(xdut.rp) val=$&vhalf fall=1 targ v(xdut.rp) val=$&vhalf rise=1
+  set v1 = "$&probe_td"
+  set v2 = "$&probe_tdf"
+  set v3 = "$&probe_fo4r"
+  set v4 = "$&probe_fo4f"
+  set v5 = "$&probe_pd"
+  set v6 = "$&probe_pw"
+  set v7 = "$&probe_rpd"
+  set v8 = "$&probe_rpw"
+  set v9 = "$&probe_cb"
+  set v10 = "$&probe_drv"
+  set v11 = "$&probe_cbf"
+  set v12 = "$&probe_drvf"
+  setplot const
+  let td = $v1
+  let tdf = $v2
+  let fo4 = ($v3 + $v4)/2
+  let pd = $v5
+  let pw = $v6
+  let rpd = $v7
+  let rpw = $v8
+  let cb = $v9
+  let drv = $v10
+  let cbf = $v11
+  let drvf = $v12
+  let found = td*tdf*$v3*$v4*cb*drv*cbf*drvf
+  if refine > 0
+    break
+  end
+  if found > 0
+    let refine = 1
+    let steps = 2000
+    let w = 3*td
+    if tdf > td
+      let w = 3*tdf
+    end
+  else
+    let w = w*16
+  end
+end
+echo "probe_window_s = $&w"
+echo "probe_points = $&probe_points"
+
+* Fall back on shares of t_d where the cell gave no PULSE or RP, so that a
+* planted fault gives wrong figures rather than a void run
+if pd <= 0
+  let pd = fo4
+end
+if pw <= 0
+  let pw = td/4
+end
+if rpd <= 0
+  let rpd = fo4
+end
+if rpw <= 0
+  let rpw = td/2
+end
+let guard = pd + pw + 2*fo4
+let setup = 4*fo4
+let thigh = 2*td + guard + setup
+let tlow = tdf + 3*guard + 4*fo4
+let period = thigh + tlow
+let v = td*1e9
+echo "td_ns = $&v"
+let v = tdf*1e9
+echo "td_fall_ns = $&v"
+let v = fo4*1e9
+echo "fo4_ns = $&v"
+let v = pd*1e9
+echo "pulse_delay_ns = $&v"
+let v = pw*1e9
+echo "pulse_width_ns = $&v"
+let v = rpd*1e9
+echo "rp_delay_ns = $&v"
+let v = rpw*1e9
+echo "rp_width_ns = $&v"
+let v = guard*1e9
+echo "guard_ns = $&v"
+let v = setup*1e9
+echo "setup_ns = $&v"
+let v = thigh*1e9
+echo "clk_high_ns = $&v"
+let v = period*1e9
+echo "period_ns = $&v"
+
+* Place the cycles.  Cycle k starts at t0 + k period (source times); the
+* pins lag the sources by cb and cbf (CLK's rise and fall) and drv and drvf
+* (D's rise and fall at the pin), and each D edge is placed so that it
+* reaches the pin where its case wants it.  The main run's CLKD
+* edges come up to two FO4 later than the probe's t_d, so an edge meant just
+* past a band is placed four FO4 past it.
+*   0 warm-up, no D change
+*   1 on time: D at CLK's rise
+*   2 early: D four FO4 more than guard before CLK's rise, CLKD low
+*   3 late: D halfway between CLKD's rise and CLK's fall
+*   4 late, window just open: D four FO4 past CLKD's rise + guard
+*   5 clean
+*   6 setup: D at setup before CLK's fall
+*   7 clean
+*   8 after hold: D four FO4 past CLKD's fall + guard
+let start = guard + 4*fo4
+let ramp = fo4
+let s1 = start + period
+let s2 = start + 2*period
+let s3 = start + 3*period
+let s4 = start + 4*period
+let s6 = start + 6*period
+let s8 = start + 8*period
+let t_1 = s1 + cb - drv
+let t_2 = s2 + cb - drvf - guard - 4*fo4
+let t_3 = s3 + cb - drv + (td + thigh)/2
+let t_4 = s4 + cb - drvf + td + guard + 4*fo4
+let t_5 = s6 + ramp + thigh + cbf - drv - setup
+let t_6 = s8 + ramp + thigh + cbf - drvf + tdf + guard + 4*fo4
+let tstop = start + 9*period + cb + 4*fo4
+* Steps of at most two FO4 delays
+let main_points = floor(tstop/(2*fo4)) + 1
+let tstep = tstop/main_points
+echo "main_points = $&main_points"
+set v1 = "$&start"
+set v2 = "$&ramp"
+set v3 = "$&thigh"
+set v4 = "$&period"
+alterparam t0 = $v1
+alterparam ramp = $v2
+alterparam th = $v3
+alterparam per = $v4
+set v1 = "$&t_1"
+set v2 = "$&t_2"
+set v3 = "$&t_3"
+set v4 = "$&t_4"
+set v5 = "$&t_5"
+set v6 = "$&t_6"
+alterparam dt1 = $v1
+alterparam dt2 = $v2
+alterparam dt3 = $v3
+alterparam dt4 = $v4
+alterparam dt5 = $v5
+alterparam dt6 = $v6
+reset
+set tstep = "$&tstep"
+set tstop = "$&tstop"
+tran $tstep $tstop
+
+* Every edge at the cell's pins, D's level before its first edge, and
+* ERROR and Q at each cycle's end
+echo "vdd_v = $&vdd_c"
+let tfirst = start/2
+set tv = "$&tfirst"
+meas tran d_level_0 find v(d) at=$tv
+let k = 1
+repeat 10
+  set kv = "$&k"
+  meas tran clk_rise_$kv when v(clk)=$&vhalf rise=$kv
+  let k = k + 1
+end
+let k = 1
+repeat 9
+  set kv = "$&k"
+  meas tran clk_fall_$kv when v(clk)=$&vhalf fall=$kv
+  meas tran clkd_rise_$kv when v(clkd)=$&vhalf rise=$kv
+  meas tran clkd_fall_$kv when v(clkd)=$&vhalf fall=$kv
+  let k = k + 1
+end
+let k = 1
+repeat 6
+  set kv = "$&k"
+  meas tran d_edge_$kv when v(d)=$&vhalf cross=$kv
+  let k = k + 1
+end
+let k = 2
+repeat 9
+  set kv = "$&k"
+  let c = k - 1
+  set cv = "$&c"
+  let tend = 0
+  meas tran tend when v(clk)=$&vhalf rise=$kv
+  let tend = tend - fo4
+  set tv = "$&tend"
+  meas tran error_end_$cv find v(error) at=$tv
+  meas tran q_end_$cv find v(q) at=$tv
+  let k = k + 1
+end
+
+* The reset after the late case: CLK's rise to ERROR's fall, RP's fall to
+* K's rise through half the supply
+meas tran tc4 when v(clk)=$&vhalf rise=5
+set tv = "$&tc4"
+meas tran reset_ns_raw trig v(clk) val=$&vhalf rise=5 targ v(error) val=$&vhalf fall=1 td=$tv
+meas tran k_reset_raw trig v(xdut.rp) val=$&vhalf fall=5 targ v(xdut.k) val=$&vhalf rise=1 td=$tv
+
+* Quiet window: CLK high for quiet_ns with D still, in a transient of its
+* own with a bounded point count
+setplot const
+let qstart = start
+let qhigh = quiet_c*1e-9
+let qstop = qstart + cb + qhigh
+let qper = 4*qstop
+set v1 = "$&qstart"
+set v2 = "$&qhigh"
+set v3 = "$&qper"
+set v4 = "$&p_far"
+alterparam t0 = $v1
+alterparam th = $v2
+alterparam per = $v3
+let i = 1
+let p_dt = 2*qstop
+repeat 6
+  set iv = "$&i"
+  set dtv = "$&p_dt"
+  alterparam dt$iv = $dtv
+  let p_dt = p_dt + qstop
+  let i = i + 1
+end
+* Steps of at most two FO4 delays while the cell is active, up to two t_d
+* after CLK's rise, then a thousand for the rest
+let qticks = floor((qstart + cb + 2*td)/(2*fo4)) + 1
+let qtick = 2*fo4
+set v1 = "$&qtick"
+set v2 = "$&qticks"
+alterparam tick_td = 0
+alterparam tick_per = $v1
+alterparam tick_n = $v2
+reset
+let quiet_points = 1000 + 4*qticks
+let tstep = qstop/1000
+set tstep = "$&tstep"
+set tstop = "$&qstop"
+tran $tstep $tstop
+meas tran quiet_error find v(error) at=$tstop
+meas tran quiet_clkd find v(clkd) at=$tstop
+echo "quiet_points = $&quiet_points"
+.endc
+.end

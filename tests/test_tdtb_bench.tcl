@@ -1,0 +1,83 @@
+# TDTB margin bench on the cell and on misbehaving stand-ins
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root spice ngspice.tcl]
+source [file join $root benches tdtb_margin.tcl]
+set job [file join $root tests cases tdtb_standin_run.tcl]
+
+# Run the bench at tt on the cell and on each stand-in, all at once; each
+# job prints {name false missed wrong_q} on its last line
+set names {cell error_stuck_high error_stuck_low error_never_resets q_holds_old_d}
+puts "running the margin bench at tt on the cell and four stand-ins ([zoted::spice::cores] at once)"
+set counts [dict create]
+if {[catch {zoted::spice::parallel $job [lmap n $names { list $n }] [zoted::spice::cores]} done]} {
+    set failure $done
+} else {
+    dict for {args text} $done {
+        set last [lindex [split [string trim $text] \n] end]
+        dict set counts [lindex $last 0] [lrange $last 1 end]
+    }
+}
+proc counts {name} {
+    if {[info exists ::failure]} { error "the bench runs failed: $::failure" }
+    return [dict get $::counts $name]
+}
+
+test bench-1 {the cell as drawn counts no false or missed error and no wrong Q} -body {
+    counts cell
+} -result {0 0 0}
+
+test bench-2 {ERROR stuck high: a false error in each of the six quiet cycles and the quiet window} -body {
+    counts error_stuck_high
+} -result {7 0 0}
+
+test bench-3 {ERROR stuck low: each of the three late cases is missed} -body {
+    counts error_stuck_low
+} -result {0 3 0}
+
+test bench-4 {an ERROR that never resets: a false error in the three clean cycles after the first late case} -body {
+    lassign [counts error_never_resets] false missed wrong
+    list [expr {$false >= 3}] $missed $wrong
+} -result {1 0 0}
+
+test bench-5 {a Q that never takes D is wrong in each cycle whose D differs from its first} -body {
+    lassign [counts q_holds_old_d] false missed wrong
+    list $false $missed [expr {$wrong in {4 5}}]
+} -result {0 0 1}
+
+test bench-6 {the corner's parameters come from the specification, quiet_ns among them} -body {
+    list [dict get [margin::params tt] quiet_ns] [dict get [margin::params ss] quiet_ns]
+} -result {5.0e7 5.0e7}
+
+test bench-7 {a corner the specification lacks fails} -body {
+    margin::params nokit
+} -returnCodes error -match glob -result "*no corner 'nokit'*"
+
+test bench-8 {the body holds every cell's schematic, the latch given, and the corner's parameters} -body {
+    set b [margin::body tt $margin::tdtb]
+    list [regexp {zoted__inv_4.cdl} $b] [regexp {zoted__dly4.cdl} $b] [regexp {zoted__tdtb_1.cdl} $b] \
+        [regexp -line {^\.param quiet_ns=5.0e7$} $b] [regexp -line {^\.end$} $b]
+} -result {1 1 1 1 0}
+
+test bench-9 {a missing latch schematic fails} -body {
+    margin::body tt [file join $root tests cases nokit.cdl]
+} -returnCodes error -match glob -result "*cannot read the latch schematic*"
+
+test bench-10 {the study copy changes P1 alone to pfet_01v8} -body {
+    set saved $margin::out
+    set margin::out [file join $root build test tdtb_bench study]
+    set copy [margin::svt_copy]
+    set margin::out $saved
+    set fd [open $copy]; set a [read $fd]; close $fd
+    set fd [open $margin::tdtb]; set b [read $fd]; close $fd
+    set changed [lmap x [split $a \n] y [split $b \n] { expr {$x eq $y ? [continue] : $x} }]
+    set changed
+} -result {{XP1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15}}
+
+test bench-11 {crossings interpolate, rising and falling apart} -body {
+    list [margin::crossings {0 1 2 3} {0 1 0 1} 0.25 rise] [margin::crossings {0 1 2 3} {0 1 0 1} 0.75 fall]
+} -result {{0.25 2.25} 1.25}
+
+cleanupTests

@@ -1,0 +1,151 @@
+# TDTB margin bench's counting
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build test tdtb_count]
+source [file join $root benches tdtb_count.tcl]
+
+# A run on a 100 us cycle: CLK rises at k x 100 us and falls 50 us later,
+# CLKD follows each CLK edge by 20 us, the guard is 5 us and the setup
+# 2 us.  D starts low.  EDGES are D's crossings (s); ERRORS and QS the
+# levels (V) at the nine cycles' ends.
+proc run_values {edges errors qs args} {
+    set v [dict create vdd_v 0.5 d_level_0 0.0 guard_ns 5000 setup_ns 2000 fo4_ns 100 \
+        td_ns 20000 pulse_delay_ns 100 pulse_width_ns 1000 rp_delay_ns 100 rp_width_ns 2000 \
+        quiet_error 0.0 quiet_clkd 0.5 reset_ns_raw 1.2e-6 k_reset_raw 0.4e-6]
+    for {set k 1} {$k <= 10} {incr k} { dict set v clk_rise_$k [expr {$k * 100e-6}] }
+    for {set k 1} {$k <= 9} {incr k} {
+        set c [expr {$k * 100e-6}]
+        dict set v clk_fall_$k [expr {$c + 50e-6}]
+        dict set v clkd_rise_$k [expr {$c + 20e-6}]
+        dict set v clkd_fall_$k [expr {$c + 70e-6}]
+        dict set v error_end_$k [lindex $errors [expr {$k - 1}]]
+        dict set v q_end_$k [lindex $qs [expr {$k - 1}]]
+    }
+    # Pad to the bench's six edges with edges after the last cycle
+    set k 0
+    foreach t $edges { dict set v d_edge_[incr k] $t }
+    while {$k < 6} { dict set v d_edge_[incr k] [expr {1000e-6 + $k * 1e-6}] }
+    return [dict merge $v $args]
+}
+
+# The bench's own schedule on a right cell: D edges in cycles 2, 3 (early, for 3),
+# 4 (late), 5 (just open), 7 (setup), 9 (after hold)
+set good_edges {200e-6 290e-6 445e-6 526e-6 748e-6 976e-6}
+set good_errors {0 0 0 0.5 0.5 0 0.5 0 0}
+set good_qs {0 0.5 0 0.5 0 0 0.5 0.5 0.5}
+proc counts {v} {
+    set r [tdtb::figures $v]
+    list [dict get $r false_errors] [dict get $r missed_errors] [dict get $r wrong_q]
+}
+
+test count-1 {the bench's schedule on a right cell counts nothing} -body {
+    counts [run_values $good_edges $good_errors $good_qs]
+} -result {0 0 0}
+
+test count-1a {the bench's schedule is what its own edges ask} -body {
+    set r [tdtb::figures [run_values $good_edges $good_errors $good_qs] $tdtb::schedule]
+    dict get $r false_errors
+} -result 0
+
+test count-1b {a case whose D edge lands in a band, against the schedule, fails the run} -body {
+    set edges [lreplace $good_edges 3 3 523e-6]
+    tdtb::figures [run_values $edges $good_errors $good_qs] $tdtb::schedule
+} -returnCodes error -match glob -result "*cycle 5's D edges ask 'band'*wants 'error'*"
+
+test count-2 {ERROR stuck high counts a false error in every quiet cycle and the quiet window} -body {
+    counts [run_values $good_edges [lrepeat 9 0.5] $good_qs quiet_error 0.5]
+} -result {7 0 0}
+
+test count-3 {ERROR stuck low counts every late case as missed} -body {
+    counts [run_values $good_edges [lrepeat 9 0] $good_qs]
+} -result {0 3 0}
+
+test count-4 {an ERROR that never resets is a false error in each clean cycle after it} -body {
+    counts [run_values $good_edges {0 0 0 0.5 0.5 0.5 0.5 0.5 0.5} $good_qs]
+} -result {3 0 0}
+
+test count-5 {a Q that holds its first D is wrong wherever D has moved} -body {
+    counts [run_values $good_edges $good_errors [lrepeat 9 0]]
+} -result {0 0 5}
+
+# The bands in the first cycle: CLKD rises at 120 us and falls at 170 us;
+# each case moves one D edge by a step of 1 ns
+test count-6 {a D edge one step past the band with no ERROR is missed; one step inside is not} -body {
+    set step 1e-9
+    set inside [run_values [list [expr {125e-6 - $step}]] [lrepeat 9 0] [lrepeat 9 0.5]]
+    set outside [run_values [list [expr {125e-6 + $step}]] [lrepeat 9 0] [lrepeat 9 0.5]]
+    list [counts $inside] [counts $outside]
+} -result {{0 0 0} {0 1 0}}
+
+test count-7 {a D edge one step before the band with ERROR is false; one step inside is not} -body {
+    set step 1e-9
+    set before [run_values [list [expr {115e-6 - $step}]] {0.5 0 0 0 0 0 0 0 0} [lrepeat 9 0.5]]
+    set inside [run_values [list [expr {115e-6 + $step}]] {0.5 0 0 0 0 0 0 0 0} [lrepeat 9 0.5]]
+    list [counts $before] [counts $inside]
+} -result {{1 0 0} {0 0 0}}
+
+test count-8 {after CLKD's fall: ERROR is false one step past the hold band, free one step inside} -body {
+    set step 1e-9
+    set inside [run_values [list [expr {175e-6 - $step}]] {0.5 0 0 0 0 0 0 0 0} {0 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}]
+    set past [run_values [list [expr {175e-6 + $step}]] {0.5 0 0 0 0 0 0 0 0} {0 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}]
+    list [counts $inside] [counts $past]
+} -result {{0 0 0} {1 0 0}}
+
+test count-9 {Q must take a D edge just before half the setup time before CLK's fall, and may miss one just after} -body {
+    set step 1e-9
+    set before [run_values [list [expr {149e-6 - $step}]] {0.5 0 0 0 0 0 0 0 0} {0 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}]
+    set after [run_values [list [expr {149e-6 + $step}]] {0.5 0 0 0 0 0 0 0 0} {0 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}]
+    list [counts $before] [counts $after]
+} -result {{0 0 1} {0 0 0}}
+
+test count-10 {window margin takes the later of RP's end and PULSE's end, either way round} -body {
+    set a [tdtb::figures [run_values $good_edges $good_errors $good_qs rp_width_ns 3000 pulse_width_ns 1000]]
+    set b [tdtb::figures [run_values $good_edges $good_errors $good_qs rp_width_ns 1000 pulse_width_ns 3000]]
+    list [dict get $a window_margin_ns] [dict get $b window_margin_ns]
+} -result {16900 16900}
+
+test count-11 {the swing is the least clean level, from a cycle or from the quiet window} -body {
+    set a [tdtb::figures [run_values $good_edges {0 0.02 0 0.5 0.5 0 0.5 0 0} $good_qs quiet_error 0.01]]
+    set b [tdtb::figures [run_values $good_edges {0 0.01 0 0.5 0.5 0 0.5 0 0} $good_qs quiet_error 0.02]]
+    list [format %.2f [dict get $a error_swing_pct]] [format %.2f [dict get $b error_swing_pct]]
+} -result {96.00 96.00}
+
+test count-12 {clkd_fo4 and reset_fo4 are in FO4 delays of the same run} -body {
+    set r [tdtb::figures [run_values $good_edges $good_errors $good_qs]]
+    list [format %.1f [dict get $r clkd_fo4]] [format %.1f [dict get $r reset_fo4]] [format %.1f [dict get $r k_reset_ns]]
+} -result {200.0 12.0 400.0}
+
+test count-13 {a run without a reset measure gives no reset_fo4, and says so} -body {
+    set v [dict remove [run_values $good_edges $good_errors $good_qs] reset_ns_raw]
+    set r [tdtb::figures $v]
+    list [dict exists $r reset_fo4] [dict exists $r clkd_fo4]
+} -result {0 1}
+
+test count-14 {a missing cycle end fails, naming it} -body {
+    tdtb::figures [dict remove [run_values $good_edges $good_errors $good_qs] error_end_5]
+} -returnCodes error -match glob -result "*printed no error_end_5*"
+
+test count-15 {D edges out of order fail} -body {
+    tdtb::figures [run_values {200e-6 190e-6} $good_errors $good_qs]
+} -returnCodes error -match glob -result "*does not follow*"
+
+test count-16 {a quiet window whose CLKD was low fails} -body {
+    tdtb::figures [run_values $good_edges $good_errors $good_qs quiet_clkd 0.1]
+} -returnCodes error -match glob -result "*tested nothing*"
+
+test count-17 {a CLKD rise outside its cycle fails} -body {
+    tdtb::figures [run_values $good_edges $good_errors $good_qs clkd_rise_3 500e-6]
+} -returnCodes error -match glob -result "*clkd_rise_3*outside cycle 3*"
+
+test count-18 {a log that cannot be read fails; a garbled value is no value} -setup {
+    file mkdir $work
+    set log [file join $work garbled.log]
+    set fd [open $log w]; puts $fd "guard_ns = 5e3x\nvdd_v = 0.5"; close $fd
+} -body {
+    list [catch {tdtb::read_log [file join $work nokit.log]} m1] [string match "*cannot read*" $m1] \
+        [dict keys [tdtb::read_log $log]]
+} -result {1 1 vdd_v}
+
+cleanupTests

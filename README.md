@@ -58,6 +58,7 @@ failed stands in `signoff/pending`; it is not a sign-off.
 | `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
 | `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__dly4` | X = A, two stages, the clock-delay cell | stage 1 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 1.26/0.15, stage 2 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 0.42/0.15; its delay follows the reset of K by P1 (pfet_01v8_hvt) within a factor of 1.78 over tt, ss, -40 C and 100 C | reports/dly4_sizing.md |
+| `zoted__tdtb_1` | transition-detector timing-error latch (schematic only): Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl | benches/tdtb_margin.sp, reports/tdtb_timing.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
 | `zoted__tap` | n-tap to VPWR, p-tap to VGND | the library's only well tie | |
@@ -67,6 +68,13 @@ Every implant of a row cell stops 0.19 um short of the rails, so that rows
 which share a rail never meet implant to implant, whatever the cells on
 either side.  HVTP also stops 0.38 um short of the cell's sides, because a
 neighbour's LVTN may reach its n-well edge.
+
+The margin bench of zoted__tdtb_1 (benches/tdtb_margin.sp, signoff bench
+tdtb_margin) builds CLK and CLKD as ted_reg8 does, measures its own FO4
+delay, t_d, PULSE and RP first, places every edge from them and runs the
+cases of the specification; benches/tdtb_count.tcl turns its log into
+false_errors, missed_errors, wrong_q and the other figures.  Run
+`tclsh benches/tdtb_margin.tcl -report` for reports/tdtb_timing.md.
 
 The index slews of the Liberty come from a 5-stage ring of zoted__inv_4
 (`make ring`, reports/ring5.md): the middle slew is four times the ring's
