@@ -27,7 +27,7 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views layout extract ring lib verilog signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog sizing signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
@@ -66,6 +66,10 @@ verilog: lib
 	tclsh char/verilog.tcl build/lib/zoted__tt_025C_0v50.lib $(CELLS)
 
 include block/block.mk
+
+# TDTB_1 sizing under mismatch, ending with signoff's acceptance run
+sizing: extract
+	tclsh sizing/sizing.tcl
 
 signoff:
 	signoff run $(CONFIG)

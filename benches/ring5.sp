@@ -15,6 +15,8 @@ btemp ntemp 0 v=temper
 .csparam vdd_c={vdd}
 
 .control
+* One thread: signoff runs many samples side by side
+set num_threads=1
 op
 let tcorner = v(ntemp)
 set tcorner = "$&tcorner"

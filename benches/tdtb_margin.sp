@@ -48,6 +48,8 @@ xf3c f2 f3c vpwr 0 zoted__inv_4
 .csparam quiet_c={quiet_ns}
 
 .control
+* One thread: signoff runs many samples side by side
+set num_threads=1
 setplot const
 let vhalf = vdd_c/2
 

@@ -77,15 +77,18 @@ proc zoted::spice::corner {name} {
 
 # The deck header that signoff's [spice] settings give: the kit's combined
 # models at the corner's process, the options line, .temp and .param vdd.
-# TEMP overrides the corner's temperature.
-proc zoted::spice::header {name {temp ""} {seed 1}} {
+# TEMP overrides the corner's temperature.  With MISMATCH, the kit's
+# section with mismatch (tt_mm for tt) draws each device from SEED.
+proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
     set c [corner $name]
     if {$temp eq ""} { set temp [dict get $c temp] }
+    set section [dict get $c process]
+    if {$mismatch} { append section _mm }
     if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} { error "spice: cannot read the kit's models $lib" }
     return [join [list \
-        ".lib \"$lib\" [dict get $c process]" \
+        ".lib \"$lib\" $section" \
         ".option seed=$seed [options]" \
         ".temp $temp" \
         ".param vdd=[dict get $c vdd]"] \n]\n

@@ -1,5 +1,6 @@
 * zoted__tdtb_1 -- transition-detector timing-error latch (TDTBsubII)
-* Written by hand; never extracted from the layout.
+* Written by hand; never extracted from the layout.  make sizing writes the
+* W and L of every device that sizing/steps.tcl names.
 .SUBCKT zoted__tdtb_1 D CLK CLKD Q ERROR VPWR VGND
 
 * Latch, transparent while CLK is high

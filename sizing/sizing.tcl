@@ -1,0 +1,688 @@
+#!/usr/bin/env tclsh
+# TDTB_1 sizing under mismatch
+
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+source [file join $root spice ngspice.tcl]
+source [file join $root benches tdtb_count.tcl]
+source [file join $root benches tdtb_margin.tcl]
+package require md5
+
+namespace eval zoted::sizing {
+    variable root $::root
+    variable steps [file join $::root sizing steps.tcl]
+    variable cdl [file join $::root cells tdtb zoted__tdtb_1.cdl]
+    variable config [file join $::root signoff zoted.toml]
+    variable limits [file join $::root signoff zoted.limits.toml]
+    variable out [file join $::root build sizing]
+    variable report [file join $::root reports tdtb_sizing.md]
+    variable samples 200
+    variable acceptance 1000
+    variable corner tt
+    variable sessions 0
+    variable min_width 0.42
+}
+
+# Read the starting sizes and the groups
+proc zoted::sizing::load_steps {{path ""}} {
+    variable steps
+    if {$path eq ""} { set path $steps }
+    if {![file readable $path]} { error "sizing: cannot read the steps $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    set safe [interp create -safe]
+    set ::zoted::sizing::loaded [dict create start {} groups {}]
+    interp alias $safe start {} zoted::sizing::define_start
+    interp alias $safe group {} zoted::sizing::define_group
+    set status [catch {$safe eval $text} msg]
+    interp delete $safe
+    if {$status} { error "sizing: $path: $msg" }
+    set loaded $::zoted::sizing::loaded
+    if {![dict size [dict get $loaded start]]} { error "sizing: $path gives no starting sizes" }
+    if {![llength [dict get $loaded groups]]} { error "sizing: $path gives no group" }
+    foreach group [dict get $loaded groups] {
+        lassign $group name devices
+        foreach device $devices {
+            if {![dict exists $loaded start $device]} { error "sizing: group $name names $device, which has no starting size" }
+        }
+    }
+    return $loaded
+}
+
+proc zoted::sizing::define_start {sizes} {
+    if {[llength $sizes] % 2} { error "the starting sizes are not device and size pairs" }
+    dict for {device wl} $sizes {
+        if {[llength $wl] != 2 || ![string is double -strict [lindex $wl 0]] || ![string is double -strict [lindex $wl 1]]
+            || [lindex $wl 0] <= 0 || [lindex $wl 1] <= 0} {
+            error "starting size of $device is not W and L in um: '$wl'"
+        }
+    }
+    dict set ::zoted::sizing::loaded start $sizes
+}
+
+proc zoted::sizing::define_group {name devices steps} {
+    if {![llength $devices]} { error "group $name has no device" }
+    if {![llength $steps]} { error "group $name has no step" }
+    set last 0
+    foreach step $steps {
+        lassign $step factor length
+        if {[llength $step] > 2 || ![string is double -strict $factor] || $factor <= 0
+            || ($length ne "" && (![string is double -strict $length] || $length <= 0))} {
+            error "group $name: step '$step' is not a width factor and an optional L"
+        }
+        if {$factor < $last} { error "group $name: step '$step' is narrower than the step before it" }
+        set last $factor
+    }
+    foreach group [dict get $::zoted::sizing::loaded groups] {
+        if {[lindex $group 0] eq $name} { error "group $name is given twice" }
+    }
+    dict lappend ::zoted::sizing::loaded groups [list $name $devices $steps]
+}
+
+# Sizes of every device, each group in CHOICE at its step and the others
+# at their starting sizes
+proc zoted::sizing::sizes {loaded choice} {
+    variable min_width
+    set sizes [dict get $loaded start]
+    foreach group [dict get $loaded groups] {
+        lassign $group name devices steps
+        if {![dict exists $choice $name]} continue
+        set k [dict get $choice $name]
+        if {$k < 0 || $k >= [llength $steps]} { error "sizing: group $name has no step $k" }
+        lassign [lindex $steps $k] factor length
+        foreach device $devices {
+            lassign [dict get $sizes $device] w l
+            set w [format %.2f [expr {$w * $factor}]]
+            if {$w < $min_width} { error "sizing: group $name's step $k makes $device $w um wide, under the kit's $min_width um" }
+            if {$length ne ""} { set l $length }
+            dict set sizes $device [list [number $w] [number $l]]
+        }
+    }
+    return $sizes
+}
+
+proc zoted::sizing::number {value} {
+    set text [format %.3f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return $text
+}
+
+# The schematic with SIZES set on its device lines
+proc zoted::sizing::apply {text sizes} {
+    dict for {device wl} $sizes {
+        lassign $wl w l
+        set pattern "(?n)^($device\\s\[^\\n\]*?\\s)w=\\S+\\s+l=\\S+\\s*$"
+        set n [regsub -all $pattern $text "\\1w=$w l=$l" text]
+        if {$n != 1} { error "sizing: the schematic has $n lines for $device with w= and l=, not one" }
+    }
+    return $text
+}
+
+proc zoted::sizing::key {text} {
+    return [string range [string tolower [md5::md5 -hex $text]] 0 11]
+}
+
+# The Monte-Carlo rows: figure -> largest value a sample may print
+proc zoted::sizing::mc_rows {{path ""}} {
+    variable limits
+    if {$path eq ""} { set path $limits }
+    if {![file readable $path]} { error "sizing: cannot read the specification's rows $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    regsub -all -line {#.*$} $text "" text
+    set rows [dict create]
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        regsub {\n\s*\[.*$} $block "" block
+        if {![regexp {\n\s*samples\s*=} $block]} continue
+        if {![regexp {\n\s*name\s*=\s*"([^"]+)"} $block -> name]
+            || ![regexp {\n\s*figure\s*=\s*"tdtb_margin\.(\w+)"} $block -> figure]} continue
+        if {[regexp {\n\s*(min|statistic)\s*=} $block]} { error "sizing: row $name is not a largest-count row" }
+        if {![regexp {\n\s*max\s*=\s*(\S+)} $block -> max] || ![string is double -strict $max]} {
+            error "sizing: row $name has no numeric max"
+        }
+        dict set rows $figure [list $name $max]
+    }
+    if {![dict size $rows]} { error "sizing: $path has no tdtb_margin row with samples" }
+    return $rows
+}
+
+# The measures the bench may fail without voiding the run
+proc zoted::sizing::may_fail {{path ""}} {
+    variable config
+    if {$path eq ""} { set path $config }
+    if {![file readable $path]} { error "sizing: cannot read $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    regsub -all -line {#.*$} $text "" text
+    foreach block [lrange [split [regsub -all {\[\[bench\]\]} $text \x01] \x01] 1 end] {
+        if {![regexp {name\s*=\s*"tdtb_margin"} $block]} continue
+        if {![regexp {may_fail\s*=\s*\[([^\]]*)\]} $block -> list]} { return {} }
+        return [regexp -all -inline {[A-Za-z_]\w*} $list]
+    }
+    error "sizing: $path has no \[\[bench\]\] tdtb_margin"
+}
+
+# One sample's log: its figures, or void with the reason
+proc zoted::sizing::judge {path rows mayfail} {
+    set result [dict create void "" window_margin_ns "" error_swing_pct ""]
+    dict for {figure row} $rows { dict set result $figure "" }
+    if {![file readable $path]} { dict set result void "no log $path"; return $result }
+    set fd [open $path]; set text [read $fd]; close $fd
+    set bad [zoted::spice::errors $text]
+    if {[llength $bad]} { dict set result void "ngspice: [lindex $bad 0]"; return $result }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*meas\w*\s+\w+\s+(\w+).*failed!} $line -> name] && [string tolower $name] ni $mayfail} {
+            dict set result void "measure $name failed"
+            return $result
+        }
+    }
+    if {[catch {tdtb::figures [tdtb::read_log $path] $tdtb::schedule} figures]} {
+        dict set result void $figures
+        return $result
+    }
+    dict for {figure row} $rows {
+        if {![dict exists $figures $figure]} { dict set result void "no $figure"; return $result }
+        dict set result $figure [dict get $figures $figure]
+    }
+    dict set result window_margin_ns [dict get $figures window_margin_ns]
+    dict set result error_swing_pct [dict get $figures error_swing_pct]
+    return $result
+}
+
+# Whether a judged sample fails, and on which figures
+proc zoted::sizing::failures {result rows} {
+    if {[dict get $result void] ne ""} { return void }
+    set failed {}
+    dict for {figure row} $rows {
+        if {[dict get $result $figure] > [lindex $row 1]} { lappend failed $figure }
+    }
+    return $failed
+}
+
+# Tally of judged samples: count, failures by figure, least margin and swing
+proc zoted::sizing::tally {results rows} {
+    set counts [dict create void 0]
+    dict for {figure row} $rows { dict set counts $figure 0 }
+    set failed 0
+    set margin ""; set swing ""
+    dict for {seed result} $results {
+        set f [failures $result $rows]
+        if {[llength $f]} { incr failed }
+        foreach figure $f { dict incr counts $figure }
+        if {[dict get $result void] eq ""} {
+            set m [dict get $result window_margin_ns]
+            set s [dict get $result error_swing_pct]
+            if {$margin eq "" || $m < $margin} { set margin $m }
+            if {$swing eq "" || $s < $swing} { set swing $s }
+        }
+    }
+    return [dict create samples [dict size $results] failed $failed failures $counts \
+        least_margin_ns $margin least_swing_pct $swing]
+}
+
+# A step meets when every one of SAMPLES samples ran and none failed
+proc zoted::sizing::meets {tally samples} {
+    return [expr {[dict get $tally samples] == $samples && [dict get $tally failed] == 0}]
+}
+
+# The first step of a group that meets, from its steps' tallies in order;
+# -1 when none does.  A missing tally stops the search.
+proc zoted::sizing::pick {tallies samples} {
+    set k 0
+    foreach t $tallies {
+        if {$t eq ""} { error "sizing: step $k has no result" }
+        foreach name {samples failed failures} {
+            if {![dict exists $t $name]} { error "sizing: step $k's result has no $name" }
+        }
+        if {[meets $t $samples]} { return $k }
+        incr k
+    }
+    return -1
+}
+
+# The session deck: the bench's control run once a seed, with the deck's
+# own parameters restored before each sample
+proc zoted::sizing::session_deck {body seeds} {
+    set lines [split $body \n]
+    set begin [lsearch -exact $lines .control]
+    set end [lsearch -exact $lines .endc]
+    if {$begin < 0 || $end < $begin} { error "sizing: the bench has no .control section" }
+    set defaults {}
+    foreach line [lrange $lines 0 [expr {$begin - 1}]] {
+        if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {
+            foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] {
+                lappend defaults "alterparam $name = $value"
+            }
+        }
+    }
+    set control [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]
+    set deck [lrange $lines 0 $begin]
+    lappend deck "foreach sizing_seed $seeds"
+    lappend deck "setseed \$sizing_seed"
+    lappend deck {*}$defaults
+    lappend deck "reset"
+    lappend deck "echo \"sizing_begin = \$sizing_seed\""
+    lappend deck {*}$control
+    lappend deck "echo \"sizing_end = \$sizing_seed\""
+    lappend deck "destroy all"
+    lappend deck "end"
+    lappend deck {*}[lrange $lines $end end]
+    return [join $deck \n]
+}
+
+# Split a session's output into samples: seed -> text
+proc zoted::sizing::split_samples {text} {
+    set found [dict create]
+    set seed ""
+    set chunk ""
+    foreach line [split $text \n] {
+        if {[regexp {^sizing_begin = (\d+)\s*$} $line -> s]} {
+            set seed $s; set chunk ""
+            continue
+        }
+        if {[regexp {^sizing_end = (\d+)\s*$} $line -> s]} {
+            if {$s eq $seed} { dict set found $seed $chunk }
+            set seed ""
+            continue
+        }
+        if {$seed ne ""} { append chunk $line\n }
+    }
+    return $found
+}
+
+# Screen one design with up to SAMPLES samples, seeds 1 to SAMPLES, in one
+# ngspice session a core; the first failing sample stops the rest.  Logs of
+# finished samples are kept, so a stopped screen resumes.
+proc zoted::sizing::screen {text samples} {
+    variable out; variable corner; variable sessions; variable scr
+    set dir [file join $out [key $text]]
+    file mkdir $dir
+    set path [file join $dir zoted__tdtb_1.cdl]
+    set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    set rows [mc_rows]
+    set mayfail [may_fail]
+
+    set results [dict create]
+    set todo {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set log [file join $dir seed_$seed.log]
+        if {[file exists $log]} {
+            dict set results $seed [judge $log $rows $mayfail]
+        } else {
+            lappend todo $seed
+        }
+    }
+    if {[llength $todo] && [dict get [tally $results $rows] failed] == 0} {
+        set n [expr {$sessions > 0 ? $sessions : [zoted::spice::cores]}]
+        set n [expr {min($n, [llength $todo])}]
+        set margin::use_extracted 1
+        set body [margin::body $corner $path]
+        array unset scr
+        set scr(open) 0
+        set scr(stop) 0
+        for {set i 0} {$i < $n} {incr i} {
+            set seeds [lmap s $todo { expr {[lsearch -exact $todo $s] % $n == $i ? $s : [continue]} }]
+            set folder [file join $dir session_$i]
+            file mkdir $folder
+            set fd [open [file join $folder .spiceinit] w]; puts $fd [join $zoted::spice::init_lines \n]; close $fd
+            set fd [open [file join $folder session.sp] w]
+            puts $fd "* TDTB_1 sizing session $i"
+            puts -nonewline $fd [zoted::spice::header $corner "" [lindex $seeds 0] 1]
+            puts $fd [session_deck $body $seeds]
+            puts $fd ".end"
+            close $fd
+            set here [pwd]
+            cd $folder
+            set chan [open [list | stdbuf -oL ngspice -b session.sp 2>@1] r]
+            cd $here
+            fconfigure $chan -blocking 0 -buffering line
+            set scr(text,$chan) ""
+            set scr(seeds,$chan) $seeds
+            set scr(folder,$chan) $folder
+            incr scr(open)
+            fileevent $chan readable [list zoted::sizing::session_read $chan $dir $rows $mayfail]
+        }
+        puts "sizing: [key $text]: [llength $todo] samples in $n sessions"
+        while {$scr(open) > 0} { vwait zoted::sizing::scr(open) }
+        foreach name [array names scr result,*] { dict set results [lindex [split $name ,] 1] $scr($name) }
+        if {[info exists scr(error)]} { error $scr(error) }
+    }
+    set results [dict create {*}[lsort -integer -stride 2 -index 0 $results]]
+    return [tally $results $rows]
+}
+
+proc zoted::sizing::session_read {chan dir rows mayfail} {
+    variable scr
+    while {[gets $chan line] >= 0} {
+        append scr(text,$chan) $line\n
+        if {[regexp {^sizing_end = (\d+)\s*$} $line -> seed]} {
+            set chunk [dict get [split_samples $scr(text,$chan)] $seed]
+            set scr(text,$chan) ""
+            set log [file join $dir seed_$seed.log]
+            set fd [open $log.part w]; puts -nonewline $fd $chunk; close $fd
+            file rename -force $log.part $log
+            set result [judge $log $rows $mayfail]
+            set scr(result,$seed) $result
+            set f [failures $result $rows]
+            puts "sizing: seed $seed [expr {[llength $f] ? "fails ([join $f {, }])" : "meets"}]"
+            if {[llength $f]} { stop_sessions }
+        }
+    }
+    if {![eof $chan]} return
+    set seeds $scr(seeds,$chan)
+    fconfigure $chan -blocking 1
+    set status [catch {close $chan} msg]
+    if {!$scr(stop)} {
+        set missing [lmap s $seeds { expr {[info exists scr(result,$s)] ? [continue] : $s} }]
+        if {[llength $missing] || $status} {
+            set scr(error) "sizing: the ngspice session in $scr(folder,$chan) ended before seeds [join $missing {, }] ([string range $msg 0 200])"
+            stop_sessions
+        }
+    }
+    incr scr(open) -1
+}
+
+proc zoted::sizing::stop_sessions {} {
+    variable scr
+    if {$scr(stop)} return
+    set scr(stop) 1
+    foreach name [array names scr seeds,*] {
+        set chan [lindex [split $name ,] 1]
+        if {[catch {pid $chan} pids]} continue
+        foreach p $pids { catch {exec kill $p} }
+    }
+}
+
+# Transistor gate area, sum of W L over the cell's devices, um^2
+proc zoted::sizing::gate_area {text} {
+    set area 0.0
+    foreach {- w l m} [regexp -all -inline -line {^X\S+\s.*?\sw=(\S+)\s+l=(\S+)()} $text] {
+        set area [expr {$area + $w * $l}]
+    }
+    return $area
+}
+
+# Energy drawn by the cell's own supply in the main run's first two cycles
+# (D still, then D changing at CLK's rise), at the corner without mismatch
+proc zoted::sizing::energy {text name} {
+    variable out; variable corner
+    set dir [file join $out energy]
+    file mkdir $dir
+    set path [file join $dir $name.cdl]
+    set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    set margin::use_extracted 1
+    set body [margin::body $corner $path]
+    set n [regsub {(?n)^xdut (\S+ \S+ \S+ \S+ \S+) vpwr 0 zoted__tdtb_1$} $body \
+        "vdut vpwr vdutp 0\nxdut \\1 vdutp 0 zoted__tdtb_1" body]
+    if {$n != 1} { error "sizing: the bench has no xdut line to give its own supply" }
+    set wave [file join $dir $name.txt]
+    set measures [join [list \
+        "set e1 = \"\$&clk_rise_1\"" "set e2 = \"\$&clk_rise_2\"" "set e3 = \"\$&clk_rise_3\"" \
+        "meas tran charge_still integ i(vdut) from=\$e1 to=\$e2" \
+        "meas tran charge_toggle integ i(vdut) from=\$e2 to=\$e3" \
+        "let energy_still_fj = charge_still*vdd_c*1e15" \
+        "let energy_toggle_fj = charge_toggle*vdd_c*1e15" \
+        "echo \"energy_still_fj = \$&energy_still_fj\"" \
+        "echo \"energy_toggle_fj = \$&energy_toggle_fj\"" \
+        "wrdata $wave i(vdut)" ""] \n]
+    set marker "* The reset after the late case"
+    set at [string first $marker $body]
+    if {$at < 0} { error "sizing: the bench has no line '$marker' to measure energy after" }
+    set body [string range $body 0 [expr {$at - 1}]]$measures[string range $body $at end]
+    set log [zoted::spice::run [file join $dir $name] $name $corner $body]
+    set values [zoted::spice::need [zoted::spice::values $log] \
+        {energy_still_fj energy_toggle_fj clk_rise_1 clk_rise_2 clk_rise_3 vdd_v} "the energy run of $name"]
+    set vdd [dict get $values vdd_v]
+    set still [integral $wave [dict get $values clk_rise_1] [dict get $values clk_rise_2]]
+    set toggle [integral $wave [dict get $values clk_rise_2] [dict get $values clk_rise_3]]
+    return [dict create still_fj [dict get $values energy_still_fj] toggle_fj [dict get $values energy_toggle_fj] \
+        still_read_fj [expr {$still * $vdd * 1e15}] toggle_read_fj [expr {$toggle * $vdd * 1e15}]]
+}
+
+# Trapezoid integral of a wrdata column from A to B, ends interpolated
+proc zoted::sizing::integral {file a b} {
+    if {![file readable $file]} { error "sizing: no waveform $file" }
+    if {$b <= $a} { error "sizing: empty interval $a to $b" }
+    set fd [open $file]; set lines [split [string trim [read $fd]] \n]; close $fd
+    set points {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+            error "sizing: cannot read '$line' in $file"
+        }
+        lappend points $words
+    }
+    if {[llength $points] < 2 || [lindex $points 0 0] > $a || [lindex $points end 0] < $b} {
+        error "sizing: the waveform in $file does not span $a to $b"
+    }
+    set sum 0.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] t0 y0
+        lassign [lindex $points $i] t1 y1
+        if {$t1 <= $a || $t0 >= $b || $t1 <= $t0} continue
+        set lo [expr {max($t0, $a)}]
+        set hi [expr {min($t1, $b)}]
+        set ylo [expr {$y0 + ($y1 - $y0) * ($lo - $t0) / ($t1 - $t0)}]
+        set yhi [expr {$y0 + ($y1 - $y0) * ($hi - $t0) / ($t1 - $t0)}]
+        set sum [expr {$sum + ($ylo + $yhi) / 2.0 * ($hi - $lo)}]
+    }
+    return $sum
+}
+
+# Transistor gate area, sum of W L over the cell's devices and those of the
+# zoted__xor2_2 inside it, um^2
+proc zoted::sizing::gate_area {text} {
+    variable root
+    set xor [file join $root cells xor2 zoted__xor2_2.cdl]
+    if {![file readable $xor]} { error "sizing: cannot read $xor" }
+    set fd [open $xor]; append text \n[read $fd]; close $fd
+    set area 0.0
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+\s.*\sw=(\S+)\s+l=(\S+)\s*$} $line -> w l]} {
+            set area [expr {$area + $w * $l}]
+        }
+    }
+    return $area
+}
+
+# Sweep the groups in order; each keeps the first step that meets
+proc zoted::sizing::sweep {loaded template} {
+    variable samples
+    set choice [dict create]
+    set records {}
+    foreach group [dict get $loaded groups] {
+        lassign $group name devices steps
+        set tallies {}
+        set chosen -1
+        for {set k 0} {$k < [llength $steps]} {incr k} {
+            set trial [dict replace $choice $name $k]
+            set sizes [sizes $loaded $trial]
+            set text [apply $template $sizes]
+            puts "sizing: group $name, step $k ([lindex $steps $k])"
+            set t [screen $text $samples]
+            lappend tallies $t
+            lappend records [list $name $k $devices $sizes [key $text] $t]
+            write_report $loaded $records $choice
+            if {[pick $tallies $samples] == $k} { set chosen $k; break }
+        }
+        if {$chosen < 0} { error "sizing: no step of group $name meets every Monte-Carlo row in $samples samples" }
+        dict set choice $name $chosen
+    }
+    return [list $choice $records]
+}
+
+# The acceptance run by signoff, its failures by row, and each of the
+# first SCREENED samples set beside the sweep's own count of that sample
+proc zoted::sizing::acceptance {key screened} {
+    variable root; variable acceptance; variable corner; variable out
+    set kept [file join $out acceptance_$key.csv]
+    if {[file exists $kept]} {
+        puts "sizing: the acceptance run of $key has been made; reading $kept"
+        return [read_acceptance $kept $key $screened]
+    }
+    set log [file join $out acceptance.log]
+    set command [list signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner]
+    puts "sizing: [join $command]"
+    set here [pwd]
+    cd $root
+    set status [catch {exec {*}$command >& $log} msg]
+    cd $here
+    set csv [file join $root build signoff zoted.sim.tdtb_margin spec values.csv]
+    if {$status || ![file readable $csv] || [file mtime $csv] < [file mtime $log] - 3600} {
+        error "sizing: the acceptance run failed ($msg); see $log"
+    }
+    file copy -force $csv $kept
+    return [read_acceptance $kept $key $screened]
+}
+
+# Counts by row from signoff's values.csv, and the per-sample comparison
+proc zoted::sizing::read_acceptance {csv key screened} {
+    variable out; variable acceptance
+    set rows [mc_rows]
+    if {![file readable $csv]} { error "sizing: no $csv" }
+    set fd [open $csv]; set lines [split [string trim [read $fd]] \n]; close $fd
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { error "sizing: $csv does not begin with its header" }
+    set byrow [dict create]
+    dict for {figure row} $rows { dict set byrow [lindex $row 0] $figure }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set f [split $line ,]
+        if {[llength $f] != 5} { error "sizing: cannot read '$line' in $csv" }
+        lassign $f row where value
+        if {![dict exists $byrow $row]} continue
+        if {![regexp {^\S+ sample (\d+)$} $where -> seed] || ![string is double -strict $value]} {
+            error "sizing: cannot read '$line' in $csv"
+        }
+        dict set values [dict get $byrow $row] $seed $value
+    }
+    set counts [dict create]
+    dict for {figure row} $rows {
+        if {![dict exists $values $figure]} { error "sizing: $csv has no row [lindex $row 0]" }
+        set seeds [dict get $values $figure]
+        if {[dict size $seeds] != $acceptance} {
+            error "sizing: $csv holds [dict size $seeds] samples of [lindex $row 0], not $acceptance"
+        }
+        set n 0
+        dict for {seed value} $seeds { if {$value > [lindex $row 1]} { incr n } }
+        dict set counts $figure $n
+    }
+    set rowsmc [mc_rows]
+    set mayfail [may_fail]
+    set same 0; set differ {}
+    for {set seed 1} {$seed <= $screened} {incr seed} {
+        set r [judge [file join $out $key seed_$seed.log] $rowsmc $mayfail]
+        set ok 1
+        dict for {figure row} $rows {
+            if {[dict get $r $figure] eq "" || [dict get $r $figure] != [dict get $values $figure $seed]} { set ok 0 }
+        }
+        if {$ok} { incr same } else { lappend differ $seed }
+    }
+    return [dict create counts $counts samples $acceptance same $same differ $differ]
+}
+
+proc zoted::sizing::size_text {sizes devices} {
+    return [join [lmap d $devices { string cat [string range $d 1 end] " " [join [dict get $sizes $d] /] }] ", "]
+}
+
+proc zoted::sizing::write_report {loaded records choice {final ""}} {
+    variable report; variable samples; variable acceptance; variable corner
+    lassign [zoted::spice::runinfo {sizing/sizing.tcl sizing/steps.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl benches/tdtb_margin.tcl spice/ngspice.tcl}] head state
+    set rows [mc_rows]
+    set l {}
+    lappend l "# TDTB_1 sizing under mismatch (0.5 V, tt 25 C)" ""
+    lappend l "Generated by sizing/sizing.tcl (`make sizing`) from sizing/steps.tcl; do not edit by hand."
+    lappend l "Run: [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}], commit $head, $state." ""
+    lappend l "Each group of zoted__tdtb_1's devices is widened in turn, in the order below, from the starting" \
+              "sizes. A step is screened with up to $samples samples of benches/tdtb_margin.sp at $corner with the kit's" \
+              "mismatch (seeds 1 to $samples, the seeds that signoff gives its samples), on the cell's schematic with" \
+              "zoted__inv_4, zoted__clkbuf_8 and zoted__dly4 as `signoff extract` gives them. Each core runs one" \
+              "ngspice session that parses the models once and draws every sample with setseed and reset. The first" \
+              "failing sample ends a step, so a failing step shows the samples that had finished by then. The" \
+              "group keeps its first step with no failure of any Monte-Carlo row in all $samples samples." ""
+    lappend l "| group | step | sizes W/L (um) | samples | [join [dict keys $rows] { | }] | void | least window margin (ns) | least ERROR swing (%) | result |"
+    lappend l "|[string repeat ---| [expr {7 + [dict size $rows]}]]"
+    foreach r $records {
+        lassign $r name k devices sizes key t
+        set cells [list $name $k [size_text $sizes $devices] [dict get $t samples]]
+        dict for {figure row} $rows { lappend cells [dict get $t failures $figure] }
+        lappend cells [dict get $t failures void]
+        lappend cells [expr {[dict get $t least_margin_ns] eq "" ? "none" : [format %.4g [dict get $t least_margin_ns]]}]
+        lappend cells [expr {[dict get $t least_swing_pct] eq "" ? "none" : [format %.5g [dict get $t least_swing_pct]]}]
+        lappend cells [expr {[meets $t $samples] ? "meets" : "fails"}]
+        lappend l "| [join $cells { | }] |"
+    }
+    lappend l ""
+    if {$final eq ""} {
+        lappend l "The sweep had not finished when this report was written."
+    } else {
+        set start [sizes $loaded {}]
+        set chosen [sizes $loaded $choice]
+        lappend l "## Chosen sizes" ""
+        set moved [lmap d [dict keys $start] { expr {[dict get $start $d] ne [dict get $chosen $d] ? $d : [continue]} }]
+        if {![llength $moved]} {
+            lappend l "Every group keeps its first step, so the chosen sizes are the starting ones."
+        } else {
+            lappend l "| device | start W/L (um) | chosen W/L (um) |" "|---|---|---|"
+            foreach d $moved { lappend l "| [string range $d 1 end] | [join [dict get $start $d] /] | [join [dict get $chosen $d] /] |" }
+        }
+        lappend l "" "The cell has no layout yet, so its area is given as the sum of W L over its transistors (those of" \
+                  "its zoted__xor2_2 included). Energy is drawn from the cell's own supply in the margin bench at $corner" \
+                  "without mismatch, over the first cycle (D still) and the second (D changing at CLK's rise)." ""
+        lappend l "| design | gate area (um^2) | energy, D still (fJ) | energy, D changing (fJ) |" "|---|---|---|---|"
+        foreach name {start chosen} {
+            set e [dict get $final energy $name]
+            lappend l [format "| %s | %.3f | %.4g | %.4g |" $name [dict get $final area $name] [dict get $e still_fj] [dict get $e toggle_fj]]
+        }
+        set e [dict get $final energy start]
+        lappend l "" [format "Check of the energy measure: the same cycles of the starting design's supply current, written by wrdata and integrated here by trapezoids, give %.4g fJ and %.4g fJ." \
+            [dict get $e still_read_fj] [dict get $e toggle_read_fj]] ""
+        lappend l "## Acceptance" ""
+        set a [dict get $final acceptance]
+        lappend l "Run: `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner` on the" \
+                  "committed schematic with the chosen sizes." ""
+        lappend l "| row | samples | failures |" "|---|---|---|"
+        dict for {figure row} $rows { lappend l "| [lindex $row 0] | [dict get $a samples] | [dict get $a counts $figure] |" }
+        lappend l ""
+        set total 0
+        dict for {figure n} [dict get $a counts] { incr total $n }
+        if {$total == 0} {
+            lappend l "No sample failed. Zero failures in $acceptance samples is an observed count, not a proof" \
+                      "that 99.9 % of cells meet the rows."
+        } else {
+            lappend l "The chosen sizes are not accepted: $total failures in $acceptance samples."
+        }
+        lappend l "" "Second simulation: of seeds 1 to $samples, which both the sweep's sessions and signoff's own runs" \
+                  "simulated, [dict get $a same] give the same count for every row in both. [expr {[llength [dict get $a differ]] ? "Seeds that differ: [join [dict get $a differ] {, }]." : ""}]"
+    }
+    set fd [open $report w]; puts $fd [join $l \n]; close $fd
+}
+
+# The whole sizing: sweep, chosen sizes into the schematic, energy,
+# acceptance and the final report
+proc zoted::sizing::main {} {
+    variable cdl; variable samples
+    set loaded [load_steps]
+    set fd [open $cdl]; set template [read $fd]; close $fd
+    lassign [sweep $loaded $template] choice records
+    set start [apply $template [sizes $loaded {}]]
+    set chosen [apply $template [sizes $loaded $choice]]
+    if {$chosen ne $template} {
+        set fd [open $cdl w]; puts -nonewline $fd $chosen; close $fd
+        puts "sizing: wrote the chosen sizes into $cdl"
+    }
+    set final [dict create]
+    dict set final area start [gate_area $start]
+    dict set final area chosen [gate_area $chosen]
+    dict set final energy start [energy $start start]
+    dict set final energy chosen [energy $chosen chosen]
+    dict set final acceptance [acceptance [key $chosen] $samples]
+    write_report $loaded $records $choice $final
+    set a [dict get $final acceptance]
+    set total 0
+    dict for {figure n} [dict get $a counts] { incr total $n }
+    puts "sizing: acceptance [dict get $a counts]; seeds 1 to $samples agree in [dict get $a same]"
+    if {$total || [llength [dict get $a differ]]} { error "sizing: the acceptance run failed or disagrees with the sweep" }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {zoted::sizing::main} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+}

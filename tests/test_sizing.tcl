@@ -1,0 +1,333 @@
+# TDTB_1 sizing sweep
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build test sizing]
+file delete -force $work
+file mkdir $work
+source [file join $root sizing sizing.tcl]
+source [file join $root tests cases tdtb_run_values.tcl]
+set zoted::sizing::out $work
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    return $path
+}
+
+# A sample's log as the session prints it, from a dict of values
+proc sample_log {path values {extra ""}} {
+    set text ""
+    dict for {name value} $values { append text "$name = $value\n" }
+    write $path $text$extra
+}
+
+proc tally_of {failed {samples 200}} {
+    dict create samples $samples failed $failed failures [dict create void 0 false_errors $failed missed_errors 0 wrong_q 0] \
+        least_margin_ns 1 least_swing_pct 99
+}
+
+set rows [zoted::sizing::mc_rows]
+set mayfail [zoted::sizing::may_fail]
+set good [run_values $good_edges $good_errors $good_qs]
+
+# Steps
+test sizing-steps-1 {the project's steps load, every group in order} -body {
+    lmap g [dict get [zoted::sizing::load_steps] groups] { lindex $g 0 }
+} -result {pulse_generator n1 n2 keeper p1 rp}
+
+test sizing-steps-2 {a missing steps file fails} -body {
+    zoted::sizing::load_steps [file join $work none.tcl]
+} -returnCodes error -match glob -result "*cannot read the steps*"
+
+test sizing-steps-3 {a group naming a device with no starting size fails} -body {
+    zoted::sizing::load_steps [write $work/steps3.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1 XN9} {1 2}\n"]
+} -returnCodes error -match glob -result "*names XN9*"
+
+test sizing-steps-4 {steps out of order fail} -body {
+    zoted::sizing::load_steps [write $work/steps4.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1} {1 0.9}\n"]
+} -returnCodes error -match glob -result "*narrower than the step before*"
+
+test sizing-steps-4a {a step that is not a number fails} -body {
+    zoted::sizing::load_steps [write $work/steps4a.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1} {1 wide}\n"]
+} -returnCodes error -match glob -result "*not a width factor*"
+
+test sizing-steps-5 {a garbled starting size fails} -body {
+    zoted::sizing::load_steps [write $work/steps5.tcl "start {XN1 {wide 0.25}}\ngroup n1 {XN1} {1}\n"]
+} -returnCodes error -match glob -result "*not W and L*"
+
+test sizing-steps-6 {a file that runs commands of its own fails} -body {
+    zoted::sizing::load_steps [write $work/steps6.tcl "start {XN1 {1 0.25}}\nexec true\n"]
+} -returnCodes error -match glob -result "*invalid command name*"
+
+# Sizes on the schematic
+set small "* test\n.SUBCKT c A Y VPWR VGND\nXN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25\nXN2 NS A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.ENDS c\n"
+set loaded [zoted::sizing::load_steps [write $work/steps.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ngroup n1 {XN1} {1 1.5 {2 0.35}}\ngroup n2 {XN2} {1 1.5}\n"]]
+
+test sizing-apply-1 {a step scales the starting width and may set L} -body {
+    list [zoted::sizing::sizes $loaded {n1 1 n2 1}] [zoted::sizing::sizes $loaded {n1 2}]
+} -result {{XN1 {1.5 0.25} XN2 {0.63 0.15}} {XN1 {2 0.35} XN2 {0.42 0.15}}}
+
+test sizing-apply-2 {the sizes land on their own device lines only} -body {
+    zoted::sizing::apply $small [zoted::sizing::sizes $loaded {n1 2 n2 1}]
+} -result "* test\n.SUBCKT c A Y VPWR VGND\nXN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=2 l=0.35\nXN2 NS A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15\n.ENDS c\n"
+
+test sizing-apply-3 {a device missing from the schematic fails} -body {
+    zoted::sizing::apply $small {XN3 {1 0.15}}
+} -returnCodes error -match glob -result "*0 lines for XN3*"
+
+test sizing-apply-4 {a device given twice in the schematic fails} -body {
+    zoted::sizing::apply "$small[lindex [split $small \n] 2]\n" {XN1 {1 0.25}}
+} -returnCodes error -match glob -result "*2 lines for XN1*"
+
+test sizing-apply-5 {a step past the group's last fails} -body {
+    zoted::sizing::sizes $loaded {n2 2}
+} -returnCodes error -match glob -result "*no step 2*"
+
+test sizing-apply-5a {a step one hundredth of a micron under the kit's least width fails} -body {
+    set narrow [zoted::sizing::load_steps [write $work/steps5a.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1} {0.41 0.42}\n"]]
+    list [zoted::sizing::sizes $narrow {n1 1}] [catch {zoted::sizing::sizes $narrow {n1 0}} msg] $msg
+} -result {{XN1 {0.42 0.25}} 1 {sizing: group n1's step 0 makes XN1 0.41 um wide, under the kit's 0.42 um}}
+
+test sizing-apply-6 {every device of the project's steps has one line in the committed schematic} -body {
+    set fd [open $zoted::sizing::cdl]; set text [read $fd]; close $fd
+    set project [zoted::sizing::load_steps]
+    string length [zoted::sizing::apply $text [dict get $project start]]
+} -match regexp -result {^[0-9]+$}
+
+test sizing-apply-7 {groups not yet swept keep their starting sizes} -body {
+    zoted::sizing::sizes $loaded {n2 0}
+} -result {XN1 {1 0.25} XN2 {0.42 0.15}}
+
+# Rows and measures read from the configuration
+test sizing-rows-1 {the Monte-Carlo rows and their limits} -body {
+    set rows
+} -result {false_errors {tdtb_false_errors_mc 0} missed_errors {tdtb_missed_errors_mc 0} wrong_q {tdtb_wrong_q_mc 0}}
+
+test sizing-rows-2 {a Monte-Carlo row without max fails} -body {
+    zoted::sizing::mc_rows [write $work/limits2.toml "\[\[spec\]\]\nname = \"x_mc\"\nfigure = \"tdtb_margin.false_errors\"\nsamples = 200\n"]
+} -returnCodes error -match glob -result "*no numeric max*"
+
+test sizing-rows-3 {a missing limits file fails} -body {
+    zoted::sizing::mc_rows [file join $work none.toml]
+} -returnCodes error -match glob -result "*cannot read*"
+
+test sizing-rows-4 {the bench's may_fail list is read} -body {
+    expr {"probe_td" in $mayfail && "reset_ns_raw" in $mayfail && "error_end_1" ni $mayfail}
+} -result 1
+
+# One sample judged
+test sizing-judge-1 {a right sample meets} -body {
+    set r [zoted::sizing::judge [sample_log $work/j1.log $good] $rows $mayfail]
+    list [dict get $r void] [zoted::sizing::failures $r $rows]
+} -result {{} {}}
+
+test sizing-judge-2 {one false error, one past the limit, fails on that row} -body {
+    set v [run_values $good_edges [lreplace $good_errors 0 0 0.5] $good_qs]
+    zoted::sizing::failures [zoted::sizing::judge [sample_log $work/j2.log $v] $rows $mayfail] $rows
+} -result false_errors
+
+test sizing-judge-3 {an ngspice error voids the sample} -body {
+    set r [zoted::sizing::judge [sample_log $work/j3.log $good "Error: timestep too small\n"] $rows $mayfail]
+    zoted::sizing::failures $r $rows
+} -result void
+
+test sizing-judge-4 {a failed measure outside may_fail voids the sample} -body {
+    set r [zoted::sizing::judge [sample_log $work/j4.log $good " meas tran tend when v(clk)=0.25 rise=3 failed!\n"] $rows $mayfail]
+    dict get $r void
+} -result {measure tend failed}
+
+test sizing-judge-5 {a failed measure in may_fail does not} -body {
+    set r [zoted::sizing::judge [sample_log $work/j5.log $good " meas tran probe_td trig v(clk) val=0.25 rise=1 targ v(clkd) val=0.25 rise=1 failed!\n"] $rows $mayfail]
+    dict get $r void
+} -result {}
+
+test sizing-judge-6 {a sample missing a value voids it} -body {
+    set r [zoted::sizing::judge [sample_log $work/j6.log [dict remove $good td_ns]] $rows $mayfail]
+    dict get $r void
+} -match glob -result "*printed no td_ns*"
+
+test sizing-judge-7 {a missing log voids the sample} -body {
+    zoted::sizing::failures [zoted::sizing::judge $work/none.log $rows $mayfail] $rows
+} -result void
+
+# Tallies and the pick
+test sizing-tally-1 {failures by row, and the least margin in either order} -body {
+    set a [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
+    set b [dict create void "" false_errors 2 missed_errors 0 wrong_q 1 window_margin_ns 200 error_swing_pct 99.99]
+    set c [dict create void "x" false_errors "" missed_errors "" wrong_q "" window_margin_ns "" error_swing_pct ""]
+    set t1 [zoted::sizing::tally [dict create 1 $a 2 $b 3 $c] $rows]
+    set t2 [zoted::sizing::tally [dict create 1 $c 2 $b 3 $a] $rows]
+    list [dict get $t1 failed] [dict get $t1 failures] [dict get $t1 least_margin_ns] [dict get $t2 least_margin_ns] \
+        [dict get $t1 least_swing_pct] [dict get $t2 least_swing_pct]
+} -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9}
+
+test sizing-pick-1 {the first step that meets, after steps failing more then less} -body {
+    zoted::sizing::pick [list [tally_of 3] [tally_of 1] [tally_of 0] [tally_of 0]] 200
+} -result 2
+
+test sizing-pick-2 {the first step that meets, after steps failing less then more} -body {
+    zoted::sizing::pick [list [tally_of 1] [tally_of 3] [tally_of 0]] 200
+} -result 2
+
+test sizing-pick-3 {a step meeting first is kept though a later one meets too} -body {
+    zoted::sizing::pick [list [tally_of 0] [tally_of 2] [tally_of 0]] 200
+} -result 0
+
+test sizing-pick-4 {one failure in 200 samples is one past the limit} -body {
+    zoted::sizing::pick [list [tally_of 1]] 200
+} -result -1
+
+test sizing-pick-5 {199 samples without failure do not meet 200} -body {
+    zoted::sizing::pick [list [tally_of 0 199]] 200
+} -result -1
+
+test sizing-pick-6 {a garbled step result fails} -body {
+    zoted::sizing::pick [list [tally_of 2] {samples 200}] 200
+} -returnCodes error -match glob -result "*step 1's result has no failed*"
+
+test sizing-pick-7 {a missing step result fails} -body {
+    zoted::sizing::pick [list [tally_of 2] {}] 200
+} -returnCodes error -match glob -result "*step 1 has no result*"
+
+# The session deck
+set body "vpwr vpwr 0 0.5\n.param t0=10n th=1u\n.control\nsetplot const\ntran 1n 1u\n.endc\n"
+test sizing-deck-1 {the control loops over its seeds with the deck's parameters restored} -body {
+    zoted::sizing::session_deck $body {3 11}
+} -result "vpwr vpwr 0 0.5\n.param t0=10n th=1u\n.control\nforeach sizing_seed 3 11\nsetseed \$sizing_seed\nalterparam t0 = 10n\nalterparam th = 1u\nreset\necho \"sizing_begin = \$sizing_seed\"\nsetplot const\ntran 1n 1u\necho \"sizing_end = \$sizing_seed\"\ndestroy all\nend\n.endc\n"
+
+test sizing-deck-2 {a bench without .control fails} -body {
+    zoted::sizing::session_deck "vpwr vpwr 0 0.5\n" {1}
+} -returnCodes error -match glob -result "*no .control*"
+
+test sizing-split-1 {a session's output splits by seed, an unfinished sample dropped} -body {
+    zoted::sizing::split_samples "head\nsizing_begin = 3\na = 1\nsizing_end = 3\nsizing_begin = 11\nb = 2\n"
+} -result [dict create 3 "a = 1\n"]
+
+# Resume from the logs of a stopped screen
+set text "* resume test [clock microseconds]\n"
+set dir [file join $work [zoted::sizing::key $text]]
+test sizing-resume-1 {a screen whose samples all have logs runs no ngspice} -body {
+    foreach seed {1 2 3} { sample_log $dir/seed_$seed.log $good }
+    set t [zoted::sizing::screen $text 3]
+    list [dict get $t samples] [dict get $t failed] [llength [glob -nocomplain -directory $dir session_*]]
+} -result {3 0 0}
+
+test sizing-resume-2 {a stopped screen with a failing log resumes as failed without running more} -body {
+    set text2 "$text*\n"
+    set dir2 [file join $work [zoted::sizing::key $text2]]
+    sample_log $dir2/seed_2.log [run_values $good_edges $good_errors [lreplace $good_qs 1 1 0]]
+    set t [zoted::sizing::screen $text2 200]
+    list [dict get $t samples] [dict get $t failures] [llength [glob -nocomplain -directory $dir2 session_*]]
+} -result {1 {void 0 false_errors 0 missed_errors 0 wrong_q 1} 0}
+
+test sizing-resume-3 {a sweep stopped in its second step has reported its first} -setup {
+    rename zoted::sizing::screen real_screen
+    proc zoted::sizing::screen {text samples} {
+        if {[string match "*w=1.5 l=0.25*" $text]} { error "stopped" }
+        return [tally_of 1]
+    }
+    set saved $zoted::sizing::report
+    set zoted::sizing::report $work/report.md
+} -body {
+    catch {zoted::sizing::sweep $loaded $small} msg
+    set fd [open $work/report.md]; set r [read $fd]; close $fd
+    list $msg [regexp {\| n1 \| 0 \| N1 1/0.25 \| 200 \| 1 \| 0 \| 0 \| 0 \| 1 \| 99 \| fails \|} $r] [regexp {\| n1 \| 1 } $r]
+} -cleanup {
+    rename zoted::sizing::screen {}
+    rename real_screen zoted::sizing::screen
+    set zoted::sizing::report $saved
+} -result {stopped 1 0}
+
+set fake_case 1
+test sizing-sweep-1 {each group keeps its first meeting step, with the groups before it as chosen} -setup {
+    rename zoted::sizing::screen real_screen
+    proc zoted::sizing::screen {text samples} {
+        if {$::fake_case == 1} {
+            # N1 meets from its second step; N2 at 0.42 only with N1 at 2/0.35
+            if {[string match "*XN1 * w=1 l=0.25*" $text]} { return [tally_of 2] }
+            if {[string match "*XN2 * w=0.42 *" $text] && ![string match "*w=2 l=0.35*" $text]} { return [tally_of 1] }
+        } else {
+            # N2 fails at 0.42 whatever N1 is
+            if {[string match "*XN2 * w=0.42 *" $text]} { return [tally_of 3] }
+        }
+        return [tally_of 0]
+    }
+    set saved $zoted::sizing::report
+    set zoted::sizing::report $work/report.md
+} -body {
+    set first [lindex [zoted::sizing::sweep $loaded $small] 0]
+    set ::fake_case 2
+    set loaded2 [zoted::sizing::load_steps [write $work/steps_s1.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ngroup n2 {XN2} {1 1.5}\ngroup n1 {XN1} {1 1.5 {2 0.35}}\n"]]
+    list $first [lindex [zoted::sizing::sweep $loaded2 $small] 0]
+} -cleanup {
+    rename zoted::sizing::screen {}
+    rename real_screen zoted::sizing::screen
+    set zoted::sizing::report $saved
+} -result {{n1 2 n2 0} {n2 1 n1 0}}
+
+test sizing-sweep-2 {a group with no meeting step fails the sweep} -setup {
+    rename zoted::sizing::screen real_screen
+    proc zoted::sizing::screen {text samples} { return [tally_of 1] }
+    set saved $zoted::sizing::report
+    set zoted::sizing::report $work/report.md
+} -body {
+    zoted::sizing::sweep $loaded $small
+} -cleanup {
+    rename zoted::sizing::screen {}
+    rename real_screen zoted::sizing::screen
+    set zoted::sizing::report $saved
+} -returnCodes error -match glob -result "*no step of group n1 meets*"
+
+# Energy integral
+test sizing-integral-1 {a ramp integrates to its area, ends interpolated} -body {
+    write $work/ramp.txt " 0 0\n 1 1\n 2 2\n"
+    format %.6f [zoted::sizing::integral $work/ramp.txt 0.5 1.5]
+} -result 1.000000
+
+test sizing-integral-2 {an interval past the waveform fails} -body {
+    zoted::sizing::integral $work/ramp.txt 0.5 3
+} -returnCodes error -match glob -result "*does not span*"
+
+test sizing-integral-3 {a garbled waveform line fails} -body {
+    zoted::sizing::integral [write $work/bad.txt " 0 0\n 1 x\n 2 2\n"] 0.5 1.5
+} -returnCodes error -match glob -result "*cannot read*"
+
+# Acceptance counts from signoff's values
+proc acceptance_csv {path lines} {
+    write $path "row,where,value,unit,netlist\n[join $lines \n]\n"
+}
+set zoted::sizing::acceptance 3
+foreach seed {1 2} { sample_log $work/accept/seed_$seed.log $good }
+set csvlines {}
+foreach seed {1 2 3} {
+    foreach row {tdtb_false_errors_mc tdtb_missed_errors_mc tdtb_wrong_q_mc} {
+        lappend csvlines "$row,tt sample $seed,[expr {$row eq "tdtb_missed_errors_mc" && $seed == 3 ? 1.0 : 0.0}],,schematic"
+    }
+}
+lappend csvlines "tdtb_window_margin,tt,300.0,ns,schematic"
+
+test sizing-accept-1 {failures by row, and the screened seeds set beside the sweep's} -body {
+    set a [zoted::sizing::read_acceptance [acceptance_csv $work/a1.csv $csvlines] accept 2]
+    list [dict get $a counts] [dict get $a same] [dict get $a differ]
+} -result {{false_errors 0 missed_errors 1 wrong_q 0} 2 {}}
+
+test sizing-accept-2 {a sample that disagrees with the sweep is named} -body {
+    set lines [lreplace $csvlines 0 0 "tdtb_false_errors_mc,tt sample 1,1.0,,schematic"]
+    dict get [zoted::sizing::read_acceptance [acceptance_csv $work/a2.csv $lines] accept 2] differ
+} -result 1
+
+test sizing-accept-3 {a row short of its samples fails} -body {
+    zoted::sizing::read_acceptance [acceptance_csv $work/a3.csv [lrange $csvlines 3 end]] accept 2
+} -returnCodes error -match glob -result "*holds 2 samples*"
+
+test sizing-accept-4 {a garbled line fails} -body {
+    zoted::sizing::read_acceptance [acceptance_csv $work/a4.csv [linsert $csvlines 0 "tdtb_false_errors_mc,tt sample x,0.0,,schematic"]] accept 2
+} -returnCodes error -match glob -result "*cannot read*"
+
+test sizing-accept-5 {a missing values file fails} -body {
+    zoted::sizing::read_acceptance $work/none.csv accept 2
+} -returnCodes error -match glob -result "*no *none.csv*"
+
+cleanupTests
