@@ -37,14 +37,18 @@ in every CI run.
      - Faults aim at nominal rows; if none fails, ``n1_lvt`` is a listed
        miss and the design is not weakened.  The first round's claim that the
        hot quiet row catches it is withdrawn by R3.
-     - Open: ``plan:fault:n1_lvt``, ``plan:cell:zoted__tdtb_1``.
+     - tests/faults/n1_lvt.patch, a ``[[fault]]`` aimed at
+       tdtb_false_errors, runs in every CI run and fails no row: a listed
+       miss, ``zoted:faults:n1_lvt``, with the figures it gave at tt 25 C,
+       tt -40 C, tt 100 C, ss -40 C and ss 100 C.
    * - O3
      - Under a layout fault only nets labelled in the top cell can be probed,
        so a bench reading K would void every fault run.
      - high
      - K and RP (and PULSE, R2) labelled on metal in the cell's top level.
-     - Open: ``plan:cell:zoted__tdtb_1``, ``plan:fault:keeper_tg_removed``,
-       ``plan:fault:d_clk_swapped``.
+     - The faults run on the schematic in every CI run (keeper_tg_removed
+       fails tdtb_false_errors, d_clk_swapped fails tdtb_wrong_q); the
+       labels and the faults on the layout: open, ``plan:cell:zoted__tdtb_1``.
    * - O4
      - Sizing to 99.9 % over 1000 samples lets CI's 200 samples fail about
        one run in five.
@@ -134,14 +138,18 @@ in every CI run.
      - Faults aimed at 200-sample rows take 80 to 170 minutes on 2 cores.
      - medium
      - Every fault aims at a one-run nominal row.
-     - Open: ``plan:fault:n1_lvt``, ``plan:fault:keeper_tg_removed``,
-       ``plan:fault:d_clk_swapped``.
+     - signoff/zoted.toml aims keeper_tg_removed and n1_lvt at
+       tdtb_false_errors and d_clk_swapped at tdtb_wrong_q, each run at tt
+       and ss in signoff's faults check in every CI run.
    * - B3
      - 1000 samples a sizing step overrun a session.
      - medium
      - One ngspice session a core looping setseed and reset; at most 200
        samples a step; a report after each step, so a stopped sweep resumes.
-     - Open: ``plan:flow:sizing``.
+     - sizing/sizing.tcl (``make sizing``) runs so, keeps every finished
+       sample's log for the resume and stops a step at its first failing
+       sample; tests/test_sizing.tcl covers the pick, the resume and the
+       session deck.  Its run: reports/tdtb_sizing.md.
    * - B4
      - 99.9 % yield allows a failure that CI's seeds 1..200 may hold.
      - medium
