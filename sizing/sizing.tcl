@@ -637,6 +637,12 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         lappend l "" [format "Check of the energy measure: the same cycles of the starting design's supply current, written by wrdata and integrated here by trapezoids, give %.4g fJ and %.4g fJ." \
             [dict get $e still_read_fj] [dict get $e toggle_read_fj]] ""
         lappend l "## Acceptance" ""
+        if {![dict exists $final acceptance]} {
+            lappend l "The acceptance run (`signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance" \
+                      "--corner $corner`) has not been made on these sizes yet, so they are not accepted."
+            set fd [open $report w]; puts $fd [join $l \n]; close $fd
+            return
+        }
         set a [dict get $final acceptance]
         lappend l "Run: `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner` on the" \
                   "committed schematic with the chosen sizes." ""
@@ -659,7 +665,7 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
 
 # The whole sizing: sweep, chosen sizes into the schematic, energy,
 # acceptance and the final report
-proc zoted::sizing::main {} {
+proc zoted::sizing::main {{accept 1}} {
     variable cdl; variable samples
     set loaded [load_steps]
     set fd [open $cdl]; set template [read $fd]; close $fd
@@ -675,6 +681,11 @@ proc zoted::sizing::main {} {
     dict set final area chosen [gate_area $chosen]
     dict set final energy start [energy $start start]
     dict set final energy chosen [energy $chosen chosen]
+    write_report $loaded $records $choice $final
+    if {!$accept} {
+        puts "sizing: sweep done; the acceptance run was not asked for"
+        return
+    }
     dict set final acceptance [acceptance [key $chosen] $samples]
     write_report $loaded $records $choice $final
     set a [dict get $final acceptance]
@@ -685,7 +696,12 @@ proc zoted::sizing::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {zoted::sizing::main} msg]} {
+    set accept [expr {[lindex $argv 0] ne "-sweep"}]
+    if {[llength $argv] > 1 || ([llength $argv] && $accept)} {
+        puts stderr "usage: tclsh sizing/sizing.tcl ?-sweep?"
+        exit 2
+    }
+    if {[catch {zoted::sizing::main $accept} msg]} {
         puts stderr $msg
         exit 1
     }
