@@ -250,16 +250,20 @@ in every CI run.
      - Every net the bench reads is labelled in the top cell; edge-placing
        measures in may_fail with nominal fallbacks.
      - The schematic names K, RP and PULSE, and the bench reads them; its
-       edge-placing measures are in may_fail with fallbacks in the deck.
-       The labels in the layout's top cell and the fault runs: open,
-       ``plan:cell:zoted__tdtb_1``, ``plan:fault:keeper_tg_removed``,
-       ``plan:fault:d_clk_swapped``.
+       edge-placing measures are in may_fail with fallbacks in the deck,
+       and the faults keeper_tg_removed and d_clk_swapped give counted
+       runs on the schematic in every CI run. The labels in the layout's
+       top cell and the faults on the layout: open,
+       ``plan:cell:zoted__tdtb_1``.
    * - R3
      - n1_lvt cannot fail a row at 0.5 V: lvt N1 leaks 0.87 pA at 25 C
        against a keeper of 0.14 nA.
      - medium
      - n1_lvt is an expected listed miss; the keeper is not weakened.
-     - Open: ``plan:fault:n1_lvt``.
+     - tests/faults/n1_lvt.patch runs in signoff's faults check in every CI
+       run and fails no row (0 false errors, missed errors and wrong Q at
+       tt 25 C, tt -40 C, tt 100 C, ss -40 C and ss 100 C on the
+       schematic): listed as ``zoted:faults:n1_lvt``.
    * - R4
      - A 10 ms quiet window at a step of FO4/10 takes 370 s a sample, and a
        hot nominal run passes signoff's 30-minute limit.
@@ -279,4 +283,5 @@ in every CI run.
      - cells/dly/sizing.tcl swept long and short gates (reports/dly4_sizing.md,
        tests/test_dly_sizing.tcl): long-L hvt pull-ups do not settle at
        ss -40 C or track at 10.03, so zoted__dly4 has L 0.15 um hvt
-       pull-ups at P1's width.  clkd_fo4: open, ``plan:bench:tdtb_margin``.
+       pull-ups at P1's width.  clkd_fo4 is the stretch row
+       tdtb_clkd_fo4 of the specification, printed in every CI run.
