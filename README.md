@@ -101,8 +101,9 @@ cells/tdtb/zoted__tdtb_1.cdl and ends with the acceptance run,
 `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples 1000
 --corner tt`.  The sizes are accepted only with no failure in those 1000
 samples, and the report sets signoff's figures for seeds 1 to 200 beside the
-sweep's own.  A whole sweep takes hours on 8 cores, so CI runs only its unit
-tests (tests/test_sizing.tcl) and signoff's 200-sample rows.
+sweep's own.  `tclsh sizing/sizing.tcl -sweep` stops before the acceptance
+run.  A whole sweep takes hours on 8 cores, so CI runs only its unit tests
+(tests/test_sizing.tcl) and signoff's 200-sample rows.
 
 ## Planted faults
 
