@@ -149,7 +149,9 @@ in every CI run.
      - sizing/sizing.tcl (``make sizing``) runs so, keeps every finished
        sample's log for the resume and stops a step at its first failing
        sample; tests/test_sizing.tcl covers the pick, the resume and the
-       session deck.  Its run: reports/tdtb_sizing.md.
+       session deck.  Its first run is void (every session repeated its
+       first sample) and is to be made again: open,
+       ``plan:flow:sizing_acceptance``.
    * - B4
      - 99.9 % yield allows a failure that CI's seeds 1..200 may hold.
      - medium
@@ -238,9 +240,9 @@ in every CI run.
        reset; DLY4 tracks P1; a "late, window just open" case.
      - The RP pulse comes from a copy of P1 charging about three times K,
        and t_d from eight zoted__dly4: window_margin_ns is positive at
-       the four points (213 ns at tt 100 C, the least) and the late case
+       the four points (222 ns at tt 100 C, the least) and the late case
        at CLKD's rise plus the guard raises ERROR, in every CI run on the
-       schematic; K's reset takes 0.14 to 0.18 of the RP pulse
+       schematic; K's reset takes 0.16 to 0.19 of the RP pulse
        (reports/tdtb_timing.md). The layout: open,
        ``zoted:spec:tdtb_window_margin``.
    * - R2
@@ -272,10 +274,8 @@ in every CI run.
        point counts logged against the budget.
      - The quiet case is a transient of its own whose steps are two FO4
        delays while the cell switches and a thousand for the rest; every
-       run prints its point counts (about 7 000 at tt 25 C and 64 000 at
-       ss -40 C, the longest; in the run of reports/tdtb_timing.md, made
-       while the machine ran a Monte-Carlo run and CI, it took 1290 s
-       against signoff's limit of 1800 s).
+       run prints its point counts (about 7 000 at tt 25 C, 61 000 at ss
+       -40 C, the longest at 336 s; reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

@@ -325,7 +325,7 @@ proc zoted::sizing::screen {text samples} {
             set fd [open [file join $folder .spiceinit] w]; puts $fd [join $zoted::spice::init_lines \n]; close $fd
             set fd [open [file join $folder session.sp] w]
             puts $fd "* TDTB_1 sizing session $i"
-            puts -nonewline $fd [zoted::spice::header $corner "" [lindex $seeds 0] 1]
+            puts -nonewline $fd [zoted::spice::header $corner "" "" 1]
             puts $fd [session_deck $body $seeds]
             puts $fd ".end"
             close $fd

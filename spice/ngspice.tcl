@@ -78,7 +78,9 @@ proc zoted::spice::corner {name} {
 # The deck header that signoff's [spice] settings give: the kit's combined
 # models at the corner's process, the options line, .temp and .param vdd.
 # TEMP overrides the corner's temperature.  With MISMATCH, the kit's
-# section with mismatch (tt_mm for tt) draws each device from SEED.
+# section with mismatch (tt_mm for tt) draws each device from SEED.  An
+# empty SEED leaves .option seed out: with it in the deck, ngspice's reset
+# keeps that seed's draw and ignores a later setseed.
 proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
     set c [corner $name]
     if {$temp eq ""} { set temp [dict get $c temp] }
@@ -89,7 +91,7 @@ proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
     if {![file readable $lib]} { error "spice: cannot read the kit's models $lib" }
     return [join [list \
         ".lib \"$lib\" $section" \
-        ".option seed=$seed [options]" \
+        ".option [expr {$seed eq "" ? "" : "seed=$seed "}][options]" \
         ".temp $temp" \
         ".param vdd=[dict get $c vdd]"] \n]\n
 }

@@ -197,6 +197,11 @@ test sizing-deck-1 {the control loops over its seeds with the deck's parameters 
     zoted::sizing::session_deck $body {3 11}
 } -result "vpwr vpwr 0 0.5\n.param t0=10n th=1u\n.control\nforeach sizing_seed 3 11\nsetseed \$sizing_seed\nalterparam t0 = 10n\nalterparam th = 1u\nreset\necho \"sizing_begin = \$sizing_seed\"\nsetplot const\ntran 1n 1u\necho \"sizing_end = \$sizing_seed\"\ndestroy all\nend\n.endc\n"
 
+test sizing-deck-1a {the session header draws mismatch and gives no seed, which would freeze setseed} -body {
+    set h [zoted::spice::header tt "" "" 1]
+    list [regexp {\.lib "[^"]+" tt_mm} $h] [regexp {seed=} $h]
+} -result {1 0}
+
 test sizing-deck-2 {a bench without .control fails} -body {
     zoted::sizing::session_deck "vpwr vpwr 0 0.5\n" {1}
 } -returnCodes error -match glob -result "*no .control*"
