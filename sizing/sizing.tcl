@@ -116,10 +116,15 @@ proc zoted::sizing::apply {text sizes} {
     return $text
 }
 
-# Samples run on every cell's schematic, as signoff sim --schematic runs
-# them, so that the sweep's counts can be set beside signoff's own
+# A design's folder, named from all that its samples depend on: the
+# session header, the bench on every cell's schematic (as signoff sim
+# --schematic runs it, so that the counts can be set beside signoff's own)
+# and the latch schematic
 proc zoted::sizing::key {text} {
-    return [string range [string tolower [md5::md5 -hex "schematics\n$text"]] 0 11]
+    variable corner; variable cdl
+    set margin::use_extracted 0
+    set setup [zoted::spice::header $corner "" "" 1][margin::body $corner $cdl]
+    return [string range [string tolower [md5::md5 -hex "$setup\n$text"]] 0 11]
 }
 
 # The Monte-Carlo rows: figure -> largest value a sample may print
@@ -637,12 +642,11 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         lappend l "" [format "Check of the energy measure: the same cycles of the starting design's supply current, written by wrdata and integrated here by trapezoids, give %.4g fJ and %.4g fJ." \
             [dict get $e still_read_fj] [dict get $e toggle_read_fj]] ""
         lappend l "## Acceptance" ""
-        if {![dict exists $final acceptance]} {
-            lappend l "The acceptance run (`signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance" \
-                      "--corner $corner`) has not been made on these sizes yet, so they are not accepted."
-            set fd [open $report w]; puts $fd [join $l \n]; close $fd
-            return
-        }
+    }
+    if {$final ne "" && ![dict exists $final acceptance]} {
+        lappend l "The acceptance run (`signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance" \
+                  "--corner $corner`) has not been made on these sizes yet, so they are not accepted."
+    } elseif {$final ne ""} {
         set a [dict get $final acceptance]
         lappend l "Run: `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner` on the" \
                   "committed schematic with the chosen sizes." ""
