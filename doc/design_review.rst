@@ -275,7 +275,8 @@ in every CI run.
      - The quiet case is a transient of its own whose steps are two FO4
        delays while the cell switches and a thousand for the rest; every
        run prints its point counts (about 7 000 at tt 25 C, 61 000 at ss
-       -40 C, the longest at 336 s; reports/tdtb_timing.md).
+       -40 C, the longest at 389 s in the timing report's run at 78f3290;
+       reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

@@ -396,15 +396,6 @@ proc zoted::sizing::stop_sessions {} {
     }
 }
 
-# Transistor gate area, sum of W L over the cell's devices, um^2
-proc zoted::sizing::gate_area {text} {
-    set area 0.0
-    foreach {- w l m} [regexp -all -inline -line {^X\S+\s.*?\sw=(\S+)\s+l=(\S+)()} $text] {
-        set area [expr {$area + $w * $l}]
-    }
-    return $area
-}
-
 # Energy drawn by the cell's own supply in the main run's first two cycles
 # (D still, then D changing at CLK's rise), at the corner without mismatch
 proc zoted::sizing::energy {text name} {
