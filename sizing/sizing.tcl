@@ -117,13 +117,13 @@ proc zoted::sizing::apply {text sizes} {
 }
 
 # A design's folder, named from all that its samples depend on: the
-# session header, the bench on every cell's schematic (as signoff sim
-# --schematic runs it, so that the counts can be set beside signoff's own)
-# and the latch schematic
+# session header, the session deck around the bench on every cell's
+# schematic (as signoff sim --schematic runs it, so that the counts can be
+# set beside signoff's own) and the latch schematic
 proc zoted::sizing::key {text} {
     variable corner; variable cdl
     set margin::use_extracted 0
-    set setup [zoted::spice::header $corner "" "" 1][margin::body $corner $cdl]
+    set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $cdl] 1]
     return [string range [string tolower [md5::md5 -hex "$setup\n$text"]] 0 11]
 }
 
@@ -244,7 +244,9 @@ proc zoted::sizing::pick {tallies samples} {
 }
 
 # The session deck: the bench's control run once a seed, with the deck's
-# own parameters restored before each sample
+# own parameters restored before each sample.  Every reset in the control is
+# preceded by setseed, because a bare reset draws new mismatch, while signoff
+# keeps one sample's draw across the bench's own resets.
 proc zoted::sizing::session_deck {body seeds} {
     set lines [split $body \n]
     set begin [lsearch -exact $lines .control]
@@ -258,7 +260,11 @@ proc zoted::sizing::session_deck {body seeds} {
             }
         }
     }
-    set control [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]
+    set control {}
+    foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+        if {[regexp {^\s*reset\s*$} $line]} { lappend control "setseed \$sizing_seed" }
+        lappend control $line
+    }
     set deck [lrange $lines 0 $begin]
     lappend deck "foreach sizing_seed $seeds"
     lappend deck "setseed \$sizing_seed"

@@ -202,6 +202,34 @@ test sizing-deck-1a {the session header draws mismatch and gives no seed, which 
     list [regexp {\.lib "[^"]+" tt_mm} $h] [regexp {seed=} $h]
 } -result {1 0}
 
+test sizing-deck-1b {each of the bench's own resets is preceded by the sample's setseed} -body {
+    set deck [zoted::sizing::session_deck ".param t0=10n\n.control\nop\n  reset\nop\nreset_x = 1\n.endc\n" {4}]
+    lrange [split $deck \n] 7 11
+} -result [list op "setseed \$sizing_seed" "  reset" op "reset_x = 1"]
+
+# Two devices drawn with mismatch, the second run after the deck's own reset
+proc mismatch_deck {path seed control} {
+    write $path "* seed test\n[zoted::spice::header tt {} $seed 1]vd d 0 0.5\nvg g 0 0.3\nxm d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.control\nset num_threads=1\n$control\n.endc\n.end\n"
+}
+proc drain_currents {path} {
+    set here [pwd]
+    cd [file dirname $path]
+    catch {exec ngspice -b [file tail $path] 2>@1} text
+    cd $here
+    regexp -all -inline -line {^i\(vd\) = \S+} $text
+}
+test sizing-deck-3 {a session's samples draw what a fresh deck with each seed draws, across the bench's own reset} -body {
+    set body ".control\nop\nprint i(vd)\nreset\nop\nprint i(vd)\n.endc\n"
+    set session [zoted::sizing::session_deck $body {5 6}]
+    regexp {\.control\n(.*)\n\.endc} $session -> control
+    set got [drain_currents [mismatch_deck [file join $work seeds session.sp] "" $control]]
+    set fresh {}
+    foreach seed {5 6} {
+        lappend fresh {*}[drain_currents [mismatch_deck [file join $work seeds fresh$seed.sp] $seed "op\nprint i(vd)\nreset\nop\nprint i(vd)"]]
+    }
+    list [llength $got] [expr {$got eq $fresh}] [expr {[lindex $got 0] ne [lindex $got 2]}]
+} -result {4 1 1}
+
 test sizing-deck-2 {a bench without .control fails} -body {
     zoted::sizing::session_deck "vpwr vpwr 0 0.5\n" {1}
 } -returnCodes error -match glob -result "*no .control*"
