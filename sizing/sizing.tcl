@@ -207,10 +207,14 @@ proc zoted::sizing::tally {results rows} {
     set counts [dict create void 0]
     dict for {figure row} $rows { dict set counts $figure 0 }
     set failed 0
+    set failing [dict create]
     set margin ""; set swing ""
     dict for {seed result} $results {
         set f [failures $result $rows]
-        if {[llength $f]} { incr failed }
+        if {[llength $f]} {
+            incr failed
+            dict set failing $seed [expr {$f eq "void" ? "void: [dict get $result void]" : [join $f {, }]}]
+        }
         foreach figure $f { dict incr counts $figure }
         if {[dict get $result void] eq ""} {
             set m [dict get $result window_margin_ns]
@@ -220,7 +224,7 @@ proc zoted::sizing::tally {results rows} {
         }
     }
     return [dict create samples [dict size $results] failed $failed failures $counts \
-        least_margin_ns $margin least_swing_pct $swing]
+        least_margin_ns $margin least_swing_pct $swing failing $failing]
 }
 
 # A step meets when every one of SAMPLES samples ran and none failed
@@ -613,6 +617,15 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         lappend l "| [join $cells { | }] |"
     }
     lappend l ""
+    set notes {}
+    foreach r $records {
+        lassign $r name k devices sizes key t
+        if {![dict exists $t failing]} continue
+        dict for {seed reason} [dict get $t failing] { lappend notes "- $name step $k, sample $seed: $reason" }
+    }
+    if {[llength $notes]} {
+        lappend l "Failing samples (a void sample is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""
+    }
     if {$final eq ""} {
         lappend l "The sweep had not finished when this report was written."
     } else {

@@ -153,15 +153,15 @@ test sizing-judge-7 {a missing log voids the sample} -body {
 } -result void
 
 # Tallies and the pick
-test sizing-tally-1 {failures by row, and the least margin in either order} -body {
+test sizing-tally-1 {failures by row, the failing samples, and the least margin in either order} -body {
     set a [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
     set b [dict create void "" false_errors 2 missed_errors 0 wrong_q 1 window_margin_ns 200 error_swing_pct 99.99]
     set c [dict create void "x" false_errors "" missed_errors "" wrong_q "" window_margin_ns "" error_swing_pct ""]
     set t1 [zoted::sizing::tally [dict create 1 $a 2 $b 3 $c] $rows]
     set t2 [zoted::sizing::tally [dict create 1 $c 2 $b 3 $a] $rows]
     list [dict get $t1 failed] [dict get $t1 failures] [dict get $t1 least_margin_ns] [dict get $t2 least_margin_ns] \
-        [dict get $t1 least_swing_pct] [dict get $t2 least_swing_pct]
-} -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9}
+        [dict get $t1 least_swing_pct] [dict get $t2 least_swing_pct] [dict get $t1 failing] [dict get $t2 failing]
+} -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9 {2 {false_errors, wrong_q} 3 {void: x}} {1 {void: x} 2 {false_errors, wrong_q}}}
 
 test sizing-pick-1 {the first step that meets, after steps failing more then less} -body {
     zoted::sizing::pick [list [tally_of 3] [tally_of 1] [tally_of 0] [tally_of 0]] 200
