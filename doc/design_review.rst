@@ -54,7 +54,7 @@ in every CI run.
        one run in five.
      - medium
      - As B4.
-     - Open: ``plan:flow:sizing_acceptance``.
+     - Done as B4: the accepted sizes gave no failure in 1000 samples.
    * - O5
      - The bench's own D slew and CLK-to-CLKD offset differ from those in
        the block, so PULSE may vanish or overlap the window unseen.
@@ -149,15 +149,19 @@ in every CI run.
      - sizing/sizing.tcl (``make sizing``) runs so, keeps every finished
        sample's log for the resume and stops a step at its first failing
        sample; tests/test_sizing.tcl covers the pick, the resume and the
-       session deck.  Its first run is void (every session repeated its
-       first sample) and is to be made again: open,
-       ``plan:flow:sizing_acceptance``.
+       session deck, and holds a session's draws to those of fresh decks
+       by running ngspice.  The sweep of reports/tdtb_sizing.md (run at
+       d9c1b11) took about 75 minutes on 8 cores and its acceptance run
+       about 100 minutes, with other runs sharing the cores.
    * - B4
      - 99.9 % yield allows a failure that CI's seeds 1..200 may hold.
      - medium
      - Sizes accepted only with zero failures of every CI figure in the
        1000 samples that hold CI's.
-     - Open: ``plan:flow:sizing_acceptance``.
+     - The acceptance run gave 0 false errors, 0 missed errors and 0 wrong
+       Q in 1000 samples, and seeds 1 to 200 gave the sweep's own counts
+       (reports/tdtb_sizing.md, run at d9c1b11).  Zero in 1000 is an
+       observed count, not a proof of 99.9 %.
    * - B5
      - Serial characterisation; TDTB tables take 30 to 145 minutes a corner.
      - medium
@@ -188,8 +192,8 @@ in every CI run.
      - reports/tdtb_timing.md gives t_d, the RP pulse, K's reset,
        clkd_fo4 and reset_fo4 at the four points for the cell and for a
        study copy with P1 as pfet_01v8 (clkd_fo4 27 at tt 100 C to 2650
-       at ss -40 C; K's reset 1.07 ms at ss -40 C with the hvt P1 and 3.9
-       us with the svt one). The stretch rows run in every CI run on the
+       at ss -40 C; K's reset 0.92 ms at ss -40 C with the hvt P1 and 3.6
+       us with the svt one, in the run at d9c1b11 with the accepted sizes). The stretch rows run in every CI run on the
        schematic. The slice bench: open, ``plan:bench:slice8``.
    * - C2
      - Operands launched at CLK's rise race through the open latches.
@@ -242,8 +246,8 @@ in every CI run.
        and t_d from eight zoted__dly4: window_margin_ns is positive at
        the four points (222 ns at tt 100 C, the least) and the late case
        at CLKD's rise plus the guard raises ERROR, in every CI run on the
-       schematic; K's reset takes 0.16 to 0.19 of the RP pulse
-       (reports/tdtb_timing.md). The layout: open,
+       schematic; K's reset takes 0.14 to 0.17 of the RP pulse
+       (reports/tdtb_timing.md, run at d9c1b11). The layout: open,
        ``zoted:spec:tdtb_window_margin``.
    * - R2
      - The bench places edges from PULSE, which was not labelled, so every
@@ -275,8 +279,8 @@ in every CI run.
      - The quiet case is a transient of its own whose steps are two FO4
        delays while the cell switches and a thousand for the rest; every
        run prints its point counts (about 7 000 at tt 25 C, 61 000 at ss
-       -40 C, the longest at 389 s in the timing report's run at 78f3290;
-       reports/tdtb_timing.md).
+       -40 C, the longest at 848 s in the timing report's run at d9c1b11,
+       which shared the cores with other runs; reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

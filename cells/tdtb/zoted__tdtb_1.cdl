@@ -20,16 +20,16 @@ XPQ Q MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * Pulse generator: I6, TG3 and I7 delay D into DD; PULSE = D xor DD.  The
 * hvt pull-ups put one slow edge in the delay for either edge of D.
 XNI6 X1 D VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XNT3 X2 VPWR X1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPT3 X2 VGND X1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI7 DD X2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XPG D DD PULSE VPWR VGND zoted__xor2_2
 
 * Switching network: N1 on PULSE above N2 on CLKD; P1 resets K while RP is low
-XN1 K PULSE NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25
-XN2 NS CLKD VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XN1 K PULSE NS VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XN2 NS CLKD VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XP1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 
 * Keeper: I9 makes ERROR from K; I8 feeds it back through TG2, which is

@@ -92,7 +92,10 @@ its narrowest step and keeps the first one with no failure of
 tdtb_false_errors_mc, tdtb_missed_errors_mc or tdtb_wrong_q_mc in 200
 samples (seeds 1 to 200, the seeds of signoff's own samples).  Each core runs
 one ngspice session that parses the models once and draws its samples with
-setseed and reset; the first failing sample ends a step.
+setseed and reset.  setseed is given again before each of the bench's own
+resets, so a sample keeps one draw of mismatch through its probe and main
+runs, as in signoff's own runs.  The first failing sample ends a step, and a
+sample that the bench cannot judge (void) counts as a failure.
 
 Every finished sample leaves its log in build/sizing/, so a stopped sweep
 resumes where it stopped, and reports/tdtb_sizing.md is rewritten after
@@ -104,6 +107,13 @@ samples, and the report sets signoff's figures for seeds 1 to 200 beside the
 sweep's own.  `tclsh sizing/sizing.tcl -sweep` stops before the acceptance
 run.  A whole sweep takes hours on 8 cores, so CI runs only its unit tests
 (tests/test_sizing.tcl) and signoff's 200-sample rows.
+
+The committed schematic carries the sizes of the run in reports/tdtb_sizing.md
+(made at commit d9c1b11).  The pulse generator's hvt pull-ups went from 1 to
+0.65 um, because at 0.42 um sample 69's PULSE reached into the guard band
+before CLKD.  N1 (L 0.25 um) and N2 went from 1 to 0.42 um, and every other
+group kept its starting size.  The 1000 acceptance samples gave no failure of
+any Monte-Carlo row.
 
 ## Planted faults
 
