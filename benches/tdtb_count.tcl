@@ -68,8 +68,14 @@ proc tdtb::region {t w x guard hold} {
 proc tdtb::figures {values {schedule ""}} {
     variable cycles; variable d_edges
     need $values {vdd_v d_level_0 guard_ns setup_ns fo4_ns td_ns pulse_delay_ns pulse_width_ns
-                  rp_delay_ns rp_width_ns quiet_error quiet_clkd}
+                  rp_delay_ns rp_width_ns pulse_fallback rp_fallback quiet_error quiet_clkd}
     edges $values
+    set substituted {}
+    foreach {flag net} {pulse_fallback PULSE rp_fallback RP} {
+        set f [dict get $values $flag]
+        if {$f != 0 && $f != 1} { error "tdtb: $flag is $f, not 0 or 1" }
+        if {$f == 1} { lappend substituted $net }
+    }
     set vdd [dict get $values vdd_v]
     if {$vdd <= 0} { error "tdtb: vdd_v is $vdd" }
     set half [expr {$vdd / 2.0}]
@@ -126,11 +132,15 @@ proc tdtb::figures {values {schedule ""}} {
     set td [dict get $values td_ns]
     set fo4 [dict get $values fo4_ns]
     if {$fo4 <= 0} { error "tdtb: fo4_ns is $fo4" }
-    set rp_end [expr {[dict get $values rp_delay_ns] + [dict get $values rp_width_ns]}]
-    set pulse_end [expr {[dict get $values pulse_delay_ns] + [dict get $values pulse_width_ns]}]
     set result [dict create false_errors $false missed_errors $missed wrong_q $wrong \
-        window_margin_ns [expr {$td - max($rp_end, $pulse_end)}] \
-        clkd_fo4 [expr {$td / $fo4}] error_swing_pct $swing cycles $report]
+        clkd_fo4 [expr {$td / $fo4}] error_swing_pct $swing substituted $substituted cycles $report]
+
+    # No margin from a substituted PULSE or RP
+    if {![llength $substituted]} {
+        set rp_end [expr {[dict get $values rp_delay_ns] + [dict get $values rp_width_ns]}]
+        set pulse_end [expr {[dict get $values pulse_delay_ns] + [dict get $values pulse_width_ns]}]
+        dict set result window_margin_ns [expr {$td - max($rp_end, $pulse_end)}]
+    }
     if {[dict exists $values reset_ns_raw]} {
         dict set result reset_fo4 [expr {[dict get $values reset_ns_raw] * 1e9 / $fo4}]
     }
@@ -144,6 +154,8 @@ proc tdtb::print {result} {
     foreach name {false_errors missed_errors wrong_q window_margin_ns clkd_fo4 reset_fo4 error_swing_pct k_reset_ns} {
         if {[dict exists $result $name]} {
             puts "$name = [dict get $result $name]"
+        } elseif {$name eq "window_margin_ns" && [llength [dict get $result substituted]]} {
+            puts "no $name: the bench could not measure [join [dict get $result substituted] { or }] and placed its edges from substituted shares of t_d"
         } else {
             puts "no $name: the measure behind it failed in this run"
         }

@@ -170,19 +170,28 @@ echo "probe_window_s = $&w"
 echo "probe_points = $&probe_points"
 
 * Fall back on shares of t_d where the cell gave no PULSE or RP, so that a
-* planted fault gives wrong figures rather than a void run
+* planted fault gives wrong figures rather than a void run.  The flags tell
+* the counting script which figures stand on a substituted value.
+let pulse_fallback = 0
+let rp_fallback = 0
 if pd <= 0
   let pd = fo4
+  let pulse_fallback = 1
 end
 if pw <= 0
   let pw = td/4
+  let pulse_fallback = 1
 end
 if rpd <= 0
   let rpd = fo4
+  let rp_fallback = 1
 end
 if rpw <= 0
   let rpw = td/2
+  let rp_fallback = 1
 end
+echo "pulse_fallback = $&pulse_fallback"
+echo "rp_fallback = $&rp_fallback"
 let guard = pd + pw + 2*fo4
 let setup = 4*fo4
 let thigh = 2*td + guard + setup

@@ -121,4 +121,52 @@ test count-18 {a log that cannot be read fails; a garbled value is no value} -se
         [dict keys [tdtb::read_log $log]]
 } -result {1 1 vdd_v}
 
+# CLKD falls at 170 us in the first cycle: a late D edge one step before it
+# must raise ERROR, one step after it lies in the hold band
+test count-19 {a D edge one step before CLKD's fall is a late change; one step after it is not} -body {
+    set step 1e-9
+    set qs {0 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}
+    set before [run_values [list [expr {170e-6 - $step}]] [lrepeat 9 0] $qs]
+    set after [run_values [list [expr {170e-6 + $step}]] [lrepeat 9 0] $qs]
+    list [counts $before] [counts $after]
+} -result {{0 1 0} {0 0 0}}
+
+# CLK falls at 150 us and Q's guard ends a guard (5 us) later: a D edge one
+# step inside the guard leaves Q free, one step past it must not move Q
+test count-20 {a D edge one step inside Q's guard after CLK's fall leaves Q free; one step past it does not} -body {
+    set step 1e-9
+    set errors {0.5 0 0 0 0 0 0 0 0}
+    set qs {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}
+    set inside [run_values [list [expr {155e-6 - $step}]] $errors $qs]
+    set past [run_values [list [expr {155e-6 + $step}]] $errors $qs]
+    list [counts $inside] [counts $past]
+} -result {{0 0 0} {0 0 1}}
+
+test count-21 {a run that fell back on a substituted PULSE or RP gives no window margin} -body {
+    set a [tdtb::figures [run_values $good_edges $good_errors $good_qs pulse_fallback 1]]
+    set b [tdtb::figures [run_values $good_edges $good_errors $good_qs rp_fallback 1]]
+    set c [tdtb::figures [run_values $good_edges $good_errors $good_qs]]
+    list [dict exists $a window_margin_ns] [dict get $a substituted] \
+        [dict exists $b window_margin_ns] [dict get $b substituted] \
+        [dict exists $c window_margin_ns] [dict get $a false_errors]
+} -result {0 PULSE 0 RP 1 0}
+
+test count-22 {the counting script on a log with the fallback flag prints no window margin, and says why} -setup {
+    file mkdir $work
+    set log [file join $work fallback.log]
+    set fd [open $log w]
+    dict for {k v} [run_values $good_edges $good_errors $good_qs pulse_fallback 1] { puts $fd "$k = $v" }
+    close $fd
+} -body {
+    set out [exec tclsh [file join $root benches tdtb_count.tcl] $log]
+    list [regexp -line {^window_margin_ns = } $out] [regexp -line {^no window_margin_ns: .*could not measure PULSE} $out] \
+        [regexp -line {^false_errors = 0$} $out]
+} -result {0 1 1}
+
+test count-23 {a log without a fallback flag fails; a flag other than 0 or 1 fails} -body {
+    set v [run_values $good_edges $good_errors $good_qs]
+    list [catch {tdtb::figures [dict remove $v rp_fallback]} m1] [string match "*printed no rp_fallback*" $m1] \
+        [catch {tdtb::figures [dict replace $v pulse_fallback 0.5]} m2] [string match "*pulse_fallback is 0.5*" $m2]
+} -result {1 1 1 1}
+
 cleanupTests
