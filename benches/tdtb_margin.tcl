@@ -175,12 +175,14 @@ proc margin::report {} {
             set r [dict get $results $point $kind]
             set v [dict get $r values]
             set k none; set rf none
+            set wm "none ([join [dict get $r substituted] { and }] substituted)"
+            if {[dict exists $r window_margin_ns]} { set wm [format %.4g [dict get $r window_margin_ns]] }
             if {[dict exists $r k_reset_ns]} { set k [format %.4g [dict get $r k_reset_ns]] }
             if {[dict exists $r reset_fo4]} { set rf [format %.3g [dict get $r reset_fo4]] }
-            lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %s | %.4g | %.3g | %s | %.4g | %d, %d, %d | %d | %.0f |" \
+            lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %s | %.4g | %.3g | %s | %s | %d, %d, %d | %d | %.0f |" \
                 [string map {_m " -" _ " "} $point] [expr {$kind eq "hvt" ? "pfet_01v8_hvt" : "pfet_01v8"}] \
                 [dict get $v td_ns] [dict get $v pulse_width_ns] [dict get $v rp_width_ns] $k \
-                [dict get $v fo4_ns] [dict get $r clkd_fo4] $rf [dict get $r window_margin_ns] \
+                [dict get $v fo4_ns] [dict get $r clkd_fo4] $rf $wm \
                 [dict get $r false_errors] [dict get $r missed_errors] [dict get $r wrong_q] \
                 [expr {int([dict get $v probe_points] + [dict get $v main_points] + [dict get $v quiet_points])}] \
                 [dict get $r seconds]]

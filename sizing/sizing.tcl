@@ -187,7 +187,11 @@ proc zoted::sizing::judge {path rows mayfail} {
         if {![dict exists $figures $figure]} { dict set result void "no $figure"; return $result }
         dict set result $figure [dict get $figures $figure]
     }
-    dict set result window_margin_ns [dict get $figures window_margin_ns]
+    if {[dict exists $figures window_margin_ns]} {
+        dict set result window_margin_ns [dict get $figures window_margin_ns]
+    } else {
+        dict set result substituted [dict get $figures substituted]
+    }
     dict set result error_swing_pct [dict get $figures error_swing_pct]
     return $result
 }
@@ -209,6 +213,7 @@ proc zoted::sizing::tally {results rows} {
     set failed 0
     set failing [dict create]
     set margin ""; set swing ""
+    set unmeasured {}
     dict for {seed result} $results {
         set f [failures $result $rows]
         if {[llength $f]} {
@@ -219,12 +224,19 @@ proc zoted::sizing::tally {results rows} {
         if {[dict get $result void] eq ""} {
             set m [dict get $result window_margin_ns]
             set s [dict get $result error_swing_pct]
-            if {$margin eq "" || $m < $margin} { set margin $m }
+            if {$m eq ""} {
+                lappend unmeasured $seed
+            } elseif {$margin eq "" || $m < $margin} {
+                set margin $m
+            }
             if {$swing eq "" || $s < $swing} { set swing $s }
         }
     }
+
+    # A margin over samples of which one was substituted is no least margin
+    if {[llength $unmeasured]} { set margin "" }
     return [dict create samples [dict size $results] failed $failed failures $counts \
-        least_margin_ns $margin least_swing_pct $swing failing $failing]
+        least_margin_ns $margin least_swing_pct $swing failing $failing unmeasured $unmeasured]
 }
 
 # A step meets when every one of SAMPLES samples ran and none failed
@@ -622,6 +634,13 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         lassign $r name k devices sizes key t
         if {![dict exists $t failing]} continue
         dict for {seed reason} [dict get $t failing] { lappend notes "- $name step $k, sample $seed: $reason" }
+    }
+    foreach r $records {
+        lassign $r name k devices sizes key t
+        if {![dict exists $t unmeasured]} continue
+        foreach seed [dict get $t unmeasured] {
+            lappend notes "- $name step $k, sample $seed: PULSE or RP not measured, so no window margin and no least margin for the step"
+        }
     }
     if {[llength $notes]} {
         lappend l "Failing samples (a void sample is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""

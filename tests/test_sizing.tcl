@@ -163,6 +163,20 @@ test sizing-tally-1 {failures by row, the failing samples, and the least margin 
         [dict get $t1 least_swing_pct] [dict get $t2 least_swing_pct] [dict get $t1 failing] [dict get $t2 failing]
 } -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9 {2 {false_errors, wrong_q} 3 {void: x}} {1 {void: x} 2 {false_errors, wrong_q}}}
 
+test sizing-judge-8 {a sample whose bench substituted PULSE is judged, with no window margin} -body {
+    set r [zoted::sizing::judge [sample_log $work/j8.log [dict replace $good pulse_fallback 1]] $rows $mayfail]
+    list [dict get $r void] [dict get $r window_margin_ns] [dict get $r substituted] [zoted::sizing::failures $r $rows]
+} -result {{} {} PULSE {}}
+
+test sizing-tally-2 {a sample with no measured margin leaves the least margin out, in either order} -body {
+    set a [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
+    set b [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns "" error_swing_pct 99.95]
+    set t1 [zoted::sizing::tally [dict create 1 $a 2 $b] $rows]
+    set t2 [zoted::sizing::tally [dict create 1 $b 2 $a] $rows]
+    list [dict get $t1 least_margin_ns] [dict get $t1 unmeasured] [dict get $t2 least_margin_ns] [dict get $t2 unmeasured] \
+        [dict get $t1 least_swing_pct] [dict get $t1 failed]
+} -result {{} 2 {} 1 99.9 0}
+
 test sizing-pick-1 {the first step that meets, after steps failing more then less} -body {
     zoted::sizing::pick [list [tally_of 3] [tally_of 1] [tally_of 0] [tally_of 0]] 200
 } -result 2
