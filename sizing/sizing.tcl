@@ -455,6 +455,23 @@ proc zoted::sizing::energy {text name} {
         still_read_fj [expr {$still * $vdd * 1e15}] toggle_read_fj [expr {$toggle * $vdd * 1e15}]]
 }
 
+# The energy measure against the trapezoid integral of the same current:
+# within TOLERANCE (relative) for both cycles, or the sizing stops
+proc zoted::sizing::energy_check {e {tolerance 0.05}} {
+    foreach {measured read cycle} {still_fj still_read_fj "D still" toggle_fj toggle_read_fj "D changing"} {
+        set a [dict get $e $measured]
+        set b [dict get $e $read]
+        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= 0} {
+            error "sizing: the energy check of the cycle with $cycle has no figures to compare ($a, $b)"
+        }
+        if {abs($a - $b) > $tolerance * $b} {
+            error [format "sizing: the energy measure of the cycle with %s (%.4g fJ) is %.1f %% off the integral of its current (%.4g fJ), past %.0f %%" \
+                $cycle $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
+        }
+    }
+    return $e
+}
+
 # Trapezoid integral of a wrdata column from A to B, ends interpolated
 proc zoted::sizing::integral {file a b} {
     if {![file readable $file]} { error "sizing: no waveform $file" }
@@ -485,18 +502,45 @@ proc zoted::sizing::integral {file a b} {
     return $sum
 }
 
-# Transistor gate area, sum of W L over the cell's devices and those of the
-# zoted__xor2_2 inside it, um^2
+# Transistor gate area, sum of W L (times m) over the cell's devices and
+# those of each zoted__xor2_2 inside it, um^2
 proc zoted::sizing::gate_area {text} {
     variable root
     set xor [file join $root cells xor2 zoted__xor2_2.cdl]
     if {![file readable $xor]} { error "sizing: cannot read $xor" }
-    set fd [open $xor]; append text \n[read $fd]; close $fd
+    set fd [open $xor]; set xortext [read $fd]; close $fd
+    return [device_area $text [device_area $xortext ""]]
+}
+
+# Sum of W L over the device lines of a CDL text; XOR is the area of one
+# zoted__xor2_2, or empty where an instance of it cannot stand.  Any other
+# line that is not a comment, a card or blank fails.
+proc zoted::sizing::device_area {text xor} {
     set area 0.0
     foreach line [split $text \n] {
-        if {[regexp {^X\S+\s.*\sw=(\S+)\s+l=(\S+)\s*$} $line -> w l]} {
-            set area [expr {$area + $w * $l}]
+        set line [string trim $line]
+        if {$line eq "" || [string match {[*.]*} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x} [lindex $words 0]] && [lindex $words end] eq "zoted__xor2_2"} {
+            if {$xor eq ""} { error "sizing: an instance of zoted__xor2_2 inside zoted__xor2_2: '$line'" }
+            set area [expr {$area + $xor}]
+            continue
         }
+        set params [dict create]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z]+)=([0-9.eE+-]+)$} $word -> key value] || ![string is double -strict $value]
+                || $key ni {w l m} || [dict exists $params $key]} {
+                set params {}
+                break
+            }
+            dict set params $key $value
+        }
+        if {![regexp -nocase {^x} [lindex $words 0]] || ![string match sky130_fd_pr__* [lindex $words 5]]
+            || ![dict exists $params w] || ![dict exists $params l]} {
+            error "sizing: cannot read the device line '$line'"
+        }
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        set area [expr {$area + [dict get $params w] * [dict get $params l] * $m}]
     }
     return $area
 }
@@ -527,14 +571,15 @@ proc zoted::sizing::sweep {loaded template} {
     return [list $choice $records]
 }
 
-# The acceptance run by signoff, its failures by row, and each of the
-# first SCREENED samples set beside the sweep's own count of that sample
+# The acceptance run by signoff, its failures by row, and t_d of each of
+# the first SCREENED samples set beside the sweep's own
 proc zoted::sizing::acceptance {key screened} {
     variable root; variable acceptance; variable corner; variable out
     set kept [file join $out acceptance_$key.csv]
-    if {[file exists $kept]} {
+    set kept_td [file join $out acceptance_${key}_td.txt]
+    if {[file exists $kept] && [file exists $kept_td]} {
         puts "sizing: the acceptance run of $key has been made; reading $kept"
-        return [read_acceptance $kept $key $screened]
+        return [read_acceptance $kept $kept_td $key $screened]
     }
     set log [file join $out acceptance.log]
     set command [list signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner]
@@ -543,16 +588,49 @@ proc zoted::sizing::acceptance {key screened} {
     cd $root
     set status [catch {exec {*}$command >& $log} msg]
     cd $here
-    set csv [file join $root build signoff zoted.sim.tdtb_margin spec values.csv]
+    set spec [file join $root build signoff zoted.sim.tdtb_margin spec]
+    set csv [file join $spec values.csv]
     if {$status || ![file readable $csv] || [file mtime $csv] < [file mtime $log] - 3600} {
         error "sizing: the acceptance run failed ($msg); see $log"
     }
     file copy -force $csv $kept
-    return [read_acceptance $kept $key $screened]
+    set fd [open $kept_td w]
+    dict for {seed td} [sample_td [file join $spec tdtb_margin] $corner $screened] { puts $fd "$seed $td" }
+    close $fd
+    return [read_acceptance $kept $kept_td $key $screened]
 }
 
-# Counts by row from signoff's values.csv, and the per-sample comparison
-proc zoted::sizing::read_acceptance {csv key screened} {
+# t_d (ns) of signoff's samples 1 to N, from each sample's own log
+proc zoted::sizing::sample_td {dir corner n} {
+    set found [dict create]
+    for {set seed 1} {$seed <= $n} {incr seed} {
+        set log [file join $dir ${corner}_sample_$seed run.log]
+        set values [tdtb::read_log $log]
+        if {![dict exists $values td_ns]} { error "sizing: $log holds no td_ns" }
+        dict set found $seed [dict get $values td_ns]
+    }
+    return $found
+}
+
+# The same draw of mismatch gives the same t_d: each seed's t_d in the
+# sweep (OURS) against signoff's (THEIRS), within TOLERANCE relative
+proc zoted::sizing::compare_draws {ours theirs {tolerance 1e-3}} {
+    set same 0; set differ {}; set worst 0.0
+    dict for {seed a} $ours {
+        if {![dict exists $theirs $seed]} { error "sizing: signoff's run has no t_d for seed $seed" }
+        set b [dict get $theirs $seed]
+        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} {
+            error "sizing: seed $seed has no t_d to compare ($a, $b)"
+        }
+        set d [expr {abs($a - $b) / $b}]
+        set worst [expr {max($worst, $d)}]
+        if {$d <= $tolerance} { incr same } else { lappend differ $seed }
+    }
+    return [dict create same $same differ $differ worst $worst tolerance $tolerance]
+}
+
+# Counts by row from signoff's values.csv, and the draws compared by t_d
+proc zoted::sizing::read_acceptance {csv tdfile key screened} {
     variable out; variable acceptance
     set rows [mc_rows]
     if {![file readable $csv]} { error "sizing: no $csv" }
@@ -582,18 +660,21 @@ proc zoted::sizing::read_acceptance {csv key screened} {
         dict for {seed value} $seeds { if {$value > [lindex $row 1]} { incr n } }
         dict set counts $figure $n
     }
-    set rowsmc [mc_rows]
-    set mayfail [may_fail]
-    set same 0; set differ {}
-    for {set seed 1} {$seed <= $screened} {incr seed} {
-        set r [judge [file join $out $key seed_$seed.log] $rowsmc $mayfail]
-        set ok 1
-        dict for {figure row} $rows {
-            if {[dict get $r $figure] eq "" || [dict get $r $figure] != [dict get $values $figure $seed]} { set ok 0 }
-        }
-        if {$ok} { incr same } else { lappend differ $seed }
+
+    # t_d of the screened seeds, signoff's and the sweep's
+    if {![file readable $tdfile]} { error "sizing: no $tdfile" }
+    set theirs [dict create]
+    set fd [open $tdfile]; set text [string trim [read $fd]]; close $fd
+    foreach line [split $text \n] {
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]} { error "sizing: cannot read '$line' in $tdfile" }
+        dict set theirs {*}$line
     }
-    return [dict create counts $counts samples $acceptance same $same differ $differ]
+    set ours [dict create]
+    for {set seed 1} {$seed <= $screened} {incr seed} {
+        set values [tdtb::read_log [file join $out $key seed_$seed.log]]
+        dict set ours $seed [expr {[dict exists $values td_ns] ? [dict get $values td_ns] : ""}]
+    }
+    return [dict merge [dict create counts $counts samples $acceptance] [compare_draws $ours $theirs]]
 }
 
 proc zoted::sizing::size_text {sizes devices} {
@@ -668,7 +749,7 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
             lappend l [format "| %s | %.3f | %.4g | %.4g |" $name [dict get $final area $name] [dict get $e still_fj] [dict get $e toggle_fj]]
         }
         set e [dict get $final energy start]
-        lappend l "" [format "Check of the energy measure: the same cycles of the starting design's supply current, written by wrdata and integrated here by trapezoids, give %.4g fJ and %.4g fJ." \
+        lappend l "" [format "Check of the energy measure: the same cycles of the starting design's supply current, written by wrdata and integrated here by trapezoids, give %.4g fJ and %.4g fJ; the sizing stops when either differs from the measure by more than 5 %%." \
             [dict get $e still_read_fj] [dict get $e toggle_read_fj]] ""
         lappend l "## Acceptance" ""
     }
@@ -690,8 +771,12 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         } else {
             lappend l "The chosen sizes are not accepted: $total failures in $acceptance samples."
         }
-        lappend l "" "Second simulation: of seeds 1 to $samples, which both the sweep's sessions and signoff's own runs" \
-                  "simulated, [dict get $a same] give the same count for every row in both. [expr {[llength [dict get $a differ]] ? "Seeds that differ: [join [dict get $a differ] {, }]." : ""}]"
+        lappend l "" "The counts of the Monte-Carlo rows are 0 in every sample of an accepted design, so their agreement" \
+                  "between the sweep and signoff cannot show that both drew the same mismatch. t_d, which moves by" \
+                  "several per cent from one draw to the next, does: of seeds 1 to $samples, which both the sweep's" \
+                  [format "sessions and signoff's own runs simulated, %d give the same t_d within %.1f %% (the largest difference is %.2g %%)." \
+                      [dict get $a same] [expr {100.0 * [dict get $a tolerance]}] [expr {100.0 * [dict get $a worst]}]] \
+                  [expr {[llength [dict get $a differ]] ? "Seeds whose t_d differs: [join [dict get $a differ] {, }]." : ""}]
     }
     set fd [open $report w]; puts $fd [join $l \n]; close $fd
 }
@@ -712,7 +797,7 @@ proc zoted::sizing::main {{accept 1}} {
     set final [dict create]
     dict set final area start [gate_area $start]
     dict set final area chosen [gate_area $chosen]
-    dict set final energy start [energy $start start]
+    dict set final energy start [energy_check [energy $start start]]
     dict set final energy chosen [energy $chosen chosen]
     write_report $loaded $records $choice $final
     if {!$accept} {
@@ -724,7 +809,7 @@ proc zoted::sizing::main {{accept 1}} {
     set a [dict get $final acceptance]
     set total 0
     dict for {figure n} [dict get $a counts] { incr total $n }
-    puts "sizing: acceptance [dict get $a counts]; seeds 1 to $samples agree in [dict get $a same]"
+    puts "sizing: acceptance [dict get $a counts]; t_d of seeds 1 to $samples agrees with the sweep's in [dict get $a same]"
     if {$total || [llength [dict get $a differ]]} { error "sizing: the acceptance run failed or disagrees with the sweep" }
 }
 

@@ -341,6 +341,59 @@ test sizing-integral-3 {a garbled waveform line fails} -body {
     zoted::sizing::integral [write $work/bad.txt " 0 0\n 1 x\n 2 2\n"] 0.5 1.5
 } -returnCodes error -match glob -result "*cannot read*"
 
+# Gate area
+set dev "XN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25"
+test sizing-area-1 {W L of each device line, m counted, a lower-case instance too} -body {
+    list [zoted::sizing::device_area "$dev\n" 0.5] [zoted::sizing::device_area "$dev m=2\n" 0.5] \
+        [zoted::sizing::device_area "xn2 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n" 0.5]
+} -result {0.25 0.5 0.063}
+
+test sizing-area-2 {the XOR's area once per zoted__xor2_2 instance: none, one and two} -body {
+    set x "XPG D DD PULSE VPWR VGND zoted__xor2_2"
+    list [zoted::sizing::device_area "* c\n.SUBCKT c A\n$dev\n.ENDS c\n" 2.0] [zoted::sizing::device_area "$dev\n$x\n" 2.0] \
+        [zoted::sizing::device_area "$dev\n$x\nxpg2 D DD P2 VPWR VGND zoted__xor2_2\n" 2.0]
+} -result {0.25 2.25 4.25}
+
+# The committed XOR by hand, W L in um^2 with every l 0.15: inverters
+# 2 (0.84 + 1.3), core 4 x 1.26 + 2 x 0.42 + 2 x 2.0, output 2 (0.42 + 0.65),
+# a total W of 16.3 um, so 2.445 um^2
+test sizing-area-3 {gate_area adds the committed XOR's devices to the latch's} -body {
+    set fd [open [file join $root cells xor2 zoted__xor2_2.cdl]]; set xt [read $fd]; close $fd
+    set xor [zoted::sizing::device_area $xt ""]
+    list [format %.4f $xor] [format %.4f [expr {[zoted::sizing::gate_area "$dev\nXPG D DD PULSE VPWR VGND zoted__xor2_2\n"] - $xor}]]
+} -result {2.4450 0.2500}
+
+test sizing-area-4 {a device line it cannot read fails: another parameter, a garbled width, no l, another element} -body {
+    lmap line [list "$dev nf=2" "XN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=1u l=0.25" \
+                   "XN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=1" "R1 A B 1k" "XU1 A B zoted__inv_4"] {
+        list [catch {zoted::sizing::device_area "$line\n" 0.5} msg] [string match "*cannot read the device line*" $msg]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test sizing-area-5 {an XOR inside the XOR fails} -body {
+    zoted::sizing::device_area "XPG D DD PULSE VPWR VGND zoted__xor2_2\n" ""
+} -returnCodes error -match glob -result "*inside zoted__xor2_2*"
+
+# The energy check: the measures of the report's run (8.778 and 17.12 fJ)
+# beside integrals one step inside and one step past 5 %
+test sizing-energy-1 {an energy measure within 5 % of its integral passes; one just past fails} -body {
+    set inside [dict create still_fj 8.778 still_read_fj [expr {8.778 / 1.0499}] toggle_fj 17.12 toggle_read_fj 17.13]
+    set past [dict create still_fj 8.778 still_read_fj 8.69 toggle_fj 17.12 toggle_read_fj [expr {17.12 / 1.0501}]]
+    list [catch {zoted::sizing::energy_check $inside}] [catch {zoted::sizing::energy_check $past} msg] [string match "*D changing*past 5 %*" $msg]
+} -result {0 1 1}
+
+test sizing-energy-2 {swapped cycles and a factor of 2 fail, either way round} -body {
+    set swapped [dict create still_fj 17.12 still_read_fj 8.69 toggle_fj 8.778 toggle_read_fj 17.13]
+    set half [dict create still_fj 4.389 still_read_fj 8.69 toggle_fj 17.12 toggle_read_fj 17.13]
+    set double [dict create still_fj 8.778 still_read_fj 8.69 toggle_fj 34.24 toggle_read_fj 17.13]
+    list [catch {zoted::sizing::energy_check $swapped}] [catch {zoted::sizing::energy_check $half}] [catch {zoted::sizing::energy_check $double}]
+} -result {1 1 1}
+
+test sizing-energy-3 {a missing or garbled figure fails} -body {
+    list [catch {zoted::sizing::energy_check [dict create still_fj 8.7 still_read_fj 8.69 toggle_fj 17.1]}] \
+        [catch {zoted::sizing::energy_check [dict create still_fj 8.7 still_read_fj nan toggle_fj 17.1 toggle_read_fj 17.1]}]
+} -result {1 1}
+
 # Acceptance counts from signoff's values
 proc acceptance_csv {path lines} {
     write $path "row,where,value,unit,netlist\n[join $lines \n]\n"
@@ -355,26 +408,58 @@ foreach seed {1 2 3} {
 }
 lappend csvlines "tdtb_window_margin,tt,300.0,ns,schematic"
 
-test sizing-accept-1 {failures by row, and the screened seeds set beside the sweep's} -body {
-    set a [zoted::sizing::read_acceptance [acceptance_csv $work/a1.csv $csvlines] accept 2]
-    list [dict get $a counts] [dict get $a same] [dict get $a differ]
-} -result {{false_errors 0 missed_errors 1 wrong_q 0} 2 {}}
+set tdfile [write $work/accept_td.txt "1 20000\n2 20000\n"]
 
-test sizing-accept-2 {a sample that disagrees with the sweep is named} -body {
-    set lines [lreplace $csvlines 0 0 "tdtb_false_errors_mc,tt sample 1,1.0,,schematic"]
-    dict get [zoted::sizing::read_acceptance [acceptance_csv $work/a2.csv $lines] accept 2] differ
-} -result 1
+test sizing-accept-1 {failures by row, and the screened seeds' t_d set beside the sweep's} -body {
+    set a [zoted::sizing::read_acceptance [acceptance_csv $work/a1.csv $csvlines] $tdfile accept 2]
+    list [dict get $a counts] [dict get $a same] [dict get $a differ] [dict get $a worst]
+} -result {{false_errors 0 missed_errors 1 wrong_q 0} 2 {} 0.0}
+
+# The sweep's t_d is 20000 ns; 0.1 % of signoff's t_d is the tolerance
+test sizing-accept-2 {a t_d one step past 0.1 % of signoff's is a different draw; one step inside is the same} -body {
+    set inside [expr {20000 / 1.000999}]
+    set past [expr {20000 / 1.001001}]
+    set a [zoted::sizing::read_acceptance [acceptance_csv $work/a2.csv $csvlines] [write $work/td2.txt "1 $inside\n2 $past\n"] accept 2]
+    list [dict get $a same] [dict get $a differ]
+} -result {1 2}
+
+test sizing-accept-2a {the largest difference of t_d, whichever seed holds it} -body {
+    set a [zoted::sizing::compare_draws {1 100.0 2 100.0} {1 104.0 2 102.0}]
+    set b [zoted::sizing::compare_draws {1 100.0 2 100.0} {1 102.0 2 104.0}]
+    list [format %.5f [dict get $a worst]] [format %.5f [dict get $b worst]] [dict get $a differ] [dict get $b differ]
+} -result {0.03846 0.03846 {1 2} {1 2}}
 
 test sizing-accept-3 {a row short of its samples fails} -body {
-    zoted::sizing::read_acceptance [acceptance_csv $work/a3.csv [lrange $csvlines 3 end]] accept 2
+    zoted::sizing::read_acceptance [acceptance_csv $work/a3.csv [lrange $csvlines 3 end]] $tdfile accept 2
 } -returnCodes error -match glob -result "*holds 2 samples*"
 
 test sizing-accept-4 {a garbled line fails} -body {
-    zoted::sizing::read_acceptance [acceptance_csv $work/a4.csv [linsert $csvlines 0 "tdtb_false_errors_mc,tt sample x,0.0,,schematic"]] accept 2
+    zoted::sizing::read_acceptance [acceptance_csv $work/a4.csv [linsert $csvlines 0 "tdtb_false_errors_mc,tt sample x,0.0,,schematic"]] $tdfile accept 2
 } -returnCodes error -match glob -result "*cannot read*"
 
 test sizing-accept-5 {a missing values file fails} -body {
-    zoted::sizing::read_acceptance $work/none.csv accept 2
+    zoted::sizing::read_acceptance $work/none.csv $tdfile accept 2
 } -returnCodes error -match glob -result "*no *none.csv*"
+
+test sizing-accept-6 {a missing, garbled or short t_d file fails} -body {
+    set csv [acceptance_csv $work/a6.csv $csvlines]
+    lmap td [list $work/none_td.txt [write $work/td6a.txt "1 20000\n2 twenty\n"] [write $work/td6b.txt "1 20000\n"]] {
+        list [catch {zoted::sizing::read_acceptance $csv $td accept 2} msg] $msg
+    }
+} -match glob -result {{1 {*no *none_td.txt}} {1 {*seed 2 has no t_d*}} {1 {*no t_d for seed 2}}}
+
+test sizing-accept-7 {a sweep log without t_d fails the comparison} -setup {
+    sample_log $work/accept2/seed_1.log [dict remove $good td_ns]
+    sample_log $work/accept2/seed_2.log $good
+} -body {
+    zoted::sizing::read_acceptance [acceptance_csv $work/a7.csv $csvlines] $tdfile accept2 2
+} -returnCodes error -match glob -result "*seed 1 has no t_d*"
+
+test sizing-accept-8 {signoff's t_d is read from each sample's own log; a missing one fails} -setup {
+    write $work/spec/tt_sample_1/run.log "td_ns = 5961.18\nfo4_ns = 60.5996\n"
+    write $work/spec/tt_sample_2/run.log "td_ns = 6164.96\n"
+} -body {
+    list [zoted::sizing::sample_td $work/spec tt 2] [catch {zoted::sizing::sample_td $work/spec tt 3} msg] [string match "*cannot read*" $msg]
+} -result {{1 5961.18 2 6164.96} 1 1}
 
 cleanupTests
