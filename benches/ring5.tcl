@@ -135,6 +135,21 @@ proc ring::second {corner temp result} {
     return [list [expr {[dict get $v cr] * 1e9}] [expr {[dict get $v cf] * 1e9}]]
 }
 
+# The ring's 20-80 times against the second simulation's, each within
+# TOLERANCE (relative); the ring's rise and fall differ by a fifth or more
+# at every point, so a swapped edge fails too
+proc ring::agree {where ring second {tolerance 0.01}} {
+    foreach edge {rise fall} a [lrange $ring 0 1] b [lrange $second 0 1] {
+        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} {
+            error "ring: $where: no $edge time to compare ($a, $b)"
+        }
+        if {abs($a - $b) > $tolerance * $b} {
+            error [format "ring: %s: the ring's %s time %.4g ns is %.2f %% off the second simulation's %.4g ns, past %.0f %%" \
+                $where $edge $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
+        }
+    }
+}
+
 proc ring::report {} {
     variable report; variable corners; variable root; variable fanout; variable steps; variable stages
     lassign [zoted::spice::runinfo {benches/ring5.sp benches/ring5.tcl spice/ngspice.tcl}] head state
@@ -179,13 +194,15 @@ proc ring::report {} {
               "column above); a period taken between opposite edges would read 0.5 and one stage edge counted twice" \
               "would move it by the tpHL to tpLH difference. The 20-80 times are checked by a second simulation: an" \
               "open chain of six zoted__inv_4, each driving the next as in the ring, driven by a linear ramp, at the" \
-              "same temperature, measured at the fourth node, whose edges have passed three real stages." ""
+              "same temperature, measured at the fourth node, whose edges have passed three real stages. The" \
+              "report is written only when every time agrees with the second simulation's within 1 %." ""
     lappend l "| corner | temperature | ring rise (ns) | second rise (ns) | ring fall (ns) | second fall (ns) |"
     lappend l "|---|---|---|---|---|---|"
     foreach corner $corners {
         set r [dict get $results $corner]
         foreach {temp label} {at corner cold "-40 C" hot "100 C"} {
             lassign [second $corner $temp $r] yr yf
+            agree "$corner $label" [list [dict get $r $temp rise] [dict get $r $temp fall]] [list $yr $yf]
             lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %.4g |" $corner $label \
                 [dict get $r $temp rise] $yr [dict get $r $temp fall] $yf]
         }

@@ -140,6 +140,24 @@ proc margin::hand_check {file vdd} {
     return [dict create td_ns [expr {$td * 1e9}] fo4_ns [expr {$fo4 * 1e9}] clkd_fo4 [expr {$td / $fo4}]]
 }
 
+# The hand check's figures against the bench's, each within TOLERANCE
+# (relative); CLKD's fall lags CLK's by a few per cent more or less than
+# its rise, so t_d from the wrong edges fails too
+proc margin::agree {hand bench {tolerance 0.005}} {
+    foreach name {td_ns fo4_ns clkd_fo4} {
+        if {![dict exists $hand $name] || ![dict exists $bench $name]} { error "margin: the hand check has no $name to compare" }
+        set a [dict get $hand $name]
+        set b [dict get $bench $name]
+        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= 0} {
+            error "margin: the hand check's $name cannot be compared ($a, $b)"
+        }
+        if {abs($a - $b) > $tolerance * $b} {
+            error [format "margin: the waveform gives %s = %.5g, %.2f %% off the bench's %.5g, past %.1f %%" \
+                $name $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
+        }
+    }
+}
+
 proc margin::report {} {
     variable points; variable report; variable tdtb; variable out; variable wave
     set svt [svt_copy]
@@ -190,10 +208,12 @@ proc margin::report {} {
     }
     set tt [dict get $results tt_25 hvt]
     set hand [hand_check [file join $out tt_25-hvt wave.txt] [dict get $tt values vdd_v]]
+    agree $hand [dict create td_ns [dict get $tt values td_ns] fo4_ns [dict get $tt values fo4_ns] clkd_fo4 [dict get $tt clkd_fo4]]
     lappend l "" "## Hand check" ""
     lappend l "From the waveform of the tt 25 C run's last probe (written by wrdata), in which the bench takes" \
               "these figures, this script finds the 50 % crossings by linear interpolation: CLK's and CLKD's first" \
-              "rises give t_d, and the FO4 chain's second stage gives the FO4 delay as the mean of its two edges." ""
+              "rises give t_d, and the FO4 chain's second stage gives the FO4 delay as the mean of its two edges." \
+              "The report is written only when each figure agrees with the bench's within 0.5 %." ""
     lappend l "| figure | waveform, read here | bench |"
     lappend l "|---|---|---|"
     lappend l [format "| t_d (ns) | %.4g | %.4g |" [dict get $hand td_ns] [dict get $tt values td_ns]]

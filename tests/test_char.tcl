@@ -124,6 +124,13 @@ test char-9 {an output 0.03 V under its vdd rail at the end of window 2 fails} -
     zoted::char::tables $v $meta $arc
 } -returnCodes error -match glob -result "*point (0, 1)*window was too short*"
 
+test char-9a {the settle limit is 5 % of the supply: 0.02499 V off the rail passes, 0.02501 V fails} -body {
+    set inside $values; dict set inside p_1_0_end1 0.02499
+    set past $values; dict set past p_1_0_end1 0.02501
+    list [catch {zoted::char::tables $inside $meta $arc}] [catch {zoted::char::tables $past $meta $arc} msg] \
+        [string match "*point (1, 0)*window was too short*" $msg]
+} -result {0 1 1}
+
 test char-10 {an output 0.02 V off its rail (within 5 %) passes} -body {
     set v $values
     dict set v p_1_0_end1 0.02
@@ -222,6 +229,24 @@ test char-25 {combine keeps the larger input capacitance and every leakage state
     list [near [dict get $c capacitance A rise] 0.006] [near [dict get $c capacitance A fall] 0.0046] \
         [dict keys [dict get $c leakage]] [near [dict get $c leakage A&!B] 0.3]
 } -result {1 1 {!A&!B !A&B A&!B A&B} 1}
+
+# A third set of values in which arc q draws more energy than p at point
+# (0, 0) and less at (1, 1) on the falling output, p more on the rising one
+# at every point (less leakage to take out), and q has the larger input
+# capacitance.  fall_power = -q1 vdd - leak_hi win (p: leak_10, q: leak_11):
+#   p  0.0017 0.0024 / 0.0031 0.0038 pJ;  q (q1 -6 fC at (0, 0))  0.0026 0.0022 / 0.0028 0.0034 pJ
+set values3 $values2
+dict set values3 q_0_0_q1 -6e-15
+set meta3r [dict create {*}$meta2 arcs [lreverse [dict get $meta2 arcs]]]
+test char-25a {the whole combination, energy and capacitance included, is the worst at each point in either arc order} -body {
+    set a [zoted::char::combine $values3 $meta2 {A B}]
+    set b [zoted::char::combine $values3 $meta3r {A B}]
+    list [expr {$a eq $b}] [rows_near [dict get $a power A fall_power] {{0.0026 0.0024} {0.0031 0.0038}}] \
+        [rows_near [dict get $a power A rise_power] {{0.00565 0.0088} {0.01145 0.0146}}] \
+        [rows_near [dict get $b power A fall_power] {{0.0026 0.0024} {0.0031 0.0038}}] \
+        [near [dict get $a capacitance A rise] 0.006] [near [dict get $b capacitance A rise] 0.006] \
+        [rows_near [dict get $b timing {A negative_unate} cell_fall] {{15 20} {30 40}}]
+} -result {1 1 1 1 1 1 1}
 
 test char-26 {a missing leakage state fails combine} -body {
     zoted::char::combine [dict remove $values2 leak_11] $meta2 {A B}

@@ -38,14 +38,12 @@ test bench-3 {ERROR stuck low: each of the three late cases is missed} -body {
 } -result {0 3 0}
 
 test bench-4 {an ERROR that never resets: a false error in the three clean cycles after the first late case} -body {
-    lassign [counts error_never_resets] false missed wrong
-    list [expr {$false >= 3}] $missed $wrong
-} -result {1 0 0}
+    counts error_never_resets
+} -result {3 0 0}
 
-test bench-5 {a Q that never takes D is wrong in each cycle whose D differs from its first} -body {
-    lassign [counts q_holds_old_d] false missed wrong
-    list $false $missed [expr {$wrong in {4 5}}]
-} -result {0 0 1}
+test bench-5 {a Q that never takes D is wrong in the four judged cycles whose D differs from its first} -body {
+    counts q_holds_old_d
+} -result {0 0 4}
 
 test bench-6 {the corner's parameters come from the specification, quiet_ns among them} -body {
     list [dict get [margin::params tt] quiet_ns] [dict get [margin::params ss] quiet_ns]
@@ -79,5 +77,23 @@ test bench-10 {the study copy changes P1 alone to pfet_01v8} -body {
 test bench-11 {crossings interpolate, rising and falling apart} -body {
     list [margin::crossings {0 1 2 3} {0 1 0 1} 0.25 rise] [margin::crossings {0 1 2 3} {0 1 0 1} 0.75 fall]
 } -result {{0.25 2.25} 1.25}
+
+# The hand check's tolerance, on the tt 25 C figures of the timing report
+set bench {td_ns 9587.0 fo4_ns 87.34 clkd_fo4 109.77}
+test bench-12 {hand-check figures within 0.5 % of the bench's pass; one step past fails} -body {
+    set inside [dict replace $bench td_ns [expr {9587.0 * 1.0049}]]
+    set past [dict replace $bench fo4_ns [expr {87.34 * 1.0051}]]
+    list [catch {margin::agree $inside $bench}] [catch {margin::agree $past $bench} msg] [string match "*fo4_ns = 87.785, 0.51 % off*" $msg]
+} -result {0 1 1}
+
+test bench-13 {t_d from CLKD's fall, 3.5 % off its rise, or a factor of 2 in FO4 fails} -body {
+    list [catch {margin::agree [dict replace $bench td_ns [expr {9587.0 * 0.965}]] $bench}] \
+        [catch {margin::agree [dict replace $bench fo4_ns 174.68] $bench}]
+} -result {1 1}
+
+test bench-14 {a missing or garbled hand-check figure fails} -body {
+    list [catch {margin::agree [dict remove $bench clkd_fo4] $bench} m1] [string match "*no clkd_fo4*" $m1] \
+        [catch {margin::agree [dict replace $bench td_ns x] $bench} m2] [string match "*td_ns cannot be compared*" $m2]
+} -result {1 1 1 1}
 
 cleanupTests
