@@ -159,9 +159,13 @@ in every CI run.
      - Sizes accepted only with zero failures of every CI figure in the
        1000 samples that hold CI's.
      - The acceptance run gave 0 false errors, 0 missed errors and 0 wrong
-       Q in 1000 samples, and seeds 1 to 200 gave the sweep's own counts
-       (reports/tdtb_sizing.md, run at d9c1b11).  Zero in 1000 is an
-       observed count, not a proof of 99.9 %.
+       Q in 1000 samples (reports/tdtb_sizing.md, run at d9c1b11).  Zero
+       in 1000 is an observed count, not a proof of 99.9 %.  The counts
+       are 0 in every accepted sample, so their agreement with the sweep's
+       shows nothing about the draws.  make sizing now compares t_d of
+       seeds 1 to 200 with signoff's within 0.1 % (tests/test_sizing.tcl,
+       sizing-accept-2); that comparison has not been run on the accepted
+       sizes yet.
    * - B5
      - Serial characterisation; TDTB tables take 30 to 145 minutes a corner.
      - medium

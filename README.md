@@ -74,12 +74,21 @@ The margin bench of zoted__tdtb_1 (benches/tdtb_margin.sp, signoff bench
 tdtb_margin) builds CLK and CLKD as ted_reg8 does, measures its own FO4
 delay, t_d, PULSE and RP first, places every edge from them and runs the
 cases of the specification; benches/tdtb_count.tcl turns its log into
-false_errors, missed_errors, wrong_q and the other figures.  Run
-`tclsh benches/tdtb_margin.tcl -report` for reports/tdtb_timing.md.
+false_errors, missed_errors, wrong_q and the other figures.  Where PULSE or
+RP cannot be measured (under a planted fault, say), the bench places its
+edges from stand-in shares of t_d and prints pulse_fallback = 1 or
+rp_fallback = 1.  The counting then gives no window_margin_ns, so
+tdtb_window_margin fails as unmeasured, and `make sizing` reports no least
+margin for a step that holds such a sample.  Run
+`tclsh benches/tdtb_margin.tcl -report` for reports/tdtb_timing.md.  The
+report is written only when t_d, the FO4 delay and clkd_fo4 read off the
+probe's waveform agree with the bench's within 0.5 %.
 
 The index slews of the Liberty come from a 5-stage ring of zoted__inv_4
 (`make ring`, reports/ring5.md): the middle slew is four times the ring's
 mean 20-80 time at the corner's temperature, and the points step by 4.
+reports/ring5.md is written only when every 20-80 time agrees within 1 %
+with a second simulation on an open chain of the same inverters.
 
 ## Sizing the latch under mismatch
 
@@ -103,9 +112,14 @@ each step.  The sweep writes the chosen sizes into
 cells/tdtb/zoted__tdtb_1.cdl and ends with the acceptance run,
 `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples 1000
 --corner tt`.  The sizes are accepted only with no failure in those 1000
-samples, and the report sets signoff's figures for seeds 1 to 200 beside the
-sweep's own.  `tclsh sizing/sizing.tcl -sweep` stops before the acceptance
-run.  A whole sweep takes hours on 8 cores, so CI runs only its unit tests
+samples.  The row counts are 0 in every sample of an accepted design, so
+their agreement between the sweep and signoff cannot show that both drew
+the same mismatch.  The report therefore sets t_d of seeds 1 to 200 from
+signoff's sample logs beside the sweep's, and the sizing fails when any
+seed's t_d differs by more than 0.1 %.  A different draw moves t_d by
+several per cent.  The energy per cycle is checked against a trapezoid
+integral of the same supply current, within 5 %.
+`tclsh sizing/sizing.tcl -sweep` stops before the acceptance run.  A whole sweep takes hours on 8 cores, so CI runs only its unit tests
 (tests/test_sizing.tcl) and signoff's 200-sample rows.
 
 The committed schematic carries the sizes of the run in reports/tdtb_sizing.md
@@ -113,7 +127,8 @@ The committed schematic carries the sizes of the run in reports/tdtb_sizing.md
 0.65 um, because at 0.42 um sample 69's PULSE reached into the guard band
 before CLKD.  N1 (L 0.25 um) and N2 went from 1 to 0.42 um, and every other
 group kept its starting size.  The 1000 acceptance samples gave no failure of
-any Monte-Carlo row.
+any Monte-Carlo row.  That report was made before the t_d comparison
+existed, so it shows no comparison of the draws.
 
 ## Planted faults
 

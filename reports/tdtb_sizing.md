@@ -61,5 +61,9 @@ committed schematic with the chosen sizes.
 No sample failed. Zero failures in 1000 samples is an observed count, not a proof
 that 99.9 % of cells meet the rows.
 
-Second simulation: of seeds 1 to 200, which both the sweep's sessions and signoff's own runs
-simulated, 200 give the same count for every row in both. 
+The generator of this run set each of seeds 1 to 200's row counts beside signoff's and called their
+agreement a second simulation. The counts are 0 in every sample of an accepted design, so that
+agreement cannot show that the sweep and signoff drew the same mismatch, and the claim is withdrawn.
+The generator now sets t_d of each seed beside signoff's within 0.1 %; this report predates that
+comparison. This paragraph was written by hand after the run, because the sweep's sample logs are
+not kept; the rest of the report is as generated.
