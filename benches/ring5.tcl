@@ -140,13 +140,7 @@ proc ring::second {corner temp result} {
 # at every point, so a swapped edge fails too
 proc ring::agree {where ring second {tolerance 0.01}} {
     foreach edge {rise fall} a [lrange $ring 0 1] b [lrange $second 0 1] {
-        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} {
-            error "ring: $where: no $edge time to compare ($a, $b)"
-        }
-        if {abs($a - $b) > $tolerance * $b} {
-            error [format "ring: %s: the ring's %s time %.4g ns is %.2f %% off the second simulation's %.4g ns, past %.0f %%" \
-                $where $edge $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
-        }
+        zoted::spice::within "ring: $where: the ring's $edge time (ns) against the second simulation's" $a $b $tolerance
     }
 }
 

@@ -146,15 +146,7 @@ proc margin::hand_check {file vdd} {
 proc margin::agree {hand bench {tolerance 0.005}} {
     foreach name {td_ns fo4_ns clkd_fo4} {
         if {![dict exists $hand $name] || ![dict exists $bench $name]} { error "margin: the hand check has no $name to compare" }
-        set a [dict get $hand $name]
-        set b [dict get $bench $name]
-        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= 0} {
-            error "margin: the hand check's $name cannot be compared ($a, $b)"
-        }
-        if {abs($a - $b) > $tolerance * $b} {
-            error [format "margin: the waveform gives %s = %.5g, %.2f %% off the bench's %.5g, past %.1f %%" \
-                $name $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
-        }
+        zoted::spice::within "margin: the waveform's $name against the bench's" [dict get $hand $name] [dict get $bench $name] $tolerance
     }
 }
 

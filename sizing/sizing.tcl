@@ -459,15 +459,11 @@ proc zoted::sizing::energy {text name} {
 # within TOLERANCE (relative) for both cycles, or the sizing stops
 proc zoted::sizing::energy_check {e {tolerance 0.05}} {
     foreach {measured read cycle} {still_fj still_read_fj "D still" toggle_fj toggle_read_fj "D changing"} {
-        set a [dict get $e $measured]
-        set b [dict get $e $read]
-        if {![string is double -strict $a] || ![string is double -strict $b] || $b <= 0} {
-            error "sizing: the energy check of the cycle with $cycle has no figures to compare ($a, $b)"
+        foreach name [list $measured $read] {
+            if {![dict exists $e $name]} { error "sizing: the energy check of the cycle with $cycle has no $name" }
         }
-        if {abs($a - $b) > $tolerance * $b} {
-            error [format "sizing: the energy measure of the cycle with %s (%.4g fJ) is %.1f %% off the integral of its current (%.4g fJ), past %.0f %%" \
-                $cycle $a [expr {100.0 * abs($a - $b) / $b}] $b [expr {100.0 * $tolerance}]]
-        }
+        zoted::spice::within "sizing: the energy measure of the cycle with $cycle (fJ) against the integral of its current" \
+            [dict get $e $measured] [dict get $e $read] $tolerance
     }
     return $e
 }

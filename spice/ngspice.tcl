@@ -176,6 +176,19 @@ proc zoted::spice::need {values names {what ""}} {
 # job -> its output.  A job is a list of arguments to the child's script.
 # Any child that exits non-zero fails the whole call, naming each failure
 # with its output; nothing is dropped.
+# A figure against its check, within TOLERANCE relative to the check;
+# LABEL names both in the error
+proc zoted::spice::within {label figure check tolerance} {
+    if {![string is double -strict $figure] || ![string is double -strict $check] || $check <= 0} {
+        error "$label: no figures to compare ($figure, $check)"
+    }
+    set off [expr {abs($figure - $check) / $check}]
+    if {$off > $tolerance} {
+        error [format "%s: %.5g is %.2f %% off %.5g, past %g %%" $label $figure [expr {100.0 * $off}] $check [expr {100.0 * $tolerance}]]
+    }
+    return $off
+}
+
 proc zoted::spice::parallel {script jobs maxjobs} {
     variable par
     array unset par

@@ -149,7 +149,7 @@ test ring-18 {a missing deck fails} -setup {
 test ring-19 {20-80 times within 1 % of the second simulation pass; one step past fails} -body {
     set inside [catch {ring::agree "tt corner" {20.9 17.02} [list [expr {20.9 / 1.0099}] 17.02]}]
     set past [catch {ring::agree "tt corner" {20.9 17.02} [list 20.9 [expr {17.02 / 1.0101}]]} msg]
-    list $inside $past [string match "*tt corner: the ring's fall time 17.02 ns is 1.01 % off*" $msg]
+    list $inside $past [string match "*tt corner: the ring's fall time (ns) against the second simulation's: 17.02 is 1.01 % off*" $msg]
 } -result {0 1 1}
 
 test ring-20 {swapped rise and fall, or a factor of 2, fail} -body {
@@ -158,8 +158,8 @@ test ring-20 {swapped rise and fall, or a factor of 2, fail} -body {
 } -result {1 1 1}
 
 test ring-21 {a missing or garbled time fails} -body {
-    list [catch {ring::agree "tt corner" {20.9} {20.9 17.02}} m1] [string match "*no fall time*" $m1] \
-        [catch {ring::agree "tt corner" {20.9 17.02} {20.9 x}} m2] [string match "*no fall time*" $m2]
+    list [catch {ring::agree "tt corner" {20.9} {20.9 17.02}} m1] [string match "*fall time*no figures to compare*" $m1] \
+        [catch {ring::agree "tt corner" {20.9 17.02} {20.9 x}} m2] [string match "*fall time*no figures to compare*" $m2]
 } -result {1 1 1 1}
 
 cleanupTests

@@ -379,7 +379,7 @@ test sizing-area-5 {an XOR inside the XOR fails} -body {
 test sizing-energy-1 {an energy measure within 5 % of its integral passes; one just past fails} -body {
     set inside [dict create still_fj 8.778 still_read_fj [expr {8.778 / 1.0499}] toggle_fj 17.12 toggle_read_fj 17.13]
     set past [dict create still_fj 8.778 still_read_fj 8.69 toggle_fj 17.12 toggle_read_fj [expr {17.12 / 1.0501}]]
-    list [catch {zoted::sizing::energy_check $inside}] [catch {zoted::sizing::energy_check $past} msg] [string match "*D changing*past 5 %*" $msg]
+    list [catch {zoted::sizing::energy_check $inside}] [catch {zoted::sizing::energy_check $past} msg] [string match "*D changing (fJ) against the integral of its current: 17.12 is 5.01 % off 16.303, past 5 %" $msg]
 } -result {0 1 1}
 
 test sizing-energy-2 {swapped cycles and a factor of 2 fail, either way round} -body {

@@ -252,4 +252,9 @@ test spice-parallel-3 {no job slot is an error} -body {
     zoted::spice::parallel $pjob {{a 1}} 0
 } -returnCodes error -match glob -result "*at least one job slot*"
 
+test spice-within-1 {a figure within the tolerance of its check passes, one step past fails, a garbled one fails} -body {
+    list [format %.4f [zoted::spice::within "x" 101.0 100.0 0.01]] [catch {zoted::spice::within "x" 101.0001 100.0 0.01} m1] $m1 \
+        [catch {zoted::spice::within "x" 98.9999 100.0 0.01}] [catch {zoted::spice::within "x" abc 100.0 0.01} m2] $m2
+} -result {0.0100 1 {x: 101 is 1.00 % off 100, past 1 %} 1 1 {x: no figures to compare (abc, 100.0)}}
+
 cleanupTests

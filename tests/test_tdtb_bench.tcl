@@ -83,7 +83,7 @@ set bench {td_ns 9587.0 fo4_ns 87.34 clkd_fo4 109.77}
 test bench-12 {hand-check figures within 0.5 % of the bench's pass; one step past fails} -body {
     set inside [dict replace $bench td_ns [expr {9587.0 * 1.0049}]]
     set past [dict replace $bench fo4_ns [expr {87.34 * 1.0051}]]
-    list [catch {margin::agree $inside $bench}] [catch {margin::agree $past $bench} msg] [string match "*fo4_ns = 87.785, 0.51 % off*" $msg]
+    list [catch {margin::agree $inside $bench}] [catch {margin::agree $past $bench} msg] [string match "*fo4_ns against the bench's: 87.785 is 0.51 % off 87.34, past 0.5 %" $msg]
 } -result {0 1 1}
 
 test bench-13 {t_d from CLKD's fall, 3.5 % off its rise, or a factor of 2 in FO4 fails} -body {
@@ -93,7 +93,7 @@ test bench-13 {t_d from CLKD's fall, 3.5 % off its rise, or a factor of 2 in FO4
 
 test bench-14 {a missing or garbled hand-check figure fails} -body {
     list [catch {margin::agree [dict remove $bench clkd_fo4] $bench} m1] [string match "*no clkd_fo4*" $m1] \
-        [catch {margin::agree [dict replace $bench td_ns x] $bench} m2] [string match "*td_ns cannot be compared*" $m2]
+        [catch {margin::agree [dict replace $bench td_ns x] $bench} m2] [string match "*td_ns against the bench's: no figures to compare*" $m2]
 } -result {1 1 1 1}
 
 cleanupTests
