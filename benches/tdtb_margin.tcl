@@ -42,22 +42,34 @@ proc margin::params {corner} {
     error "margin: no corner '$corner' in $path"
 }
 
-# The deck as a body for the project's driver, on the cells' schematics and
-# the given latch schematic, with the corner's parameters
-proc margin::body {corner tdtb {extra ""}} {
-    variable deck; variable cells; variable root; variable extracted; variable use_extracted
-    if {![file readable $deck]} { error "margin: cannot read the deck $deck" }
-    if {![file readable $tdtb]} { error "margin: cannot read the latch schematic $tdtb" }
-    set b ""
+# The netlists of the cells the bench instantiates: schematics from
+# cells/, or from CELLDIR (one CELL.cdl each) where given, and the
+# extracted ones where the bench asks for them
+proc margin::cell_paths {{celldir ""}} {
+    variable cells; variable root; variable extracted; variable use_extracted
+    set paths {}
     foreach cell $cells {
         set name [file tail $cell]
         set path [file join $root cells $cell.cdl]
+        if {$celldir ne ""} { set path [file join $celldir $name.cdl] }
         if {$use_extracted && $name in $extracted} {
             set path [file join $root build extracted $name.spice]
             if {![file readable $path]} { error "margin: no $path (run `make views` first)" }
         }
-        append b ".include \"$path\"\n"
+        if {![file readable $path]} { error "margin: cannot read $path" }
+        lappend paths $path
     }
+    return $paths
+}
+
+# The deck as a body for the project's driver, on the cells' netlists and
+# the given latch schematic, with the corner's parameters
+proc margin::body {corner tdtb {extra ""} {celldir ""}} {
+    variable deck
+    if {![file readable $deck]} { error "margin: cannot read the deck $deck" }
+    if {![file readable $tdtb]} { error "margin: cannot read the latch schematic $tdtb" }
+    set b ""
+    foreach path [cell_paths $celldir] { append b ".include \"$path\"\n" }
     append b ".include \"$tdtb\"\n"
     set fd [open $deck]; set lines [split [read $fd] \n]; close $fd
     if {![string match "\\**" [lindex $lines 0]]} { error "margin: $deck does not begin with a title line" }

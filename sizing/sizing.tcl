@@ -119,11 +119,15 @@ proc zoted::sizing::apply {text sizes} {
 # A design's folder, named from all that its samples depend on: the
 # session header, the session deck around the bench on every cell's
 # schematic (as signoff sim --schematic runs it, so that the counts can be
-# set beside signoff's own) and the latch schematic
-proc zoted::sizing::key {text} {
+# set beside signoff's own), those schematics (from CELLDIR where given)
+# and the latch schematic
+proc zoted::sizing::key {text {celldir ""}} {
     variable corner; variable cdl
     set margin::use_extracted 0
-    set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $cdl] 1]
+    set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $cdl "" $celldir] 1]
+    foreach path [margin::cell_paths $celldir] {
+        set fd [open $path]; append setup \n[read $fd]; close $fd
+    }
     return [string range [string tolower [md5::md5 -hex "$setup\n$text"]] 0 11]
 }
 
@@ -316,11 +320,12 @@ proc zoted::sizing::split_samples {text} {
 }
 
 # Screen one design with up to SAMPLES samples, seeds 1 to SAMPLES, in one
-# ngspice session a core; the first failing sample stops the rest.  Logs of
+# ngspice session a core, with the other cells from CELLDIR where given;
+# unless STOP is 0, the first failing sample stops the rest.  Logs of
 # finished samples are kept, so a stopped screen resumes.
-proc zoted::sizing::screen {text samples} {
+proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
     variable out; variable corner; variable sessions; variable scr
-    set dir [file join $out [key $text]]
+    set dir [file join $out [key $text $celldir]]
     file mkdir $dir
     set path [file join $dir zoted__tdtb_1.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
@@ -337,14 +342,15 @@ proc zoted::sizing::screen {text samples} {
             lappend todo $seed
         }
     }
-    if {[llength $todo] && [dict get [tally $results $rows] failed] == 0} {
+    if {[llength $todo] && (!$stop || [dict get [tally $results $rows] failed] == 0)} {
         set n [expr {$sessions > 0 ? $sessions : [zoted::spice::cores]}]
         set n [expr {min($n, [llength $todo])}]
         set margin::use_extracted 0
-        set body [margin::body $corner $path]
+        set body [margin::body $corner $path "" $celldir]
         array unset scr
         set scr(open) 0
         set scr(stop) 0
+        set scr(first) $stop
         for {set i 0} {$i < $n} {incr i} {
             set seeds [lmap s $todo { expr {[lsearch -exact $todo $s] % $n == $i ? $s : [continue]} }]
             set folder [file join $dir session_$i]
@@ -367,7 +373,7 @@ proc zoted::sizing::screen {text samples} {
             incr scr(open)
             fileevent $chan readable [list zoted::sizing::session_read $chan $dir $rows $mayfail]
         }
-        puts "sizing: [key $text]: [llength $todo] samples in $n sessions"
+        puts "sizing: [key $text $celldir]: [llength $todo] samples in $n sessions"
         while {$scr(open) > 0} { vwait zoted::sizing::scr(open) }
         foreach name [array names scr result,*] { dict set results [lindex [split $name ,] 1] $scr($name) }
         if {[info exists scr(error)]} { error $scr(error) }
@@ -390,7 +396,7 @@ proc zoted::sizing::session_read {chan dir rows mayfail} {
             set scr(result,$seed) $result
             set f [failures $result $rows]
             puts "sizing: seed $seed [expr {[llength $f] ? "fails ([join $f {, }])" : "meets"}]"
-            if {[llength $f]} { stop_sessions }
+            if {[llength $f] && $scr(first)} { stop_sessions }
         }
     }
     if {![eof $chan]} return
