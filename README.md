@@ -130,6 +130,17 @@ group kept its starting size.  The 1000 acceptance samples gave no failure of
 any Monte-Carlo row.  That report was made before the t_d comparison
 existed, so it shows no comparison of the draws.
 
+`tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
+the detection window's margin goes under mismatch.  It runs the margin bench
+on the committed schematic for seeds 1 to 200 at tt 25 C, in the sessions
+of `make sizing`, and gives the least, median and greatest t_d, RP's end and
+K's reset, and the sample that sets the least window margin.  It then runs
+the same seeds with mismatch in one device group at a time.  Every other
+device gets `mult=1e12`, which removes its mismatch, since the kit's models
+scale each device's threshold mismatch by 1/sqrt(l w mult) and use mult for
+nothing else.  The sample that sets the least margin is run again alone, in
+a deck of its own, and must agree within 0.1 %.
+
 ## Planted faults
 
 tests/faults/ holds three patches of the latch's schematic, each listed as
