@@ -9,7 +9,7 @@
 .param tick_td=1e3 tick_per=1 tick_n=1
 vpwr vpwr 0 {vdd}
 * Breakpoints only: keeps the quiet run's steps short while the cell is active
-vtick tick 0 pulse(0 1m {tick_td} {tick_per/4} {tick_per/4} {tick_per/4} {tick_per} {tick_n})
+vtick tick 0 pulse(0 1m {tick_td} {tick_per} {tick_per} {tick_per} {3*tick_per} {tick_n})
 rtick tick 0 1meg
 vclk cs 0 pulse(0 {vdd} {t0} {ramp} {ramp} {th} {per})
 * D's source is inverted by its driver: D rises at dt1, falls at dt2, ...
@@ -62,6 +62,9 @@ let w = 1e-7
 let found = 0
 let refine = 0
 let steps = 500
+let screen = 1
+let screen_steps = 50
+let windows = 0
 let probe_points = 0
 repeat 9
   setplot const
@@ -96,10 +99,67 @@ repeat 9
     let i = i + 1
   end
   reset
+  let windows = windows + 1
+
+  * Screen the window in 50 steps and run it in full only if the screen
+  * finds every edge, until some run has found all edges but CLKD's.  The
+  * refine must take its ramp and window from a full run, because the main
+  * run's reset figures move with them.  The ninth window is always run in
+  * full, so that a search that finds nothing ends on a full run.
+  let screening = screen
+  if windows > 8
+    let screening = 0
+  end
+  let complete = 1
+  if screening > 0
+    let tstep = w/screen_steps
+    let probe_points = probe_points + screen_steps
+    set tstep = "$&tstep"
+    set tstop = "$&w"
+    tran $tstep $tstop
+    let probe_cb = 0
+    let probe_cbf = 0
+    let probe_drvf = 0
+    let probe_td = 0
+    let probe_tdf = 0
+    let probe_drv = 0
+    let probe_fo4r = 0
+    let probe_fo4f = 0
+    meas tran probe_cb trig v(cs) val=$&vhalf rise=1 targ v(clk) val=$&vhalf rise=1
+    meas tran probe_td trig v(clk) val=$&vhalf rise=1 targ v(clkd) val=$&vhalf rise=1
+    meas tran probe_tdf trig v(clk) val=$&vhalf fall=1 targ v(clkd) val=$&vhalf fall=1
+    meas tran probe_drv trig v(ds) val=$&vhalf fall=1 targ v(d) val=$&vhalf rise=1
+    meas tran probe_cbf trig v(cs) val=$&vhalf fall=1 targ v(clk) val=$&vhalf fall=1
+    meas tran probe_drvf trig v(ds) val=$&vhalf rise=1 targ v(d) val=$&vhalf fall=1
+    meas tran probe_fo4r trig v(f1) val=$&vhalf fall=1 targ v(f2) val=$&vhalf rise=1
+    meas tran probe_fo4f trig v(f1) val=$&vhalf rise=1 targ v(f2) val=$&vhalf fall=1
+    let others = probe_cb*probe_drv*probe_cbf*probe_drvf*probe_fo4r*probe_fo4f
+    let complete = others*probe_td*probe_tdf
+    set v1 = "$&complete"
+    set v2 = "$&others"
+    setplot const
+    let complete = $v1
+    if $v2 > 0
+      let screen = 0
+    end
+  end
+  if complete <= 0
+    let w = w*16
+    continue
+  end
+
+  * Stop the refine at nine tenths of its window: CLKD falls by 0.84 of it
+  * at the latest, and the steps up to there are those of the whole window
   let tstep = w/steps
-  let probe_points = probe_points + steps
+  let p_stop = w
+  let p_steps = steps
+  if refine > 0
+    let p_stop = 0.9*w
+    let p_steps = steps - steps/10
+  end
+  let probe_points = probe_points + p_steps
   set tstep = "$&tstep"
-  set tstop = "$&w"
+  set tstop = "$&p_stop"
   tran $tstep $tstop
 
   * Measure the probe
@@ -349,17 +409,21 @@ repeat 6
   let p_dt = p_dt + qstop
   let i = i + 1
 end
-* Steps of at most two FO4 delays while the cell is active, up to two t_d
-* after CLK's rise, then a thousand for the rest
-let qticks = floor((qstart + cb + 2*td)/(2*fo4)) + 1
+* Steps of at most two FO4 delays while the cell is active, from CLK's
+* rise to two t_d after it, then a thousand for the rest.  Every corner of
+* the tick source is a breakpoint after which ngspice restarts on a short
+* step, so the corners are placed exactly two FO4 apart, three a period.
+let qperiods = floor((cb + 2*td)/(6*fo4)) + 1
+let qticks = 3*qperiods
 let qtick = 2*fo4
 set v1 = "$&qtick"
-set v2 = "$&qticks"
-alterparam tick_td = 0
+set v2 = "$&qperiods"
+set v3 = "$&qstart"
+alterparam tick_td = $v3
 alterparam tick_per = $v1
 alterparam tick_n = $v2
 reset
-let quiet_points = 1000 + 4*qticks
+let quiet_points = 1000 + qticks
 let tstep = qstop/1000
 set tstep = "$&tstep"
 set tstop = "$&qstop"
