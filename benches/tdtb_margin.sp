@@ -55,9 +55,9 @@ let vhalf = vdd_c/2
 
 * Find a window that holds one CLK pulse with CLKD's rise and fall: start
 * at 100 ns and widen sixteenfold, at most eight times, in coarse runs of
-* 500 steps; then run once more in 2000 steps over three times the slower
-* CLKD edge.  CLK rises at a tenth of the window and falls at a half; D
-* rises and falls with it.
+* 500 steps; then run once more over three times the slower CLKD edge, in
+* steps of a 2000th of that window.  CLK rises at a tenth of the window and
+* falls at a half; D rises and falls with it.
 let w = 1e-7
 let found = 0
 let refine = 0
