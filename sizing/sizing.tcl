@@ -726,7 +726,8 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         }
     }
     if {[llength $notes]} {
-        lappend l "Failing samples (a void sample is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""
+        lappend l "Failing samples, and samples without a measured margin (a void sample is one that the bench" \
+                  "cannot judge, and counts as a failure):" "" {*}$notes ""
     }
     if {$final eq ""} {
         lappend l "The sweep had not finished when this report was written."
