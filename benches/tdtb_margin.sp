@@ -145,85 +145,84 @@ repeat 9
   end
   if complete <= 0
     let w = w*16
-    continue
-  end
-
-  * Stop the refine at nine tenths of its window: CLKD falls by 0.84 of it
-  * at the latest, and the steps up to there are those of the whole window
-  let tstep = w/steps
-  let p_stop = w
-  let p_steps = steps
-  if refine > 0
-    let p_stop = 0.9*w
-    let p_steps = steps - steps/10
-  end
-  let probe_points = probe_points + p_steps
-  set tstep = "$&tstep"
-  set tstop = "$&p_stop"
-  tran $tstep $tstop
-
-  * Measure the probe
-  let probe_cb = 0
-  let probe_cbf = 0
-  let probe_drvf = 0
-  let probe_td = 0
-  let probe_tdf = 0
-  let probe_drv = 0
-  let probe_fo4r = 0
-  let probe_fo4f = 0
-  meas tran probe_cb trig v(cs) val=$&vhalf rise=1 targ v(clk) val=$&vhalf rise=1
-  meas tran probe_td trig v(clk) val=$&vhalf rise=1 targ v(clkd) val=$&vhalf rise=1
-  meas tran probe_tdf trig v(clk) val=$&vhalf fall=1 targ v(clkd) val=$&vhalf fall=1
-  meas tran probe_drv trig v(ds) val=$&vhalf fall=1 targ v(d) val=$&vhalf rise=1
-  meas tran probe_cbf trig v(cs) val=$&vhalf fall=1 targ v(clk) val=$&vhalf fall=1
-  meas tran probe_drvf trig v(ds) val=$&vhalf rise=1 targ v(d) val=$&vhalf fall=1
-  meas tran probe_fo4r trig v(f1) val=$&vhalf fall=1 targ v(f2) val=$&vhalf rise=1
-  meas tran probe_fo4f trig v(f1) val=$&vhalf rise=1 targ v(f2) val=$&vhalf fall=1
-  let probe_pd = 0
-  let probe_pw = 0
-  let probe_rpd = 0
-  let probe_rpw = 0
-  meas tran probe_pd trig v(d) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf rise=1
-  meas tran probe_pw trig v(xdut.pulse) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf fall=1
-  meas tran probe_rpd trig v(clk) val=$&vhalf rise=1 targ v(xdut.rp) val=$&vhalf fall=1
-  meas tran probe_rpw trig v(xdut.rp) val=$&vhalf fall=1 targ v(xdut.rp) val=$&vhalf rise=1
-  set v1 = "$&probe_td"
-  set v2 = "$&probe_tdf"
-  set v3 = "$&probe_fo4r"
-  set v4 = "$&probe_fo4f"
-  set v5 = "$&probe_pd"
-  set v6 = "$&probe_pw"
-  set v7 = "$&probe_rpd"
-  set v8 = "$&probe_rpw"
-  set v9 = "$&probe_cb"
-  set v10 = "$&probe_drv"
-  set v11 = "$&probe_cbf"
-  set v12 = "$&probe_drvf"
-  setplot const
-  let td = $v1
-  let tdf = $v2
-  let fo4 = ($v3 + $v4)/2
-  let pd = $v5
-  let pw = $v6
-  let rpd = $v7
-  let rpw = $v8
-  let cb = $v9
-  let drv = $v10
-  let cbf = $v11
-  let drvf = $v12
-  let found = td*tdf*$v3*$v4*cb*drv*cbf*drvf
-  if refine > 0
-    break
-  end
-  if found > 0
-    let refine = 1
-    let steps = 2000
-    let w = 3*td
-    if tdf > td
-      let w = 3*tdf
-    end
   else
-    let w = w*16
+    * Stop the refine at nine tenths of its window: CLKD falls by 0.84 of it
+    * at the latest, and the steps up to there are those of the whole window
+    let tstep = w/steps
+    let p_stop = w
+    let p_steps = steps
+    if refine > 0
+      let p_stop = 0.9*w
+      let p_steps = steps - steps/10
+    end
+    let probe_points = probe_points + p_steps
+    set tstep = "$&tstep"
+    set tstop = "$&p_stop"
+    tran $tstep $tstop
+
+    * Measure the probe
+    let probe_cb = 0
+    let probe_cbf = 0
+    let probe_drvf = 0
+    let probe_td = 0
+    let probe_tdf = 0
+    let probe_drv = 0
+    let probe_fo4r = 0
+    let probe_fo4f = 0
+    meas tran probe_cb trig v(cs) val=$&vhalf rise=1 targ v(clk) val=$&vhalf rise=1
+    meas tran probe_td trig v(clk) val=$&vhalf rise=1 targ v(clkd) val=$&vhalf rise=1
+    meas tran probe_tdf trig v(clk) val=$&vhalf fall=1 targ v(clkd) val=$&vhalf fall=1
+    meas tran probe_drv trig v(ds) val=$&vhalf fall=1 targ v(d) val=$&vhalf rise=1
+    meas tran probe_cbf trig v(cs) val=$&vhalf fall=1 targ v(clk) val=$&vhalf fall=1
+    meas tran probe_drvf trig v(ds) val=$&vhalf rise=1 targ v(d) val=$&vhalf fall=1
+    meas tran probe_fo4r trig v(f1) val=$&vhalf fall=1 targ v(f2) val=$&vhalf rise=1
+    meas tran probe_fo4f trig v(f1) val=$&vhalf rise=1 targ v(f2) val=$&vhalf fall=1
+    let probe_pd = 0
+    let probe_pw = 0
+    let probe_rpd = 0
+    let probe_rpw = 0
+    meas tran probe_pd trig v(d) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf rise=1
+    meas tran probe_pw trig v(xdut.pulse) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf fall=1
+    meas tran probe_rpd trig v(clk) val=$&vhalf rise=1 targ v(xdut.rp) val=$&vhalf fall=1
+    meas tran probe_rpw trig v(xdut.rp) val=$&vhalf fall=1 targ v(xdut.rp) val=$&vhalf rise=1
+    set v1 = "$&probe_td"
+    set v2 = "$&probe_tdf"
+    set v3 = "$&probe_fo4r"
+    set v4 = "$&probe_fo4f"
+    set v5 = "$&probe_pd"
+    set v6 = "$&probe_pw"
+    set v7 = "$&probe_rpd"
+    set v8 = "$&probe_rpw"
+    set v9 = "$&probe_cb"
+    set v10 = "$&probe_drv"
+    set v11 = "$&probe_cbf"
+    set v12 = "$&probe_drvf"
+    setplot const
+    let td = $v1
+    let tdf = $v2
+    let fo4 = ($v3 + $v4)/2
+    let pd = $v5
+    let pw = $v6
+    let rpd = $v7
+    let rpw = $v8
+    let cb = $v9
+    let drv = $v10
+    let cbf = $v11
+    let drvf = $v12
+    let found = td*tdf*$v3*$v4*cb*drv*cbf*drvf
+    if refine > 0
+      break
+    end
+    if found > 0
+      let refine = 1
+      let steps = 2000
+      let w = 3*td
+      if tdf > td
+        let w = 3*tdf
+      end
+    else
+      let w = w*16
+    end
   end
 end
 echo "probe_window_s = $&w"

@@ -282,6 +282,9 @@ proc zoted::sizing::session_deck {body seeds} {
     }
     set control {}
     foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+        # ngspice 45 takes a continue in a nested loop to the outermost one,
+        # here the foreach over seeds, so the sample would end unfinished
+        if {[regexp {^\s*continue\s*$} $line]} { error "sizing: the bench's control uses continue, which would end a session's sample" }
         if {[regexp {^\s*reset\s*$} $line]} { lappend control "setseed \$sizing_seed" }
         lappend control $line
     }

@@ -244,6 +244,13 @@ test sizing-deck-3 {a session's samples draw what a fresh deck with each seed dr
     list [llength $got] [expr {$got eq $fresh}] [expr {[lindex $got 0] ne [lindex $got 2]}]
 } -result {4 1 1}
 
+test sizing-deck-4 {a bench whose control uses continue fails, and the committed bench has none} -body {
+    set margin::use_extracted 0
+    list [catch {zoted::sizing::session_deck ".control\nrepeat 2\nif 1\n  continue\nend\nend\n.endc\n" {1}} msg] \
+        [string match "*uses continue*" $msg] \
+        [regexp {sizing_end} [zoted::sizing::session_deck [margin::body tt $zoted::sizing::cdl] {1}]]
+} -result {1 1 1}
+
 test sizing-deck-2 {a bench without .control fails} -body {
     zoted::sizing::session_deck "vpwr vpwr 0 0.5\n" {1}
 } -returnCodes error -match glob -result "*no .control*"
