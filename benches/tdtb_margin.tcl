@@ -153,8 +153,8 @@ proc margin::hand_check {file vdd} {
 }
 
 # The hand check's figures against the bench's, each within TOLERANCE
-# (relative); CLKD's fall lags CLK's by a few per cent more or less than
-# its rise, so t_d from the wrong edges fails too
+# (relative); CLKD's fall lags CLK's by 7 to 27 % more than its rise at
+# the four points, so t_d from the wrong edges fails too
 proc margin::agree {hand bench {tolerance 0.005}} {
     foreach name {td_ns fo4_ns clkd_fo4} {
         if {![dict exists $hand $name] || ![dict exists $bench $name]} { error "margin: the hand check has no $name to compare" }

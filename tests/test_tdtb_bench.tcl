@@ -86,8 +86,9 @@ test bench-12 {hand-check figures within 0.5 % of the bench's pass; one step pas
     list [catch {margin::agree $inside $bench}] [catch {margin::agree $past $bench} msg] [string match "*fo4_ns against the bench's: 87.785 is 0.51 % off 87.34, past 0.5 %" $msg]
 } -result {0 1 1}
 
-test bench-13 {t_d from CLKD's fall, 3.5 % off its rise, or a factor of 2 in FO4 fails} -body {
-    list [catch {margin::agree [dict replace $bench td_ns [expr {9587.0 * 0.965}]] $bench}] \
+# At tt 25 C the falling edges give 10723 ns where the rising ones give 9587
+test bench-13 {t_d from the falling edges, or a factor of 2 in FO4, fails} -body {
+    list [catch {margin::agree [dict replace $bench td_ns 10723.4] $bench}] \
         [catch {margin::agree [dict replace $bench fo4_ns 174.68] $bench}]
 } -result {1 1}
 
