@@ -21,6 +21,15 @@ Run the unit tests (tcltest; the last line is `N passed, N failed`):
 **SIGNOFF PASS** is signed off.  SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`; it is not a sign-off.
 
+`.ci/run` (CI) installs what it needs, runs the unit tests, builds every
+view, routes the block and runs `signoff run`, printing each stage's time.
+Most of it is signoff's spec rows, and most of those are the 200
+Monte-Carlo samples of the TDTB margin bench at tt 25 C.  On a clean clone
+with an empty HOME it took 3081 s on two cores (`taskset -c 0,1`, commit
+071b82b, spec rows 2296 s) against 3546 s before the bench's window search
+and quiet run were made cheaper (commit 5e3175f, spec rows 2711 s).  On
+eight cores the landing run of commit 5e3175f took 1884 s.
+
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine (`signoff help`): DRC
