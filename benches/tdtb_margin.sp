@@ -146,18 +146,10 @@ repeat 9
   if complete <= 0
     let w = w*16
   else
-    * Stop the refine at nine tenths of its window: CLKD falls by 0.84 of it
-    * at the latest, and the steps up to there are those of the whole window
     let tstep = w/steps
-    let p_stop = w
-    let p_steps = steps
-    if refine > 0
-      let p_stop = 0.9*w
-      let p_steps = steps - steps/10
-    end
-    let probe_points = probe_points + p_steps
+    let probe_points = probe_points + steps
     set tstep = "$&tstep"
-    set tstop = "$&p_stop"
+    set tstop = "$&w"
     tran $tstep $tstop
 
     * Measure the probe
