@@ -282,9 +282,9 @@ in every CI run.
        point counts logged against the budget.
      - The quiet case is a transient of its own whose steps are two FO4
        delays while the cell switches and a thousand for the rest; every
-       run prints its point counts (about 5 400 at tt 25 C and 50 000 at
-       ss -40 C, the longest 158 s, in the timing report's run at 071b82b
-       on six cores; reports/tdtb_timing.md).
+       run prints its point counts (about 5 600 at tt 25 C and 50 000 at
+       ss -40 C, the longest 148 s, in the timing report's run at 4dd439e
+       on eight cores; reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

@@ -28,7 +28,8 @@ Monte-Carlo samples of the TDTB margin bench at tt 25 C.  On a clean clone
 with an empty HOME it took 3081 s on two cores (`taskset -c 0,1`, commit
 071b82b, spec rows 2296 s) against 3546 s before the bench's window search
 and quiet run were made cheaper (commit 5e3175f, spec rows 2711 s).  On
-eight cores the landing run of commit 5e3175f took 1884 s.
+eight cores it took 1053 s (commit 4dd439e, spec rows 621 s), where the
+landing run of commit 5e3175f had taken 1884 s.
 
 ## Tools this project needs
 
