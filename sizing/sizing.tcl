@@ -325,7 +325,8 @@ proc zoted::sizing::split_samples {text} {
 # Screen one design with up to SAMPLES samples, seeds 1 to SAMPLES, in one
 # ngspice session a core, with the other cells from CELLDIR where given;
 # unless STOP is 0, the first failing sample stops the rest.  Logs of
-# finished samples are kept, so a stopped screen resumes.
+# finished samples are kept in the folder that the tally names (dir), so a
+# stopped screen resumes.
 proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
     variable out; variable corner; variable sessions; variable scr
     set dir [file join $out [key $text $celldir]]
@@ -382,7 +383,7 @@ proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
         if {[info exists scr(error)]} { error $scr(error) }
     }
     set results [dict create {*}[lsort -integer -stride 2 -index 0 $results]]
-    return [tally $results $rows]
+    return [dict replace [tally $results $rows] dir $dir]
 }
 
 proc zoted::sizing::session_read {chan dir rows mayfail} {

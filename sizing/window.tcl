@@ -98,17 +98,14 @@ proc zoted::window::run_group {group text} {
     variable out; variable samples
     if {$group eq "all"} {
         set t [zoted::sizing::screen $text $samples "" 0]
-        set dir [file join $zoted::sizing::out [zoted::sizing::key $text]]
     } else {
         set celldir [file join $out $group cells]
-        set masked [group_netlists $group $text $celldir]
-        set t [zoted::sizing::screen $masked $samples $celldir 0]
-        set dir [file join $zoted::sizing::out [zoted::sizing::key $masked $celldir]]
+        set t [zoted::sizing::screen [group_netlists $group $text $celldir] $samples $celldir 0]
     }
     if {[dict get $t samples] != $samples} { error "window: group $group ran [dict get $t samples] of $samples samples" }
     set found [dict create]
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        dict set found $seed [sample_figures [file join $dir seed_$seed.log]]
+        dict set found $seed [sample_figures [file join [dict get $t dir] seed_$seed.log]]
     }
     return [list $found [dict get $t failed]]
 }
@@ -123,19 +120,7 @@ proc zoted::window::second {text seed figures {tolerance 1e-3}} {
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
     set margin::use_extracted 0
     set body [margin::body $zoted::sizing::corner $path]
-    set deck [file join $dir seed_$seed.sp]
-    set fd [open $deck w]
-    puts $fd "* TDTB_1 window, sample $seed alone"
-    puts -nonewline $fd [zoted::spice::header $zoted::sizing::corner "" $seed 1]
-    puts $fd $body
-    puts $fd ".end"
-    close $fd
-    set fd [open [file join $dir .spiceinit] w]; puts $fd [join $zoted::spice::init_lines \n]; close $fd
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b [file tail $deck] > seed_$seed.log 2>@1} msg]
-    cd $here
-    if {$status} { error "window: the second simulation of sample $seed failed: $msg" }
+    zoted::spice::run $dir seed_$seed $zoted::sizing::corner $body "" $seed 1
     set again [sample_figures [file join $dir seed_$seed.log]]
     foreach name {td_ns rp_end_ns k_reset_ns} {
         zoted::spice::within "window: sample $seed's $name alone against the session's" \

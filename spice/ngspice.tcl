@@ -96,8 +96,9 @@ proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
         ".param vdd=[dict get $c vdd]"] \n]\n
 }
 
-# Run BODY (no title, models or .end) at CORNER in FOLDER as NAME.sp.
-proc zoted::spice::run {folder name corner body {temp ""}} {
+# Run BODY (no title, models or .end) at CORNER in FOLDER as NAME.sp,
+# with the kit's mismatch drawn by SEED where MISMATCH is set.
+proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0}} {
     variable init_lines
     file mkdir $folder
     set fd [open [file join $folder .spiceinit] w]
@@ -107,7 +108,7 @@ proc zoted::spice::run {folder name corner body {temp ""}} {
     set log [file join $folder $name.log]
     set fd [open $deck w]
     puts $fd "* $name at $corner"
-    puts -nonewline $fd [header $corner $temp]
+    puts -nonewline $fd [header $corner $temp $seed $mismatch]
     puts $fd $body
     puts $fd ".end"
     close $fd
