@@ -27,7 +27,7 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views layout extract ring lib verilog sizing signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog sizing window chain signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
@@ -70,6 +70,14 @@ include block/block.mk
 # TDTB_1 sizing under mismatch, ending with signoff's acceptance run
 sizing: extract
 	tclsh sizing/sizing.tcl
+
+# Its second aim alone, from the first aim's accepted choice
+window: extract
+	tclsh sizing/sizing.tcl -window
+
+# CLKD's chain from cells/tdtb/clkd.tcl into the margin bench and ted_reg8
+chain:
+	tclsh sizing/chain.tcl
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,7 +1,7 @@
 * TDTB_1 margin bench
 
 * The clock and data as ted_reg8 makes them: CLK through zoted__clkbuf_8,
-* CLKD through eight zoted__dly4 and a zoted__clkbuf_8, D from zoted__inv_4.
+* CLKD through the zoted__dly4 chain and a zoted__clkbuf_8, D from zoted__inv_4.
 * Q and ERROR each drive a zoted__inv_4.  Every edge is placed by .control
 * from delays measured first in the same sample.
 .param ramp=1n t0=10n th=1u per=10u
@@ -17,15 +17,12 @@ vd ds 0 pwl(0 {vdd} {dt1} {vdd} {dt1+ramp} 0 {dt2} 0 {dt2+ramp} {vdd}
 + {dt3} {vdd} {dt3+ramp} 0 {dt4} 0 {dt4+ramp} {vdd} {dt5} {vdd} {dt5+ramp} 0
 + {dt6} 0 {dt6+ramp} {vdd})
 xclk cs clk vpwr 0 zoted__clkbuf_8
+* CLKD chain: written by sizing/chain.tcl from cells/tdtb/clkd.tcl; do not edit
 xdl1 cs cd1 vpwr 0 zoted__dly4
 xdl2 cd1 cd2 vpwr 0 zoted__dly4
 xdl3 cd2 cd3 vpwr 0 zoted__dly4
-xdl4 cd3 cd4 vpwr 0 zoted__dly4
-xdl5 cd4 cd5 vpwr 0 zoted__dly4
-xdl6 cd5 cd6 vpwr 0 zoted__dly4
-xdl7 cd6 cd7 vpwr 0 zoted__dly4
-xdl8 cd7 cd8 vpwr 0 zoted__dly4
-xclkd cd8 clkd vpwr 0 zoted__clkbuf_8
+xclkd cd3 clkd vpwr 0 zoted__clkbuf_8
+* End of the CLKD chain
 xdrv ds d vpwr 0 zoted__inv_4
 xdut d clk clkd q error vpwr 0 zoted__tdtb_1
 xqload q qn vpwr 0 zoted__inv_4
@@ -175,6 +172,17 @@ repeat 9
     let probe_rpw = 0
     meas tran probe_pd trig v(d) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf rise=1
     meas tran probe_pw trig v(xdut.pulse) val=$&vhalf rise=1 targ v(xdut.pulse) val=$&vhalf fall=1
+    * D's fall makes a pulse of its own, through the other edge of each
+    * inverter; it is measured from D's fall on
+    let probe_pdf = 0
+    let probe_pwf = 0
+    let probe_dfall = 0
+    meas tran probe_dfall when v(d)=$&vhalf fall=1
+    if probe_dfall > 0
+      set dfv = "$&probe_dfall"
+      meas tran probe_pdf trig v(d) val=$&vhalf fall=1 targ v(xdut.pulse) val=$&vhalf rise=1 td=$dfv
+      meas tran probe_pwf trig v(xdut.pulse) val=$&vhalf rise=1 td=$dfv targ v(xdut.pulse) val=$&vhalf fall=1 td=$dfv
+    end
     meas tran probe_rpd trig v(clk) val=$&vhalf rise=1 targ v(xdut.rp) val=$&vhalf fall=1
     meas tran probe_rpw trig v(xdut.rp) val=$&vhalf fall=1 targ v(xdut.rp) val=$&vhalf rise=1
     set v1 = "$&probe_td"
@@ -189,6 +197,8 @@ repeat 9
     set v10 = "$&probe_drv"
     set v11 = "$&probe_cbf"
     set v12 = "$&probe_drvf"
+    set v13 = "$&probe_pdf"
+    set v14 = "$&probe_pwf"
     setplot const
     let td = $v1
     let tdf = $v2
@@ -201,6 +211,8 @@ repeat 9
     let drv = $v10
     let cbf = $v11
     let drvf = $v12
+    let pdf = $v13
+    let pwf = $v14
     let found = td*tdf*$v3*$v4*cb*drv*cbf*drvf
     if refine > 0
       break
@@ -232,6 +244,24 @@ end
 if pw <= 0
   let pw = td/4
   let pulse_fallback = 1
+end
+* PULSE ends at the later of its two edges' pulses; without a pulse on
+* D's fall the rising edge's stands, flagged as substituted
+let v = (pd + pw)*1e9
+echo "pulse_rise_end_ns = $&v"
+let v = (pdf + pwf)*1e9
+echo "pulse_fall_end_ns = $&v"
+if pdf <= 0
+  let pulse_fallback = 1
+else
+  if pwf <= 0
+    let pulse_fallback = 1
+  else
+    if pdf + pwf > pd + pw
+      let pd = pdf
+      let pw = pwf
+    end
+  end
 end
 if rpd <= 0
   let rpd = fo4

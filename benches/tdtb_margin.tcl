@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root spice ngspice.tcl]
 source [file join $root benches tdtb_count.tcl]
+source [file join $root sizing chain.tcl]
 
 namespace eval margin {
     variable root $::root
@@ -18,10 +19,13 @@ namespace eval margin {
     variable extracted {zoted__inv_4 zoted__clkbuf_8 zoted__dly4}
     variable use_extracted 0
     variable tdtb [file join $::root cells tdtb zoted__tdtb_1.cdl]
+    # A count of zoted__dly4 stages for CLKD other than the deck's own, for
+    # the sizing's candidates; empty: the deck's chain
+    variable stages ""
     # The four points: corner and temperature (empty: the corner's own)
     variable points {tt_25 {tt ""} tt_m40 {tt -40} tt_100 {tt 100} ss_m40 {ss ""}}
     # Nets of the hand check's waveform
-    variable wave {clk clkd f1 f2}
+    variable wave {clk clkd f1 f2 d xdut.pulse}
 }
 
 # A corner's parameters from the specification's params = {name = value}
@@ -65,7 +69,7 @@ proc margin::cell_paths {{celldir ""}} {
 # The deck as a body for the project's driver, on the cells' netlists and
 # the given latch schematic, with the corner's parameters
 proc margin::body {corner tdtb {extra ""} {celldir ""}} {
-    variable deck
+    variable deck; variable stages
     if {![file readable $deck]} { error "margin: cannot read the deck $deck" }
     if {![file readable $tdtb]} { error "margin: cannot read the latch schematic $tdtb" }
     set b ""
@@ -79,6 +83,7 @@ proc margin::body {corner tdtb {extra ""} {celldir ""}} {
         append b $line\n
     }
     dict for {key value} [params $corner] { append b ".param $key=$value\n" }
+    if {$stages ne ""} { set b [zoted::chain::replace $b spice $stages] }
     return $b
 }
 
@@ -98,8 +103,8 @@ proc margin::run {name corner temp tdtb {extra ""}} {
 proc margin::svt_copy {} {
     variable tdtb; variable out
     set fd [open $tdtb]; set text [read $fd]; close $fd
-    set n [regsub -line {^(XP1 K RP VPWR VPWR sky130_fd_pr__)pfet_01v8_hvt } $text {\1pfet_01v8 } text]
-    if {$n != 1} { error "margin: the latch schematic has no P1 line to change" }
+    set n [regsub -all -line {^(XP1(?:_\d+)? K RP VPWR VPWR sky130_fd_pr__)pfet_01v8_hvt } $text {\1pfet_01v8 } text]
+    if {$n < 1} { error "margin: the latch schematic has no P1 line to change" }
     file mkdir $out
     set path [file join $out zoted__tdtb_1_p1_svt.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
@@ -146,17 +151,26 @@ proc margin::hand_check {file vdd} {
     set f2r [lindex [crossings $t [dict get $columns f2] $half rise] 0]
     set f1r [lindex [crossings $t [dict get $columns f1] $half rise] 0]
     set f2f [lindex [crossings $t [dict get $columns f2] $half fall] 0]
-    foreach v {clk clkd f1f f2r f1r f2f} { if {[set $v] eq ""} { error "margin: the waveform has no $v crossing" } }
+    # PULSE's end after D's rise and after D's fall: its first fall past each
+    set dr [lindex [crossings $t [dict get $columns d] $half rise] 0]
+    set df [lindex [crossings $t [dict get $columns d] $half fall] 0]
+    set pr ""; set pf ""
+    foreach x [crossings $t [dict get $columns xdut.pulse] $half fall] {
+        if {$dr ne "" && $pr eq "" && $x > $dr && ($df eq "" || $x < $df)} { set pr $x }
+        if {$df ne "" && $pf eq "" && $x > $df} { set pf $x }
+    }
+    foreach v {clk clkd f1f f2r f1r f2f dr df pr pf} { if {[set $v] eq ""} { error "margin: the waveform has no $v crossing" } }
     set td [expr {$clkd - $clk}]
     set fo4 [expr {(($f2r - $f1f) + ($f2f - $f1r)) / 2.0}]
-    return [dict create td_ns [expr {$td * 1e9}] fo4_ns [expr {$fo4 * 1e9}] clkd_fo4 [expr {$td / $fo4}]]
+    return [dict create td_ns [expr {$td * 1e9}] fo4_ns [expr {$fo4 * 1e9}] clkd_fo4 [expr {$td / $fo4}] \
+        pulse_rise_end_ns [expr {($pr - $dr) * 1e9}] pulse_fall_end_ns [expr {($pf - $df) * 1e9}]]
 }
 
 # The hand check's figures against the bench's, each within TOLERANCE
 # (relative); CLKD's fall lags CLK's by 7 to 27 % more than its rise at
 # the four points, so t_d from the wrong edges fails too
 proc margin::agree {hand bench {tolerance 0.005}} {
-    foreach name {td_ns fo4_ns clkd_fo4} {
+    foreach name {td_ns fo4_ns clkd_fo4 pulse_rise_end_ns pulse_fall_end_ns} {
         if {![dict exists $hand $name] || ![dict exists $bench $name]} { error "margin: the hand check has no $name to compare" }
         zoted::spice::within "margin: the waveform's $name against the bench's" [dict get $hand $name] [dict get $bench $name] $tolerance
     }
@@ -176,7 +190,7 @@ proc margin::report {} {
         set path [file join $out $point-$kind.dict]
         set fd [open $path]; dict set results $point $kind [read $fd]; close $fd
     }
-    lassign [zoted::spice::runinfo {benches/tdtb_margin.sp benches/tdtb_margin.tcl benches/tdtb_count.tcl cells/tdtb/zoted__tdtb_1.cdl spice/ngspice.tcl}] head state
+    lassign [zoted::spice::runinfo {benches/tdtb_margin.sp benches/tdtb_margin.tcl benches/tdtb_count.tcl cells/tdtb/zoted__tdtb_1.cdl cells/tdtb/clkd.tcl spice/ngspice.tcl}] head state
     set l {}
     lappend l "# TDTB_1 timing (0.5 V)" ""
     lappend l "Generated by benches/tdtb_margin.tcl from the bench benches/tdtb_margin.sp; do not edit by hand."
@@ -187,10 +201,11 @@ proc margin::report {} {
               "script in build/tdtb_margin/ and never built by CI. The copy keeps the hvt copy of P1 that times" \
               "RP and the hvt pull-ups of the DLY4 chain, so its t_d and RP pulse stay as drawn and only K's" \
               "reset and reset_fo4 show what the hvt device costs. t_d runs from CLK's rise to CLKD's rise at the cell's" \
-              "pins through eight zoted__dly4 and the two zoted__clkbuf_8; the RP pulse is its low time; K's reset" \
+              "pins through [zoted::chain::stages] zoted__dly4 (cells/tdtb/clkd.tcl) and the two zoted__clkbuf_8; PULSE's end runs from D's edge" \
+              "to PULSE's fall, the later of D's rise and D's fall; the RP pulse is its low time; K's reset" \
               "runs from RP's fall to K at half the supply after an error; reset_fo4 from CLK's rise to ERROR's" \
               "fall after an error. Times in ns; FO4 is that of zoted__inv_4 in the same run." ""
-    lappend l "| point | P1 | t_d | PULSE width | RP pulse | K's reset | FO4 | clkd_fo4 | reset_fo4 | window margin | false, missed, wrong Q | points | seconds |"
+    lappend l "| point | P1 | t_d | PULSE's end | RP pulse | K's reset | FO4 | clkd_fo4 | reset_fo4 | window margin | false, missed, wrong Q | points | seconds |"
     lappend l "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach {point spec} $points {
         foreach kind {hvt svt} {
@@ -203,7 +218,7 @@ proc margin::report {} {
             if {[dict exists $r reset_fo4]} { set rf [format %.3g [dict get $r reset_fo4]] }
             lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %s | %.4g | %.3g | %s | %s | %d, %d, %d | %d | %.0f |" \
                 [string map {_m " -" _ " "} $point] [expr {$kind eq "hvt" ? "pfet_01v8_hvt" : "pfet_01v8"}] \
-                [dict get $v td_ns] [dict get $v pulse_width_ns] [dict get $v rp_width_ns] $k \
+                [dict get $v td_ns] [expr {[dict get $v pulse_delay_ns] + [dict get $v pulse_width_ns]}] [dict get $v rp_width_ns] $k \
                 [dict get $v fo4_ns] [dict get $r clkd_fo4] $rf $wm \
                 [dict get $r false_errors] [dict get $r missed_errors] [dict get $r wrong_q] \
                 [expr {int([dict get $v probe_points] + [dict get $v main_points] + [dict get $v quiet_points])}] \
@@ -212,17 +227,21 @@ proc margin::report {} {
     }
     set tt [dict get $results tt_25 hvt]
     set hand [hand_check [file join $out tt_25-hvt wave.txt] [dict get $tt values vdd_v]]
-    agree $hand [dict create td_ns [dict get $tt values td_ns] fo4_ns [dict get $tt values fo4_ns] clkd_fo4 [dict get $tt clkd_fo4]]
+    agree $hand [dict create td_ns [dict get $tt values td_ns] fo4_ns [dict get $tt values fo4_ns] clkd_fo4 [dict get $tt clkd_fo4] \
+        pulse_rise_end_ns [dict get $tt values pulse_rise_end_ns] pulse_fall_end_ns [dict get $tt values pulse_fall_end_ns]]
     lappend l "" "## Hand check" ""
     lappend l "From the waveform of the tt 25 C run's last probe (written by wrdata), in which the bench takes" \
               "these figures, this script finds the 50 % crossings by linear interpolation: CLK's and CLKD's first" \
-              "rises give t_d, and the FO4 chain's second stage gives the FO4 delay as the mean of its two edges." \
+              "rises give t_d, the FO4 chain's second stage gives the FO4 delay as the mean of its two edges, and" \
+              "PULSE's first fall after D's rise and after D's fall gives the end of each edge's pulse." \
               "The report is written only when each figure agrees with the bench's within 0.5 %." ""
     lappend l "| figure | waveform, read here | bench |"
     lappend l "|---|---|---|"
     lappend l [format "| t_d (ns) | %.4g | %.4g |" [dict get $hand td_ns] [dict get $tt values td_ns]]
     lappend l [format "| FO4 (ns) | %.4g | %.4g |" [dict get $hand fo4_ns] [dict get $tt values fo4_ns]]
     lappend l [format "| clkd_fo4 | %.4g | %.4g |" [dict get $hand clkd_fo4] [dict get $tt clkd_fo4]]
+    lappend l [format "| PULSE's end after D's rise (ns) | %.4g | %.4g |" [dict get $hand pulse_rise_end_ns] [dict get $tt values pulse_rise_end_ns]]
+    lappend l [format "| PULSE's end after D's fall (ns) | %.4g | %.4g |" [dict get $hand pulse_fall_end_ns] [dict get $tt values pulse_fall_end_ns]]
     lappend l ""
     set fd [open $report w]; puts $fd [join $l \n]; close $fd
     puts "margin: wrote $report"

@@ -27,18 +27,15 @@ module ted_reg8 (clk, d, q_n, parity, clkd, id);
     zoted__xor2_2 parity_5 (.A(pair[2]), .B(pair[3]), .X(quad[1]));
     zoted__xor2_2 parity_6 (.A(quad[0]), .B(quad[1]), .X(parity));
 
-    // CLKD: eight delay cells and the CLKD spine's buffer, as the margin
+    // CLKD: the delay chain and the CLKD spine's buffer, as the margin
     // bench makes it (benches/tdtb_margin.sp)
-    wire [7:0] delayed;
+    // CLKD chain: written by sizing/chain.tcl from cells/tdtb/clkd.tcl; do not edit
+    wire [2:0] delayed;
     zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));
     zoted__dly4 delay_1 (.A(delayed[0]), .X(delayed[1]));
     zoted__dly4 delay_2 (.A(delayed[1]), .X(delayed[2]));
-    zoted__dly4 delay_3 (.A(delayed[2]), .X(delayed[3]));
-    zoted__dly4 delay_4 (.A(delayed[3]), .X(delayed[4]));
-    zoted__dly4 delay_5 (.A(delayed[4]), .X(delayed[5]));
-    zoted__dly4 delay_6 (.A(delayed[5]), .X(delayed[6]));
-    zoted__dly4 delay_7 (.A(delayed[6]), .X(delayed[7]));
-    zoted__clkbuf_8 clkd_buffer (.A(delayed[7]), .X(clkd));
+    zoted__clkbuf_8 clkd_buffer (.A(delayed[2]), .X(clkd));
+    // End of the CLKD chain
 
     zoted__tiehi id_high (.HI(id[1]));
     zoted__tielo id_low (.LO(id[0]));

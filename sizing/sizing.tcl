@@ -20,6 +20,10 @@ namespace eval zoted::sizing {
     variable corner tt
     variable sessions 0
     variable min_width 0.42
+    # The devices a candidate may name: the specification's four
+    variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}
+    variable window_report [file join $::root reports tdtb_window_sizing.md]
+    variable chain [file join $::root cells tdtb clkd.tcl]
 }
 
 # Read the starting sizes and the groups
@@ -29,9 +33,12 @@ proc zoted::sizing::load_steps {{path ""}} {
     if {![file readable $path]} { error "sizing: cannot read the steps $path" }
     set fd [open $path]; set text [read $fd]; close $fd
     set safe [interp create -safe]
-    set ::zoted::sizing::loaded [dict create start {} groups {}]
+    set ::zoted::sizing::loaded [dict create start {} groups {} accepted {} candidates {} counts {}]
     interp alias $safe start {} zoted::sizing::define_start
     interp alias $safe group {} zoted::sizing::define_group
+    interp alias $safe accepted {} zoted::sizing::define_accepted
+    interp alias $safe candidate {} zoted::sizing::define_candidate
+    interp alias $safe counts {} zoted::sizing::define_counts
     set status [catch {$safe eval $text} msg]
     interp delete $safe
     if {$status} { error "sizing: $path: $msg" }
@@ -44,18 +51,87 @@ proc zoted::sizing::load_steps {{path ""}} {
             if {![dict exists $loaded start $device]} { error "sizing: group $name names $device, which has no starting size" }
         }
     }
+    if {![llength [dict get $loaded counts]]} { error "sizing: $path gives no counts of the first aim" }
+    foreach c [dict get $loaded candidates] {
+        lassign $c name stages fingers sizes
+        dict for {device size} $sizes {
+            if {![dict exists $loaded start $device]} { error "sizing: candidate $name names $device, which has no starting size" }
+            foreach key {device fingers} {
+                if {[dict exists [lrange $size 2 end] $key] && ![dict exists [lrange [dict get $loaded start $device] 2 end] $key]} {
+                    error "sizing: candidate $name sets the $key of $device, whose starting size gives none"
+                }
+            }
+        }
+    }
+    dict for {name k} [dict get $loaded accepted] {
+        set group [lsearch -inline -index 0 [dict get $loaded groups] $name]
+        if {$group eq ""} { error "sizing: $path: the accepted choice names group $name, which is not swept" }
+        if {$k >= [llength [lindex $group 2]]} { error "sizing: $path: group $name has no step $k" }
+    }
     return $loaded
+}
+
+# The first aim's choice as accepted: group -> step
+proc zoted::sizing::define_accepted {choice} {
+    if {[llength $choice] % 2} { error "the accepted choice is not group and step pairs" }
+    dict for {name k} $choice {
+        if {![string is integer -strict $k] || $k < 0} { error "accepted step of group $name is not a step number: '$k'" }
+    }
+    dict set ::zoted::sizing::loaded accepted $choice
+}
+
+# A candidate of the second aim: its name, the zoted__dly4 stages of CLKD,
+# I3's fingers and sizes {W L ?device?} over the first aim's choice
+proc zoted::sizing::define_candidate {name stages fingers sizes} {
+    variable devices
+    if {![regexp {^\w+$} $name]} { error "candidate '$name' has no plain name" }
+    foreach {what n} [list stages $stages fingers $fingers] {
+        if {![string is integer -strict $n] || $n < 1 || $n > 64} { error "candidate $name: $what '$n' is not a count from 1 to 64" }
+    }
+    if {[llength $sizes] % 2} { error "candidate $name: the sizes are not device and size pairs" }
+    dict for {device size} $sizes {
+        if {[catch {check_size $size} msg]} { error "candidate $name: size of $device: $msg" }
+        if {[string match XNI3* $device] || [string match XPI3* $device]} { error "candidate $name: I3's fingers are set by their count, not by $device" }
+    }
+    foreach c [dict get $::zoted::sizing::loaded candidates] {
+        if {[lindex $c 0] eq $name} { error "candidate $name is given twice" }
+    }
+    dict lappend ::zoted::sizing::loaded candidates [list $name $stages $fingers $sizes]
+}
+
+# A size: W and L in um, then optionally 'device NAME' (one of the
+# specification's four) and 'fingers N' (N parallel lines, each W wide)
+proc zoted::sizing::check_size {size} {
+    variable devices
+    if {[llength $size] < 2 || [llength $size] % 2} { error "'$size' is not W and L in um with optional device and fingers" }
+    lassign $size w l
+    if {![string is double -strict $w] || ![string is double -strict $l] || $w <= 0 || $l <= 0} {
+        error "'$size' is not W and L in um with optional device and fingers"
+    }
+    dict for {key value} [lrange $size 2 end] {
+        switch -- $key {
+            device { if {$value ni $devices} { error "device '$value' is not one of [join $devices {, }]" } }
+            fingers { if {![string is integer -strict $value] || $value < 1 || $value > 64} { error "fingers '$value' is not a count from 1 to 64" } }
+            default { error "'$key' is neither device nor fingers" }
+        }
+    }
+    if {[llength [dict keys [lrange $size 2 end]]] * 2 != [llength $size] - 2} { error "'$size' gives an option twice" }
 }
 
 proc zoted::sizing::define_start {sizes} {
     if {[llength $sizes] % 2} { error "the starting sizes are not device and size pairs" }
     dict for {device wl} $sizes {
-        if {[llength $wl] != 2 || ![string is double -strict [lindex $wl 0]] || ![string is double -strict [lindex $wl 1]]
-            || [lindex $wl 0] <= 0 || [lindex $wl 1] <= 0} {
-            error "starting size of $device is not W and L in um: '$wl'"
-        }
+        if {[catch {check_size $wl} msg]} { error "starting size of $device: $msg" }
     }
     dict set ::zoted::sizing::loaded start $sizes
+}
+
+# The first aim's counts: zoted__dly4 stages of CLKD and fingers of I3
+proc zoted::sizing::define_counts {stages fingers} {
+    foreach {what n} [list stages $stages fingers $fingers] {
+        if {![string is integer -strict $n] || $n < 1 || $n > 64} { error "the first aim's $what '$n' is not a count from 1 to 64" }
+    }
+    dict set ::zoted::sizing::loaded counts [list $stages $fingers]
 }
 
 proc zoted::sizing::define_group {name devices steps} {
@@ -89,11 +165,11 @@ proc zoted::sizing::sizes {loaded choice} {
         if {$k < 0 || $k >= [llength $steps]} { error "sizing: group $name has no step $k" }
         lassign [lindex $steps $k] factor length
         foreach device $devices {
-            lassign [dict get $sizes $device] w l
+            set options [lassign [dict get $sizes $device] w l]
             set w [format %.2f [expr {$w * $factor}]]
             if {$w < $min_width} { error "sizing: group $name's step $k makes $device $w um wide, under the kit's $min_width um" }
             if {$length ne ""} { set l $length }
-            dict set sizes $device [list [number $w] [number $l]]
+            dict set sizes $device [list [number $w] [number $l] {*}$options]
         }
     }
     return $sizes
@@ -107,13 +183,54 @@ proc zoted::sizing::number {value} {
 
 # The schematic with SIZES set on its device lines
 proc zoted::sizing::apply {text sizes} {
-    dict for {device wl} $sizes {
-        lassign $wl w l
-        set pattern "(?n)^($device\\s\[^\\n\]*?\\s)w=\\S+\\s+l=\\S+\\s*$"
-        set n [regsub -all $pattern $text "\\1w=$w l=$l" text]
-        if {$n != 1} { error "sizing: the schematic has $n lines for $device with w= and l=, not one" }
+    dict for {device size} $sizes {
+        set options [lassign $size w l]
+        set lines [split $text \n]
+        set at [lsearch -all -regexp $lines "^${device}(_\\d+)?\\s"]
+        if {![llength $at]} { error "sizing: the schematic has 0 lines for $device with w= and l=, not one" }
+        if {[lindex $at end] - [lindex $at 0] + 1 != [llength $at]} { error "sizing: the schematic has [llength $at] lines for $device with w= and l=, not one block" }
+        set first [lindex $lines [lindex $at 0]]
+        if {![dict exists $options fingers] && [llength $at] != 1} {
+            error "sizing: the schematic has [llength $at] lines for $device with w= and l=, not one"
+        }
+        if {![regexp "^${device}(?:_\\d+)?(\\s(?:\\S+\\s+){4})sky130_fd_pr__(\\S+)(\\s+)w=\\S+\\s+l=\\S+\\s*$" $first -> nets model gap]} {
+            error "sizing: the schematic has 0 lines for $device with w= and l=, not one"
+        }
+        if {[dict exists $options device]} { set model [dict get $options device] }
+        set n [expr {[dict exists $options fingers] ? [dict get $options fingers] : 1}]
+        set new {}
+        for {set k 0} {$k < $n} {incr k} {
+            set name [expr {$n == 1 ? $device : "${device}_$k"}]
+            lappend new "$name${nets}sky130_fd_pr__$model${gap}w=$w l=$l"
+        }
+        set text [join [lreplace $lines [lindex $at 0] [lindex $at end] {*}$new] \n]
     }
     return $text
+}
+
+# The schematic with N fingers of I3 (RP's load), each as the first one
+proc zoted::sizing::fingers {text n} {
+    if {![string is integer -strict $n] || $n < 1} { error "sizing: '$n' is not a count of I3's fingers" }
+    set lines [split $text \n]
+    set nlines [lsearch -all -regexp $lines {^XNI3\d+ }]
+    set plines [lsearch -all -regexp $lines {^XPI3\d+ }]
+    if {![llength $nlines] || [llength $nlines] != [llength $plines]} {
+        error "sizing: the schematic has [llength $nlines] n and [llength $plines] p fingers of I3, not an equal count above none"
+    }
+    set all [concat $nlines $plines]
+    if {[lindex [lsort -integer $all] end] - [lindex [lsort -integer $all] 0] + 1 != [llength $all]} {
+        error "sizing: I3's fingers are not one block of lines in the schematic"
+    }
+    set nfirst [lindex $lines [lindex $nlines 0]]
+    set pfirst [lindex $lines [lindex $plines 0]]
+    set new {}
+    foreach first [list $nfirst $pfirst] {
+        regexp {^(XNI3|XPI3)\d+(\s.*)$} $first -> prefix rest
+        for {set k 0} {$k < $n} {incr k} { lappend new "$prefix$k$rest" }
+    }
+    set from [lindex [lsort -integer $all] 0]
+    set to [lindex [lsort -integer $all] end]
+    return [join [lreplace $lines $from $to {*}$new] \n]
 }
 
 # A design's folder, named from all that its samples depend on: the
@@ -563,7 +680,7 @@ proc zoted::sizing::sweep {loaded template} {
         for {set k 0} {$k < [llength $steps]} {incr k} {
             set trial [dict replace $choice $name $k]
             set sizes [sizes $loaded $trial]
-            set text [apply $template $sizes]
+            set text [fingers [apply $template $sizes] [lindex [dict get $loaded counts] 1]]
             puts "sizing: group $name, step $k ([lindex $steps $k])"
             set t [screen $text $samples]
             lappend tallies $t
@@ -575,6 +692,276 @@ proc zoted::sizing::sweep {loaded template} {
         dict set choice $name $chosen
     }
     return [list $choice $records]
+}
+
+# The nominal rows of the margin bench: figure -> {bound value}, bound
+# min or max; rows with samples and stretch goals are left to others
+proc zoted::sizing::nominal_rows {{path ""}} {
+    variable limits
+    if {$path eq ""} { set path $limits }
+    if {![file readable $path]} { error "sizing: cannot read the specification's rows $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    regsub -all -line {#.*$} $text "" text
+    set rows [dict create]
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        regsub {\n\s*\[.*$} $block "" block
+        if {[regexp {\n\s*samples\s*=} $block] || [regexp {\n\s*stretch\s*=\s*true} $block]} continue
+        if {![regexp {\n\s*figure\s*=\s*"tdtb_margin\.(\w+)"} $block -> figure]} continue
+        set bounds [regexp -all -inline {\n\s*(min|max)\s*=\s*(\S+)} $block]
+        if {[llength $bounds] != 3 || ![string is double -strict [lindex $bounds 2]]} {
+            error "sizing: the row of $figure has not one numeric min or max"
+        }
+        set row [lrange $bounds 1 2]
+        if {[dict exists $rows $figure] && [dict get $rows $figure] ne $row} {
+            error "sizing: the rows of $figure bound it differently at different points"
+        }
+        dict set rows $figure $row
+    }
+    if {![dict size $rows]} { error "sizing: $path has no nominal tdtb_margin row" }
+    return $rows
+}
+
+# The nominal rows a point's figures fail, or void with the reason
+proc zoted::sizing::point_failures {figures rows} {
+    if {[dict exists $figures void]} { return void }
+    set failed {}
+    dict for {figure row} $rows {
+        lassign $row bound value
+        if {![dict exists $figures $figure]} { lappend failed $figure; continue }
+        set v [dict get $figures $figure]
+        if {($bound eq "max" && $v > $value) || ($bound eq "min" && $v < $value)} { lappend failed $figure }
+    }
+    return $failed
+}
+
+# The candidates in the order the second aim prefers them: fewest stages,
+# then fewest fingers of I3 (the shortest RP), then as listed
+proc zoted::sizing::candidates {loaded} {
+    set indexed {}
+    set i 0
+    foreach c [dict get $loaded candidates] { lappend indexed [list {*}$c $i]; incr i }
+    set sorted [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 4 $indexed]]]
+    return [lmap c $sorted { lrange $c 0 3 }]
+}
+
+# A candidate's schematic: the template at the BASE sizes, with its fingers
+# of I3 and its own sizes
+proc zoted::sizing::candidate_text {template base candidate} {
+    lassign $candidate name stages fingers sizes
+    return [apply [fingers [apply $template $base] $fingers] $sizes]
+}
+
+# The margin bench at every point of the specification on a candidate's
+# schematic, every other cell as signoff extracts it: point -> figures
+proc zoted::sizing::points {text name stages} {
+    variable out
+    # The folder is named from all the runs depend on: the schematic, the
+    # stages, the deck and every cell's netlist; a point already run there
+    # is read back
+    set saved [list $margin::stages $margin::use_extracted $margin::out]
+    set margin::stages $stages
+    set margin::use_extracted 1
+    set setup "$stages\n$text\n[margin::body tt $zoted::sizing::cdl]"
+    foreach path [margin::cell_paths] {
+        set fd [open $path]; append setup \n[read $fd]; close $fd
+    }
+    append setup \n[zoted::spice::header tt "" "" 1]
+    set dir [file join $out points [string range [string tolower [md5::md5 -hex $setup]] 0 11]]
+    file mkdir $dir
+    set path [file join $dir zoted__tdtb_1.cdl]
+    set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    lassign $saved margin::stages margin::use_extracted margin::out
+    # The points not yet run, each in a tclsh of its own, all at once
+    set jobs {}
+    foreach {point where} $margin::points {
+        if {![file exists [file join $dir $point.dict]]} { lappend jobs [list -point $dir $point $stages] }
+    }
+    if {[llength $jobs]} {
+        puts "sizing: candidate $name at [join [lmap j $jobs { lindex $j 2 }] {, }]"
+        zoted::spice::parallel [file join $::root sizing sizing.tcl] $jobs [llength $jobs]
+    }
+    set found [dict create]
+    foreach {point where} $margin::points {
+        set fd [open [file join $dir $point.dict]]; dict set found $point [read $fd]; close $fd
+    }
+    return $found
+}
+
+# One point of a candidate (a job of points): the figures, or void with the
+# reason, into DIR/POINT.dict
+proc zoted::sizing::point_job {dir point stages} {
+    set margin::stages $stages
+    set margin::use_extracted 1
+    set margin::out $dir
+    lassign [dict get $margin::points $point] corner temp
+    if {[catch {margin::run $point $corner $temp [file join $dir zoted__tdtb_1.cdl]} r]} {
+        set r [dict create void $r]
+    } else {
+        set v [dict get $r values]
+        foreach name {td_ns fo4_ns} { dict set r $name [dict get $v $name] }
+    }
+    set kept [file join $dir $point.dict]
+    set fd [open $kept.part w]; puts -nonewline $fd $r; close $fd
+    file rename -force $kept.part $kept
+}
+
+# The second aim: the candidates in order, each run at every point and
+# screened like a step; the first to meet every row is kept.  Returns the
+# kept candidate (empty when none meets) and every record.
+proc zoted::sizing::window_sweep {loaded template base} {
+    variable samples
+    set rows [nominal_rows]
+    set records {}
+    set kept ""
+    foreach c [candidates $loaded] {
+        lassign $c name stages fingers sizes
+        set text [candidate_text $template $base $c]
+        set record [dict create candidate $c area [gate_area $text]]
+        set points [points $text $name $stages]
+        dict set record points $points
+        set failing {}
+        dict for {point f} $points {
+            set failed [point_failures $f $rows]
+            if {[llength $failed]} { lappend failing $point $failed }
+        }
+        dict set record point_failures $failing
+        set saved $margin::stages
+        set margin::stages $stages
+        dict set record energy [energy $text $name]
+        if {![llength $failing]} {
+            puts "sizing: candidate $name ($stages stages, $fingers fingers) under mismatch"
+            dict set record tally [screen $text $samples]
+            dict set record key [key $text]
+        }
+        set margin::stages $saved
+        set meets [expr {![llength $failing] && [meets [dict get $record tally] $samples]}]
+        dict set record meets $meets
+        lappend records $record
+        write_window_report $records ""
+        if {$meets} { set kept $c; break }
+    }
+    return [list $kept $records]
+}
+
+# Sizes as the reports give them: P1 4 x 2/0.15, PI6 0.42/0.24 pfet_01v8
+proc zoted::sizing::size_list {sizes} {
+    set parts {}
+    dict for {device size} $sizes {
+        set options [lassign $size w l]
+        set part "[string range $device 1 end] "
+        if {[dict exists $options fingers]} { append part "[dict get $options fingers] x " }
+        append part $w/$l
+        if {[dict exists $options device]} { append part " [dict get $options device]" }
+        lappend parts $part
+    }
+    return [join $parts ", "]
+}
+
+proc zoted::sizing::write_window_report {records kept {accepted ""}} {
+    variable window_report; variable samples; variable acceptance; variable corner
+    lassign [zoted::spice::runinfo {sizing/sizing.tcl sizing/steps.tcl sizing/chain.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl benches/tdtb_margin.tcl spice/ngspice.tcl}] head state
+    set l {}
+    lappend l "# TDTB_1 window sizing, the second aim (0.5 V)" ""
+    lappend l "Generated by sizing/sizing.tcl (`make sizing`, or `tclsh sizing/sizing.tcl -window` from the first aim's accepted" \
+              "choice) from the candidates of sizing/steps.tcl; do not edit by hand."
+    lappend l "Run: [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}], commit $head, $state." ""
+    lappend l "The candidates run in the order the aim prefers them: fewest zoted__dly4 stages in CLKD's chain, then" \
+              "fewest fingers of I3 (the shortest RP). Each runs the margin bench first at every point of the" \
+              "specification, on its schematic with every other cell as `signoff extract` gives them (as signoff runs" \
+              "the nominal rows); one that fails a nominal row there is not screened. The rest are screened like the" \
+              "first aim's steps: up to $samples samples at $corner, every cell on its schematic, ending at the first failing" \
+              "sample. The first candidate with no failure is kept. t_d, clkd_fo4, RP's end and K's reset are those of" \
+              "the tt 25 C nominal run; gate area is the sum of W L over the cell's transistors; energy is drawn from" \
+              "the cell's own supply at $corner without mismatch over the bench's first cycle (D still) and second (D" \
+              "changing at CLK's rise). Times in ns." ""
+    lappend l "| candidate | stages | I3 fingers | sizes W/L (um) | t_d | clkd_fo4 | RP's end | K's reset | least window margin over the points (point) | nominal rows failed | samples | failing samples | least window margin under mismatch | gate area (um^2) | energy, D still (fJ) | energy, D changing (fJ) | result |"
+    lappend l "|[string repeat ---| 17]"
+    set notes {}
+    foreach r $records {
+        lassign [dict get $r candidate] name stages fingers sizes
+        set cells [list $name $stages $fingers [size_list $sizes]]
+        set p [dict get $r points tt_25]
+        if {[dict exists $p void]} {
+            lappend cells void void - -
+        } else {
+            set v [dict get $p values]
+            lappend cells [format %.4g [dict get $p td_ns]] [format %.3g [dict get $p clkd_fo4]] \
+                [format %.4g [expr {[dict get $v rp_delay_ns] + [dict get $v rp_width_ns]}]] \
+                [expr {[dict exists $p k_reset_ns] ? [format %.4g [dict get $p k_reset_ns]] : "none"}]
+        }
+        set least ""
+        dict for {point f} [dict get $r points] {
+            if {[dict exists $f window_margin_ns] && ($least eq "" || [dict get $f window_margin_ns] < [lindex $least 0])} {
+                set least [list [dict get $f window_margin_ns] $point]
+            }
+        }
+        lappend cells [expr {$least eq "" ? "none" : "[format %.4g [lindex $least 0]] ([lindex $least 1])"}]
+        set pf [dict get $r point_failures]
+        lappend cells [expr {[llength $pf] ? [join [lmap {point f} $pf { string cat $point ": " [join $f {, }] }] "; "] : "none"}]
+        foreach {point f} $pf {
+            if {$f eq "void"} { lappend notes "- $name at $point: void: [dict get $r points $point void]" }
+        }
+        if {[dict exists $r tally]} {
+            set t [dict get $r tally]
+            lappend cells [dict get $t samples] [dict get $t failed] \
+                [expr {[dict get $t least_margin_ns] eq "" ? "none" : [format %.4g [dict get $t least_margin_ns]]}]
+            dict for {seed reason} [dict get $t failing] { lappend notes "- $name, sample $seed: $reason" }
+        } else {
+            lappend cells "not screened" - -
+        }
+        set e [dict get $r energy]
+        lappend cells [format %.3f [dict get $r area]] [format %.4g [dict get $e still_fj]] [format %.4g [dict get $e toggle_fj]]
+        lappend cells [expr {[dict get $r meets] ? "meets" : "fails"}]
+        lappend l "| [join $cells { | }] |"
+    }
+    lappend l ""
+    if {[llength $notes]} {
+        lappend l "Failing samples and void runs (a void run is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""
+    }
+    if {$kept eq "first"} {
+        lappend l "No candidate meets every row, so the cell keeps the first aim's sizes and CLKD's chain."
+    } elseif {$kept ne ""} {
+        lassign $kept name stages fingers
+        lappend l "Kept: $name, $stages zoted__dly4 stages and $fingers fingers of I3, written into cells/tdtb/zoted__tdtb_1.cdl" \
+                  "and cells/tdtb/clkd.tcl (and from it by sizing/chain.tcl into the margin bench and ted_reg8)."
+    } else {
+        lappend l "The sweep had not finished when this report was written."
+    }
+    lappend l ""
+    if {$kept ne "" && $kept ne "first"} {
+        lappend l "## Acceptance" ""
+        if {$accepted eq ""} {
+            lappend l "The acceptance run (`signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance" \
+                      "--corner $corner`) has not been made on the kept candidate yet, so it is not accepted."
+        } else {
+            set rows [mc_rows]
+            set a $accepted
+            lappend l "Run: `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples [dict get $a samples] --corner $corner` on the" \
+                      "committed schematic and chain." "" "| row | samples | failures |" "|---|---|---|"
+            set total 0
+            dict for {figure row} $rows {
+                lappend l "| [lindex $row 0] | [dict get $a samples] | [dict get $a counts $figure] |"
+                incr total [dict get $a counts $figure]
+            }
+            lappend l "" [expr {$total ? "The kept candidate is not accepted: $total failures." : "No sample failed. Zero failures in [dict get $a samples] samples is an observed count, not a proof that 99.9 % of cells meet the rows."}]
+            lappend l "" [format "Of seeds 1 to %d, which both the sweep's sessions and signoff's own runs simulated, %d give the same t_d within %.1f %% (the largest difference is %.2g %%)." \
+                $samples [dict get $a same] [expr {100.0 * [dict get $a tolerance]}] [expr {100.0 * [dict get $a worst]}]]
+        }
+    }
+    set fd [open $window_report w]; puts $fd [join $l \n]; close $fd
+}
+
+# Write the kept candidate: its schematic and CLKD's count, and the chain
+# from the count into the bench and ted_reg8
+proc zoted::sizing::write_candidate {text stages} {
+    variable cdl; variable chain
+    set fd [open $cdl w]; puts -nonewline $fd $text; close $fd
+    set fd [open $chain]; set old [read $fd]; close $fd
+    set n [regsub -line {^set dly4_stages \d+$} $old "set dly4_stages $stages" new]
+    if {$n != 1} { error "sizing: $chain has no line 'set dly4_stages N' to write" }
+    set fd [open $chain w]; puts -nonewline $fd $new; close $fd
+    zoted::chain::main
+    puts "sizing: wrote the kept candidate into $cdl and $stages stages into $chain"
 }
 
 # The acceptance run by signoff, its failures by row, and t_d of each of
@@ -684,7 +1071,7 @@ proc zoted::sizing::read_acceptance {csv tdfile key screened} {
 }
 
 proc zoted::sizing::size_text {sizes devices} {
-    return [join [lmap d $devices { string cat [string range $d 1 end] " " [join [dict get $sizes $d] /] }] ", "]
+    return [size_list [concat {*}[lmap d $devices { list $d [dict get $sizes $d] }]]]
 }
 
 proc zoted::sizing::write_report {loaded records choice {final ""}} {
@@ -744,7 +1131,11 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
             lappend l "Every group keeps its first step, so the chosen sizes are the starting ones."
         } else {
             lappend l "| device | start W/L (um) | chosen W/L (um) |" "|---|---|---|"
-            foreach d $moved { lappend l "| [string range $d 1 end] | [join [dict get $start $d] /] | [join [dict get $chosen $d] /] |" }
+            foreach d $moved {
+                set was [string range [size_list [list $d [dict get $start $d]]] [string length $d] end]
+                set now [string range [size_list [list $d [dict get $chosen $d]]] [string length $d] end]
+                lappend l "| [string range $d 1 end] | $was | $now |"
+            }
         }
         lappend l "" "The cell has no layout yet, so its area is given as the sum of W L over its transistors (those of" \
                   "its zoted__xor2_2 included). Energy is drawn from the cell's own supply in the margin bench at $corner" \
@@ -788,45 +1179,97 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
     set fd [open $report w]; puts $fd [join $l \n]; close $fd
 }
 
-# The whole sizing: sweep, chosen sizes into the schematic, energy,
-# acceptance and the final report
-proc zoted::sizing::main {{accept 1}} {
-    variable cdl; variable samples
-    set loaded [load_steps]
-    set fd [open $cdl]; set template [read $fd]; close $fd
-    lassign [sweep $loaded $template] choice records
-    set start [apply $template [sizes $loaded {}]]
-    set chosen [apply $template [sizes $loaded $choice]]
-    if {$chosen ne $template} {
-        set fd [open $cdl w]; puts -nonewline $fd $chosen; close $fd
-        puts "sizing: wrote the chosen sizes into $cdl"
-    }
-    set final [dict create]
-    dict set final area start [gate_area $start]
-    dict set final area chosen [gate_area $chosen]
-    dict set final energy start [energy_check [energy $start start]]
-    dict set final energy chosen [energy $chosen chosen]
-    write_report $loaded $records $choice $final
-    if {!$accept} {
-        puts "sizing: sweep done; the acceptance run was not asked for"
-        return
-    }
-    dict set final acceptance [acceptance [key $chosen] $samples]
-    write_report $loaded $records $choice $final
-    set a [dict get $final acceptance]
+# The acceptance's counts as one total; an error where it failed or its
+# draws disagree with the sweep's
+proc zoted::sizing::accepted {a} {
+    variable samples
     set total 0
     dict for {figure n} [dict get $a counts] { incr total $n }
     puts "sizing: acceptance [dict get $a counts]; t_d of seeds 1 to $samples agrees with the sweep's in [dict get $a same]"
     if {$total || [llength [dict get $a differ]]} { error "sizing: the acceptance run failed or disagrees with the sweep" }
 }
 
+# The whole sizing.  The first aim (unless FIRST is 0): the groups swept,
+# its sizes, energy and report.  The second aim, from the first aim's
+# choice (or, with FIRST 0, the choice steps.tcl records as accepted): the
+# candidates in order.  The kept candidate, or the first aim's choice where
+# none meets, is written into the schematic and CLKD's count, and unless
+# ACCEPT is 0 signoff's acceptance run judges it.
+proc zoted::sizing::main {{accept 1} {first 1}} {
+    variable cdl; variable samples
+    set loaded [load_steps]
+    set fd [open $cdl]; set template [read $fd]; close $fd
+    lassign [dict get $loaded counts] stages0 fingers0
+    set saved $margin::stages
+    set margin::stages $stages0
+    if {$first} {
+        lassign [sweep $loaded $template] choice records
+    } else {
+        set choice [dict get $loaded accepted]
+        if {![dict size $choice]} { error "sizing: steps.tcl records no accepted choice of the first aim" }
+    }
+    set start [fingers [apply $template [sizes $loaded {}]] $fingers0]
+    set chosen [fingers [apply $template [sizes $loaded $choice]] $fingers0]
+    set final [dict create]
+    if {$first} {
+        dict set final area start [gate_area $start]
+        dict set final area chosen [gate_area $chosen]
+        dict set final energy start [energy_check [energy $start start]]
+        dict set final energy chosen [energy $chosen chosen]
+        write_report $loaded $records $choice $final
+    }
+    set margin::stages $saved
+
+    lassign [window_sweep $loaded $template [sizes $loaded $choice]] kept wrecords
+    if {$kept eq ""} {
+        write_window_report $wrecords first
+        puts "sizing: no candidate of the second aim meets every row; the first aim's choice stands"
+        set text $chosen
+        set stages $stages0
+    } else {
+        write_window_report $wrecords $kept
+        set text [candidate_text $template [sizes $loaded $choice] $kept]
+        set stages [lindex $kept 1]
+    }
+    write_candidate $text $stages
+    if {!$accept} {
+        puts "sizing: sweep done; the acceptance run was not asked for"
+        return
+    }
+    set a [acceptance [key $text] $samples]
+    if {$kept eq ""} {
+        if {$first} {
+            dict set final acceptance $a
+            write_report $loaded $records $choice $final
+        }
+    } else {
+        write_window_report $wrecords $kept $a
+    }
+    accepted $a
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && [lindex $argv 0] eq "-point"} {
+    lassign $argv - dir point stages
+    if {[catch {zoted::sizing::point_job $dir $point $stages} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+    exit 0
+}
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set accept [expr {[lindex $argv 0] ne "-sweep"}]
-    if {[llength $argv] > 1 || ([llength $argv] && $accept)} {
-        puts stderr "usage: tclsh sizing/sizing.tcl ?-sweep?"
+    set accept 1; set first 1
+    foreach a $argv {
+        switch -- $a {
+            -sweep { set accept 0 }
+            -window { set first 0 }
+            default { set accept -1 }
+        }
+    }
+    if {$accept < 0 || [llength $argv] != [llength [lsort -unique $argv]]} {
+        puts stderr "usage: tclsh sizing/sizing.tcl ?-window? ?-sweep?"
         exit 2
     }
-    if {[catch {zoted::sizing::main $accept} msg]} {
+    if {[catch {zoted::sizing::main $accept $first} msg]} {
         puts stderr $msg
         exit 1
     }

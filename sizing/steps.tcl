@@ -1,15 +1,20 @@
 # TDTB_1 sizing steps
 
 # Starting sizes, W and L in um: the cell as first sized by nominal sweeps
+# (device and fingers, where a candidate below may change them: the device
+# of the specification's four, and the count of parallel lines each W wide)
 start {
-    XNI6 {0.42 0.15} XPI6 {1 0.15} XNI7 {0.42 0.15} XPI7 {1 0.15}
-    XN1 {1 0.25}
-    XN2 {1 0.15}
-    XNI8 {0.42 0.15} XPI8 {0.42 0.15} XNI9 {0.42 0.15} XPI9 {0.65 0.15} XNT2 {0.42 0.15} XPT2 {0.42 0.15}
-    XP1 {1 0.15} XPI2 {1 0.15}
+    XNI6 {0.42 0.15} XPI6 {1 0.15 device pfet_01v8_hvt} XNI7 {0.42 0.15} XPI7 {1 0.15 device pfet_01v8_hvt}
+    XN1 {1 0.25 device nfet_01v8 fingers 1}
+    XN2 {1 0.15 fingers 1}
+    XNI8 {0.42 0.15} XPI8 {0.42 0.15 device pfet_01v8_hvt} XNI9 {0.42 0.15} XPI9 {0.65 0.15} XNT2 {0.42 0.15} XPT2 {0.42 0.15}
+    XP1 {1 0.15 fingers 1} XPI2 {1 0.15 fingers 1}
     XNI1 {0.42 0.15} XPI1 {0.65 0.15} XNT1 {0.42 0.15} XPT1 {0.42 0.15} XNI2 {0.42 0.15}
     XP3 {0.65 0.15} XP2 {0.65 0.15} XN4 {0.84 0.15} XN3 {0.84 0.15} XNRB {0.42 0.15} XPRB {0.65 0.15}
 }
+
+# The first aim's zoted__dly4 stages in CLKD's chain and fingers of I3
+counts 8 9
 
 # Groups in the order they are swept, each from its narrowest step.  A step
 # is a factor on the starting widths, with an optional new L; devices already
@@ -21,3 +26,32 @@ group n2 {XN2} {0.42 0.65 1 1.5 2}
 group keeper {XNI8 XPI8 XNI9 XPI9 XNT2 XPT2} {1 1.5 2}
 group p1 {XP1 XPI2} {1 1.5 2}
 group rp {XNI1 XPI1 XNT1 XPT1 XNI2 XP3 XP2 XN4 XN3 XNRB XPRB} {1 1.5 2}
+
+# The first aim's choice (a step of each group), as the 1000-sample
+# acceptance run at 5e3175f accepted it (the TDTB_1 sizing report); the
+# second aim starts from it when run alone (tclsh sizing/sizing.tcl -window)
+accepted {pulse_generator 1 n1 0 n2 0 keeper 0 p1 0 rp 0}
+
+# Second aim (architecture, section 6, Window sizing): candidates for an
+# earlier window, each a name, the zoted__dly4 stages of CLKD's chain, the
+# fingers of I3 (RP's load) and sizes over the first aim's choice.  The
+# sweep runs them fewest stages first and, among equal stages, fewest
+# fingers (the shortest RP) first, and keeps the first that meets every
+# row.  All share a P1 and a timing copy of four 2 um fingers, which cut
+# the spread of K's reset and RP's end by about half against one 1 um
+# device; N1 at its starting 1/0.25, since the narrow N1 of the first aim
+# lost every error case of a screened sample against the wider P1's drain;
+# and a pulse generator on pfet_01v8 pull-ups at a longer L, whose pulses on
+# D's rise and fall end within about 0.7 us at tt 25 C, where the hvt
+# pull-ups end them at 1.2 us, longer than two stages' t_d.
+set common {XP1 {2 0.15 fingers 4} XPI2 {2 0.15 fingers 4} XN1 {1 0.25}
+            XPI6 {0.42 0.24 device pfet_01v8} XPI7 {0.65 0.21 device pfet_01v8}}
+candidate s2_f3 2 3 $common
+candidate s2_f5 2 5 $common
+candidate s2_f3_short 2 3 [dict merge $common {XPI6 {0.42 0.2 device pfet_01v8} XPI7 {0.65 0.2 device pfet_01v8}}]
+candidate s3_f3 3 3 $common
+candidate s3_f5 3 5 $common
+candidate s3_f7 3 7 $common
+candidate s3_f9 3 9 $common
+candidate s4_f9 4 9 $common
+candidate s4_f12 4 12 $common

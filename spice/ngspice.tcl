@@ -183,7 +183,7 @@ proc zoted::spice::within {label figure check tolerance} {
     if {![string is double -strict $figure] || ![string is double -strict $check] || $check <= 0} {
         error "$label: no figures to compare ($figure, $check)"
     }
-    set off [expr {abs($figure - $check) / $check}]
+    set off [expr {abs(double($figure) - $check) / $check}]
     if {$off > $tolerance} {
         error [format "%s: %.5g is %.2f %% off %.5g, past %g %%" $label $figure [expr {100.0 * $off}] $check [expr {100.0 * $tolerance}]]
     }

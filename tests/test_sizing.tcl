@@ -63,7 +63,9 @@ test sizing-steps-6 {a file that runs commands of its own fails} -body {
 
 # Sizes on the schematic
 set small "* test\n.SUBCKT c A Y VPWR VGND\nXN1 Y A NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25\nXN2 NS A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.ENDS c\n"
-set loaded [zoted::sizing::load_steps [write $work/steps.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ngroup n1 {XN1} {1 1.5 {2 0.35}}\ngroup n2 {XN2} {1 1.5}\n"]]
+# The same with one finger of I3, which the sweep sets to the first aim's count
+set small_i3 [string map [list ".ENDS c" "XNI30 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15\nXPI30 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.7 l=0.15\n.ENDS c"] $small]
+set loaded [zoted::sizing::load_steps [write $work/steps.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ncounts 8 9\ngroup n1 {XN1} {1 1.5 {2 0.35}}\ngroup n2 {XN2} {1 1.5}\n"]]
 
 test sizing-apply-1 {a step scales the starting width and may set L} -body {
     list [zoted::sizing::sizes $loaded {n1 1 n2 1}] [zoted::sizing::sizes $loaded {n1 2}]
@@ -86,7 +88,7 @@ test sizing-apply-5 {a step past the group's last fails} -body {
 } -returnCodes error -match glob -result "*no step 2*"
 
 test sizing-apply-5a {a step one hundredth of a micron under the kit's least width fails} -body {
-    set narrow [zoted::sizing::load_steps [write $work/steps5a.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1} {0.41 0.42}\n"]]
+    set narrow [zoted::sizing::load_steps [write $work/steps5a.tcl "start {XN1 {1 0.25}}\ncounts 8 9\ngroup n1 {XN1} {0.41 0.42}\n"]]
     list [zoted::sizing::sizes $narrow {n1 1}] [catch {zoted::sizing::sizes $narrow {n1 0}} msg] $msg
 } -result {{XN1 {0.42 0.25}} 1 {sizing: group n1's step 0 makes XN1 0.41 um wide, under the kit's 0.42 um}}
 
@@ -285,7 +287,7 @@ test sizing-resume-3 {a sweep stopped in its second step has reported its first}
     set saved $zoted::sizing::report
     set zoted::sizing::report $work/report.md
 } -body {
-    catch {zoted::sizing::sweep $loaded $small} msg
+    catch {zoted::sizing::sweep $loaded $small_i3} msg
     set fd [open $work/report.md]; set r [read $fd]; close $fd
     list $msg [regexp {\| n1 \| 0 \| N1 1/0.25 \| 200 \| 1 \| 0 \| 0 \| 0 \| 1 \| 99 \| fails \|} $r] [regexp {\| n1 \| 1 } $r]
 } -cleanup {
@@ -311,10 +313,10 @@ test sizing-sweep-1 {each group keeps its first meeting step, with the groups be
     set saved $zoted::sizing::report
     set zoted::sizing::report $work/report.md
 } -body {
-    set first [lindex [zoted::sizing::sweep $loaded $small] 0]
+    set first [lindex [zoted::sizing::sweep $loaded $small_i3] 0]
     set ::fake_case 2
-    set loaded2 [zoted::sizing::load_steps [write $work/steps_s1.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ngroup n2 {XN2} {1 1.5}\ngroup n1 {XN1} {1 1.5 {2 0.35}}\n"]]
-    list $first [lindex [zoted::sizing::sweep $loaded2 $small] 0]
+    set loaded2 [zoted::sizing::load_steps [write $work/steps_s1.tcl "start {XN1 {1 0.25} XN2 {0.42 0.15}}\ncounts 8 9\ngroup n2 {XN2} {1 1.5}\ngroup n1 {XN1} {1 1.5 {2 0.35}}\n"]]
+    list $first [lindex [zoted::sizing::sweep $loaded2 $small_i3] 0]
 } -cleanup {
     rename zoted::sizing::screen {}
     rename real_screen zoted::sizing::screen
@@ -327,7 +329,7 @@ test sizing-sweep-2 {a group with no meeting step fails the sweep} -setup {
     set saved $zoted::sizing::report
     set zoted::sizing::report $work/report.md
 } -body {
-    zoted::sizing::sweep $loaded $small
+    zoted::sizing::sweep $loaded $small_i3
 } -cleanup {
     rename zoted::sizing::screen {}
     rename real_screen zoted::sizing::screen

@@ -257,4 +257,8 @@ test spice-within-1 {a figure within the tolerance of its check passes, one step
         [catch {zoted::spice::within "x" 98.9999 100.0 0.01}] [catch {zoted::spice::within "x" abc 100.0 0.01} m2] $m2
 } -result {0.0100 1 {x: 101 is 1.00 % off 100, past 1 %} 1 1 {x: no figures to compare (abc, 100.0)}}
 
+test spice-within-2 {whole numbers are compared as reals: 836 against 1214 is 31 % off, not 0} -body {
+    list [catch {zoted::spice::within "x" 836 1214 0.005} m] $m [format %.4f [zoted::spice::within "x" 1214 1214 0.005]]
+} -result {1 {x: 836 is 31.14 % off 1214, past 0.5 %} 0.0000}
+
 cleanupTests

@@ -79,7 +79,9 @@ test bench-11 {crossings interpolate, rising and falling apart} -body {
 } -result {{0.25 2.25} 1.25}
 
 # The hand check's tolerance, on the tt 25 C figures of the timing report
-set bench {td_ns 9587.0 fo4_ns 87.34 clkd_fo4 109.77}
+# (and PULSE's ends after D's rise and fall in a run of the first aim's
+# sizes at tt 25 C)
+set bench {td_ns 9587.0 fo4_ns 87.34 clkd_fo4 109.77 pulse_rise_end_ns 1214 pulse_fall_end_ns 836}
 test bench-12 {hand-check figures within 0.5 % of the bench's pass; one step past fails} -body {
     set inside [dict replace $bench td_ns [expr {9587.0 * 1.0049}]]
     set past [dict replace $bench fo4_ns [expr {87.34 * 1.0051}]]
@@ -92,9 +94,21 @@ test bench-13 {t_d from the falling edges, or a factor of 2 in FO4, fails} -body
         [catch {margin::agree [dict replace $bench fo4_ns 174.68] $bench}]
 } -result {1 1}
 
+test bench-13a {PULSE's ends with D's rise and fall swapped fail} -body {
+    catch {margin::agree [dict replace $bench pulse_rise_end_ns 836 pulse_fall_end_ns 1214] $bench}
+} -result 1
+
 test bench-14 {a missing or garbled hand-check figure fails} -body {
     list [catch {margin::agree [dict remove $bench clkd_fo4] $bench} m1] [string match "*no clkd_fo4*" $m1] \
         [catch {margin::agree [dict replace $bench td_ns x] $bench} m2] [string match "*td_ns against the bench's: no figures to compare*" $m2]
 } -result {1 1 1 1}
+
+test bench-15 {the cell's run measures a pulse on D's rise and on D's fall, and PULSE ends at the later} -body {
+    if {[info exists ::failure]} { error "the bench runs failed: $::failure" }
+    set v [tdtb::read_log [file join $root build test tdtb_bench cell cell.log]]
+    set later [expr {max([dict get $v pulse_rise_end_ns], [dict get $v pulse_fall_end_ns])}]
+    list [expr {[dict get $v pulse_rise_end_ns] > 0 && [dict get $v pulse_fall_end_ns] > 0}] [dict get $v pulse_fallback] \
+        [expr {abs([dict get $v pulse_delay_ns] + [dict get $v pulse_width_ns] - $later) < 1e-3 * $later}]
+} -result {1 0 1}
 
 cleanupTests

@@ -12,6 +12,12 @@ if {$name ne "cell"} {
     foreach {pattern replacement} [dict get $standins $name] {
         if {$pattern eq "append"} {
             regsub {\.ENDS zoted__tdtb_1} $text "$replacement\n.ENDS zoted__tdtb_1" text
+        } elseif {$pattern eq "every"} {
+            lassign $replacement every_pattern every_replacement
+            if {[regsub -all -line $every_pattern $text $every_replacement text] < 1} {
+                puts stderr "stand-in $name: the pattern $every_pattern matched no line"
+                exit 1
+            }
         } elseif {[regsub -line $pattern $text $replacement text] != 1} {
             puts stderr "stand-in $name: the pattern $pattern matched no line once"
             exit 1

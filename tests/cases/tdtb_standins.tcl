@@ -3,7 +3,8 @@
 # Each entry names the edits that turn a copy of cells/tdtb/zoted__tdtb_1.cdl
 # into the stand-in: a line pattern (regexp, -line) and its replacement,
 # applied in order; every pattern must match once.  "append" adds a line
-# before .ENDS.
+# before .ENDS; "every" takes a pattern and its replacement, applied to
+# every line it matches (at least one), such as each finger of a device.
 set standins {
     error_stuck_high {
         {^(XNI9) ERROR } {\1 EI }
@@ -20,7 +21,7 @@ set standins {
         append {RSTUCK ERROR VGND 1}
     }
     error_never_resets {
-        {^(XP1 K) RP } {\1 VPWR }
+        every {{^(XP1(?:_\d+)? K) RP } {\1 VPWR }}
     }
     q_holds_old_d {
         {^(XNTI M) CLK } {\1 VGND }

@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+# The CLKD chain (CLK through zoted__dly4 stages and a zoted__clkbuf_8),
+# written from the one count in cells/tdtb/clkd.tcl into the margin bench
+# and into ted_reg8, between marker lines; -check fails where either file
+# holds another chain.
+
+namespace eval zoted::chain {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+    variable count [file join $root cells tdtb clkd.tcl]
+    variable files [list [file join $root benches tdtb_margin.sp] [file join $root block ted_reg8.v]]
+    variable begin "CLKD chain: written by sizing/chain.tcl from cells/tdtb/clkd.tcl; do not edit"
+    variable end "End of the CLKD chain"
+    variable most 64
+}
+
+# The stage count stated in PATH
+proc zoted::chain::stages {{path ""}} {
+    variable count; variable most
+    if {$path eq ""} { set path $count }
+    if {![file readable $path]} { error "chain: cannot read $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    set safe [interp create -safe]
+    set status [catch {$safe eval $text} msg]
+    set n [expr {$status ? "" : [catch {$safe eval {set dly4_stages}} v] ? "" : $v}]
+    interp delete $safe
+    if {$status} { error "chain: $path: $msg" }
+    if {![string is integer -strict $n] || $n < 1 || $n > $most} {
+        error "chain: $path does not set dly4_stages to a count from 1 to $most ('$n')"
+    }
+    return [expr {$n}]
+}
+
+# The chain's lines for a file of KIND (spice or verilog)
+proc zoted::chain::lines {kind n} {
+    variable begin; variable end
+    set l {}
+    switch -- $kind {
+        spice {
+            lappend l "* $begin"
+            set prev cs
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend l "xdl$k $prev cd$k vpwr 0 zoted__dly4"
+                set prev cd$k
+            }
+            lappend l "xclkd $prev clkd vpwr 0 zoted__clkbuf_8" "* $end"
+        }
+        verilog {
+            lappend l "    // $begin" "    wire \[[expr {$n - 1}]:0\] delayed;"
+            set prev clk
+            for {set k 0} {$k < $n} {incr k} {
+                lappend l "    zoted__dly4 delay_$k (.A($prev), .X(delayed\[$k\]));"
+                set prev "delayed\[$k\]"
+            }
+            lappend l "    zoted__clkbuf_8 clkd_buffer (.A($prev), .X(clkd));" "    // $end"
+        }
+        default { error "chain: no kind '$kind'" }
+    }
+    return $l
+}
+
+proc zoted::chain::kind {path} {
+    switch -- [file extension $path] {
+        .sp { return spice }
+        .v { return verilog }
+    }
+    error "chain: no chain kind for $path"
+}
+
+# TEXT with the part between the markers replaced by a chain of N stages
+proc zoted::chain::replace {text kind n} {
+    variable begin; variable end
+    set lines [split $text \n]
+    set first [lsearch -all [lmap line $lines { string match "*$begin" [string trim $line] }] 1]
+    set last [lsearch -all [lmap line $lines { string match "*$end" [string trim $line] }] 1]
+    if {[llength $first] != 1 || [llength $last] != 1 || [lindex $last 0] < [lindex $first 0]} {
+        error "chain: the text has [llength $first] begin and [llength $last] end markers of the CLKD chain, not one of each in order"
+    }
+    return [join [lreplace $lines [lindex $first 0] [lindex $last 0] {*}[lines $kind $n]] \n]
+}
+
+# Write the chain into every file, or with CHECK fail where one differs
+proc zoted::chain::main {{check 0}} {
+    variable files
+    set n [stages]
+    set differ {}
+    foreach path $files {
+        if {![file readable $path]} { error "chain: cannot read $path" }
+        set fd [open $path]; set text [read $fd]; close $fd
+        set new [replace $text [kind $path] $n]
+        if {$new eq $text} continue
+        if {$check} { lappend differ $path; continue }
+        set fd [open $path w]; puts -nonewline $fd $new; close $fd
+        puts "chain: wrote $n stages into $path"
+    }
+    if {[llength $differ]} { error "chain: [join $differ {, }] [expr {[llength $differ] > 1 ? "hold" : "holds"}] another CLKD chain than the $n stages of cells/tdtb/clkd.tcl (run tclsh sizing/chain.tcl)" }
+    return $n
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1 || ([llength $argv] && [lindex $argv 0] ne "-check")} {
+        puts stderr "usage: tclsh sizing/chain.tcl ?-check?"
+        exit 2
+    }
+    if {[catch {zoted::chain::main [llength $argv]} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+}

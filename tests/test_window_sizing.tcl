@@ -1,0 +1,282 @@
+# TDTB_1 window sizing: the second aim of make sizing and CLKD's chain
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build test window_sizing]
+file delete -force $work
+file mkdir $work
+source [file join $root sizing sizing.tcl]
+set zoted::sizing::out $work
+set zoted::sizing::window_report [file join $work window_report.md]
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    return $path
+}
+proc read_file {path} {
+    set fd [open $path]; set text [read $fd]; close $fd
+    return $text
+}
+
+# CLKD's chain
+test chain-1 {the project's count is stated once and the bench and ted_reg8 hold its chain} -body {
+    set n [zoted::chain::stages]
+    list [expr {$n >= 1 && $n <= 64}] [zoted::chain::main 1]
+} -result [list 1 [zoted::chain::stages]]
+
+test chain-2 {a missing count file fails} -body {
+    zoted::chain::stages [file join $work none.tcl]
+} -returnCodes error -match glob -result "*cannot read*"
+
+test chain-3 {a count of 0, one of 65 and one that is no number fail; 1 and 64 stand} -body {
+    set found {}
+    foreach n {0 65 three 1 64} {
+        if {[catch {zoted::chain::stages [write $work/count_$n.tcl "set dly4_stages $n\n"]} msg]} {
+            lappend found error
+        } else {
+            lappend found $msg
+        }
+    }
+    set found
+} -result {error error error 1 64}
+
+test chain-4 {a count file without the count, or one that runs commands of its own, fails} -body {
+    list [catch {zoted::chain::stages [write $work/count_none.tcl "set stages 3\n"]} a] \
+        [catch {zoted::chain::stages [write $work/count_exec.tcl "exec true\nset dly4_stages 3\n"]} b] [string match {*invalid command name "exec"*} $b]
+} -result {1 1 1}
+
+test chain-5 {the bench's chain of one stage and of three} -body {
+    list [zoted::chain::lines spice 1] [lrange [zoted::chain::lines spice 3] 1 end-1]
+} -result [list [list "* $zoted::chain::begin" {xdl1 cs cd1 vpwr 0 zoted__dly4} {xclkd cd1 clkd vpwr 0 zoted__clkbuf_8} "* $zoted::chain::end"] \
+    {{xdl1 cs cd1 vpwr 0 zoted__dly4} {xdl2 cd1 cd2 vpwr 0 zoted__dly4} {xdl3 cd2 cd3 vpwr 0 zoted__dly4} {xclkd cd3 clkd vpwr 0 zoted__clkbuf_8}}]
+
+test chain-6 {ted_reg8's chain of two stages} -body {
+    lrange [zoted::chain::lines verilog 2] 1 end-1
+} -result {{    wire [1:0] delayed;} {    zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));} {    zoted__dly4 delay_1 (.A(delayed[0]), .X(delayed[1]));} {    zoted__clkbuf_8 clkd_buffer (.A(delayed[1]), .X(clkd));}}
+
+test chain-7 {a text without markers, with two begin markers, or with the end before the begin fails} -body {
+    set b "* $zoted::chain::begin"
+    set e "* $zoted::chain::end"
+    set found {}
+    foreach text [list "a\nb\n" "$b\n$b\nx\n$e\n" "$e\nx\n$b\n"] {
+        lappend found [catch {zoted::chain::replace $text spice 2}]
+    }
+    set found
+} -result {1 1 1}
+
+set n [zoted::chain::stages]
+set other [expr {$n == 1 ? 2 : $n - 1}]
+test chain-8 {the check names the file whose chain differs from the count, and the writer mends it} -setup {
+    set saved [list $zoted::chain::count $zoted::chain::files]
+    set bench [write $work/chain/bench.sp [read_file [file join $root benches tdtb_margin.sp]]]
+    set verilog [write $work/chain/ted_reg8.v [read_file [file join $root block ted_reg8.v]]]
+    set zoted::chain::count [write $work/chain/clkd.tcl "set dly4_stages $other\n"]
+    set zoted::chain::files [list $bench $verilog]
+} -body {
+    set first [catch {zoted::chain::main 1} msg]
+    set named [expr {[string match "*bench.sp*" $msg] && [string match "*ted_reg8.v*" $msg]}]
+    zoted::chain::main
+    list $first $named [zoted::chain::main 1] [regexp -all -line {^xdl\d+ } [read_file $bench]] \
+        [regexp -all {zoted__dly4 delay_} [read_file $verilog]]
+} -cleanup {
+    lassign $saved zoted::chain::count zoted::chain::files
+} -result [list 1 1 $other $other $other]
+
+test chain-9 {the bench body takes a count of stages other than the deck's own} -body {
+    set saved $margin::stages
+    set margin::stages 2
+    set b [margin::body tt $zoted::sizing::cdl]
+    set margin::stages $saved
+    list [regexp -all -line {^xdl\d+ } $b] [regexp -line {^xclkd cd2 clkd } $b]
+} -result {2 1}
+
+# Candidates
+set loaded [zoted::sizing::load_steps]
+test window-steps-1 {the project's candidates run fewest stages first, then fewest fingers, then as listed} -body {
+    set order [lmap c [zoted::sizing::candidates $loaded] { lrange $c 1 2 }]
+    list [expr {$order eq [lsort -integer -index 0 [lsort -integer -index 1 $order]]}] \
+        [lsearch -index 0 -all -inline [zoted::sizing::candidates $loaded] s2_f3*]
+} -match glob -result {1 {{s2_f3 2 3 *} {s2_f3_short 2 3 *}}}
+
+set minimal "start {XP1 {1 0.15 fingers 1} XPI6 {1 0.15 device pfet_01v8_hvt} XN1 {1 0.25}}\ncounts 8 9\ngroup p1 {XP1} {1 2}\n"
+test window-steps-2 {unequal candidates come out in the same order whichever way they are listed} -body {
+    set a [zoted::sizing::load_steps [write $work/c_a.tcl "$minimal\ncandidate b 3 5 {}\ncandidate a 2 7 {}\ncandidate c 3 4 {}\n"]]
+    set b [zoted::sizing::load_steps [write $work/c_b.tcl "$minimal\ncandidate c 3 4 {}\ncandidate a 2 7 {}\ncandidate b 3 5 {}\n"]]
+    list [lmap c [zoted::sizing::candidates $a] { lindex $c 0 }] [lmap c [zoted::sizing::candidates $b] { lindex $c 0 }]
+} -result {{a c b} {a c b}}
+
+test window-steps-3 {candidates that cannot stand fail} -body {
+    set found {}
+    foreach line {
+        "candidate x 2 3 {XP9 {1 0.15}}"
+        "candidate x 2 3 {XN1 {1 0.25 device nfet_01v8_lvt}}"
+        "candidate x 2 3 {XP1 {1 0.15 fingers 0}}"
+        "candidate x 2 3 {XP1 {1 0.15 colour red}}"
+        "candidate x 2 3 {XPI6 {1 0.15 device nokit}}"
+        "candidate x 2 3 {XNI30 {1 0.15}}"
+        "candidate x 0 3 {}"
+        "candidate x 2 65 {}"
+        "candidate x 2 3 {}\ncandidate x 3 3 {}"
+    } {
+        lappend found [catch {zoted::sizing::load_steps [write $work/c_bad.tcl "$minimal\n$line\n"]}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1}
+
+test window-steps-4 {steps without the first aim's counts fail} -body {
+    zoted::sizing::load_steps [write $work/c_nocounts.tcl "start {XN1 {1 0.25}}\ngroup n1 {XN1} {1 2}\n"]
+} -returnCodes error -match glob -result "*no counts of the first aim*"
+
+# Sizes with fingers and devices
+set cell "* c\n.SUBCKT c A Y VPWR VGND\nXP1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nXPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nXNI30 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\nXNI31 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\nXPI30 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15\nXPI31 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15\n.ENDS c\n"
+test window-apply-1 {fingers write one line a finger, and one finger gives the single line back} -body {
+    set four [zoted::sizing::apply $cell {XP1 {2 0.15 fingers 4}}]
+    list [regexp -all -line {^XP1_[0-3] K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15$} $four] \
+        [expr {[zoted::sizing::apply $four {XP1 {1 0.15 fingers 1}}] eq $cell}]
+} -result {4 1}
+
+test window-apply-2 {a device option changes the device and nothing else on its line} -body {
+    lindex [split [zoted::sizing::apply $cell {XPI6 {0.42 0.24 device pfet_01v8}}] \n] 3
+} -result {XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.24}
+
+test window-apply-3 {fingers of a device split by another line fail} -body {
+    zoted::sizing::apply "XP1_0 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nXN1 K P NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25\nXP1_1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n" {XP1 {2 0.15 fingers 2}}
+} -returnCodes error -match glob -result "*2 lines for XP1*not one block*"
+
+test window-fingers-1 {I3 takes any count of fingers, each as the first} -body {
+    set one [zoted::sizing::fingers $cell 1]
+    set five [zoted::sizing::fingers $cell 5]
+    list [regexp -all -line {^XNI3\d+ } $one] [regexp -all -line {^XPI3\d+ } $five] [expr {[zoted::sizing::fingers $cell 2] eq $cell}]
+} -result {1 5 1}
+
+test window-fingers-2 {a schematic without I3, with unequal halves, or a count of none fails} -body {
+    list [catch {zoted::sizing::fingers "* c\n" 3}] \
+        [catch {zoted::sizing::fingers [string map {"XPI31 CLKLB" "XQ CLKLB"} $cell] 3}] \
+        [catch {zoted::sizing::fingers $cell 0}]
+} -result {1 1 1}
+
+test window-text-1 {every project candidate's schematic sets its fingers and sizes over the first aim's choice} -body {
+    set template [read_file $zoted::sizing::cdl]
+    set base [zoted::sizing::sizes $loaded [dict get $loaded accepted]]
+    set bad {}
+    foreach c [zoted::sizing::candidates $loaded] {
+        lassign $c name stages fingers sizes
+        set text [zoted::sizing::candidate_text $template $base $c]
+        if {[regexp -all -line {^XNI3\d+ } $text] != $fingers} { lappend bad $name }
+        dict for {device size} $sizes {
+            set n [expr {[dict exists [lrange $size 2 end] fingers] ? [dict get [lrange $size 2 end] fingers] : 1}]
+            if {[regexp -all -line "^${device}(_\\d+)? .* w=[lindex $size 0] l=[lindex $size 1]$" $text] != $n} { lappend bad $name/$device }
+        }
+    }
+    set bad
+} -result {}
+
+test window-sizes-1 {sizes as the reports give them} -body {
+    zoted::sizing::size_list {XP1 {2 0.15 fingers 4} XPI6 {0.42 0.24 device pfet_01v8} XN1 {0.42 0.25}}
+} -result {P1 4 x 2/0.15, PI6 0.42/0.24 pfet_01v8, N1 0.42/0.25}
+
+# Nominal rows
+set nrows [zoted::sizing::nominal_rows]
+test window-rows-1 {the nominal rows of the margin bench and their bounds} -body {
+    set nrows
+} -result {false_errors {max 0} missed_errors {max 0} wrong_q {max 0} window_margin_ns {min 0} error_swing_pct {min 90}}
+
+test window-rows-2 {a missing limits file, a row without a bound and rows that bound a figure twice differently fail} -body {
+    set r "\[\[spec\]\]\nname = \"a\"\nfigure = \"tdtb_margin.wrong_q\"\n"
+    list [catch {zoted::sizing::nominal_rows [file join $work none.toml]}] \
+        [catch {zoted::sizing::nominal_rows [write $work/nr1.toml $r]}] \
+        [catch {zoted::sizing::nominal_rows [write $work/nr2.toml "${r}max = 0\n\n${r}max = 1\n"]}]
+} -result {1 1 1}
+
+test window-point-1 {each figure one step past its bound fails, and on its bound meets} -body {
+    set on {false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 0 error_swing_pct 90}
+    set found [list [zoted::sizing::point_failures $on $nrows]]
+    foreach {figure past} {false_errors 1 window_margin_ns -0.001 error_swing_pct 89.999} {
+        lappend found [zoted::sizing::point_failures [dict replace $on $figure $past] $nrows]
+    }
+    set found
+} -result {{} false_errors window_margin_ns error_swing_pct}
+
+test window-point-2 {a void run and a run without a figure fail} -body {
+    list [zoted::sizing::point_failures {void "tdtb: no log"} $nrows] \
+        [zoted::sizing::point_failures {false_errors 0 missed_errors 0 wrong_q 0 error_swing_pct 99} $nrows]
+} -result {void window_margin_ns}
+
+# The second aim's sweep, on stand-ins for the bench runs
+proc fake_point {margin} {
+    dict create false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns $margin error_swing_pct 99 \
+        td_ns 3000 fo4_ns 90 clkd_fo4 33.3 k_reset_ns 200 values {rp_delay_ns 50 rp_width_ns 800}
+}
+proc fake_tally {failed} {
+    dict create samples [expr {$failed ? 17 : 200}] failed $failed \
+        failures [dict create void 0 false_errors $failed missed_errors 0 wrong_q 0] \
+        least_margin_ns [expr {$failed ? 100 : 450}] least_swing_pct 99 \
+        failing [expr {$failed ? {17 false_errors} : {}}] unmeasured {}
+}
+set sweep_steps [write $work/sweep_steps.tcl "$minimal
+candidate far 3 5 {}
+candidate hot 2 3 {}
+candidate one_fails 2 5 {}
+candidate meets 3 3 {}
+"]
+proc with_fakes {script} {
+    foreach p {points screen energy key} { rename zoted::sizing::$p real_$p }
+    proc zoted::sizing::points {text name stages} {
+        set all [dict create tt_25 [fake_point 900] tt_m40 [fake_point 700] tt_100 [fake_point 40] ss_m40 [fake_point 800]]
+        if {$name eq "hot"} { dict set all tt_100 [fake_point -0.5] }
+        return $all
+    }
+    proc zoted::sizing::screen {text samples} {
+        lappend ::screened [regexp -all -line {^XNI3\d+ } $text]/$margin::stages
+        return [fake_tally [expr {[regexp -all -line {^XNI3\d+ } $text] == 5 && $margin::stages == 2}]]
+    }
+    proc zoted::sizing::energy {text name} { dict create still_fj 10 toggle_fj 20 }
+    proc zoted::sizing::key {text {celldir ""}} { return key }
+    set status [catch {uplevel 1 $script} result]
+    foreach p {points screen energy key} { rename zoted::sizing::$p {}; rename real_$p zoted::sizing::$p }
+    return -code $status $result
+}
+
+test window-sweep-1 {a candidate failing a point is not screened; one with a failing sample is rejected; the first to meet is kept} -body {
+    set ::screened {}
+    with_fakes {
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps $sweep_steps] $cell {}] kept records
+    }
+    list [lindex $kept 0] [lmap r $records { lindex [dict get $r candidate] 0 }] [lmap r $records { dict get $r meets }] \
+        [lmap r $records { dict exists $r tally }] $::screened
+} -result {meets {hot one_fails meets} {0 0 1} {0 1 1} {5/2 3/3}}
+
+test window-sweep-2 {the report gives each candidate's row, the least margin over the points with its point, and the failing sample} -body {
+    with_fakes {
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps $sweep_steps] $cell {}] kept records
+    }
+    zoted::sizing::write_window_report $records $kept
+    set r [read_file $zoted::sizing::window_report]
+    list [regexp {\| hot \| 2 \| 3 \| [^|]* \| 3000 \| 33.3 \| 850 \| 200 \| -0.5 \(tt_100\) \| tt_100: window_margin_ns \| not screened \|} $r] \
+        [regexp {\| one_fails \| 2 \| 5 \|.*\| 40 \(tt_100\) \| none \| 17 \| 1 \| 100 \|.*\| fails \|} $r] \
+        [regexp {one_fails, sample 17: false_errors} $r] [regexp {Kept: meets, 3 zoted__dly4 stages and 3 fingers} $r]
+} -result {1 1 1 1}
+
+test window-sweep-3 {the least margin over the points is found whichever point holds it} -body {
+    set found {}
+    foreach order {{tt_25 5 tt_100 3} {tt_25 3 tt_100 5}} {
+        set points [dict create]
+        foreach {point m} $order { dict set points $point [fake_point $m] }
+        set record [dict create candidate {x 2 3 {}} area 1 points $points point_failures {} energy {still_fj 1 toggle_fj 2} meets 0]
+        zoted::sizing::write_window_report [list $record] ""
+        regexp {\| (\d) \((tt_\d+)\) \|} [read_file $zoted::sizing::window_report] -> m point
+        lappend found $m $point
+    }
+    set found
+} -result {3 tt_100 3 tt_25}
+
+test window-sweep-4 {when no candidate meets, none is kept} -body {
+    with_fakes {
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps [write $work/none_meets.tcl "$minimal\ncandidate hot 2 3 {}\ncandidate one_fails 2 5 {}\n"]] $cell {}] kept records
+    }
+    list $kept [llength $records]
+} -result {{} 2}
+
+cleanupTests
