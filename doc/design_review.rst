@@ -195,10 +195,11 @@ in every CI run.
        own carry path.
      - reports/tdtb_timing.md gives t_d, the RP pulse, K's reset,
        clkd_fo4 and reset_fo4 at the four points for the cell and for a
-       study copy with P1 as pfet_01v8 (clkd_fo4 27 at tt 100 C to 2650
-       at ss -40 C; K's reset 0.92 ms at ss -40 C with the hvt P1 and 3.6
-       us with the svt one, in the run at d9c1b11 with the accepted sizes). The stretch rows run in every CI run on the
-       schematic. The slice bench: open, ``plan:bench:slice8``.
+       study copy with P1 as pfet_01v8 (clkd_fo4 10.2 at tt 100 C to 1060
+       at ss -40 C, against 27 and 2650 with the first aim's eight stages;
+       K's reset 0.49 ms at ss -40 C with the hvt P1 and 3.9 us with the
+       svt one, in the run at d3ccaa7). The stretch rows run in every CI
+       run on the schematic. The slice bench: open, ``plan:bench:slice8``.
    * - C2
      - Operands launched at CLK's rise race through the open latches.
      - high
@@ -246,13 +247,16 @@ in every CI run.
      - high
      - The window opens after RP: t_d exceeds RP, which exceeds P1's
        reset; DLY4 tracks P1; a "late, window just open" case.
-     - The RP pulse comes from a copy of P1 charging about three times K,
-       and t_d from eight zoted__dly4: window_margin_ns is positive at
-       the four points (222 ns at tt 100 C, the least) and the late case
-       at CLKD's rise plus the guard raises ERROR, in every CI run on the
-       schematic; K's reset takes 0.14 to 0.17 of the RP pulse
-       (reports/tdtb_timing.md, run at d9c1b11). The layout: open,
-       ``zoted:spec:tdtb_window_margin``.
+     - The RP pulse comes from a copy of P1 (four 2/0.15 um hvt fingers,
+       as P1) charging five fingers of I3, and t_d from three zoted__dly4,
+       the second aim of make sizing (reports/tdtb_window_sizing.md):
+       window_margin_ns is positive at the four points (52 ns at tt
+       100 C, the least) and the late case at CLKD's rise plus the guard
+       raises ERROR, in every CI run on the schematic; K's reset takes
+       0.33 to 0.42 of the RP pulse (reports/tdtb_timing.md, run at
+       d3ccaa7), and a sample whose RP pulse lasted 1.4 times K's reset
+       raised a false error, so the sweep keeps five fingers, not three.
+       The layout: open, ``zoted:spec:tdtb_window_margin``.
    * - R2
      - The bench places edges from PULSE, which was not labelled, so every
        layout fault run would be void.
@@ -272,8 +276,9 @@ in every CI run.
      - n1_lvt is an expected listed miss; the keeper is not weakened.
      - tests/faults/n1_lvt.patch runs in signoff's faults check in every CI
        run and fails no row (0 false errors, missed errors and wrong Q at
-       tt 25 C, tt -40 C, tt 100 C, ss -40 C and ss 100 C on the
-       schematic): listed as ``zoted:faults:n1_lvt``.
+       tt 25 C, tt -40 C, tt 100 C and ss -40 C on the schematic, with the
+       second aim's N1 of 1/0.25 um, in a run on a patched copy of
+       d3ccaa7): listed as ``zoted:faults:n1_lvt``.
    * - R4
      - A 10 ms quiet window at a step of FO4/10 takes 370 s a sample, and a
        hot nominal run passes signoff's 30-minute limit.
@@ -282,9 +287,10 @@ in every CI run.
        point counts logged against the budget.
      - The quiet case is a transient of its own whose steps are two FO4
        delays while the cell switches and a thousand for the rest; every
-       run prints its point counts (about 5 600 at tt 25 C and 50 000 at
-       ss -40 C, the longest 148 s, in the timing report's run at 4dd439e
-       on eight cores; reports/tdtb_timing.md).
+       run prints its point counts (about 4 500 at tt 25 C and 20 000 at
+       ss -40 C, the longest 68 s, in the timing report's run at d3ccaa7
+       on eight cores, which shared them with a sizing run;
+       reports/tdtb_timing.md).
    * - R5
      - A long-L DLY4 does not track FO4 (5.9, 2.2 and 1.1 FO4 at -40, 25 and
        100 C).

@@ -918,6 +918,32 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     if {[llength $notes]} {
         lappend l "Failing samples and void runs (a void run is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""
     }
+    lappend l "## Each point" "" \
+              "Where each candidate's window margin goes at each point, in its nominal run: the guard is the later" \
+              "PULSE's end and two FO4 delays, which t_d must pass for an on-time D at CLK's rise to stay out of the" \
+              "window; RP's end must fall before t_d, and the RP pulse must outlast K's reset by enough for the keeper" \
+              "to settle high. Times in ns." "" \
+              "| candidate | point | t_d | guard | RP's end | K's reset | RP pulse over K's reset | window margin | nominal rows failed |" \
+              "|---|---|---|---|---|---|---|---|---|"
+    set rows [nominal_rows]
+    foreach r $records {
+        set name [lindex [dict get $r candidate] 0]
+        dict for {point p} [dict get $r points] {
+            if {[dict exists $p void]} {
+                lappend l "| $name | $point | void | | | | | | void |"
+                continue
+            }
+            set v [dict get $p values]
+            set k [expr {[dict exists $p k_reset_ns] ? [dict get $p k_reset_ns] : ""}]
+            set failed [point_failures $p $rows]
+            lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %s | %s | %s | %s |" $name $point [dict get $v td_ns] [dict get $v guard_ns] \
+                [expr {[dict get $v rp_delay_ns] + [dict get $v rp_width_ns]}] [expr {$k eq "" ? "none" : [format %.4g $k]}] \
+                [expr {$k eq "" || $k <= 0 ? "none" : [format %.3g [expr {[dict get $v rp_width_ns] / $k}]]}] \
+                [expr {[dict exists $p window_margin_ns] ? [format %.4g [dict get $p window_margin_ns]] : "none"}] \
+                [expr {[llength $failed] ? [join $failed {, }] : "none"}]]
+        }
+    }
+    lappend l ""
     if {$kept eq "first"} {
         lappend l "No candidate meets every row, so the cell keeps the first aim's sizes and CLKD's chain."
     } elseif {$kept ne ""} {

@@ -207,7 +207,7 @@ test window-point-2 {a void run and a run without a figure fail} -body {
 # The second aim's sweep, on stand-ins for the bench runs
 proc fake_point {margin} {
     dict create false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns $margin error_swing_pct 99 \
-        td_ns 3000 fo4_ns 90 clkd_fo4 33.3 k_reset_ns 200 values {rp_delay_ns 50 rp_width_ns 800}
+        td_ns 3000 fo4_ns 90 clkd_fo4 33.3 k_reset_ns 200 values {rp_delay_ns 50 rp_width_ns 800 td_ns 3000 guard_ns 900}
 }
 proc fake_tally {failed} {
     dict create samples [expr {$failed ? 17 : 200}] failed $failed \
@@ -256,8 +256,10 @@ test window-sweep-2 {the report gives each candidate's row, the least margin ove
     set r [read_file $zoted::sizing::window_report]
     list [regexp {\| hot \| 2 \| 3 \| [^|]* \| 3000 \| 33.3 \| 850 \| 200 \| -0.5 \(tt_100\) \| tt_100: window_margin_ns \| not screened \|} $r] \
         [regexp {\| one_fails \| 2 \| 5 \|.*\| 40 \(tt_100\) \| none \| 17 \| 1 \| 100 \|.*\| fails \|} $r] \
-        [regexp {one_fails, sample 17: false_errors} $r] [regexp {Kept: meets, 3 zoted__dly4 stages and 3 fingers} $r]
-} -result {1 1 1 1}
+        [regexp {one_fails, sample 17: false_errors} $r] [regexp {Kept: meets, 3 zoted__dly4 stages and 3 fingers} $r] \
+        [regexp {\| hot \| tt_100 \| 3000 \| 900 \| 850 \| 200 \| 4 \| -0.5 \| window_margin_ns \|} $r] \
+        [regexp {\| meets \| ss_m40 \| 3000 \| 900 \| 850 \| 200 \| 4 \| 800 \| none \|} $r]
+} -result {1 1 1 1 1 1}
 
 test window-sweep-3 {the least margin over the points is found whichever point holds it} -body {
     set found {}
