@@ -63,7 +63,8 @@ test bench-9 {a missing latch schematic fails} -body {
     margin::body tt [file join $root tests cases nokit.cdl]
 } -returnCodes error -match glob -result "*cannot read the latch schematic*"
 
-test bench-10 {the study copy changes P1 alone to pfet_01v8} -body {
+set fd [open $margin::tdtb]; set p1_fingers [regexp -all -line {^XP1(_\d+)? K RP } [read $fd]]; close $fd
+test bench-10 {the study copy changes P1 alone, every finger of it, to pfet_01v8} -body {
     set saved $margin::out
     set margin::out [file join $root build test tdtb_bench study]
     set copy [margin::svt_copy]
@@ -71,8 +72,11 @@ test bench-10 {the study copy changes P1 alone to pfet_01v8} -body {
     set fd [open $copy]; set a [read $fd]; close $fd
     set fd [open $margin::tdtb]; set b [read $fd]; close $fd
     set changed [lmap x [split $a \n] y [split $b \n] { expr {$x eq $y ? [continue] : $x} }]
-    set changed
-} -result {{XP1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15}}
+    set fingers [regexp -all -line {^XP1(_\d+)? K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt } $b]
+    list [expr {$fingers > 0 && [llength $changed] == $fingers}] \
+        [llength [lmap x $changed { expr {[regexp {^XP1(_\d+)? K RP VPWR VPWR sky130_fd_pr__pfet_01v8 w=} $x] ? $x : [continue]} }]] \
+        [expr {[llength $changed] == $fingers}]
+} -result [list 1 $p1_fingers 1]
 
 test bench-11 {crossings interpolate, rising and falling apart} -body {
     list [margin::crossings {0 1 2 3} {0 1 0 1} 0.25 rise] [margin::crossings {0 1 2 3} {0 1 0 1} 0.75 fall]

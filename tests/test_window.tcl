@@ -61,7 +61,8 @@ test window-groups-3 {a group's cells keep their mismatch, the others lose it, a
     set fd [open [file join $work cells zoted__dly4.cdl]]; set dly [read $fd]; close $fd
     set fd [open [file join $work cells zoted__inv_4.cdl]]; set inv [read $fd]; close $fd
     list [regexp {mult=} $dly] [regexp {sky130_fd_pr__\S+ w=\S+ l=\S+ mult=1e12} $inv] \
-        [regexp -line {^XP1 .* mult=1e12$} $text] [regexp -line {^XN1 .* mult=1e12$} $text]
+        [expr {[regexp -all -line {^XP1(_\d+)? .* mult=1e12$} $text] == [regexp -all -line {^XP1(_\d+)? } $text]}] \
+        [regexp -line {^XN1 .* mult=1e12$} $text]
 } -result {0 1 1 1}
 
 test window-groups-4 {a group that is not defined fails} -body {
