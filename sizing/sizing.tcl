@@ -857,6 +857,12 @@ proc zoted::sizing::size_list {sizes} {
     return [join $parts ", "]
 }
 
+# A figure as the reports give it, or none where there is none
+proc zoted::sizing::shown {value {form %.4g}} {
+    if {$value eq ""} { return none }
+    return [format $form $value]
+}
+
 proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     variable window_report; variable samples; variable acceptance; variable corner
     lassign [zoted::spice::runinfo {sizing/sizing.tcl sizing/steps.tcl sizing/chain.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl benches/tdtb_margin.tcl spice/ngspice.tcl}] head state
@@ -887,7 +893,7 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
             set v [dict get $p values]
             lappend cells [format %.4g [dict get $p td_ns]] [format %.3g [dict get $p clkd_fo4]] \
                 [format %.4g [expr {[dict get $v rp_delay_ns] + [dict get $v rp_width_ns]}]] \
-                [expr {[dict exists $p k_reset_ns] ? [format %.4g [dict get $p k_reset_ns]] : "none"}]
+                [shown [expr {[dict exists $p k_reset_ns] ? [dict get $p k_reset_ns] : ""}]]
         }
         set least ""
         dict for {point f} [dict get $r points] {
@@ -895,7 +901,7 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
                 set least [list [dict get $f window_margin_ns] $point]
             }
         }
-        lappend cells [expr {$least eq "" ? "none" : "[format %.4g [lindex $least 0]] ([lindex $least 1])"}]
+        lappend cells [expr {$least eq "" ? "none" : "[shown [lindex $least 0]] ([lindex $least 1])"}]
         set pf [dict get $r point_failures]
         lappend cells [expr {[llength $pf] ? [join [lmap {point f} $pf { string cat $point ": " [join $f {, }] }] "; "] : "none"}]
         foreach {point f} $pf {
@@ -904,7 +910,7 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
         if {[dict exists $r tally]} {
             set t [dict get $r tally]
             lappend cells [dict get $t samples] [dict get $t failed] \
-                [expr {[dict get $t least_margin_ns] eq "" ? "none" : [format %.4g [dict get $t least_margin_ns]]}]
+                [shown [dict get $t least_margin_ns]]
             dict for {seed reason} [dict get $t failing] { lappend notes "- $name, sample $seed: $reason" }
         } else {
             lappend cells "not screened" - -
@@ -937,9 +943,9 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
             set k [expr {[dict exists $p k_reset_ns] ? [dict get $p k_reset_ns] : ""}]
             set failed [point_failures $p $rows]
             lappend l [format "| %s | %s | %.4g | %.4g | %.4g | %s | %s | %s | %s |" $name $point [dict get $v td_ns] [dict get $v guard_ns] \
-                [expr {[dict get $v rp_delay_ns] + [dict get $v rp_width_ns]}] [expr {$k eq "" ? "none" : [format %.4g $k]}] \
-                [expr {$k eq "" || $k <= 0 ? "none" : [format %.3g [expr {[dict get $v rp_width_ns] / $k}]]}] \
-                [expr {[dict exists $p window_margin_ns] ? [format %.4g [dict get $p window_margin_ns]] : "none"}] \
+                [expr {[dict get $v rp_delay_ns] + [dict get $v rp_width_ns]}] [shown $k] \
+                [shown [expr {$k eq "" || $k <= 0 ? "" : [dict get $v rp_width_ns] / $k}] %.3g] \
+                [shown [expr {[dict exists $p window_margin_ns] ? [dict get $p window_margin_ns] : ""}]] \
                 [expr {[llength $failed] ? [join $failed {, }] : "none"}]]
         }
     }
@@ -970,6 +976,10 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
                 incr total [dict get $a counts $figure]
             }
             lappend l "" [expr {$total ? "The kept candidate is not accepted: $total failures." : "No sample failed. Zero failures in [dict get $a samples] samples is an observed count, not a proof that 99.9 % of cells meet the rows."}]
+            if {[dict exists $a least_margin]} {
+                lassign [dict get $a least_margin] m seed
+                lappend l "" [format "The least window margin in the %d samples is %.4g ns (sample %d), read from each sample's log." [dict get $a samples] $m $seed]
+            }
             lappend l "" [format "Of seeds 1 to %d, which both the sweep's sessions and signoff's own runs simulated, %d give the same t_d within %.1f %% (the largest difference is %.2g %%)." \
                 $samples [dict get $a same] [expr {100.0 * [dict get $a tolerance]}] [expr {100.0 * [dict get $a worst]}]]
         }
@@ -1017,6 +1027,49 @@ proc zoted::sizing::acceptance {key screened} {
     dict for {seed td} [sample_td [file join $spec tdtb_margin] $corner $screened] { puts $fd "$seed $td" }
     close $fd
     return [read_acceptance $kept $kept_td $key $screened]
+}
+
+# The least of the margins (seed -> ns), and its seed; the first seed of a tie
+proc zoted::sizing::least_margin {margins} {
+    if {![dict size $margins]} { error "sizing: no margins to take the least of" }
+    set least ""; set at ""
+    foreach seed [lsort -integer [dict keys $margins]] {
+        set m [dict get $margins $seed]
+        if {![string is double -strict $m]} { error "sizing: sample $seed's margin '$m' is not a number" }
+        if {$least eq "" || $m < $least} { set least $m; set at $seed }
+    }
+    return [list $least $at]
+}
+
+# The least window margin over the acceptance run's samples, read from
+# each sample's log while signoff's folder still holds that run (its
+# values.csv the same as the one kept), and kept beside it
+proc zoted::sizing::acceptance_margin {key} {
+    variable root; variable acceptance; variable corner; variable out
+    set kept [file join $out acceptance_${key}_margin.txt]
+    if {[file exists $kept]} {
+        set fd [open $kept]; set found [string trim [read $fd]]; close $fd
+        if {[llength $found] != 2} { error "sizing: cannot read '$found' in $kept" }
+        return $found
+    }
+    set spec [file join $root build signoff zoted.sim.tdtb_margin spec]
+    set csv [file join $out acceptance_$key.csv]
+    foreach path [list $csv [file join $spec values.csv]] {
+        if {![file readable $path]} { error "sizing: no $path to read the acceptance's margins by" }
+    }
+    set fd [open $csv]; set a [read $fd]; close $fd
+    set fd [open [file join $spec values.csv]]; set b [read $fd]; close $fd
+    if {$a ne $b} { error "sizing: signoff's folder holds another run than the acceptance of $key" }
+    set margins [dict create]
+    for {set seed 1} {$seed <= $acceptance} {incr seed} {
+        set log [file join $spec tdtb_margin ${corner}_sample_$seed run.log]
+        set r [tdtb::figures [tdtb::read_log $log] $tdtb::schedule]
+        if {![dict exists $r window_margin_ns]} { error "sizing: $log gives no window margin" }
+        dict set margins $seed [dict get $r window_margin_ns]
+    }
+    set found [least_margin $margins]
+    set fd [open $kept w]; puts $fd $found; close $fd
+    return $found
 }
 
 # t_d (ns) of signoff's samples 1 to N, from each sample's own log
@@ -1123,7 +1176,7 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
         set cells [list $name $k [size_text $sizes $devices] [dict get $t samples]]
         dict for {figure row} $rows { lappend cells [dict get $t failures $figure] }
         lappend cells [dict get $t failures void]
-        lappend cells [expr {[dict get $t least_margin_ns] eq "" ? "none" : [format %.4g [dict get $t least_margin_ns]]}]
+        lappend cells [shown [dict get $t least_margin_ns]]
         lappend cells [expr {[dict get $t least_swing_pct] eq "" ? "none" : [format %.5g [dict get $t least_swing_pct]]}]
         lappend cells [expr {[meets $t $samples] ? "meets" : "fails"}]
         lappend l "| [join $cells { | }] |"
@@ -1263,6 +1316,7 @@ proc zoted::sizing::main {{accept 1} {first 1}} {
         return
     }
     set a [acceptance [key $text] $samples]
+    dict set a least_margin [acceptance_margin [key $text]]
     if {$kept eq ""} {
         if {$first} {
             dict set final acceptance $a

@@ -177,6 +177,10 @@ test window-sizes-1 {sizes as the reports give them} -body {
     zoted::sizing::size_list {XP1 {2 0.15 fingers 4} XPI6 {0.42 0.24 device pfet_01v8} XN1 {0.42 0.25}}
 } -result {P1 4 x 2/0.15, PI6 0.42/0.24 pfet_01v8, N1 0.42/0.25}
 
+test window-shown-1 {a figure keeps the report's form, large or missing} -body {
+    list [zoted::sizing::shown 43850] [zoted::sizing::shown 557.2] [zoted::sizing::shown ""] [zoted::sizing::shown 3.0714 %.3g]
+} -result {4.385e+04 557.2 none 3.07}
+
 # Nominal rows
 set nrows [zoted::sizing::nominal_rows]
 test window-rows-1 {the nominal rows of the margin bench and their bounds} -body {
@@ -203,6 +207,16 @@ test window-point-2 {a void run and a run without a figure fail} -body {
     list [zoted::sizing::point_failures {void "tdtb: no log"} $nrows] \
         [zoted::sizing::point_failures {false_errors 0 missed_errors 0 wrong_q 0 error_swing_pct 99} $nrows]
 } -result {void window_margin_ns}
+
+# The acceptance's least margin
+test window-least-1 {the least of unequal margins in both orders, and a garbled or missing set fails} -body {
+    list [zoted::sizing::least_margin {1 500.5 2 430.25 3 612}] [zoted::sizing::least_margin {1 430.25 2 500.5 3 612}] \
+        [catch {zoted::sizing::least_margin {1 500 2 abc}}] [catch {zoted::sizing::least_margin {}}]
+} -result {{430.25 2} {430.25 1} 1 1}
+
+test window-least-2 {an acceptance without its kept values fails} -body {
+    zoted::sizing::acceptance_margin nokey
+} -returnCodes error -match glob -result "*no *acceptance_nokey.csv*"
 
 # The second aim's sweep, on stand-ins for the bench runs
 proc fake_point {margin} {
