@@ -25,11 +25,11 @@ failed stands in `signoff/pending`; it is not a sign-off.
 view, routes the block and runs `signoff run`, printing each stage's time.
 Most of it is signoff's spec rows, and most of those are the 200
 Monte-Carlo samples of the TDTB margin bench at tt 25 C.  On a clean clone
-with an empty HOME it took 3081 s on two cores (`taskset -c 0,1`, commit
-071b82b, spec rows 2296 s) against 3546 s before the bench's window search
-and quiet run were made cheaper (commit 5e3175f, spec rows 2711 s).  On
-eight cores it took 1053 s (commit 4dd439e, spec rows 621 s), where the
-landing run of commit 5e3175f had taken 1884 s.
+with an empty HOME it took 1988 s on two cores (`taskset -c 0,1`, commit
+1a47af9, spec rows 1462 s), since the window's second aim cut CLKD's chain
+from eight zoted__dly4 to three, against 3081 s at commit 071b82b (spec
+rows 2296 s).  On eight cores it took 1053 s at commit 4dd439e (spec rows
+621 s).
 
 ## Tools this project needs
 
@@ -194,7 +194,15 @@ the same seeds with mismatch in one device group at a time.  Every other
 device gets `mult=1e12`, which removes its mismatch, since the kit's models
 scale each device's threshold mismatch by 1/sqrt(l w mult) and use mult for
 nothing else.  The sample that sets the least margin is run again alone, in
-a deck of its own, and must agree within 0.1 %.
+a deck of its own, and must agree within 0.1 %.  On the kept candidate (run
+at 59cba2f) the DLY4 chain and its buffers set t_d's spread, 1.46 to 4.10
+us; RP's stage sets RP's end, 0.60 to 1.26 us; P1 sets K's reset, 0.19 to
+0.28 us; and the least margin, 557 ns, falls to sample 69, whose short
+chain gives t_d of 1.46 us.  With the first aim's sizes (run at 989de49)
+the same samples gave t_d 5.0 to 8.7 us, RP's end 1.28 to 4.84 us and K's
+reset 0.16 to 0.78 us.  So three stages of zoted__dly4 are now the largest
+spread of the window; a two-stage chain spreads wider still, and a faster
+window would need a delay cell with larger pull-ups, not a shorter RP.
 
 ## Planted faults
 
