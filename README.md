@@ -201,8 +201,10 @@ us; RP's stage sets RP's end, 0.60 to 1.26 us; P1 sets K's reset, 0.19 to
 chain gives t_d of 1.46 us.  With the first aim's sizes (run at 989de49)
 the same samples gave t_d 5.0 to 8.7 us, RP's end 1.28 to 4.84 us and K's
 reset 0.16 to 0.78 us.  So three stages of zoted__dly4 are now the largest
-spread of the window; a two-stage chain spreads wider still, and a faster
-window would need a delay cell with larger pull-ups, not a shorter RP.
+spread of the window, and every two-stage candidate already fails at tt
+100 C (reports/tdtb_window_sizing.md).  The next step toward the aim is a
+delay cell whose spread is smaller than zoted__dly4's, not a shorter RP;
+it has not been tried.
 
 ## Planted faults
 
