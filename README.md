@@ -28,8 +28,8 @@ Monte-Carlo samples of the TDTB margin bench at tt 25 C.  On a clean clone
 with an empty HOME it took 1988 s on two cores (`taskset -c 0,1`, commit
 1a47af9, spec rows 1462 s), since the window's second aim cut CLKD's chain
 from eight zoted__dly4 to three, against 3081 s at commit 071b82b (spec
-rows 2296 s).  On eight cores it took 1053 s at commit 4dd439e (spec rows
-621 s).
+rows 2296 s).  On eight cores it took 427 s at commit 652a5c5 (signoff 274
+s), against 1053 s at commit 4dd439e (spec rows 621 s).
 
 ## Tools this project needs
 
