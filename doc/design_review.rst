@@ -62,8 +62,10 @@ in every CI run.
      - The bench drives D and makes CLKD with the real cells; an own
        OpenSTA check of the offset at every TDTB pin of the routed block;
        D's max_transition from the bench.
-     - The bench makes CLK and CLKD with zoted__clkbuf_8 and eight
-       zoted__dly4, as ted_reg8 does, and drives D from zoted__inv_4; its
+     - The bench makes CLK and CLKD with zoted__clkbuf_8 and the
+       zoted__dly4 chain of cells/tdtb/clkd.tcl (three stages), which
+       sizing/chain.tcl writes into the bench and ted_reg8 alike (a unit
+       test fails when they differ), and drives D from zoted__inv_4; its
        rows pass on the schematic in every CI run. ted_reg8 holds no
        zoted__tdtb_1 yet, so there is no offset at a latch pin to time:
        open, ``plan:block:ted_reg8_latches``, ``plan:flow:clkd_offset``,
