@@ -183,7 +183,13 @@ high.  At tt 25 C t_d is now 3.7 us (43 FO4 delays) against 9.6 us (110)
 before, the RP pulse 0.71 us against 2.35 and K's reset 0.23 us against
 0.34 (reports/tdtb_timing.md, run at d3ccaa7, against the run at 4dd439e).
 That misses the aim of a quarter of the old t_d (2.4 us, 30 FO4), which
-stands in signoff/pending.
+stands in signoff/pending.  signoff's 1000-sample acceptance run gave no
+failure of any Monte-Carlo row, and its least window margin was 320 ns, in
+sample 548 (reports/tdtb_window_sizing.md, run at cf71c01).  The thinnest
+point is tt 100 C: its window margin is 52 ns with the other cells as
+signoff extracts them, and 13.8 ns with every cell on its schematic (a
+`signoff sim --schematic` run on a copy with the n1_lvt patch, which leaves
+t_d and RP as they are), where t_d clears PULSE's guard by about 2 ns.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
