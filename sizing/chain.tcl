@@ -30,6 +30,19 @@ proc zoted::chain::stages {{path ""}} {
     return [expr {$n}]
 }
 
+# Set the count in PATH to N, the rest of the file as it is
+proc zoted::chain::write_stages {n {path ""}} {
+    variable count; variable most
+    if {$path eq ""} { set path $count }
+    if {![string is integer -strict $n] || $n < 1 || $n > $most} { error "chain: '$n' is not a count from 1 to $most" }
+    if {![file readable $path]} { error "chain: cannot read $path" }
+    set fd [open $path]; set old [read $fd]; close $fd
+    if {[regsub -line {^set dly4_stages \d+$} $old "set dly4_stages $n" new] != 1} {
+        error "chain: $path has no line 'set dly4_stages N' to write"
+    }
+    set fd [open $path w]; puts -nonewline $fd $new; close $fd
+}
+
 # The chain's lines for a file of KIND (spice or verilog)
 proc zoted::chain::lines {kind n} {
     variable begin; variable end

@@ -23,7 +23,6 @@ namespace eval zoted::sizing {
     # The devices a candidate may name: the specification's four
     variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}
     variable window_report [file join $::root reports tdtb_window_sizing.md]
-    variable chain [file join $::root cells tdtb clkd.tcl]
 }
 
 # Read the starting sizes and the groups
@@ -85,9 +84,7 @@ proc zoted::sizing::define_accepted {choice} {
 proc zoted::sizing::define_candidate {name stages fingers sizes} {
     variable devices
     if {![regexp {^\w+$} $name]} { error "candidate '$name' has no plain name" }
-    foreach {what n} [list stages $stages fingers $fingers] {
-        if {![string is integer -strict $n] || $n < 1 || $n > 64} { error "candidate $name: $what '$n' is not a count from 1 to 64" }
-    }
+    foreach {what n} [list stages $stages fingers $fingers] { check_count "candidate $name: $what" $n }
     if {[llength $sizes] % 2} { error "candidate $name: the sizes are not device and size pairs" }
     dict for {device size} $sizes {
         if {[catch {check_size $size} msg]} { error "candidate $name: size of $device: $msg" }
@@ -97,6 +94,12 @@ proc zoted::sizing::define_candidate {name stages fingers sizes} {
         if {[lindex $c 0] eq $name} { error "candidate $name is given twice" }
     }
     dict lappend ::zoted::sizing::loaded candidates [list $name $stages $fingers $sizes]
+}
+
+# A count of stages or fingers: an integer from 1 to 64, or an error that
+# names WHAT
+proc zoted::sizing::check_count {what n} {
+    if {![string is integer -strict $n] || $n < 1 || $n > 64} { error "$what '$n' is not a count from 1 to 64" }
 }
 
 # A size: W and L in um, then optionally 'device NAME' (one of the
@@ -111,7 +114,7 @@ proc zoted::sizing::check_size {size} {
     dict for {key value} [lrange $size 2 end] {
         switch -- $key {
             device { if {$value ni $devices} { error "device '$value' is not one of [join $devices {, }]" } }
-            fingers { if {![string is integer -strict $value] || $value < 1 || $value > 64} { error "fingers '$value' is not a count from 1 to 64" } }
+            fingers { check_count fingers $value }
             default { error "'$key' is neither device nor fingers" }
         }
     }
@@ -128,9 +131,7 @@ proc zoted::sizing::define_start {sizes} {
 
 # The first aim's counts: zoted__dly4 stages of CLKD and fingers of I3
 proc zoted::sizing::define_counts {stages fingers} {
-    foreach {what n} [list stages $stages fingers $fingers] {
-        if {![string is integer -strict $n] || $n < 1 || $n > 64} { error "the first aim's $what '$n' is not a count from 1 to 64" }
-    }
+    foreach {what n} [list stages $stages fingers $fingers] { check_count "the first aim's $what" $n }
     dict set ::zoted::sizing::loaded counts [list $stages $fingers]
 }
 
@@ -242,22 +243,44 @@ proc zoted::sizing::key {text {celldir ""}} {
     variable corner; variable cdl
     set margin::use_extracted 0
     set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $cdl "" $celldir] 1]
-    foreach path [margin::cell_paths $celldir] {
-        set fd [open $path]; append setup \n[read $fd]; close $fd
-    }
-    return [string range [string tolower [md5::md5 -hex "$setup\n$text"]] 0 11]
+    return [digest "$setup[cell_texts $celldir]\n$text"]
 }
 
-# The Monte-Carlo rows: figure -> largest value a sample may print
-proc zoted::sizing::mc_rows {{path ""}} {
+# The netlists of the bench's cells (as margin::cell_paths gives them), each
+# after a newline
+proc zoted::sizing::cell_texts {{celldir ""}} {
+    set text ""
+    foreach path [margin::cell_paths $celldir] {
+        set fd [open $path]; append text \n[read $fd]; close $fd
+    }
+    return $text
+}
+
+# A folder's name from all that its runs depend on
+proc zoted::sizing::digest {text} {
+    return [string range [string tolower [md5::md5 -hex $text]] 0 11]
+}
+
+# The [[spec]] blocks of the specification's rows (PATH, or its copy),
+# comments taken out, each up to the next table
+proc zoted::sizing::spec_blocks {path} {
     variable limits
     if {$path eq ""} { set path $limits }
     if {![file readable $path]} { error "sizing: cannot read the specification's rows $path" }
     set fd [open $path]; set text [read $fd]; close $fd
     regsub -all -line {#.*$} $text "" text
-    set rows [dict create]
+    set blocks {}
     foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
         regsub {\n\s*\[.*$} $block "" block
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+# The Monte-Carlo rows: figure -> largest value a sample may print
+proc zoted::sizing::mc_rows {{path ""}} {
+    set rows [dict create]
+    foreach block [spec_blocks $path] {
         if {![regexp {\n\s*samples\s*=} $block]} continue
         if {![regexp {\n\s*name\s*=\s*"([^"]+)"} $block -> name]
             || ![regexp {\n\s*figure\s*=\s*"tdtb_margin\.(\w+)"} $block -> figure]} continue
@@ -699,12 +722,8 @@ proc zoted::sizing::sweep {loaded template} {
 proc zoted::sizing::nominal_rows {{path ""}} {
     variable limits
     if {$path eq ""} { set path $limits }
-    if {![file readable $path]} { error "sizing: cannot read the specification's rows $path" }
-    set fd [open $path]; set text [read $fd]; close $fd
-    regsub -all -line {#.*$} $text "" text
     set rows [dict create]
-    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
-        regsub {\n\s*\[.*$} $block "" block
+    foreach block [spec_blocks $path] {
         if {[regexp {\n\s*samples\s*=} $block] || [regexp {\n\s*stretch\s*=\s*true} $block]} continue
         if {![regexp {\n\s*figure\s*=\s*"tdtb_margin\.(\w+)"} $block -> figure]} continue
         set bounds [regexp -all -inline {\n\s*(min|max)\s*=\s*(\S+)} $block]
@@ -761,12 +780,8 @@ proc zoted::sizing::points {text name stages} {
     set saved [list $margin::stages $margin::use_extracted $margin::out]
     set margin::stages $stages
     set margin::use_extracted 1
-    set setup "$stages\n$text\n[margin::body tt $zoted::sizing::cdl]"
-    foreach path [margin::cell_paths] {
-        set fd [open $path]; append setup \n[read $fd]; close $fd
-    }
-    append setup \n[zoted::spice::header tt "" "" 1]
-    set dir [file join $out points [string range [string tolower [md5::md5 -hex $setup]] 0 11]]
+    set setup "$stages\n$text\n[margin::body tt $zoted::sizing::cdl][cell_texts]\n[zoted::spice::header tt "" "" 1]"
+    set dir [file join $out points [digest $setup]]
     file mkdir $dir
     set path [file join $dir zoted__tdtb_1.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
@@ -845,16 +860,17 @@ proc zoted::sizing::window_sweep {loaded template base} {
 
 # Sizes as the reports give them: P1 4 x 2/0.15, PI6 0.42/0.24 pfet_01v8
 proc zoted::sizing::size_list {sizes} {
-    set parts {}
-    dict for {device size} $sizes {
-        set options [lassign $size w l]
-        set part "[string range $device 1 end] "
-        if {[dict exists $options fingers]} { append part "[dict get $options fingers] x " }
-        append part $w/$l
-        if {[dict exists $options device]} { append part " [dict get $options device]" }
-        lappend parts $part
-    }
-    return [join $parts ", "]
+    return [join [lmap {device size} $sizes { string cat [string range $device 1 end] " " [size_of $size] }] ", "]
+}
+
+# One size as the reports give it: 4 x 2/0.15, 0.42/0.24 pfet_01v8
+proc zoted::sizing::size_of {size} {
+    set options [lassign $size w l]
+    set text ""
+    if {[dict exists $options fingers]} { append text "[dict get $options fingers] x " }
+    append text $w/$l
+    if {[dict exists $options device]} { append text " [dict get $options device]" }
+    return $text
 }
 
 # A figure as the reports give it, or none where there is none
@@ -990,14 +1006,11 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
 # Write the kept candidate: its schematic and CLKD's count, and the chain
 # from the count into the bench and ted_reg8
 proc zoted::sizing::write_candidate {text stages} {
-    variable cdl; variable chain
+    variable cdl
     set fd [open $cdl w]; puts -nonewline $fd $text; close $fd
-    set fd [open $chain]; set old [read $fd]; close $fd
-    set n [regsub -line {^set dly4_stages \d+$} $old "set dly4_stages $stages" new]
-    if {$n != 1} { error "sizing: $chain has no line 'set dly4_stages N' to write" }
-    set fd [open $chain w]; puts -nonewline $fd $new; close $fd
+    zoted::chain::write_stages $stages
     zoted::chain::main
-    puts "sizing: wrote the kept candidate into $cdl and $stages stages into $chain"
+    puts "sizing: wrote the kept candidate into $cdl and $stages stages into $zoted::chain::count"
 }
 
 # The acceptance run by signoff, its failures by row, and t_d of each of
@@ -1210,11 +1223,7 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
             lappend l "Every group keeps its first step, so the chosen sizes are the starting ones."
         } else {
             lappend l "| device | start W/L (um) | chosen W/L (um) |" "|---|---|---|"
-            foreach d $moved {
-                set was [string range [size_list [list $d [dict get $start $d]]] [string length $d] end]
-                set now [string range [size_list [list $d [dict get $chosen $d]]] [string length $d] end]
-                lappend l "| [string range $d 1 end] | $was | $now |"
-            }
+            foreach d $moved { lappend l "| [string range $d 1 end] | [size_of [dict get $start $d]] | [size_of [dict get $chosen $d]] |" }
         }
         lappend l "" "The cell has no layout yet, so its area is given as the sum of W L over its transistors (those of" \
                   "its zoted__xor2_2 included). Energy is drawn from the cell's own supply in the margin bench at $corner" \

@@ -84,6 +84,14 @@ test chain-8 {the check names the file whose chain differs from the count, and t
     lassign $saved zoted::chain::count zoted::chain::files
 } -result [list 1 1 $other $other $other]
 
+test chain-8a {the count is written into its file, and a file without the line fails} -body {
+    set path [write $work/count_write.tcl "# comment\nset dly4_stages 8\n"]
+    zoted::chain::write_stages 3 $path
+    list [zoted::chain::stages $path] [string match "# comment\n*" [read_file $path]] \
+        [catch {zoted::chain::write_stages 3 [write $work/count_noline.tcl "set stages 3\n"]}] \
+        [catch {zoted::chain::write_stages 0 $path}]
+} -result {3 1 1 1}
+
 test chain-9 {the bench body takes a count of stages other than the deck's own} -body {
     set saved $margin::stages
     set margin::stages 2
