@@ -9,8 +9,11 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
-FUNCS    := inv clkbuf xor2 dly tap fill tie
-CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__dly4 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo
+FUNCS    := inv clkbuf xor2 dly tap fill tie tdtb
+CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__dly4 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo zoted__tdtb_1
+# Cells drawn but not yet characterised: no Liberty, so no Verilog model
+NOMODEL  :=
+MODELLED := $(filter-out $(NOMODEL),$(CELLS))
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__clkbuf_8 := clkbuf
 CELLDIR_zoted__xor2_2 := xor2
@@ -20,12 +23,13 @@ CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill
 CELLDIR_zoted__tiehi := tie
 CELLDIR_zoted__tielo := tie
+CELLDIR_zoted__tdtb_1 := tdtb
 LIBS     := zoted__tt_025C_0v50 zoted__ss_n40C_0v50
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
-BUILTV   := $(CELLS:%=build/verilog/%.v)
+BUILTV   := $(MODELLED:%=build/verilog/%.v)
 
 .PHONY: all views layout extract ring lib verilog sizing window chain signoff test update limits template clean
 .DELETE_ON_ERROR:
@@ -48,6 +52,8 @@ build/stamp/layout_$(1): $(or $(SCRIPT_$(1)),cells/$(1)/$(1).tcl) layout/zoted.t
 	touch $$@
 endef
 $(foreach f,$(FUNCS),$(eval $(call layout_rule,$(f))))
+# The latch reads the XOR's GDS and flattens it in, and reads its own CDL for sizes
+build/stamp/layout_tdtb: build/stamp/layout_xor2 cells/tdtb/zoted__tdtb_1.cdl
 
 # Extraction by signoff's own match (the netlist that its checks simulate).
 extract: layout
@@ -63,7 +69,7 @@ lib: ring
 	tclsh char/characterise.tcl
 
 verilog: lib
-	tclsh char/verilog.tcl build/lib/zoted__tt_025C_0v50.lib $(CELLS)
+	tclsh char/verilog.tcl build/lib/zoted__tt_025C_0v50.lib $(MODELLED)
 
 include block/block.mk
 
@@ -86,7 +92,8 @@ test:
 	tclsh tests/all.tcl
 
 update:
-	$(foreach c,$(CELLS),cp build/lef/$(c).lef build/verilog/$(c).v cells/$(CELLDIR_$(c))/;)
+	$(foreach c,$(CELLS),cp build/lef/$(c).lef cells/$(CELLDIR_$(c))/;)
+	$(foreach c,$(MODELLED),cp build/verilog/$(c).v cells/$(CELLDIR_$(c))/;)
 	cp $(BUILTLIB) lib/
 
 limits:

@@ -49,6 +49,8 @@ xf3c f2 f3c vpwr 0 zoted__inv_4
 set num_threads=1
 setplot const
 let vhalf = vdd_c/2
+let vlow = vdd_c*0.2
+let vhigh = vdd_c*0.8
 
 * Find a window that holds one CLK pulse with CLKD's rise and fall: start
 * at 100 ns and widen sixteenfold, at most eight times, in coarse runs of
@@ -386,6 +388,10 @@ repeat 6
   meas tran d_edge_$kv when v(d)=$&vhalf cross=$kv
   let k = k + 1
 end
+* D's 20-80 % times at the pin, first rise and fall (the Liberty's
+* max_transition of D)
+meas tran d_rise_raw trig v(d) val=$&vlow rise=1 targ v(d) val=$&vhigh rise=1
+meas tran d_fall_raw trig v(d) val=$&vhigh fall=1 targ v(d) val=$&vlow fall=1
 let k = 2
 repeat 9
   set kv = "$&k"

@@ -126,23 +126,26 @@ proc margin::crossings {times volts level edge} {
     return $found
 }
 
-# The hand check: t_d and the FO4 delay read off the waveform of the probe
-# run that the bench measures them in
-proc margin::hand_check {file vdd} {
-    variable wave
+# Columns of a wrdata file of NETS: time, then each net
+proc margin::columns {file nets} {
     if {![file readable $file]} { error "margin: no waveform $file" }
     set fd [open $file]; set lines [split [string trim [read $fd]] \n]; close $fd
     set columns [dict create]
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 * [llength $wave]} { error "margin: a waveform line has [llength $words] words" }
+        if {[llength $words] != 2 * [llength $nets]} { error "margin: a waveform line of $file has [llength $words] words" }
+        dict lappend columns time [lindex $words 0]
         set k 0
-        foreach net $wave {
-            if {$k == 0} { dict lappend columns time [lindex $words 0] }
-            dict lappend columns $net [lindex $words [expr {2 * $k + 1}]]
-            incr k
-        }
+        foreach net $nets { dict lappend columns $net [lindex $words [expr {2 * $k + 1}]]; incr k }
     }
+    return $columns
+}
+
+# The hand check: t_d and the FO4 delay read off the waveform of the probe
+# run that the bench measures them in
+proc margin::hand_check {file vdd} {
+    variable wave
+    set columns [columns $file $wave]
     set half [expr {$vdd / 2.0}]
     set t [dict get $columns time]
     set clk [lindex [crossings $t [dict get $columns clk] $half rise] 0]

@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spice ngspice.tcl]
 source [file join $root char setup.tcl]
+source [file join $root char latch.tcl]
 
 namespace eval zoted::char {}
 
@@ -429,6 +430,9 @@ proc zoted::char::one {cell corner} {
             set text [zoted::spice::run [file join $folder $cell] $cell $corner [tie_deck $cell $corner $netlist]]
             set vdd [dict get [zoted::spice::corner $corner] vdd]
             set result [dict merge $result [tie_figures [zoted::spice::values $text] $info $vdd]]
+        }
+        latch {
+            set result [dict merge $result [latch_one $cell $corner $folder $netlist]]
         }
         physical {}
         default { error "char: $cell has no known kind '[dict get $info kind]'" }

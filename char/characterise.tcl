@@ -5,11 +5,14 @@ source [file join $root spice ngspice.tcl]
 source [file join $root char setup.tcl]
 source [file join $root char liberty.tcl]
 
+# With -write, the libs are written from the results already in
+# build/char (each made by char/char_one.tcl) and nothing is simulated.
 set jobs [zoted::spice::cores]
 set cells {}
+set simulate 1
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-jobs"} { set jobs [lindex $argv [incr i]] } else { lappend cells $a }
+    if {$a eq "-jobs"} { set jobs [lindex $argv [incr i]] } elseif {$a eq "-write"} { set simulate 0 } else { lappend cells $a }
 }
 if {![llength $cells]} { set cells [dict keys $zoted::char::cells] }
 set corners [dict keys [zoted::spice::corners]]
@@ -17,11 +20,13 @@ set corners [dict keys [zoted::spice::corners]]
 set queue {}
 foreach corner $corners { foreach cell $cells { lappend queue [list $cell $corner] } }
 set start [clock milliseconds]
-if {[catch {zoted::spice::parallel [file join $root char char_one.tcl] $queue $jobs} done]} {
-    puts stderr "characterise: $done"
-    exit 1
+if {$simulate} {
+    if {[catch {zoted::spice::parallel [file join $root char char_one.tcl] $queue $jobs} done]} {
+        puts stderr "characterise: $done"
+        exit 1
+    }
+    dict for {job text} $done { puts -nonewline $text }
 }
-dict for {job text} $done { puts -nonewline $text }
 
 # Times of the sessions, against the 15-minute budget (architecture, section 9).
 set fd [open [file join $root build char times.txt] w]
@@ -36,6 +41,7 @@ foreach corner $corners {
     zoted::lib::write $corner $results $lib
     puts "characterise: wrote $lib"
 }
+if {!$simulate} { close $fd; exit 0 }
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 # The budget (architecture, section 9) is reported, not enforced: no run is
 # stopped by time.

@@ -63,13 +63,17 @@ proc zoted::lib::check_shape {rows n m what} {
 }
 
 # The lines of the tables TABS of one arc, each on the template TMPL and
-# of the shape of the index.
-proc zoted::lib::tables {t tabs tmpl slews loads cell} {
+# of the shape of the index.  With LOADS2, the tables state their own
+# second index, a part of the template's.
+proc zoted::lib::tables {t tabs tmpl slews loads cell {loads2 ""}} {
     set l {}
+    if {$loads2 ne ""} { set loads $loads2 }
     foreach tab $tabs {
         set rows [dict get $t $tab]
         check_shape $rows [llength $slews] [llength $loads] "$cell $tab"
-        lappend l "        $tab ($tmpl) {" "          [values $rows]" "        }"
+        lappend l "        $tab ($tmpl) {"
+        if {$loads2 ne ""} { lappend l "          index_2 (\"[join [lmap x $loads2 {fmt $x}] {, }]\") ;" }
+        lappend l "          [values $rows]" "        }"
     }
     return $l
 }
@@ -134,6 +138,79 @@ proc zoted::lib::comb {cell r slews loads} {
         lappend l "      }"
     }
     lappend l "    }"
+    return $l
+}
+
+# The lines of the timing-error latch.  Q is a latch (IQ) open while CLK
+# is high.  ERROR is the state IERR of a statetable: cleared by CLK's rise,
+# set by either edge of D while CLKD is high, held otherwise.  Setup is to
+# CLK's fall and hold to CLKD's fall, the window's end.
+proc zoted::lib::latch {cell r slews loads} {
+    set info [dict get $r info]
+    foreach key {timing constraints capacitance min_pulse_width max_transition constraint_slews error_loads} {
+        if {![dict exists $r $key]} { error "liberty: the result of $cell has no $key" }
+    }
+    set data [dict get $info data]
+    set enable [dict get $info enable]
+    set window [dict get $info window]
+    set n [llength [dict get $r constraint_slews]]
+    set l {}
+    lappend l "    latch (IQ, IQN) {" "      enable : \"$enable\" ;" "      data_in : \"$data\" ;" "    }"
+    lappend l "    statetable (\"$enable $window $data\", \"IERR\") {"
+    lappend l "      table : \"R - - : - : L, ~R H R : - : H, ~R H F : - : H, ~R - - : - : N\" ;"
+    lappend l "    }"
+    foreach pin [list $data $enable $window] {
+        if {![dict exists $r capacitance $pin rise] || ![dict exists $r capacitance $pin fall]} {
+            error "liberty: $cell has no capacitance of $pin"
+        }
+        set cap [dict get $r capacitance $pin]
+        set limit [expr {$pin eq $data ? [dict get $r max_transition] : [lindex $slews end]}]
+        lappend l "    pin ($pin) {"
+        lappend l "      direction : input ;"
+        lappend l "      related_power_pin : VPWR ;"
+        lappend l "      related_ground_pin : VGND ;"
+        if {$pin ne $data} { lappend l "      clock : true ;" }
+        lappend l "      capacitance : [fmt [worst [dict get $cap rise] [dict get $cap fall]]] ;"
+        lappend l "      rise_capacitance : [fmt [dict get $cap rise]] ;"
+        lappend l "      fall_capacitance : [fmt [dict get $cap fall]] ;"
+        lappend l "      max_transition : [fmt $limit] ;"
+        if {$pin eq $enable} { lappend l "      min_pulse_width_high : [fmt [dict get $r min_pulse_width]] ;" }
+        if {$pin eq $data} {
+            foreach {kind related type} [list setup $enable setup_falling hold $window hold_falling] {
+                if {![dict exists $r constraints $kind]} { error "liberty: $cell has no $kind tables" }
+                lappend l "      timing () {"
+                lappend l "        related_pin : \"$related\" ;"
+                lappend l "        timing_type : $type ;"
+                lappend l {*}[tables [dict get $r constraints $kind] {rise_constraint fall_constraint} constraint_tmpl \
+                    [dict get $r constraint_slews] [dict get $r constraint_slews] $cell]
+                lappend l "      }"
+            }
+        }
+        lappend l "    }"
+    }
+    # ERROR's tables stop at the load under which its reset still holds
+    set errloads [dict get $r error_loads]
+    foreach {out function own} [list [dict get $info output] "function : \"IQ\"" {} \
+                                     [dict get $info error] "state_function : \"IERR\"" $errloads] {
+        lappend l "    pin ($out) {"
+        lappend l "      direction : output ;"
+        lappend l "      related_power_pin : VPWR ;"
+        lappend l "      related_ground_pin : VGND ;"
+        lappend l "      $function ;"
+        lappend l "      max_capacitance : [fmt [lindex [expr {$own eq "" ? $loads : $own}] end]] ;"
+        dict for {group tabs} [dict get $r timing] {
+            lassign $group pin related type sense
+            if {$pin ne $out} continue
+            lappend l "      timing () {"
+            lappend l "        related_pin : \"$related\" ;"
+            if {$sense ne ""} { lappend l "        timing_sense : $sense ;" }
+            lappend l "        timing_type : $type ;"
+            set order [lmap t {cell_rise rise_transition cell_fall fall_transition} { expr {[dict exists $tabs $t] ? $t : [continue]} }]
+            lappend l {*}[tables $tabs $order delay_tmpl $slews $loads $cell $own]
+            lappend l "      }"
+        }
+        lappend l "    }"
+    }
     return $l
 }
 
@@ -220,6 +297,24 @@ proc zoted::lib::write {corner results libfile} {
         lappend l "    index_2 (\"[join [lmap x $loads {fmt $x}] {, }]\") ;"
         lappend l "  }"
     }
+    # Setup and hold tables: constrained (D) slew by the clock's slew
+    set latches [lmap cell [lsort [dict keys $results]] {
+        expr {[dict get $results $cell info kind] eq "latch" ? $cell : [continue]}
+    }]
+    if {[llength $latches]} {
+        set points [dict get $results [lindex $latches 0] constraint_slews]
+        foreach cell $latches {
+            if {[dict get $results $cell constraint_slews] ne $points} {
+                error "liberty: the constraint slews of $cell differ from those of [lindex $latches 0]"
+            }
+        }
+        lappend l "  lu_table_template (constraint_tmpl) {"
+        lappend l "    variable_1 : constrained_pin_transition ;"
+        lappend l "    variable_2 : related_pin_transition ;"
+        lappend l "    index_1 (\"[join [lmap x $points {fmt $x}] {, }]\") ;"
+        lappend l "    index_2 (\"[join [lmap x $points {fmt $x}] {, }]\") ;"
+        lappend l "  }"
+    }
     foreach cell [lsort [dict keys $results]] {
         set r [dict get $results $cell]
         if {[dict get $r corner] ne $corner} { error "liberty: the result of $cell is for corner [dict get $r corner], not $corner" }
@@ -242,6 +337,7 @@ proc zoted::lib::write {corner results libfile} {
         switch -- [dict get $info kind] {
             comb { lappend l {*}[comb $cell $r $slews $loads] }
             tie  { lappend l {*}[tie $cell $r] }
+            latch { lappend l {*}[latch $cell $r $slews $loads] }
         }
         lappend l "  }"
     }
@@ -308,7 +404,7 @@ proc zoted::lib::table {libfile cell pin related tab {sense ""}} {
         error "liberty: pin $pin of $cell has [llength $matching] $kind groups related to $related: name the sense"
     }
     set g [lindex $matching 0]
-    set re [format {%s\s*\(\s*\w+\s*\)\s*\{\s*values\s*\(([^;]*)\)\s*;} $tab]
+    set re [format {%s\s*\(\s*\w+\s*\)\s*\{\s*(?:index_\d\s*\([^)]*\)\s*;\s*)*values\s*\(([^;]*)\)\s*;} $tab]
     if {![regexp $re $g -> body]} {
         error "liberty: pin $pin of $cell has no $tab table"
     }

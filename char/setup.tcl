@@ -1,8 +1,14 @@
 # What the characteriser knows of each cell and corner
 
 # Cells: kind comb (one output, its Liberty function of its inputs), tie
-# (a constant output) or physical (no signal pin: taps and fills, which
-# Liberty lists with their area and supply pins only).
+# (a constant output), physical (no signal pin: taps and fills, which
+# Liberty lists with their area and supply pins only) or latch (the
+# timing-error latch, char/latch.tcl).  A latch's setup and hold tables take
+# the index slews at constraint_points, and each entry is found in
+# bisection_steps halvings of its bracket; phase_steps and trial_steps bound
+# its arc and constraint transients.  ERROR's tables take only the first
+# error_loads index loads: at tt, 0.256 pF on ERROR holds it up past RP's
+# end, and the keeper then undoes the reset (0.128 pF still resets).
 #
 # Loads are pF.  The slews (20-80 % times of the input ramp, ns) come from
 # the ring oscillator's run of the same corner (benches/ring5.tcl, make
@@ -25,6 +31,9 @@ namespace eval zoted::char {
         zoted__tap   {kind physical} \
         zoted__fill1 {kind physical} \
         zoted__fill2 {kind physical} \
+        zoted__tdtb_1 {kind latch data D enable CLK window CLKD output Q error ERROR \
+                       constraint_points {0 2 4} bisection_steps 10 phase_steps 500 trial_steps 1000 \
+                       error_loads 4} \
     ]
     variable index [dict create \
         tt {load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \

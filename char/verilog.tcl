@@ -53,16 +53,11 @@ proc zoted::verilog::model {libfile cell} {
         lappend l "`endcelldefine"
         return [join $l \n]\n
     }
+    if {[dict get $info kind] eq "latch"} { return [latch $libfile $cell $info [join $l \n]] }
     set inputs [dict get $info inputs]
     lappend l "// Path delays (ns): cell_rise and cell_fall at the tables' middle point,"
     lappend l "// the larger of the two senses where an input has both."
-    lappend l "`timescale 1ns / 1ps"
-    lappend l "`celldefine"
-    lappend l "module $cell ("
-    lappend l "`ifdef USE_POWER_PINS"
-    lappend l "    inout VPWR,"
-    lappend l "    inout VGND,"
-    lappend l "`endif"
+    lappend l {*}[module_head $cell]
     foreach pin $inputs { lappend l "    input $pin," }
     lappend l "    output $out"
     lappend l ");"
@@ -81,6 +76,58 @@ proc zoted::verilog::model {libfile cell} {
         if {![llength $rise]} { error "verilog: $cell has no timing from $pin to $out in $libfile" }
         lappend l "        ($pin => $out) = ([format %.4g [tcl::mathfunc::max {*}$rise]], [format %.4g [tcl::mathfunc::max {*}$fall]]);"
     }
+    lappend l "    endspecify"
+    lappend l "endmodule"
+    lappend l "`endcelldefine"
+    return [join $l \n]\n
+}
+
+# A cell module's first lines, up to its signal ports
+proc zoted::verilog::module_head {cell} {
+    return [list "`timescale 1ns / 1ps" "`celldefine" "module $cell (" \
+        "`ifdef USE_POWER_PINS" "    inout VPWR," "    inout VGND," "`endif"]
+}
+
+# The timing-error latch: Q a latch open while CLK is high; ERROR cleared
+# at CLK's rise and set by a move of D while CLKD is high.  Both outputs
+# start unknown, as in Liberty.
+proc zoted::verilog::latch {libfile cell info head} {
+    set d [dict get $info data]
+    set clk [dict get $info enable]
+    set clkd [dict get $info window]
+    set q [dict get $info output]
+    set err [dict get $info error]
+    set l [list $head]
+    lappend l "// Path delays and limits (ns) at the tables' middle points.  ERROR only falls"
+    lappend l "// after CLK and only rises after D, so each of its paths gives one figure."
+    lappend l {*}[module_head $cell]
+    lappend l "    input $d," "    input $clk," "    input $clkd," "    output $q," "    output $err"
+    lappend l ");"
+    lappend l "    reg stored;" "    reg flagged;" "    reg clk_was;" "    reg d_was;"
+    lappend l "    assign $q = stored;" "    assign $err = flagged;"
+    lappend l "    always @($clk or $d)" "        if ($clk === 1'b1) stored = $d;"
+    lappend l "    always @($clk) begin" "        if (clk_was === 1'b0 && $clk === 1'b1) flagged = 1'b0;" "        clk_was = $clk;" "    end"
+    lappend l "    always @($d) begin"
+    lappend l "        if ($clkd === 1'b1 && (d_was === 1'b0 || d_was === 1'b1) && $d !== d_was) flagged = 1'b1;"
+    lappend l "        d_was = $d;" "    end"
+    lappend l "    specify"
+    foreach {out related} [list $q $clk $q $d $err $clk $err $d] {
+        set found {}
+        foreach tab {cell_rise cell_fall} {
+            if {[catch {zoted::lib::table $libfile $cell $out $related $tab} rows]} {
+                if {[string match "*has no $tab table*" $rows]} continue
+                error $rows
+            }
+            lappend found [middle $rows]
+        }
+        if {![llength $found]} { error "verilog: $cell has no timing from $related to $out in $libfile" }
+        if {[llength $found] == 1} { lappend found [lindex $found 0] }
+        lappend l "        ($related => $out) = ([format %.4g [lindex $found 0]], [format %.4g [lindex $found 1]]);"
+    }
+    set setup [tcl::mathfunc::max {*}[lmap tab {rise_constraint fall_constraint} { middle [zoted::lib::table $libfile $cell $d $clk $tab] }]]
+    set hold [tcl::mathfunc::max {*}[lmap tab {rise_constraint fall_constraint} { middle [zoted::lib::table $libfile $cell $d $clkd $tab] }]]
+    lappend l "        \$setup($d, negedge $clk, [format %.4g $setup]);"
+    lappend l "        \$hold(negedge $clkd, $d, [format %.4g $hold]);"
     lappend l "    endspecify"
     lappend l "endmodule"
     lappend l "`endcelldefine"

@@ -1,0 +1,1139 @@
+# Timing-error latch layout
+
+source [file join [file dirname [info script]] .. .. layout zoted.tcl]
+
+namespace eval tdtb {
+    variable here [file dirname [file normalize [info script]]]
+    variable cell zoted__tdtb_1
+    variable dev [dict create]      ;# CDL device -> {d g s model w l}
+    variable islands {}             ;# placed islands in order
+    variable shapes {}              ;# {layer net x1 y1 x2 y2} for the spacing check
+
+    # Vertical plan (um).  n-diffusions end at ntop under two gate-contact
+    # levels in the gap (track rows 6 and 7); an n-device too wide for that
+    # stands on nbot and reaches into the gap, and then its gate runs on the
+    # upper level only.  p-diffusions start 0.18 inside the n-well.
+    variable ntop 1.92
+    variable nbot 0.36
+    variable ntall_top 2.38
+    variable pbot 2.90
+    variable ptop 5.08
+    variable ylow 2.21
+    variable yhigh 2.55
+    variable nrun 2.13
+
+    # Spacings: same layer, and between layers when packing islands
+    variable rule [dict create li 0.17 poly 0.21 m1 0.14 ndiff 0.27 pdiff 0.27 \
+        {poly ndiff} 0.075 {poly pdiff} 0.075 {pc ndiff} 0.19 {pc pdiff} 0.235 \
+        {lvtn nfet} 0.18 {hvtp pfet} 0.18 {lvtn hvtp} 0.38]
+    # Half spacings kept from the cell's sides.  A poly contact's nitride
+    # cut (NPC, the cut grown by 0.1) keeps 0.24 from the side, so that it
+    # clears a flipped copy of this cell and zoted__clkbuf_8, whose NPC lies
+    # 0.155 from its side.
+    variable edge [dict create li 0.085 poly 0.105 m1 0.07 ndiff 0.135 pdiff 0.135 hvtp 0.38 pc 0.34]
+}
+
+# Read the hand-written schematic
+proc tdtb::read_cdl {path} {
+    variable dev
+    set f [open $path]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+zoted__tdtb_1\s+(.*)$} $line -> pins]} {
+            variable ports [regexp -all -inline {\S+} $pins]
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0; continue }
+        if {!$inside || ![regexp -nocase {^x} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set model [lindex $words 5]
+        if {![string match sky130_fd_pr__* $model]} continue
+        set params [dict create]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set params [string tolower $key] $value }
+        }
+        dict set dev [string toupper [lindex $words 0]] [dict create \
+            d [lindex $words 1] g [lindex $words 2] s [lindex $words 3] \
+            model [string range $model 14 end] w [dict get $params w] l [dict get $params l]]
+    }
+    if {[dict size $dev] == 0} { error "tdtb: no devices read from $path" }
+}
+
+# A device's value; a width as the kit generator draws it, rounded to
+# 0.01 um so that both edges stay on the 5 nm grid
+proc tdtb::d {name key} {
+    variable dev
+    if {![dict exists $dev $name]} { error "tdtb: the schematic has no device $name" }
+    set v [dict get $dev $name $key]
+    if {$key eq "w"} { set v [drawn $v] }
+    return $v
+}
+
+proc tdtb::drawn {w} { return [expr {floor($w / 0.01 + 0.5 + 1e-9) * 0.01}] }
+
+proc tdtb::snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+# ---------------------------------------------------------------------------
+# Islands: diffusions with their gates, drawn in local coordinates.  Each
+# holds ops (devices and rectangles, each rectangle with its net) and access
+# points, which the packer moves to the island's place in the cell.
+
+proc tdtb::island_new {name} {
+    variable cur [dict create name $name ops {} aps {} rects {}]
+}
+
+proc tdtb::rect {layer net x1 y1 x2 y2} {
+    variable cur
+    set r [list $layer $net [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+        [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]]
+    dict lappend cur ops [linsert $r 0 rect]
+    dict lappend cur rects $r
+}
+
+proc tdtb::ap {name args} {
+    variable cur
+    dict set cur aps $name [dict create {*}$args]
+}
+
+# The kit generator's footprint: diffusion contacts at the ends and between
+# fingers, half a finger pitch from each gate.
+proc tdtb::fingers {xc w l nf} {
+    set pitch [zl::finger_pitch $nf $l]
+    set left [expr {$xc - ($nf * $pitch + 0.29) / 2.0}]
+    set contacts {}
+    set gates {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend contacts [snap [expr {$left + 0.145 + $i * $pitch}]]
+        if {$i < $nf} { lappend gates [snap [expr {$left + 0.145 + ($i + 0.5) * $pitch}]] }
+    }
+    return [list $contacts $gates $pitch]
+}
+
+# One kit device, NF fingers of width W, centred at (xc, yc); nets names
+# the contact columns from the left, gate the gate's net.
+proc tdtb::device {model xc yc w l nf nets gate} {
+    variable cur
+    lassign [fingers $xc $w $l $nf] contacts gates pitch
+    if {[llength $nets] != $nf + 1} { error "tdtb: $model needs [expr {$nf + 1}] contact nets, not '$nets'" }
+    dict lappend cur ops [list dev $model $xc $yc [list w $w l $l nf $nf]]
+    set kind [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}]
+    set hw [expr {$w / 2.0}]
+    set x1 [expr {[lindex $contacts 0] - 0.145}]
+    set x2 [expr {[lindex $contacts end] + 0.145}]
+    dict lappend cur rects [list $kind ~diff $x1 [expr {$yc - $hw}] $x2 [expr {$yc + $hw}]]
+    foreach x $contacts net $nets {
+        dict lappend cur rects [list li $net [expr {$x - 0.085}] [expr {$yc - $hw - 0.02}] [expr {$x + 0.085}] [expr {$yc + $hw + 0.02}]]
+    }
+    set vt [dict get {nfet_01v8 nfet nfet_01v8_lvt lvtn pfet_01v8 pfet pfet_01v8_hvt hvtp} $model]
+    foreach x $gates {
+        set g [list [expr {$x - $l / 2.0}] [expr {$yc - $hw}] [expr {$x + $l / 2.0}] [expr {$yc + $hw}]]
+        dict lappend cur rects [list poly $gate [lindex $g 0] [expr {$yc - $hw - 0.13}] [lindex $g 2] [expr {$yc + $hw + 0.13}]]
+        if {$vt in {lvtn hvtp}} {
+            dict lappend cur rects [list $vt ~ [expr {[lindex $g 0] - 0.18}] [expr {[lindex $g 1] - 0.18}] \
+                [expr {[lindex $g 2] + 0.18}] [expr {[lindex $g 3] + 0.18}]]
+        } else {
+            dict lappend cur rects [list $vt ~ {*}$g]
+        }
+    }
+    return [list $contacts $gates]
+}
+
+# A poly contact with its li pad, 0.08 of li beyond the cut to each side.
+# Its poly reaches 0.08 beyond the cut up and down (v) or sideways (h).
+proc tdtb::polycontact {net x y {orient v}} {
+    lassign [expr {$orient eq "v" ? {0.135 0.165} : {0.165 0.135}}] hx hy
+    rect poly $net [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect pc $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li $net [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+proc tdtb::vli {net x y1 y2} { rect li $net [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
+proc tdtb::hli {net x1 x2 y} {
+    rect li $net [expr {min($x1,$x2) - 0.085}] [expr {$y - 0.085}] [expr {max($x1,$x2) + 0.085}] [expr {$y + 0.085}]
+}
+
+# n-device rows: top-aligned at ntop, or standing on nbot when too wide
+proc tdtb::nrow {w} {
+    variable ntop; variable nbot; variable ntall_top
+    if {$w <= $ntop - $nbot + 1e-9} { return [list [expr {$ntop - $w / 2.0}] 0] }
+    if {$nbot + $w > $ntall_top + 1e-9} { error "tdtb: an n-device $w um wide does not fit the cell's height" }
+    return [list [expr {$nbot + $w / 2.0}] 1]
+}
+
+proc tdtb::prow {w} {
+    variable pbot; variable ptop
+    if {$pbot + $w > $ptop + 1e-9} { error "tdtb: a p-device $w um wide does not fit the cell's height" }
+    return [expr {$pbot + $w / 2.0}]
+}
+
+proc tdtb::supply {net} { return [expr {$net in {VPWR VGND}}] }
+
+# Contact column wiring: supplies to their rail, n and p of one net joined
+# across the gap.  Returns the li y-range of the column's signal, if any.
+proc tdtb::column {x nnet pnet nlo nhi plo phi} {
+    set h [zoted::tpl height]
+    if {$nnet eq "VGND"} { vli VGND $x 0 $nhi }
+    if {$pnet eq "VPWR"} { vli VPWR $x $plo $h }
+    if {$nnet ne "" && $nnet eq $pnet && ![supply $nnet]} { vli $nnet $x $nlo $phi }
+}
+
+# ---------------------------------------------------------------------------
+# Inverter: NF fingers of one n- and one p-device, gates joined by a poly bar
+# on LEVEL with the input contact over the first (supply) column.  Odd
+# columns are the output, joined on li along the other gap level.  A device
+# too wide for its half is folded into more fingers.  -mirror puts the input
+# on the right.
+proc tdtb::inverter {name ndevs pdevs args} {
+    variable ylow; variable yhigh; variable ntop; variable nbot; variable ptop; variable pbot
+    set opt [dict merge {-level high -mirror 0} $args]
+    island_new $name
+    set nf [llength $ndevs]
+    if {[llength $pdevs] != $nf} { error "tdtb: $name has [llength $ndevs] n- and [llength $pdevs] p-fingers" }
+    set n0 [lindex $ndevs 0]; set p0 [lindex $pdevs 0]
+    foreach n $ndevs p $pdevs {
+        foreach key {w l model} {
+            if {[d $n $key] ne [d $n0 $key] || [d $p $key] ne [d $p0 $key]} { error "tdtb: $name fingers differ in $key" }
+        }
+    }
+    set in [d $n0 g]
+    set out [d $n0 d]
+    set wn [d $n0 w]; set wp [d $p0 w]; set l [d $n0 l]
+    if {[d $p0 l] != $l} { error "tdtb: $name has n and p gates of different length" }
+    # Fingers: the fewest of equal width that fit their halves, so parallel
+    # devices of the schematic may be drawn as fewer, wider fingers
+    set wn_all [expr {$wn * $nf}]; set wp_all [expr {$wp * $nf}]
+    set nf [expr {max(1, int(ceil($wn_all / ($ntop - $nbot) - 1e-9)), int(ceil($wp_all / ($ptop - $pbot) - 1e-9)))}]
+    set wn [drawn [expr {$wn_all / $nf}]]
+    set wp [drawn [expr {$wp_all / $nf}]]
+    if {$wn < 0.42 - 1e-9 || $wp < 0.42 - 1e-9} { error "tdtb: $name folds into fingers narrower than the kit allows" }
+    lassign [nrow $wn] yn tall
+    set yp [prow $wp]
+    set level [expr {[dict get $opt -level] eq "low" ? $ylow : $yhigh}]
+    set other [expr {$level == $ylow ? $yhigh : $ylow}]
+    if {$tall && $level == $ylow} { error "tdtb: $name is too wide for its gate bar on the lower level" }
+
+    # Single fingers abutted on shared contacts, closer than the
+    # generator's own finger pitch
+    set pitch [zl::finger_pitch 1 $l]
+    set mirror [dict get $opt -mirror]
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend nets [expr {($mirror ? $nf - $i : $i) % 2 ? $out : ""}] }
+    set cols {}; set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {0.29 + $l / 2.0 + $i * $pitch}]
+        set pair [lrange $nets $i [expr {$i + 1}]]
+        device [d $n0 model] $xg $yn $wn $l 1 [lmap n $pair {expr {$n eq "" ? "VGND" : $n}}] $in
+        device [d $p0 model] $xg $yp $wp $l 1 [lmap n $pair {expr {$n eq "" ? "VPWR" : $n}}] $in
+        lappend gates $xg
+        lappend cols [expr {$xg - $pitch / 2.0}]
+    }
+    lappend cols [expr {[lindex $gates end] + $pitch / 2.0}]
+    set ntopd [expr {$yn + $wn / 2.0}]
+    set pbotd [expr {$yp - $wp / 2.0}]
+    set nlo [expr {$yn - $wn / 2.0 - 0.02}]
+    set phi [expr {$yp + $wp / 2.0 + 0.02}]
+    foreach g $gates { rect poly $in [expr {$g - $l / 2.0}] $ntopd [expr {$g + $l / 2.0}] $pbotd }
+
+    # Input contact over the first column, bar across the gates
+    set xin [expr {$mirror ? [lindex $cols end] : [lindex $cols 0]}]
+    set gfar [expr {$mirror ? [lindex $gates 0] - $l / 2.0 : [lindex $gates end] + $l / 2.0}]
+    polycontact $in $xin $level h
+    rect poly $in $xin [expr {$level - 0.135}] $gfar [expr {$level + 0.135}]
+
+    # Columns: supplies to the rails, outputs across the gap
+    foreach x $cols n $nets {
+        if {$n eq ""} {
+            column $x VGND VPWR $nlo [expr {$ntopd + 0.02}] [expr {$pbotd - 0.02}] $phi
+        } else {
+            column $x $n $n $nlo [expr {$ntopd + 0.02}] [expr {$pbotd - 0.02}] $phi
+        }
+    }
+    set outs [lmap x $cols n $nets {expr {$n eq "" ? [continue] : $x}}]
+    if {[llength $outs] > 1} { hli $out [lindex $outs 0] [lindex $outs end] $other }
+    set xout [expr {$mirror ? [lindex $outs 0] : [lindex $outs end]}]
+    ap in kind pad net $in x $xin y $level
+    ap out kind col net $out x $xout ylo $nlo yhi $phi nhi [expr {$ntopd + 0.02}] plo [expr {$pbotd - 0.02}]
+    return [finish_island]
+}
+
+# Transmission gate: one n- and one p-device between the same two nets on
+# one gate column, both columns taken across the gap on li.  The n-gate's
+# contact sits below the n-diffusion on track row -nrow, the p-gate's above
+# the p-diffusion on -prow (or as near as the diffusion allows).  -tie 1
+# runs each gate in poly beside the diffusions to the rail it is tied to
+# (n-gate to VPWR on the -npad side, p-gate to VGND on the other).
+# -inv {N P} adds a left-facing inverter whose output is the right column,
+# on the same diffusions.
+proc tdtb::tgate {name ndev pdev args} {
+    variable ylow; variable yhigh; variable nrun
+    set opt [dict merge {-npad left -tie 0 -nrow 3 -prow 11 -inv {} -invside right} $args]
+    island_new $name
+    set left [d $ndev s]; set right [d $ndev d]
+    if {![dict exists $opt -left]} { dict set opt -left $left }
+    if {[dict get $opt -left] ne $left} { lassign [list $right $left] left right }
+    if {[lsort [list [d $pdev s] [d $pdev d]]] ne [lsort [list $left $right]]} { error "tdtb: $name is no transmission gate" }
+    set wn [d $ndev w]; set wp [d $pdev w]; set ln [d $ndev l]; set lp [d $pdev l]
+    lassign [nrow $wn] yn tall
+    if {$tall} { error "tdtb: $name's n-device is too wide for a transmission gate" }
+    set yp [prow $wp]
+    set cn [lindex [fingers 0 $wn $ln 1] 0]
+    set cp [lindex [fingers 0 $wp $lp 1] 0]
+    device [d $ndev model] 0 $yn $wn $ln 1 [list $left $right] [d $ndev g]
+    device [d $pdev model] 0 $yp $wp $lp 1 [list $left $right] [d $pdev g]
+    set nlo [expr {$yn - $wn / 2.0 - 0.02}]
+    set nbotd [expr {$yn - $wn / 2.0}]
+    set ntopd [expr {$yn + $wn / 2.0}]
+    set pbotd [expr {$yp - $wp / 2.0}]
+    set ptopd [expr {$yp + $wp / 2.0}]
+    set phi [expr {$ptopd + 0.02}]
+    foreach i {0 1} net [list $left $right] {
+        set xa [lindex $cn $i]; set xb [lindex $cp $i]
+        rect li $net [expr {min($xa,$xb) - 0.085}] $nlo [expr {max($xa,$xb) + 0.085}] $phi
+    }
+    set c [expr {max(abs([lindex $cn 0]), abs([lindex $cp 0]))}]
+    set h [zoted::tpl height]
+    if {[dict get $opt -tie]} {
+        if {[d $ndev g] ne "VPWR" || [d $pdev g] ne "VGND"} { error "tdtb: $name's gates are not tied to the rails" }
+        # Spines 0.075 clear of the diffusions, contacts at the rails
+        set sn [expr {[dict get $opt -npad] eq "left" ? -1 : 1}]
+        set xn [expr {$sn * ($c + 0.295)}]
+        set xp [expr {-$xn}]
+        rect poly VPWR [expr {-$ln / 2.0}] $ntopd [expr {$ln / 2.0}] [expr {$nrun + 0.075}]
+        rect poly VPWR [expr {min(0, $xn) - 0.075}] [expr {$nrun - 0.075}] [expr {max(0, $xn) + 0.075}] [expr {$nrun + 0.075}]
+        rect poly VPWR [expr {$xn - 0.075}] $nrun [expr {$xn + 0.075}] 5.10
+        # Narrow li on the cut, 0.08 beyond it up and down, to the strap
+        rect poly VPWR [expr {$xn - 0.135}] 4.935 [expr {$xn + 0.135}] 5.265
+        rect pc VPWR [expr {$xn - 0.085}] 5.015 [expr {$xn + 0.085}] 5.185
+        rect li VPWR [expr {$xn - 0.085}] 4.935 [expr {$xn + 0.085}] $h
+        rect poly VGND [expr {-$lp / 2.0}] [expr {$yhigh - 0.075}] [expr {$lp / 2.0}] $pbotd
+        rect poly VGND [expr {min(0, $xp) - 0.075}] [expr {$yhigh - 0.075}] [expr {max(0, $xp) + 0.075}] [expr {$yhigh + 0.075}]
+        rect poly VGND [expr {$xp - 0.075}] 0.34 [expr {$xp + 0.075}] $yhigh
+        rect poly VGND [expr {$xp - 0.135}] 0.175 [expr {$xp + 0.135}] 0.505
+        rect pc VGND [expr {$xp - 0.085}] 0.255 [expr {$xp + 0.085}] 0.425
+        rect li VGND [expr {$xp - 0.085}] 0 [expr {$xp + 0.085}] 0.505
+    } else {
+        # Gate contacts below and above the diffusions, 0.19 clear of them
+        set yrow [zoted::track_y [dict get $opt -nrow]]
+        set yc [expr {min($yrow, $nbotd - 0.275)}]
+        if {$yc < 0.425 - 1e-9} { error "tdtb: $name's n-device leaves no room for its gate contact below it" }
+        rect poly [d $ndev g] [expr {-$ln / 2.0}] $yc [expr {$ln / 2.0}] $nbotd
+        polycontact [d $ndev g] 0 $yc
+        if {$yc < $yrow - 1e-9} {
+            # Pushed below its row by a wide device: li out beside the
+            # diffusion and up to the row, where the via goes
+            set xj [expr {([dict get $opt -invside] eq "left" && [llength [dict get $opt -inv]] ? 1 : -1) * ($c + 0.34)}]
+            rect li [d $ndev g] [expr {min(0, $xj)}] [expr {$yc - 0.085}] [expr {max(0, $xj)}] [expr {$yc + 0.085}]
+            rect li [d $ndev g] [expr {$xj - 0.085}] [expr {$yc - 0.085}] [expr {$xj + 0.085}] [expr {$yrow + 0.085}]
+            ap ngate kind pad net [d $ndev g] x $xj y $yrow
+        } else {
+            ap ngate kind pad net [d $ndev g] x 0 y $yc
+        }
+        set yc [zoted::track_y [dict get $opt -prow]]
+        if {$yc < $ptopd + 0.32 - 1e-9} { set yc [expr {$ptopd + 0.32}] }
+        if {$yc > 4.705 + 1e-9} { error "tdtb: $name's p-device leaves no room for its gate contact above it" }
+        rect poly [d $pdev g] [expr {-$lp / 2.0}] $ptopd [expr {$lp / 2.0}] $yc
+        polycontact [d $pdev g] 0 $yc
+        ap pgate kind pad net [d $pdev g] x 0 y $yc
+    }
+    ap left kind col net $left x [lindex $cn 0] ylo $nlo yhi $phi nhi [expr {$ntopd + 0.02}] plo [expr {$pbotd - 0.02}]
+    ap right kind col net $right x [lindex $cn 1] ylo $nlo yhi $phi nhi [expr {$ntopd + 0.02}] plo [expr {$pbotd - 0.02}]
+
+    # An inverter on one of the columns (-invside), its input contact over
+    # its supply column.  Devices of another width or threshold share the
+    # contact 0.075 further out, which keeps the step in the diffusion and
+    # the implant edge clear of the neighbouring gate.
+    if {[llength [dict get $opt -inv]]} {
+        lassign [dict get $opt -inv] in_n in_p
+        set sd [expr {[dict get $opt -invside] eq "left" ? -1 : 1}]
+        set net [expr {$sd < 0 ? $left : $right}]
+        if {[d $in_n d] ne $net || [d $in_p d] ne $net} { error "tdtb: $name's inverter does not drive $net" }
+        set l [d $in_n l]
+        set shift 0
+        foreach {a b} [list $ndev $in_n $pdev $in_p] {
+            if {[d $a w] != [d $b w] || [d $a model] ne [d $b model]} { set shift 0.075 }
+        }
+        set wi [d $in_n w]; set wq [d $in_p w]
+        lassign [nrow $wi] yi talli
+        if {$talli} { error "tdtb: $name's inverter is too wide to share its diffusion" }
+        set yq [prow $wq]
+        set xc [lindex $cn [expr {$sd < 0 ? 0 : 1}]]
+        set g2 [expr {$xc + $sd * (0.145 + $l / 2.0 + $shift)}]
+        set pair [expr {$sd < 0 ? [list VGND $net] : [list $net VGND]}]
+        lassign [device [d $in_n model] $g2 $yi $wi $l 1 $pair [d $in_n g]] cols
+        device [d $in_p model] $g2 $yq $wq $l 1 [string map {VGND VPWR} $pair] [d $in_p g]
+        set xs [lindex $cols [expr {$sd < 0 ? 0 : 1}]]
+        set ntopi [expr {$yi + $wi / 2.0}]
+        set pboti [expr {$yq - $wq / 2.0}]
+        rect poly [d $in_n g] [expr {$g2 - $l / 2.0}] $ntopi [expr {$g2 + $l / 2.0}] $pboti
+        polycontact [d $in_n g] $xs $yhigh h
+        rect poly [d $in_n g] $g2 [expr {$yhigh - 0.135}] $xs [expr {$yhigh + 0.135}]
+        column $xs VGND VPWR [expr {$yi - $wi / 2.0 - 0.02}] [expr {$ntopi + 0.02}] [expr {$pboti - 0.02}] [expr {$yq + $wq / 2.0 + 0.02}]
+        # The shared column's li reaches over both devices' contacts
+        set xo [lindex $cols [expr {$sd < 0 ? 1 : 0}]]
+        rect li $net [expr {min($xc, $xo) - 0.085}] [expr {min($nlo, $yi - $wi / 2.0 - 0.02)}] \
+            [expr {max($xc, $xo) + 0.085}] [expr {max($phi, $yq + $wq / 2.0 + 0.02)}]
+        ap in kind pad net [d $in_n g] x $xs y $yhigh
+    }
+    return [finish_island]
+}
+
+# Whether an inverter can share a transmission gate's diffusions: gates of
+# one length, and an n-device short enough to stand at the common top
+proc tdtb::shares {ndev pdev in_n in_p} {
+    variable ntop; variable nbot
+    foreach {a b} [list $ndev $in_n $pdev $in_p] {
+        if {[d $a l] != [d $b l]} { return 0 }
+    }
+    return [expr {[d $in_n w] <= $ntop - $nbot + 1e-9}]
+}
+
+# N1 with P1 above it to its left, sharing the column of K, which is taken
+# across the gap on li.  N1's gate contact sits over its right column on
+# the upper level (beside it when N1 is too wide), P1's over its VPWR
+# column on the lower level.
+proc tdtb::stack {name n1 p1} {
+    variable ylow; variable yhigh
+    island_new $name
+    set l1 [d $n1 l]; set w1 [d $n1 w]; set lp [d $p1 l]; set wp [d $p1 w]
+    if {[d $n1 d] ne [d $p1 d]} { error "tdtb: $name's devices share no drain" }
+    set k [d $n1 d]
+    lassign [nrow $w1] yn tall
+    set yp [prow $wp]
+    set c1 [expr {0.145 + $l1 / 2.0}]
+    set cp [expr {0.145 + $lp / 2.0}]
+    set xp [expr {-$c1 - $cp}]
+    # A wide N1 reaches up beside P1's gate: P1 moves out until its gate
+    # clears N1's diffusion by 0.075, its K column beside N1's
+    if {$tall} { set xp [expr {min($xp, -($c1 + 0.145 + 0.075 + $lp / 2.0))}] }
+    device [d $n1 model] 0 $yn $w1 $l1 1 [list $k [d $n1 s]] [d $n1 g]
+    device [d $p1 model] $xp $yp $wp $lp 1 [list [d $p1 s] $k] [d $p1 g]
+    set nlo [expr {$yn - $w1 / 2.0 - 0.02}]
+    set nhi [expr {$yn + $w1 / 2.0 + 0.02}]
+    set plo [expr {$yp - $wp / 2.0 - 0.02}]
+    set phi [expr {$yp + $wp / 2.0 + 0.02}]
+    rect li $k [expr {min(-$c1, $xp + $cp) - 0.085}] $nlo [expr {max(-$c1, $xp + $cp) + 0.085}] $phi
+    vli VPWR [expr {$xp - $cp}] $plo [zoted::tpl height]
+    # N1's gate
+    set beside [expr {$yhigh - 0.085 - 0.19 < $nhi - 0.02 - 1e-9}]
+    set xg [expr {$beside ? $c1 + 0.42 : $c1}]
+    set hr [expr {$beside ? 0.075 : 0.135}]
+    rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$nhi - 0.02}] [expr {$l1 / 2.0}] [expr {$yhigh + $hr}]
+    rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$yhigh - $hr}] $xg [expr {$yhigh + $hr}]
+    polycontact [d $n1 g] $xg $yhigh h
+    # P1's gate
+    set xq [expr {$xp - $cp}]
+    rect poly [d $p1 g] [expr {$xp - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {$xp + $lp / 2.0}] [expr {$plo + 0.02}]
+    rect poly [d $p1 g] $xq [expr {$ylow - 0.135}] [expr {$xp + $lp / 2.0}] [expr {$ylow + 0.135}]
+    polycontact [d $p1 g] $xq $ylow h
+    ap k kind col net $k x [expr {-$c1}] ylo $nlo yhi $phi
+    ap ns kind col net [d $n1 s] x $c1 ylo $nlo yhi $nhi
+    ap ngate kind pad net [d $n1 g] x $xg y $yhigh
+    ap pgate kind pad net [d $p1 g] x $xq y $ylow
+    return [finish_island]
+}
+
+# A lone n- or p-device.  -left names the net of its left column.  Its
+# gate contact goes on LEVEL, -pad gate (over the gate), left or right (over
+# that column), or outleft or outright (beside the diffusion, where a column
+# taken across the gap leaves room).  A contact that would come within 0.19
+# of the diffusion moves beside it on the same side.
+proc tdtb::single {name dev args} {
+    variable ylow; variable yhigh
+    island_new $name
+    set opt [dict merge {-level high -pad gate} $args]
+    set left [d $dev s]; set right [d $dev d]
+    if {[dict exists $opt -left] && [dict get $opt -left] ne $left} { lassign [list $right $left] left right }
+    set w [d $dev w]; set l [d $dev l]; set g [d $dev g]
+    set level [expr {[dict get $opt -level] eq "low" ? $ylow : $yhigh}]
+    set isn [string match nfet* [d $dev model]]
+    if {$isn} {
+        lassign [nrow $w] y tall
+        if {$tall && $level == $ylow} { error "tdtb: $name is too wide for a gate contact on the lower level" }
+    } else {
+        set y [prow $w]
+    }
+    lassign [device [d $dev model] 0 $y $w $l 1 [list $left $right] $g] cols
+    set c [lindex $cols 1]
+    set lo [expr {$y - $w / 2.0}]
+    set hi [expr {$y + $w / 2.0}]
+    set pad [dict get $opt -pad]
+    set clear [expr {$isn ? ($level - 0.085 - 0.19 >= $hi - 1e-9) : ($level + 0.085 + 0.235 <= $lo + 1e-9)}]
+    if {!$clear && $pad in {gate right}} { set pad outright }
+    if {!$clear && $pad eq "left"} { set pad outleft }
+    set xg [dict get [dict create gate 0 left [expr {-$c}] right $c \
+        outleft [expr {-$c - 0.42}] outright [expr {$c + 0.42}]] $pad]
+    # A run as tall as the contact's poly where the contact is near the gate,
+    # so that no notch is left; a thin one to a contact beside the
+    # diffusion, which clears a wide device's top by 0.075
+    set hr [expr {[string match out* $pad] ? 0.075 : 0.135}]
+    if {$isn} {
+        rect poly $g [expr {-$l / 2.0}] $hi [expr {$l / 2.0}] [expr {$level + $hr}]
+    } else {
+        rect poly $g [expr {-$l / 2.0}] [expr {$level - $hr}] [expr {$l / 2.0}] $lo
+    }
+    rect poly $g [expr {min(0, $xg) - $l / 2.0}] [expr {$level - $hr}] [expr {max(0, $xg) + $l / 2.0}] [expr {$level + $hr}]
+    polycontact $g $xg $level h
+    set h [zoted::tpl height]
+    foreach x $cols net [list $left $right] side {left right} {
+        set ylo [expr {$lo - 0.02}]; set yhi [expr {$hi + 0.02}]
+        if {$net eq "VGND"} { vli VGND $x 0 $yhi }
+        if {$net eq "VPWR"} { vli VPWR $x $ylo $h }
+        # -reach {SIDE Y} takes a column's li across the gap to Y
+        if {[dict exists $opt -reach] && [lindex [dict get $opt -reach] 0] eq $side} {
+            set y [lindex [dict get $opt -reach] 1]
+            vli $net $x [expr {min($y, $ylo)}] [expr {max($y, $yhi)}]
+            set ylo [expr {min($y, $ylo)}]; set yhi [expr {max($y, $yhi)}]
+        }
+        ap $side kind col net $net x $x ylo $ylo yhi $yhi
+    }
+    ap gate kind pad net $g x $xg y $level
+    return [finish_island]
+}
+
+# Two-input NAND on one diffusion: n-devices in series from the output
+# (left column) to VGND, p-devices in parallel.  The left gate's contact
+# sits beyond the output column, the right gate's over the right column,
+# both on the upper level.
+proc tdtb::nand {name nout nin pout pin} {
+    variable yhigh
+    island_new $name
+    set out [d $nout d]
+    set mid [d $nout s]
+    foreach a {w l model} {
+        if {[d $nout $a] ne [d $nin $a] || [d $pout $a] ne [d $pin $a]} { error "tdtb: $name's devices differ in $a" }
+    }
+    set wn [d $nout w]; set wp [d $pout w]; set l [d $nout l]
+    lassign [nrow $wn] yn tall
+    set yp [prow $wp]
+    # The CLK gate's contact goes below the n-diffusions; a wide pair rises
+    # for it as far as the contacts on the upper gap level allow (0.19)
+    set ntopd [expr {$yn + $wn / 2.0}]
+    set lift [expr {min($yhigh - 0.085 - 0.19, 0.735 + 0.275 + $wn) - $ntopd}]
+    if {!$tall && $lift > 0} { set yn [expr {$yn + $lift}] }
+    # Two single fingers abutted on their shared contact
+    set pitch [zl::finger_pitch 1 $l]
+    set g1 [expr {0.29 + $l / 2.0}]
+    set g2 [expr {$g1 + $pitch}]
+    device [d $nout model] $g1 $yn $wn $l 1 [list $out $mid] [d $nout g]
+    device [d $nin model] $g2 $yn $wn $l 1 [list $mid VGND] [d $nin g]
+    device [d $pout model] $g1 $yp $wp $l 1 [list $out VPWR] [d $pout g]
+    device [d $pin model] $g2 $yp $wp $l 1 [list VPWR $out] [d $pin g]
+    set c0 [expr {$g1 - $pitch / 2.0}]
+    set c1 [expr {$g1 + $pitch / 2.0}]
+    set c2 [expr {$g2 + $pitch / 2.0}]
+    set nlo [expr {$yn - $wn / 2.0 - 0.02}]
+    set nhi [expr {$yn + $wn / 2.0 + 0.02}]
+    set plo [expr {$yp - $wp / 2.0 - 0.02}]
+    set phi [expr {$yp + $wp / 2.0 + 0.02}]
+    foreach g [list $g1 $g2] dv [list $nout $nin] {
+        rect poly [d $dv g] [expr {$g - $l / 2.0}] [expr {$nhi - 0.02}] [expr {$g + $l / 2.0}] [expr {$plo + 0.02}]
+    }
+    column $c0 $out $out $nlo $nhi $plo $phi
+    column $c1 $mid VPWR $nlo $nhi $plo $phi
+    column $c2 VGND $out $nlo $nhi $plo $phi
+    # The left gate's contact below the n-diffusion when there is room,
+    # else beyond the output column
+    set ya [expr {min([zoted::track_y 2], $nlo + 0.02 - 0.275)}]
+    if {$ya >= 0.735 - 1e-9} {
+        set xa $g1
+        rect poly [d $nout g] [expr {$g1 - $l / 2.0}] $ya [expr {$g1 + $l / 2.0}] [expr {$nlo + 0.02}]
+        polycontact [d $nout g] $xa $ya
+    } else {
+        set xa [expr {$c0 - 0.42}]
+        set ya $yhigh
+        rect poly [d $nout g] [expr {$xa - 0.135}] [expr {$yhigh - 0.135}] [expr {$g1 + $l / 2.0}] [expr {$yhigh + 0.135}]
+        polycontact [d $nout g] $xa $yhigh
+    }
+    rect poly [d $nin g] [expr {$g2 - $l / 2.0}] [expr {$yhigh - 0.135}] [expr {$c2 + 0.135}] [expr {$yhigh + 0.135}]
+    polycontact [d $nin g] $c2 $yhigh h
+    ap out kind col net $out x $c0 ylo $nlo yhi $phi nhi $nhi plo $plo
+    ap outp kind col net $out x $c2 ylo $plo yhi $phi
+    ap mid kind col net $mid x $c1 ylo $nlo yhi $nhi
+    ap a kind pad net [d $nout g] x $xa y $ya
+    ap b kind pad net [d $nin g] x $c2 y $yhigh
+    return [finish_island]
+}
+
+# Reflect an island about x = 0
+proc tdtb::mirror {island} {
+    set ops {}
+    foreach op [dict get $island ops] {
+        switch -- [lindex $op 0] {
+            dev { lset op 2 [expr {-[lindex $op 2]}] }
+            rect { lassign $op - l n x1 y1 x2 y2; set op [list rect $l $n [expr {-$x2}] $y1 [expr {-$x1}] $y2] }
+        }
+        lappend ops $op
+    }
+    dict set island ops $ops
+    dict set island rects [lmap r [dict get $island rects] {
+        lassign $r l n x1 y1 x2 y2
+        list $l $n [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }]
+    dict for {name p} [dict get $island aps] {
+        dict set island aps $name x [expr {-[dict get $p x]}]
+    }
+    return $island
+}
+
+proc tdtb::finish_island {} {
+    variable cur
+    return $cur
+}
+
+proc tdtb::find {i} {
+    upvar group group
+    while {$group($i) != $i} { set i $group($i) }
+    return $i
+}
+
+# ---------------------------------------------------------------------------
+# The XOR: the signed-off zoted__xor2_2, read from its GDS and flattened in.
+# Its shapes, read back from a scratch .mag, take part in packing and in the
+# spacing check.
+
+proc tdtb::xor_island {gds} {
+    variable cur
+    island_new XPG
+    set scratch [file join $zl::outdir scratch]
+    file mkdir $scratch
+    gds read $gds
+    load zoted__xor2_2 -silent
+    select top cell
+    set bb [box values]
+    # Its labels would name nets of this cell
+    box values [lindex $bb 0] [lindex $bb 1] [lindex $bb 2] [lindex $bb 3]
+    erase labels
+    set here_dir [pwd]
+    cd $scratch
+    save zoted__xor2_2
+    cd $here_dir
+    set f [open [file join $scratch zoted__xor2_2.mag]]
+    set text [read $f]
+    close $f
+    set scale 0.005
+    regexp {magscale\s+(\d+)\s+(\d+)} $text -> a b
+    set scale [expr {0.01 * $a / $b}]
+    set layers [dict create locali li metal1 m1 viali {li m1} poly poly polycont {poly li} \
+        ndiff ndiff ndiffc {ndiff li} nmos {ndiff poly} nmoslvt {ndiff poly} \
+        pdiff pdiff pdiffc {pdiff li} pmos {pdiff poly} pmoshvt {pdiff poly}]
+    set layer ""
+    set h [zoted::tpl height]
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        if {![dict exists $layers $layer]} continue
+        set r [lmap v [list $x1 $y1 $x2 $y2] {snap [expr {$v * $scale}]}]
+        # Rails and straps are the cell's own
+        if {[lindex $r 3] <= 0.5 || [lindex $r 1] >= $h - 0.5} continue
+        foreach kind [dict get $layers $layer] { lappend found [list $kind {*}$r] }
+    }
+    # Nets of the XOR's own shapes: touching shapes of a layer are one net,
+    # which is a supply where it meets a strap and a port where the
+    # generator puts it
+    set r6 [zoted::track_y 6]; set r7 [zoted::track_y 7]
+    set named [list m1 0.35 $r6 D  m1 5.60 $r7 DD  li [zoted::site_x 14] $r7 PULSE]
+    set n [llength $found]
+    for {set i 0} {$i < $n} {incr i} { set group($i) $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $found $i] la ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $found $j] lb bx1 by1 bx2 by2
+            if {$la ne $lb || $bx1 > $ax2 || $ax1 > $bx2 || $by1 > $ay2 || $ay1 > $by2} continue
+            set group([find $i]) [find $j]
+        }
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $found $i] la x1 y1 x2 y2
+        set root [find $i]
+        if {$y1 <= 0.171} { set net($root) VGND }
+        if {$y2 >= $h - 0.171} { set net($root) VPWR }
+        foreach {lp px py pn} $named {
+            if {$la eq $lp && $px >= $x1 && $px <= $x2 && $py >= $y1 && $py <= $y2} { set net($root) $pn }
+        }
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set root [find $i]
+        dict lappend cur rects [linsert [lindex $found $i] 1 [expr {[info exists net($root)] ? $net($root) : "xor"}]]
+    }
+    dict lappend cur ops [list xor]
+    # Ports and pins as the generator draws them (cells/xor2/xor2.tcl)
+    ap a kind m1 net D x 0.35 y $r6
+    ap b kind m1 net DD x 5.60 y $r7
+    ap x kind li net PULSE x [zoted::site_x 14] y $r7
+    dict set cur width [expr {16 * [zoted::tpl site_w]}]
+    return $cur
+}
+
+# ---------------------------------------------------------------------------
+# Packing: each island goes as far left as the spacing rules allow against
+# every island already placed and the cell's left side.
+
+proc tdtb::need {a b} {
+    variable rule
+    lassign $a la na
+    lassign $b lb nb
+    if {[dict exists $rule $la] && $la eq $lb} { return [dict get $rule $la] }
+    if {[dict exists $rule [list $la $lb]]} { return [dict get $rule [list $la $lb]] }
+    if {[dict exists $rule [list $lb $la]]} { return [dict get $rule [list $lb $la]] }
+    return ""
+}
+
+proc tdtb::place {island} {
+    variable islands; variable edge
+
+    set x 0
+    foreach r [dict get $island rects] {
+        lassign $r layer net x1 y1 x2 y2
+        if {[dict exists $edge $layer]} { set x [expr {max($x, [dict get $edge $layer] - $x1)}] }
+    }
+    foreach other $islands {
+        set ox [dict get $other x]
+        foreach a [dict get $other rects] {
+            lassign $a la na ax1 ay1 ax2 ay2
+            set ax1 [expr {$ax1 + $ox}]; set ax2 [expr {$ax2 + $ox}]
+            foreach b [dict get $island rects] {
+                lassign $b lb nb bx1 by1 bx2 by2
+                set s [need $a $b]
+                if {$s eq ""} continue
+                if {$by1 >= $ay2 + $s - 1e-9 || $ay1 >= $by2 + $s - 1e-9} continue
+                set x [expr {max($x, $ax2 + $s - $bx1)}]
+            }
+        }
+    }
+    dict set island x [snap $x]
+    lappend islands $island
+    return $island
+}
+
+# A pin on li at a site centre on row Y: the nearest site centre that a
+# stub along Y from the access point reaches without crowding other li,
+# clear of the cuts at a pad's centre.  Returns the pin's x.
+proc tdtb::pinstub {net spec y} {
+    variable shapes
+    set p [at {*}$spec]
+    set x [dict get $p x]
+    set pitch [zoted::tpl li_pitch]
+    set k0 [expr {round(($x - [zoted::tpl li_x0]) / $pitch)}]
+    set tries {}
+    foreach dk {0 -1 1 -2 2} { lappend tries [expr {$k0 + $dk}] }
+    set tries [lsort -command [list apply {{x a b} {
+        expr {abs([zoted::site_x $a] - $x) < abs([zoted::site_x $b] - $x) ? -1 : 1}
+    }} $x] $tries]
+    foreach k $tries {
+        set xs [zoted::site_x $k]
+        if {$xs < 0.23 - 1e-9 || $xs > $zl::width - 0.23 + 1e-9} continue
+        # On a pad, beside its cut
+        set level [expr {[dict get $p kind] eq "pad" && abs([dict get $p y] - $y) < 1e-6}]
+        if {$level && abs($xs - $x) < 0.1} continue
+        if {$level && abs($xs - $x) <= 0.165 + 1e-9} { return $xs }
+        if {[dict get $p kind] eq "col" && ($y - 0.085 < [dict get $p ylo] || $y + 0.085 > [dict get $p yhi])} continue
+        set rs [list [list li $net [expr {min($x, $xs) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $xs) + 0.085}] [expr {$y + 0.085}]]]
+        # From a pad on another row: li straight up or down to the row first
+        if {[dict get $p kind] eq "pad" && abs([dict get $p y] - $y) > 1e-6} {
+            set py [dict get $p y]
+            lappend rs [list li $net [expr {$x - 0.085}] [expr {min($py, $y) - 0.085}] [expr {$x + 0.085}] [expr {max($py, $y) + 0.085}]]
+        }
+        set ok 1
+        foreach r $rs {
+            foreach sh $shapes {
+                lassign $sh l n x1 y1 x2 y2
+                if {$l ne "li" || $n eq $net} continue
+                if {[lindex $r 2] < $x2 + 0.17 - 1e-6 && $x1 < [lindex $r 4] + 0.17 - 1e-6 && [lindex $r 3] < $y2 + 0.17 - 1e-6 && $y1 < [lindex $r 5] + 0.17 - 1e-6} { set ok 0; break }
+            }
+        }
+        if {!$ok} continue
+        foreach r $rs { paint li $net {*}[lrange $r 2 end] }
+        return $xs
+    }
+    error "tdtb: no site centre on row y $y within reach of [join $spec .] for pin $net"
+}
+
+# An access point of a placed island, in cell coordinates
+proc tdtb::at {name apname {key ""}} {
+    variable islands
+    foreach island $islands {
+        if {[dict get $island name] ne $name} continue
+        set p [dict get $island aps $apname]
+        dict set p x [snap [expr {[dict get $p x] + [dict get $island x]}]]
+        if {$key ne ""} { return [dict get $p $key] }
+        return $p
+    }
+    error "tdtb: no island $name"
+}
+
+proc tdtb::right_edge {} {
+    variable islands; variable edge
+    set right 0
+    foreach island $islands {
+        set ox [dict get $island x]
+        foreach r [dict get $island rects] {
+            lassign $r layer net x1 y1 x2 y2
+            if {[dict exists $edge $layer]} { set right [expr {max($right, $x2 + $ox + [dict get $edge $layer])}] }
+        }
+        if {[dict exists $island width]} { set right [expr {max($right, $ox + [dict get $island width])}] }
+    }
+    return $right
+}
+
+# ---------------------------------------------------------------------------
+# Drawing in the cell
+
+proc tdtb::paint {layer net x1 y1 x2 y2} {
+    variable shapes
+    set magic [dict get {li locali poly poly m1 metal1 mcon viali pc polycont} $layer]
+    zl::rect $magic $x1 $y1 $x2 $y2
+    lappend shapes [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+proc tdtb::draw_islands {} {
+    variable islands; variable shapes
+    foreach island $islands {
+        set ox [dict get $island x]
+        foreach op [dict get $island ops] {
+            switch -- [lindex $op 0] {
+                dev {
+                    lassign $op - model xc yc params
+                    zl::device $model [expr {$xc + $ox}] $yc $params
+                }
+                rect {
+                    lassign $op - layer net x1 y1 x2 y2
+                    if {$layer in {li poly m1 mcon pc}} {
+                        paint $layer $net [expr {$x1 + $ox}] $y1 [expr {$x2 + $ox}] $y2
+                    }
+                }
+                xor {
+                    box values [zl::um $ox] 0 [zl::um $ox] 0
+                    getcell zoted__xor2_2 child 0 0
+                    identify xpg
+                    select cell xpg
+                    flatten -doinplace xpg
+                    select clear
+                    # Its rail contacts sit on its own site grid: put the
+                    # cell's in their place
+                    set x1 [expr {$ox - 0.3}]
+                    set x2 [expr {$ox + [dict get $island width] + 0.3}]
+                    foreach y [list 0 [zoted::tpl height]] {
+                        zl::setbox $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+                        erase viali
+                        zl::rect metal1 $x1 [expr {$y - [zoted::tpl rail_w] / 2.0}] $x2 [expr {$y + [zoted::tpl rail_w] / 2.0}]
+                        zl::rect locali $x1 [expr {$y - [zoted::tpl rail_li_w] / 2.0}] $x2 [expr {$y + [zoted::tpl rail_li_w] / 2.0}]
+                        for {set k 0} {[zoted::site_x $k] < $zl::width} {incr k} {
+                            set xs [zoted::site_x $k]
+                            if {$xs < $x1 || $xs > $x2} continue
+                            zl::rect viali [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] [expr {$y + 0.085}]
+                        }
+                    }
+                }
+            }
+        }
+        # Device shapes and the XOR's take part in the spacing check
+        foreach r [dict get $island rects] {
+            lassign $r layer net x1 y1 x2 y2
+            if {$layer in {li poly m1}} {
+                lappend shapes [list $layer $net [expr {$x1 + $ox}] $y1 [expr {$x2 + $ox}] $y2]
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Wiring between islands.  met1 runs on track rows; li joins neighbours.
+
+# An mcon with its met1 pad, 0.06 of met1 beyond the cut left and right
+proc tdtb::via {net x y} {
+    paint mcon $net [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    paint m1 $net [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+proc tdtb::hm1 {net x1 x2 y} { paint m1 $net [expr {min($x1,$x2) - 0.07}] [expr {$y - 0.07}] [expr {max($x1,$x2) + 0.07}] [expr {$y + 0.07}] }
+proc tdtb::vm1 {net x y1 y2} { paint m1 $net [expr {$x - 0.07}] [expr {min($y1,$y2)}] [expr {$x + 0.07}] [expr {max($y1,$y2)}] }
+
+# Reach row y from an access point: a column's li is stretched to it, a pad
+# or an existing met1 point climbs to it on met1.  Returns the x of the drop.
+proc tdtb::drop {p y} {
+    set net [dict get $p net]
+    set x [dict get $p x]
+    switch -- [dict get $p kind] {
+        col {
+            set lo [expr {$y - 0.085}]; set hi [expr {$y + 0.085}]
+            if {$lo < [dict get $p ylo] || $hi > [dict get $p yhi]} {
+                paint li $net [expr {$x - 0.085}] [expr {min($lo, [dict get $p ylo])}] [expr {$x + 0.085}] [expr {max($hi, [dict get $p yhi])}]
+            }
+            via $net $x $y
+        }
+        pad - li {
+            via $net $x [dict get $p y]
+            if {abs($y - [dict get $p y]) > 1e-6} {
+                vm1 $net $x [dict get $p y] $y
+                via_pad $net $x $y
+            }
+        }
+        m1 {
+            vm1 $net $x [dict get $p y] $y
+        }
+    }
+    return $x
+}
+
+proc tdtb::via_pad {net x y} {
+    paint m1 $net [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
+}
+
+# A met1 run on track row ROW joining access points (island ap pairs)
+proc tdtb::route {net row args} {
+    set y [zoted::track_y $row]
+    set xs {}
+    foreach spec $args {
+        set p [at {*}$spec]
+        if {[dict get $p net] ne $net} { error "tdtb: [join $spec .] is [dict get $p net], not $net" }
+        lappend xs [drop $p $y]
+    }
+    hm1 $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    return $y
+}
+
+# A straight li wire, 0.17 wide, between two points in the cell
+proc tdtb::lirun {net x1 y1 x2 y2} {
+    paint li $net [expr {min($x1,$x2) - 0.085}] [expr {min($y1,$y2) - ($y1 == $y2 ? 0.085 : 0)}] \
+        [expr {max($x1,$x2) + 0.085}] [expr {max($y1,$y2) + ($y1 == $y2 ? 0.085 : 0)}]
+}
+
+# li along a gap level between two access points
+proc tdtb::lijoin {net y a b} {
+    set pa [at {*}$a]; set pb [at {*}$b]
+    foreach p [list $pa $pb] spec [list $a $b] {
+        if {[dict get $p net] ne $net} { error "tdtb: [join $spec .] is [dict get $p net], not $net" }
+        if {[dict get $p kind] eq "col" && ($y - 0.085 < [dict get $p ylo] || $y + 0.085 > [dict get $p yhi])} {
+            error "tdtb: [join $spec .] does not reach y $y"
+        }
+    }
+    paint li $net [expr {min([dict get $pa x], [dict get $pb x]) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max([dict get $pa x], [dict get $pb x]) + 0.085}] [expr {$y + 0.085}]
+}
+
+# ---------------------------------------------------------------------------
+# Spacing check of li, poly and met1 between different nets: shorts and
+# near misses that Magic's DRC would not name by net.
+proc tdtb::check {} {
+    variable shapes; variable rule
+    set bad 0
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] lb nb bx1 by1 bx2 by2
+            if {$la ne $lb || $la ni {li poly m1}} continue
+            if {[string match ~* $na] || [string match ~* $nb]} continue
+            if {$na eq "xor" && $nb eq "xor"} continue
+            set s [dict get $rule $la]
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            # One net: only a gap narrower than the spacing that no other
+            # shape fills (a notch) counts
+            if {$na eq $nb} {
+                if {!($dx > 1e-6 || $dy > 1e-6) || $dx >= $s - 1e-6 || $dy >= $s - 1e-6} continue
+                set gx1 [expr {$dx > 0 ? min($ax2, $bx2) : max($ax1, $bx1)}]
+                set gx2 [expr {$dx > 0 ? max($ax1, $bx1) : min($ax2, $bx2)}]
+                set gy1 [expr {$dy > 0 ? min($ay2, $by2) : max($ay1, $by1)}]
+                set gy2 [expr {$dy > 0 ? max($ay1, $by1) : min($ay2, $by2)}]
+                set filled 0
+                foreach c $shapes {
+                    lassign $c lc nc cx1 cy1 cx2 cy2
+                    if {$lc eq $la && $cx1 <= $gx1 + 1e-6 && $cx2 >= $gx2 - 1e-6 && $cy1 <= $gy1 + 1e-6 && $cy2 >= $gy2 - 1e-6} { set filled 1; break }
+                }
+                if {$filled} continue
+            }
+            if {$dx < $s - 1e-6 && $dy < $s - 1e-6} {
+                puts "tdtb: $la $na ($ax1 $ay1 $ax2 $ay2) and $nb ($bx1 $by1 $bx2 $by2) [expr {max($dx,$dy) < 0 ? "overlap" : "too close"}]"
+                incr bad
+            }
+        }
+    }
+    return $bad
+}
+
+# ---------------------------------------------------------------------------
+# The cell.  Islands from the left: clock inverter and the latch, whose
+# inverters face left so that D enters next to the pulse generator; pulse
+# generator and XOR; P1, N1 and N2; the keeper; the reset-and-delay unit,
+# facing left so that RP leaves next to the keeper.
+#
+# met1 rows: CLK 12 and 3 over the latch and 2 from TI to the NAND, CLKB 2
+# and 13 over the latch, MB 8 and M 9, D 10 and DD 11 to the XOR, PULSE 7,
+# K 9 and RP 3 over the switch and keeper, RP 9 from RB to the NAND.
+proc tdtb::draw {} {
+    variable here; variable cell; variable islands; variable shapes; variable dev
+    variable ylow; variable yhigh
+    read_cdl [file join $here zoted__tdtb_1.cdl]
+    set xor [xor_island [file join $zl::outdir gds zoted__xor2_2.gds]]
+
+    # Latch
+    place [inverter CB XNCB XPCB -mirror 1]
+    if {[shares XNTF XPTF XNLB XPLB]} {
+        place [tgate TF XNTF XPTF -left M -nrow 2 -prow 12 -inv {XNLB XPLB}]
+        set lb {TF in}
+    } else {
+        place [tgate TF XNTF XPTF -left M -nrow 2 -prow 12]
+        place [inverter LB XNLB XPLB -mirror 1]
+        set lb {LB in}
+    }
+    place [inverter Q XNQ XPQ -mirror 1]
+    place [inverter LA XNLA XPLA -mirror 1 -level low]
+    place [tgate TI XNTI XPTI -left M -nrow 3 -prow 13]
+
+    # Pulse generator
+    place [inverter I6 XNI6 XPI6]
+    place [tgate T3 XNT3 XPT3 -left X1 -npad left -tie 1]
+    place [inverter I7 XNI7 XPI7]
+    place $xor
+
+    # Switching network
+    place [stack SW XN1 XP1]
+    place [single N2 XN2 -left NS -pad gate]
+
+    # Keeper
+    place [inverter I9 XNI9 XPI9]
+    # Without TG2 (the fault keeper_tg_removed) I8 drives K itself
+    set tg2 [dict exists $dev XNT2]
+    if {!$tg2} {
+        place [inverter I8 XNI8 XPI8]
+        set i8 {I8 in}
+    } elseif {[shares XNT2 XPT2 XNI8 XPI8]} {
+        place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11 -inv {XNI8 XPI8} -invside left]
+        set i8 {T2 in}
+    } else {
+        place [inverter I8 XNI8 XPI8]
+        place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11]
+        set i8 {I8 in}
+    }
+    place [inverter RB XNRB XPRB -mirror 1 -level low]
+
+    # Reset and delay, ending in the NAND's output column at the right side
+    place [inverter I1 XNI1 XPI1]
+    place [tgate T1 XNT1 XPT1 -left R1 -npad left -tie 1]
+    place [inverter I2 XNI2 XPI2 -level low]
+    set i3n {}; set i3p {}
+    for {set i 0} {$i < 9} {incr i} { lappend i3n XNI3$i; lappend i3p XPI3$i }
+    place [inverter I3 $i3n $i3p]
+    place [mirror [nand NAND XN4 XN3 XP3 XP2]]
+
+    set pitch [zoted::tpl site_w]
+    set sites [expr {int(ceil([right_edge] / $pitch - 1e-9))}]
+    zl::begin $cell $sites
+    zl::rails
+    set w $zl::width
+    set h [zoted::tpl height]
+    foreach y [list 0 $h] net {VGND VPWR} {
+        lappend shapes [list li $net 0 [expr {$y - 0.17}] $w [expr {$y + 0.17}]]
+        lappend shapes [list m1 $net 0 [expr {$y - 0.48}] $w [expr {$y + 0.48}]]
+    }
+    draw_islands
+
+    # Neighbours on li
+    if {$lb eq {LB in}} { lijoin MF $yhigh {TF right} {LB out} }
+    lijoin MB $yhigh {LA out} {Q in}
+    lijoin M $ylow {LA in} {TI left}
+    lijoin D $yhigh {TI right} {I6 in}
+    lijoin X1 $ylow {I6 out} {T3 left}
+    lijoin X2 $yhigh {T3 right} {I7 in}
+    lijoin ERROR $yhigh {I9 out} $i8
+    if {$tg2 && $i8 eq {I8 in}} { lijoin KF $yhigh {I8 out} {T2 left} }
+    lijoin R1 $ylow {I1 out} {T1 left}
+    lijoin R2 $ylow {T1 right} {I2 in}
+    lijoin R3 $yhigh {I2 out} {I3 in}
+    lijoin CLKLB $yhigh {I3 out} {NAND b}
+
+    # NS from N1 to N2 in the n half; RPB from T2's gate contact over the
+    # p-diffusions to RB's output
+    set a [at SW ns]; set b [at N2 left]
+    set yns [expr {(max([dict get $a ylo], [dict get $b ylo]) + min([dict get $a yhi], [dict get $b yhi])) / 2.0}]
+    lirun NS [dict get $a x] $yns [dict get $b x] $yns
+    if {$tg2} {
+        set g [at T2 pgate]; set o [at RB out]
+        lirun RPB [dict get $o x] [dict get $o yhi] [dict get $o x] [dict get $g y]
+        lirun RPB [dict get $g x] [dict get $g y] [dict get $o x] [dict get $g y]
+    }
+
+    # met1
+    route CLK 12 {CB in} {TF pgate}
+    route CLK 3 {CB in} {TI ngate}
+    route CLK 2 {TI ngate} {I1 in} {NAND a}
+    route CLKB 2 {CB out} {TF ngate}
+    route CLKB 13 {CB out} {TI pgate}
+    route MB 8 $lb {Q in}
+    route M 9 {TF left} {TI left}
+    route D 10 {I6 in} {XPG a}
+    route DD 11 {I7 out} {XPG b}
+    set ypulse [route PULSE 7 {XPG x} {SW ngate}]
+    set keeper [expr {$tg2 ? {T2 right} : {I8 out}}]
+    set yk [route K 9 {SW k} {I9 in} $keeper]
+    set rpgate [expr {$tg2 ? {T2 ngate} : {RB in}}]
+    set yrp [route RP 3 {SW pgate} {*}[lsort -unique [list $rpgate {RB in}]]]
+    route RP 9 {RB in} {NAND outp} {NAND out}
+
+    # Ports
+    foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {TI ngate} [at TI ngate y]] \
+                               CLKD [list {N2 gate} $yhigh {N2 gate} $ylow] Q [list {Q out} $ylow] ERROR [list {I9 out} $ylow]] {
+        foreach {spec y} $specs {
+            if {![catch {pinstub $name $spec $y} x]} break
+        }
+        if {![string is double -strict $x]} { error $x }
+        set pin($name) [list $x $y]
+    }
+    set bad [check]
+    if {$bad} { error "tdtb: $bad spacing faults between nets" }
+
+    # Inner nets that benches probe, on metal
+    foreach {net y a b} [list PULSE $ypulse {XPG x} {SW ngate} K $yk {SW k} {I9 in} RP $yrp {SW pgate} $rpgate] {
+        set x [expr {([at {*}$a x] + [at {*}$b x]) / 2.0}]
+        zl::setbox $x $y $x $y
+        label $net c metal1
+    }
+
+    # Implants: LVTN over the lower half but clear of each standard-Vt
+    # n-gate by 0.18
+    set holes {}
+    foreach island $islands {
+        foreach r [dict get $island rects] {
+            lassign $r layer net x1 y1 x2 y2
+            if {$layer eq "nfet"} {
+                set ox [dict get $island x]
+                lappend holes [list [expr {$x1 + $ox - 0.18}] [expr {$x2 + $ox + 0.18}]]
+            }
+        }
+    }
+    set boxes {}
+    set x 0
+    set top [expr {[zoted::tpl well_y] - 0.38}]
+    foreach hole [lsort -real -index 0 $holes] {
+        if {[lindex $hole 0] - $x >= 0.38} { lappend boxes $x [zoted::tpl implant_inset] [lindex $hole 0] $top }
+        set x [lindex $hole 1]
+    }
+    if {$w - $x >= 0.38} { lappend boxes $x [zoted::tpl implant_inset] $w $top }
+    zl::hint LVTN $boxes
+
+    # Ports in the schematic's order, so that a netlist reading them by
+    # position (as the margin bench does) sees what the schematic says
+    variable ports
+    set signals [dict create D input CLK input CLKD input Q output ERROR output]
+    if {[lsort $ports] ne [lsort [list {*}[dict keys $signals] VPWR VGND]]} {
+        error "tdtb: the schematic's pins are '$ports', not D CLK CLKD Q ERROR VPWR VGND"
+    }
+    foreach name $ports {
+        switch $name {
+            VPWR { zl::pin VPWR metal1 [expr {$w / 2.0}] $h -use power -w $w -h [zoted::tpl rail_w] }
+            VGND { zl::pin VGND metal1 [expr {$w / 2.0}] 0 -use ground -w $w -h [zoted::tpl rail_w] }
+            default { zl::pin $name locali {*}$pin($name) -dir [dict get $signals $name] }
+        }
+    }
+    puts "tdtb: $cell is $sites sites, [format %.2f $w] um wide"
+    zl::finish
+}
+
+tdtb::draw

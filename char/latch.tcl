@@ -1,0 +1,600 @@
+# Timing-error latch characterisation
+
+# A corner takes three ngspice sessions, one after another:
+#   offset       CLK-to-CLKD (t_d) through the block's delay chain, the FO4
+#                delay and D's slew from its zoted__inv_4 driver, as the
+#                margin bench makes them: at most 9 widening runs and 1 fine run
+#   arcs         1 probe and 5 x 5 grid transients, each of 8 phases
+#   constraints  setup and hold, 2 kinds x 2 D edges x 3 x 3 slews, each
+#                2 bracket ends and bisection_steps halvings: 432 transients
+#                at 10 steps
+# so 3 sessions and at most 468 transients.
+
+namespace eval zoted::char {
+    # Arc runs: three copies of the cell, each input toggled at the phases
+    # listed (a phase is ph long; every edge is centred on a phase start).
+    # clock: CLKD low, CLK-to-Q both ways.  error: CLKD high, D-to-Q and
+    # D-to-ERROR on both D edges, CLK-to-ERROR.  side: the same arcs with
+    # CLKD low, and CLKD's own edges.
+    variable latch_copies {
+        clock {CLK {0 {1 2 4 5 7}} D {0 {3 6}} CLKD {0 {}}}
+        error {CLK {0 {1 3 4 6 7}} D {0 {2 5}} CLKD {1 {}}}
+        side  {CLK {0 {1 6 7}} D {0 {2 3 5}} CLKD {0 {4 6}}}
+    }
+    variable latch_phases 8
+    # Measured edges: name copy output edge phase table.  Each table takes
+    # the slowest of its edges at every grid point.
+    variable latch_edges {
+        clock_q_rise  clock Q     rise 4 {Q CLK rise}
+        clock_q_fall  clock Q     fall 7 {Q CLK fall}
+        error_q_rise  error Q     rise 2 {Q D rise}
+        error_q_fall  error Q     fall 5 {Q D fall}
+        side_q_rise   side  Q     rise 2 {Q D rise}
+        side_q_fall   side  Q     fall 3 {Q D fall}
+        side_q_late   side  Q     rise 5 {Q D rise}
+        error_e_drise error ERROR rise 2 {ERROR D rise}
+        error_e_dfall error ERROR rise 5 {ERROR D rise}
+        side_e_drise  side  ERROR rise 5 {ERROR D rise}
+        error_e_clk1  error ERROR fall 4 {ERROR CLK fall}
+        error_e_clk2  error ERROR fall 7 {ERROR CLK fall}
+        side_e_clk    side  ERROR fall 7 {ERROR CLK fall}
+    }
+    # Liberty timing groups: output, related pin, timing_type, sense
+    variable latch_groups {
+        {Q CLK rising_edge {}}
+        {Q D combinational positive_unate}
+        {ERROR CLK rising_edge {}}
+        {ERROR D combinational non_unate}
+    }
+    # Input edges whose charge gives pin capacitance: pin copy edge phase
+    variable latch_charges {
+        CLK  clock rise 4  CLK  clock fall 5
+        D    clock rise 3  D    clock fall 6
+        D    error rise 2  D    error fall 5
+        CLKD side  rise 4  CLKD side  fall 6
+    }
+    # RP's end after CLK's rise (min_pulse_width), and PULSE's end after a
+    # D edge (the probe's window): copy phase
+    variable latch_rp {clock 1 clock 4 clock 7}
+    variable latch_pulse {error 2 error 5 side 2 side 3 side 5}
+}
+
+# The ports of the cell's netlist in the bench's node names of one copy.
+proc zoted::char::latch_map {info tag} {
+    set map [dict create VPWR vpwr VGND 0]
+    foreach {role pin} [list data D enable CLK window CLKD output Q error ERROR] {
+        dict set map [dict get $info $role] [string tolower $pin]_$tag
+    }
+    return $map
+}
+
+# A PWL source that starts at LEVEL (0 or 1) and toggles at each phase in
+# PHASES, the edges centred on the phase starts and r long.
+proc zoted::char::toggles {name node level phases} {
+    set volts {0 "{vdd}"}
+    set s "$name $node 0 pwl(0 [lindex $volts $level]"
+    foreach k $phases {
+        set next [expr {1 - $level}]
+        append s " {$k*ph-r/2} [lindex $volts $level] {$k*ph+r/2} [lindex $volts $next]"
+        set level $next
+    }
+    return "$s)"
+}
+
+# --- offset session --------------------------------------------------------
+
+# The margin bench's clock and data: CLK through zoted__clkbuf_8, CLKD
+# through eight zoted__dly4 and a zoted__clkbuf_8, D from zoted__inv_4, the
+# cell's outputs each loaded by zoted__inv_4, and its FO4 chain.  The window
+# starts at 100 ns and widens sixteenfold until t_d and the FO4 delay are
+# found; the last run uses 2000 steps over three t_d, with every source
+# ramp one FO4 delay long, as in the bench's main run.
+proc zoted::char::offset_deck {cell corner} {
+    global root
+    set vdd [dict get [zoted::spice::corner $corner] vdd]
+    set half [expr {$vdd / 2.0}]
+    set b ""
+    foreach name [list zoted__inv_4 zoted__clkbuf_8 zoted__dly4 $cell] {
+        append b ".include \"[file join $root build extracted $name.spice]\"\n"
+    }
+    set info [cell_info $cell]
+    set ports [ports [file join $root build extracted $cell.spice] $cell]
+    append b ".param ramp=1n t0=10n th=1u\n"
+    append b "vpwr vpwr 0 $vdd\n"
+    append b "vcs cs 0 pwl(0 0 {t0} 0 {t0+ramp} $vdd {t0+ramp+th} $vdd {t0+2*ramp+th} 0)\n"
+    append b "vds ds 0 pwl(0 $vdd {t0} $vdd {t0+ramp} 0 {t0+ramp+th} 0 {t0+2*ramp+th} $vdd)\n"
+    append b "xclk cs clk vpwr 0 zoted__clkbuf_8\n"
+    set from cs
+    for {set k 1} {$k <= 8} {incr k} {
+        append b "xdl$k $from cd$k vpwr 0 zoted__dly4\n"
+        set from cd$k
+    }
+    append b "xclkd $from clkd vpwr 0 zoted__clkbuf_8\n"
+    append b "xdrv ds d vpwr 0 zoted__inv_4\n"
+    set map [dict create [dict get $info data] d [dict get $info enable] clk [dict get $info window] clkd \
+        [dict get $info output] q [dict get $info error] error VPWR vpwr VGND 0]
+    append b [instance xdut $cell $ports $map]\n
+    append b "xqload q qn vpwr 0 zoted__inv_4\n"
+    append b "xeload error en vpwr 0 zoted__inv_4\n"
+    append b "xf1 cs f1 vpwr 0 zoted__inv_4\n"
+    foreach s {{} a b c} { append b "xf2$s f1 f2$s vpwr 0 zoted__inv_4\n" }
+    foreach s {{} a b c} { append b "xf3$s f2 f3$s vpwr 0 zoted__inv_4\n" }
+    # Gear, as in the margin bench: long steps over stiff nodes ring under
+    # the trapezoidal rule
+    append b ".option method=gear\n"
+    append b ".control\n"
+    append b "setplot const\nlet w = 1e-7\nlet refine = 0\nlet steps = 500\nlet fo4 = 0\n"
+    append b "let td = 0\nlet tdf = 0\nlet drise = 0\nlet dfall = 0\n"
+    append b "repeat 10\n"
+    append b "  setplot const\n  let p_t0 = w/10\n  let p_ramp = w/2000\n"
+    append b "  if refine > 0\n    let p_ramp = fo4\n  end\n  let p_th = w*0.4\n"
+    foreach v {t0 ramp th} { append b "  set v = \"\$&p_$v\"\n  alterparam $v = \$v\n" }
+    append b "  reset\n  let tstep = w/steps\n  set tstep = \"\$&tstep\"\n  set tstop = \"\$&w\"\n"
+    append b "  tran \$tstep \$tstop 0 \$tstep\n"
+    foreach v {o_td o_tdf o_fo4r o_fo4f o_dr o_df} { append b "  let $v = 0\n" }
+    append b "  meas tran o_td trig v(clk) val=$half rise=1 targ v(clkd) val=$half rise=1\n"
+    append b "  meas tran o_tdf trig v(clk) val=$half fall=1 targ v(clkd) val=$half fall=1\n"
+    append b "  meas tran o_fo4r trig v(f1) val=$half fall=1 targ v(f2) val=$half rise=1\n"
+    append b "  meas tran o_fo4f trig v(f1) val=$half rise=1 targ v(f2) val=$half fall=1\n"
+    append b "  meas tran o_dr trig v(d) val=[expr {0.2 * $vdd}] rise=1 targ v(d) val=[expr {0.8 * $vdd}] rise=1\n"
+    append b "  meas tran o_df trig v(d) val=[expr {0.8 * $vdd}] fall=1 targ v(d) val=[expr {0.2 * $vdd}] fall=1\n"
+    foreach v {o_td o_tdf o_fo4r o_fo4f o_dr o_df} { append b "  set $v = \"\$&$v\"\n" }
+    append b "  setplot const\n  destroy all\n"
+    append b "  let td = \$o_td\n  let tdf = \$o_tdf\n  let fo4 = (\$o_fo4r + \$o_fo4f)/2\n"
+    append b "  let drise = \$o_dr\n  let dfall = \$o_df\n"
+    append b "  if refine > 0\n    break\n  end\n"
+    append b "  if td*tdf*\$o_fo4r*\$o_fo4f > 0\n"
+    append b "    let refine = 1\n    let steps = 2000\n    let w = 3*td\n    if tdf > td\n      let w = 3*tdf\n    end\n"
+    append b "  else\n    let w = w*16\n  end\nend\n"
+    foreach {name v} {offset_td td offset_tdf tdf offset_fo4 fo4 offset_d_rise drise offset_d_fall dfall offset_refined refine offset_window w} {
+        append b "echo \"$name = \$&$v\"\n"
+    }
+    append b ".endc\n"
+    return $b
+}
+
+# The offset figures (ns) from the session's values.
+proc zoted::char::offset_figures {values} {
+    zoted::spice::need $values {offset_td offset_tdf offset_fo4 offset_d_rise offset_d_fall offset_refined} "the offset session"
+    if {[dict get $values offset_refined] != 1} {
+        error "char: the offset session found no t_d within its widening runs"
+    }
+    set out [dict create]
+    foreach {key name} {td offset_td tdf offset_tdf fo4 offset_fo4 d_rise offset_d_rise d_fall offset_d_fall} {
+        set v [dict get $values $name]
+        if {!($v > 0)} { error "char: $name is $v, not a positive time" }
+        dict set out $key [expr {$v * 1e9}]
+    }
+    return $out
+}
+
+# --- arc session -----------------------------------------------------------
+
+# Gear, and a truncation-error tolerance of 0.15 in place of ngspice's 7:
+# a phase lasts RP's end, which at ss is about a thousand FO4 delays, and
+# with the default the steps across a 2.5 us edge of Q at 1 fF put its
+# 20-80 % time 33 % high.
+proc zoted::char::step_options {} {
+    return ".option method=gear trtol=0.15\n"
+}
+
+# Measures of one arc run.  P prefixes the names; the shell variable ph
+# holds the phase of the run, r its ramp.
+proc zoted::char::latch_measures {p vdd charges errors} {
+    variable latch_edges; variable latch_rp; variable latch_pulse; variable latch_charges
+    set half [expr {$vdd / 2.0}]
+    set lo [expr {0.2 * $vdd}]
+    set hi [expr {0.8 * $vdd}]
+    set m ""
+    foreach {name copy out edge phase table} $latch_edges {
+        if {!$errors && $out eq "ERROR"} continue
+        set node [string tolower $out]_$copy
+        append m "let t = $phase*ph - r/2\nset ts = \"\$&t\"\nlet t = [expr {$phase + 1}]*ph - r\nset te = \"\$&t\"\n"
+        append m "setplot \$run\n"
+        append m "meas tran ${p}_${name}_t when v($node)=$half $edge=1 td=\$ts\n"
+        if {$edge eq "rise"} {
+            append m "meas tran ${p}_${name}_tr trig v($node) val=$lo rise=1 td=\$ts targ v($node) val=$hi rise=1 td=\$ts\n"
+        } else {
+            append m "meas tran ${p}_${name}_tr trig v($node) val=$hi fall=1 td=\$ts targ v($node) val=$lo fall=1 td=\$ts\n"
+        }
+        append m "meas tran ${p}_${name}_end find v($node) at=\$te\n"
+        append m "setplot const\n"
+    }
+    foreach {copy phase} $latch_rp {
+        append m "let t = $phase*ph - r/2\nset ts = \"\$&t\"\nsetplot \$run\n"
+        append m "meas tran ${p}_rp_${copy}_$phase when v(xc_$copy.rp)=$half rise=1 td=\$ts\nsetplot const\n"
+    }
+    if {$charges} {
+        foreach {pin copy edge phase} $latch_charges {
+            set node [string tolower $pin]_$copy
+            append m "let t = $phase*ph - r\nset ts = \"\$&t\"\nlet t = [expr {$phase + 1}]*ph - r\nset te = \"\$&t\"\nsetplot \$run\n"
+            append m "meas tran ${p}_q_${node}_$edge integ i(v$node) from=\$ts to=\$te\nsetplot const\n"
+        }
+    }
+    return $m
+}
+
+# The arc session: the three copies, a probe at the smallest slew and the
+# largest load with phases of 1.5 t_d (which outlasts RP and PULSE by the
+# cell's design), then the grid.  Each grid phase is two ramps plus the
+# larger of 1.5 x RP's end, 1.5 x PULSE's end and 6 x the probe's slowest
+# delay plus transition, scaled by the load as for combinational cells.
+proc zoted::char::latch_arcs_deck {cell corner netlist offset} {
+    variable latch_copies; variable latch_phases; variable latch_edges; variable latch_pulse
+    set info [cell_info $cell]
+    set steps [dict get $info phase_steps]
+    set idx [corner_index $corner]
+    set vdd [dict get [zoted::spice::corner $corner] vdd]
+    set half [expr {$vdd / 2.0}]
+    set ports [ports $netlist $cell]
+    set slews [dict get $idx slew]
+    set loads [dict get $idx load]
+    set smin [lindex $slews 0]
+    set cmax [tcl::mathfunc::max {*}$loads]
+    set tmax [expr {max([dict get $offset td], [dict get $offset tdf]) * 1e-9}]
+    set nerr [dict get $info error_loads]
+    set emax [lindex $loads [expr {$nerr - 1}]]
+
+    set b ".include \"$netlist\"\n"
+    set r0 [expr {$smin * 1e-9 / 0.6}]
+    append b ".param ph=[expr {1.5 * $tmax + 2 * $r0}] r=$r0 cload=${cmax}p eload=${emax}p\n"
+    append b "vpwr vpwr 0 $vdd\n"
+    dict for {tag inputs} $latch_copies {
+        foreach {role pin} {enable CLK data D window CLKD} {
+            lassign [dict get $inputs $pin] level phases
+            set node [string tolower $pin]_$tag
+            if {[llength $phases]} {
+                append b [toggles v$node $node $level $phases]\n
+            } else {
+                append b "v$node $node 0 [expr {$level ? $vdd : 0}]\n"
+            }
+        }
+        append b [instance xc_$tag $cell $ports [latch_map $info $tag]]\n
+        append b "cq_$tag q_$tag 0 {cload}\nce_$tag error_$tag 0 {eload}\n"
+    }
+    append b [step_options]
+    append b ".control\nsetplot const\n"
+
+    # Probe
+    append b "let ph = [expr {1.5 * $tmax + 2 * $r0}]\nlet r = $r0\n"
+    append b "let tstep = ph/$steps\nlet tstop = $latch_phases*ph\n"
+    append b "set tstep = \"\$&tstep\"\nset tstop = \"\$&tstop\"\n"
+    append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
+    append b [latch_measures probe $vdd 0 1]
+    foreach {copy phase} $latch_pulse {
+        append b "let t = $phase*ph - r/2\nset ts = \"\$&t\"\nsetplot \$run\n"
+        append b "meas tran probe_pulse_${copy}_$phase when v(xc_$copy.pulse)=$half fall=1 td=\$ts\nsetplot const\n"
+    }
+    # Slowest delay plus transition, latest RP and PULSE ends, from the
+    # probe's printed values (read back through shell variables)
+    append b "setplot \$run\n"
+    set names {}
+    foreach {name copy out edge phase table} $latch_edges { lappend names probe_${name}_t probe_${name}_tr }
+    foreach {copy phase} $zoted::char::latch_rp { lappend names probe_rp_${copy}_$phase }
+    foreach {copy phase} $latch_pulse { lappend names probe_pulse_${copy}_$phase }
+    foreach n $names { append b "set $n = \"\$&$n\"\n" }
+    append b "setplot const\ndestroy all\nlet settle = 0\nlet rpend = 0\nlet pulseend = 0\n"
+    foreach {name copy out edge phase table} $latch_edges {
+        append b "let d = \$probe_${name}_t - $phase*ph + \$probe_${name}_tr\nlet settle = (settle + d)/2 + abs(settle - d)/2\n"
+    }
+    foreach {copy phase} $zoted::char::latch_rp {
+        append b "let d = \$probe_rp_${copy}_$phase - $phase*ph\nlet rpend = (rpend + d)/2 + abs(rpend - d)/2\n"
+    }
+    foreach {copy phase} $latch_pulse {
+        append b "let d = \$probe_pulse_${copy}_$phase - $phase*ph\nlet pulseend = (pulseend + d)/2 + abs(pulseend - d)/2\n"
+    }
+    foreach v {settle rpend pulseend} { append b "echo \"probe_$v = \$&$v\"\n" }
+    append b "let floor = 1.5*rpend\nif pulseend > rpend\n  let floor = 1.5*pulseend\nend\n"
+
+    # Grid
+    set c0 0.005
+    set mid [expr {[llength $slews] / 2}]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set r [expr {[lindex $slews $i] * 1e-9 / 0.6}]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set c [lindex $loads $j]
+            set scale [expr {($c + $c0) / ($cmax + $c0)}]
+            append b "setplot const\nlet r = $r\nlet d = 6*settle*$scale\n"
+            append b "let ph = 2*r + (floor + d)/2 + abs(floor - d)/2\n"
+            append b "let tstep = ph/$steps\nlet tstop = $latch_phases*ph\n"
+            append b "set phv = \"\$&ph\"\nset tstep = \"\$&tstep\"\nset tstop = \"\$&tstop\"\n"
+            append b "alterparam ph = \$phv\nalterparam r = $r\nalterparam cload = ${c}p\nalterparam eload = [expr {min($c, $emax)}]p\nreset\n"
+            append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
+            append b "echo \"a_${i}_${j}_ph = \$&ph\"\n"
+            append b [latch_measures a_${i}_$j $vdd [expr {$i == $mid && $j == $mid}] [expr {$j < $nerr}]]
+            append b "destroy all\n"
+        }
+    }
+    append b ".endc\n"
+    set meta [dict create slews $slews loads $loads vdd $vdd mid $mid error_loads $nerr]
+    return [list $b $meta]
+}
+
+# Tables of the arc session (ns, pF): every timing group's tables, the pin
+# capacitances at the middle point and CLK's least high time (RP's end).
+proc zoted::char::latch_tables {values meta} {
+    variable latch_edges; variable latch_groups; variable latch_rp; variable latch_charges
+    set vdd [dict get $meta vdd]
+    set slews [dict get $meta slews]
+    set loads [dict get $meta loads]
+    set mid [dict get $meta mid]
+    set nerr [dict get $meta error_loads]
+    set need {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend need a_${i}_${j}_ph
+            foreach {name copy out edge phase table} $latch_edges {
+                if {$j >= $nerr && $out eq "ERROR"} continue
+                foreach k {t tr end} { lappend need a_${i}_${j}_${name}_$k }
+            }
+            foreach {copy phase} $latch_rp { lappend need a_${i}_${j}_rp_${copy}_$phase }
+        }
+    }
+    foreach {pin copy edge phase} $latch_charges { lappend need a_${mid}_${mid}_q_[string tolower $pin]_${copy}_$edge }
+    zoted::spice::need $values $need "the latch's arc session"
+
+    set rows [dict create]
+    set pulse 0.0
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row [dict create]
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set p a_${i}_$j
+            set ph [dict get $values ${p}_ph]
+            set worst [dict create]
+            foreach {name copy out edge phase table} $latch_edges {
+                if {$j >= $nerr && $out eq "ERROR"} continue
+                set target [expr {$edge eq "rise" ? $vdd : 0.0}]
+                set end [dict get $values ${p}_${name}_end]
+                if {abs($end - $target) > 0.05 * $vdd} {
+                    error "char: $name at point ($i, $j): $out ended at $end V, not within 5 % of $target V: the phase was too short"
+                }
+                set delay [expr {([dict get $values ${p}_${name}_t] - $phase * $ph) * 1e9}]
+                set slew [expr {[dict get $values ${p}_${name}_tr] * 1e9}]
+                if {$delay <= 0 || $slew <= 0} { error "char: $name at point ($i, $j): delay $delay ns, transition $slew ns, not both positive" }
+                foreach {key v} [list $table $delay [list {*}$table tr] $slew] {
+                    if {![dict exists $worst $key] || $v > [dict get $worst $key]} { dict set worst $key $v }
+                }
+            }
+            dict for {key v} $worst { dict lappend row $key $v }
+            foreach {copy phase} $latch_rp {
+                set end [expr {([dict get $values ${p}_rp_${copy}_$phase] - $phase * $ph) * 1e9}]
+                if {$end > $pulse} { set pulse $end }
+            }
+        }
+        dict for {key v} $row { dict lappend rows $key $v }
+    }
+
+    # Timing groups
+    set timing [dict create]
+    foreach group $latch_groups {
+        lassign $group out related type sense
+        set tabs [dict create]
+        foreach edge {rise fall} {
+            if {![dict exists $rows [list $out $related $edge]]} continue
+            dict set tabs cell_$edge [dict get $rows [list $out $related $edge]]
+            dict set tabs ${edge}_transition [dict get $rows [list $out $related $edge tr]]
+        }
+        if {![dict size $tabs]} { error "char: no edge measured for $out from $related" }
+        dict set timing $group $tabs
+    }
+
+    # Pin capacitance: charge over swing, the larger over the copies
+    set capacitance [dict create]
+    foreach {pin copy edge phase} $latch_charges {
+        set q [dict get $values a_${mid}_${mid}_q_[string tolower $pin]_${copy}_$edge]
+        set c [expr {($edge eq "rise" ? -$q : $q) / $vdd * 1e12}]
+        if {!($c > 0)} { error "char: the capacitance of $pin ($edge, copy $copy) is $c pF, not positive" }
+        if {![dict exists $capacitance $pin $edge] || $c > [dict get $capacitance $pin $edge]} {
+            dict set capacitance $pin $edge $c
+        }
+    }
+    return [dict create timing $timing capacitance $capacitance min_pulse_width $pulse \
+        error_loads [lrange $loads 0 [expr {$nerr - 1}]]]
+}
+
+# --- constraint session ----------------------------------------------------
+
+# One copy of the cell, started from its operating point with CLK and CLKD
+# high (t_d after CLK's rise) and K held high, so that ERROR starts low.
+# CLK falls at tclk, CLKD t_d later (the offset that the margin bench
+# measures), and D moves from d0 to d1 at tdat.
+#   setup: D at tclk - gap; passes when Q ends within 10 % of d1.
+#   hold:  D at tclk + t_d + gap; passes when ERROR stays under 10 % of vdd.
+# The bracket of gap is +-B, where B is four of the larger D delay at the
+# first grid point plus both ramps; its low end must fail and its high end
+# pass, and each further trial halves it.
+proc zoted::char::latch_constraint_deck {cell corner netlist offset arcs} {
+    set info [cell_info $cell]
+    set steps [dict get $info trial_steps]
+    set count [dict get $info bisection_steps]
+    set points [dict get $info constraint_points]
+    set idx [corner_index $corner]
+    set vdd [dict get [zoted::spice::corner $corner] vdd]
+    set slews [dict get $idx slew]
+    set cmin [tcl::mathfunc::min {*}[dict get $idx load]]
+    set ports [ports $netlist $cell]
+    set tdf [expr {[dict get $offset tdf] * 1e-9}]
+    lassign [dict get $arcs first] dq settle
+
+    set b ".include \"$netlist\"\n"
+    append b ".param tclk=1u tdat=1u rd=1n rc=1n d0=0 d1=$vdd\n"
+    append b "vpwr vpwr 0 $vdd\n"
+    append b "vclk clk 0 pwl(0 $vdd {tclk-rc/2} $vdd {tclk+rc/2} 0)\n"
+    append b "vclkd clkd 0 pwl(0 $vdd {tclk+$tdf-rc/2} $vdd {tclk+$tdf+rc/2} 0)\n"
+    append b "vd d 0 pwl(0 {d0} {tdat-rd/2} {d0} {tdat+rd/2} {d1})\n"
+    set map [dict create [dict get $info data] d [dict get $info enable] clk [dict get $info window] clkd \
+        [dict get $info output] q [dict get $info error] error VPWR vpwr VGND 0]
+    append b [instance xdut $cell $ports $map]\n
+    append b "cq q 0 ${cmin}p\nce error 0 ${cmin}p\n"
+    append b ".ic v(xdut.k)=$vdd\n"
+    append b [step_options]
+    append b ".control\n"
+    set meta [dict create vdd $vdd count $count slews [lmap k $points { lindex $slews $k }] entries {}]
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set d0 [expr {$edge eq "rise" ? 0 : $vdd}]
+            set d1 [expr {$edge eq "rise" ? $vdd : 0}]
+            set i 0
+            foreach pi $points {
+                set rd [expr {[lindex $slews $pi] * 1e-9 / 0.6}]
+                set j 0
+                foreach pj $points {
+                    set rc [expr {[lindex $slews $pj] * 1e-9 / 0.6}]
+                    set bound [expr {4 * $dq + $rd + $rc}]
+                    set after [expr {$bound + $rd + 2 * $settle}]
+                    if {$kind eq "setup"} {
+                        set tclk [expr {$bound + $rd + $rc}]
+                        set tdat "$tclk - gap"
+                        set stop [expr {$tclk + $after}]
+                    } else {
+                        set tclk [expr {max($rc, $bound + $rd + $rc - $tdf)}]
+                        set tdat "[expr {$tclk + $tdf}] + gap"
+                        set stop [expr {$tclk + $tdf + $after}]
+                    }
+                    set tstep [expr {$stop / $steps}]
+                    set p ${kind}_${edge}_${i}_$j
+                    dict lappend meta entries [dict create prefix $p kind $kind edge $edge i $i j $j bound $bound target $d1]
+                    append b "* $p\nsetplot const\n"
+                    append b "alterparam rd = $rd\nalterparam rc = $rc\nalterparam d0 = $d0\nalterparam d1 = $d1\nalterparam tclk = $tclk\n"
+                    append b "let lo = -$bound\nlet hi = $bound\nlet k = 0\n"
+                    append b "repeat [expr {$count + 2}]\n"
+                    append b "  setplot const\n"
+                    append b "  if k eq 0\n    let gap = lo\n  else\n    if k eq 1\n      let gap = hi\n    else\n      let gap = (lo + hi)/2\n    end\n  end\n"
+                    append b "  let t = $tdat\n  set tv = \"\$&t\"\n  alterparam tdat = \$tv\n  reset\n"
+                    append b "  tran $tstep $stop 0 $tstep\n"
+                    append b "  let m = 1e3\n"
+                    if {$kind eq "setup"} {
+                        append b "  meas tran m find v(q) at=[expr {$stop - $tstep}]\n"
+                    } else {
+                        append b "  meas tran m max v(error)\n"
+                    }
+                    append b "  set mv = \"\$&m\"\n  setplot const\n  destroy all\n  let m = \$mv\n  let pass = 0\n"
+                    if {$kind eq "setup"} {
+                        append b "  if abs(m - $d1) <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
+                    } else {
+                        append b "  if m <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
+                    }
+                    append b "  set kv = \"\$&k\"\n  echo \"${p}_g\$kv = \$&gap\"\n  echo \"${p}_m\$kv = \$&m\"\n"
+                    append b "  if k > 1\n    if pass > 0\n      let hi = gap\n    else\n      let lo = gap\n    end\n  end\n"
+                    append b "  let k = k + 1\nend\n"
+                    append b "echo \"${p}_n = \$&k\"\n"
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    append b ".endc\n"
+    return [list $b $meta]
+}
+
+# Whether one trial passed: setup, Q within 10 % of its target level;
+# hold, ERROR's peak under 10 % of vdd.  The sentinel 1e3 is a measure
+# that ngspice did not make.
+proc zoted::char::trial_passes {kind metric target vdd} {
+    if {![string is double -strict $metric]} { error "char: a trial's measure is '$metric', not a number" }
+    if {$metric >= 1e3} { error "char: a trial's measure failed in ngspice" }
+    if {$kind eq "setup"} { return [expr {abs($metric - $target) <= 0.1 * $vdd}] }
+    return [expr {$metric <= 0.1 * $vdd}]
+}
+
+# A constraint (s) from its trials as the session printed them: trial 0 at
+# -bound must fail and trial 1 at +bound pass, and each of the COUNT that
+# follow must lie halfway across what is left.  The result is the passing
+# end of the last bracket, so no more than one resolution above the edge.
+proc zoted::char::bisect {values prefix kind bound target vdd count} {
+    zoted::spice::need $values [list ${prefix}_n] "the constraint session"
+    set n [dict get $values ${prefix}_n]
+    if {$n != $count + 2} { error "char: $prefix ran $n trials, not [expr {$count + 2}]" }
+    set names {}
+    for {set k 0} {$k < $count + 2} {incr k} { lappend names ${prefix}_g$k ${prefix}_m$k }
+    zoted::spice::need $values $names "the constraint session"
+    set lo [expr {-$bound}]
+    set hi $bound
+    # ngspice echoes six significant digits
+    set slack [expr {1e-5 * $bound}]
+    for {set k 0} {$k < $count + 2} {incr k} {
+        set gap [dict get $values ${prefix}_g$k]
+        set want [expr {$k == 0 ? $lo : ($k == 1 ? $hi : ($lo + $hi) / 2.0)}]
+        if {![string is double -strict $gap] || abs($gap - $want) > $slack} {
+            error "char: $prefix trial $k ran at $gap s, not at $want s"
+        }
+        if {[catch {trial_passes $kind [dict get $values ${prefix}_m$k] $target $vdd} pass]} {
+            error "char: $prefix trial $k: $pass"
+        }
+        if {$k == 0 && $pass} {
+            error "char: $prefix passes at the low end of its bracket ([expr {$lo * 1e9}] ns): the edge lies past the bracket"
+        }
+        if {$k == 1 && !$pass} {
+            error "char: $prefix fails at the high end of its bracket ([expr {$hi * 1e9}] ns): the edge lies past the bracket"
+        }
+        if {$k > 1} {
+            if {$pass} { set hi $gap } else { set lo $gap }
+        }
+    }
+    return [dict create value $hi resolution [expr {$hi - $lo}]]
+}
+
+# Setup and hold tables (ns): rows by D slew, columns by the clock's slew.
+proc zoted::char::latch_constraints {values meta} {
+    set vdd [dict get $meta vdd]
+    set count [dict get $meta count]
+    set n [llength [dict get $meta slews]]
+    set tables [dict create]
+    set worst 0.0
+    foreach entry [dict get $meta entries] {
+        dict with entry {}
+        set r [bisect $values $prefix $kind $bound $target $vdd $count]
+        dict set tables $kind ${edge}_constraint $i $j [expr {[dict get $r value] * 1e9}]
+        set worst [expr {max($worst, [dict get $r resolution] * 1e9)}]
+    }
+    set out [dict create resolution $worst]
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set rows {}
+            for {set i 0} {$i < $n} {incr i} {
+                set row {}
+                for {set j 0} {$j < $n} {incr j} { lappend row [dict get $tables $kind ${edge}_constraint $i $j] }
+                lappend rows $row
+            }
+            dict set out $kind ${edge}_constraint $rows
+        }
+    }
+    return $out
+}
+
+# --- one corner ------------------------------------------------------------
+
+proc zoted::char::latch_one {cell corner folder netlist} {
+    set text [zoted::spice::run [file join $folder ${cell}_offset] ${cell}_offset $corner [offset_deck $cell $corner]]
+    set offset [offset_figures [zoted::spice::values $text]]
+    puts [format "char: %s at %s: t_d %.4g ns (fall %.4g ns), FO4 %.4g ns, D slew %.4g / %.4g ns" $cell $corner \
+        [dict get $offset td] [dict get $offset tdf] [dict get $offset fo4] [dict get $offset d_rise] [dict get $offset d_fall]]
+
+    lassign [latch_arcs_deck $cell $corner $netlist $offset] body meta
+    set text [zoted::spice::run [file join $folder ${cell}_arcs] ${cell}_arcs $corner $body]
+    set arcs [latch_tables [zoted::spice::values $text] $meta]
+
+    # The bracket and settling time of the constraints, from the first grid
+    # point (smallest slew and load): the larger D delay, and the latest
+    # PULSE end plus the slowest delay and transition of the probe
+    set v [zoted::spice::values $text]
+    zoted::spice::need $v {probe_settle probe_pulseend} "the latch's arc session"
+    set dq 0.0
+    foreach group {{Q D combinational positive_unate} {ERROR D combinational non_unate}} {
+        dict for {tab rows} [dict get $arcs timing $group] {
+            if {[string match cell_* $tab]} { set dq [expr {max($dq, [lindex $rows 0 0] * 1e-9)}] }
+        }
+    }
+    dict set arcs first [list $dq [expr {[dict get $v probe_pulseend] + [dict get $v probe_settle]}]]
+
+    lassign [latch_constraint_deck $cell $corner $netlist $offset $arcs] body cmeta
+    set text [zoted::spice::run [file join $folder ${cell}_constraints] ${cell}_constraints $corner $body]
+    set constraints [latch_constraints [zoted::spice::values $text] $cmeta]
+
+    return [dict create offset $offset timing [dict get $arcs timing] capacitance [dict get $arcs capacitance] \
+        error_loads [dict get $arcs error_loads] \
+        min_pulse_width [dict get $arcs min_pulse_width] constraints [dict remove $constraints resolution] \
+        constraint_slews [dict get $cmeta slews] constraint_resolution [dict get $constraints resolution] \
+        max_transition [expr {max([dict get $offset d_rise], [dict get $offset d_fall])}]]
+}

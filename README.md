@@ -69,7 +69,7 @@ s), against 1053 s at commit 4dd439e (spec rows 621 s).
 | `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
 | `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__dly4` | X = A, two stages, the clock-delay cell | stage 1 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 1.26/0.15, stage 2 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 0.42/0.15; its delay follows the reset of K by P1 (pfet_01v8_hvt) within a factor of 1.78 over tt, ss, -40 C and 100 C | reports/dly4_sizing.md |
-| `zoted__tdtb_1` | transition-detector timing-error latch (schematic only): Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
+| `zoted__tdtb_1` | transition-detector timing-error latch: Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
 | `zoted__tap` | n-tap to VPWR, p-tap to VGND | the library's only well tie | |
@@ -79,6 +79,19 @@ Every implant of a row cell stops 0.19 um short of the rails, so that rows
 which share a rail never meet implant to implant, whatever the cells on
 either side.  HVTP also stops 0.38 um short of the cell's sides, because a
 neighbour's LVTN may reach its n-well edge.
+
+The layout of zoted__tdtb_1 (cells/tdtb/tdtb.tcl) takes every device's
+model, W and L from cells/tdtb/zoted__tdtb_1.cdl when it runs, so a new
+sizing needs only `make layout`.  Its XOR is zoted__xor2_2's own layout,
+read from build/gds and flattened in.  Each stage is placed as far left as
+the spacing rules allow, and parallel devices may be drawn as fewer, wider
+fingers (I3's nine as three); LVS merges them.  The kit generator draws a
+width rounded to 0.01 um.  K, RP and PULSE are labelled on met1, so that
+benches can probe them in the extracted netlist.  At the present sizes the
+cell is 62 sites wide, the most that fits between taps at the tap pitch of
+64 sites.  The largest steps of the pulse_generator, n1, n2 and rp groups of
+`make sizing` each make it 63 sites, which no longer fits between taps, and
+all of them together 66.
 
 The margin bench of zoted__tdtb_1 (benches/tdtb_margin.sp, signoff bench
 tdtb_margin) builds CLK and CLKD as ted_reg8 does, measures its own FO4
@@ -99,6 +112,36 @@ The index slews of the Liberty come from a 5-stage ring of zoted__inv_4
 mean 20-80 time at the corner's temperature, and the points step by 4.
 reports/ring5.md is written only when every 20-80 time agrees within 1 %
 with a second simulation on an open chain of the same inverters.
+
+## Liberty of the latch
+
+zoted__tdtb_1 is characterised by char/latch.tcl in three ngspice sessions
+a corner, one after the other:
+
+| session | what it gives |
+|---|---|
+| offset | t_d (CLK to CLKD through the block's delay chain), the FO4 delay and D's slew, driven as the margin bench drives them |
+| arcs | CLK-to-Q and D-to-Q, CLK-to-ERROR and D-to-ERROR on the 5 x 5 index, pin capacitance, and CLK's least high time |
+| constraints | setup of D to CLK's fall and hold of D to CLKD's fall, 3 x 3 tables over the first, middle and last index slews |
+
+Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
+`statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
+high, and held otherwise.  ERROR's tables stop at 0.064 pF, because under a
+heavier load ERROR is still high when RP ends and the keeper undoes the
+reset (0.256 pF does so at tt).
+
+Each setup or hold entry is found by bisection with a fixed count of
+halvings (10) of a bracket of plus and minus four D delays and both ramps.
+The bench starts from the operating point with CLK and CLKD high and K
+held high, lets CLK fall, and lets CLKD fall t_d later, as the offset
+session measured.  A setup trial passes when Q ends within 10 % of the new
+D, and a hold trial when ERROR stays under 10 % of the supply.  The low end
+of the bracket must fail and the high end pass, and the result is the
+passing end of the last bracket.  min_pulse_width_high on CLK is the time
+from CLK's rise to the end of RP's low pulse, and D's max_transition is
+the slew of D in the offset session.  `tclsh char/latch_report.tcl tt ss`
+sets both beside a second simulation in reports/tdtb_liberty.md.
+Internal energy and leakage of the latch are not characterised yet.
 
 ## Sizing the latch under mismatch
 
