@@ -62,6 +62,24 @@ proc tdtb::read_cdl {path} {
             model [string range $model 14 end] w [dict get $params w] l [dict get $params l]]
     }
     if {[dict size $dev] == 0} { error "tdtb: no devices read from $path" }
+    # Parallel fingers NAME_0, NAME_1, ... of one device become NAME with nf
+    set groups [dict create]
+    dict for {name v} $dev {
+        dict set dev $name nf 1
+        if {[regexp {^(.+)_(\d+)$} $name -> base k]} { dict lappend groups $base $name }
+    }
+    dict for {base names} $groups {
+        if {[dict exists $dev $base]} { error "tdtb: $base is both a device and the name of fingers" }
+        set first [dict get $dev [lindex $names 0]]
+        foreach name $names {
+            foreach key {d g s model w l} {
+                if {[dict get $dev $name $key] ne [dict get $first $key]} { error "tdtb: the fingers of $base differ in $key" }
+            }
+            dict unset dev $name
+        }
+        dict set first nf [llength $names]
+        dict set dev $base $first
+    }
 }
 
 # A device's value; a width as the kit generator draws it, rounded to
@@ -192,72 +210,113 @@ proc tdtb::inverter {name ndevs pdevs args} {
     variable ylow; variable yhigh; variable ntop; variable nbot; variable ptop; variable pbot
     set opt [dict merge {-level high -mirror 0} $args]
     island_new $name
-    set nf [llength $ndevs]
-    if {[llength $pdevs] != $nf} { error "tdtb: $name has [llength $ndevs] n- and [llength $pdevs] p-fingers" }
+    # Each half: its devices alike, their total width drawn as the fewest
+    # fingers of equal width that fit the half
     set n0 [lindex $ndevs 0]; set p0 [lindex $pdevs 0]
-    foreach n $ndevs p $pdevs {
-        foreach key {w l model} {
-            if {[d $n $key] ne [d $n0 $key] || [d $p $key] ne [d $p0 $key]} { error "tdtb: $name fingers differ in $key" }
+    foreach half {n p} devs [list $ndevs $pdevs] room [list [expr {$ntop - $nbot}] [expr {$ptop - $pbot}]] {
+        set first [lindex $devs 0]
+        set total 0.0
+        foreach x $devs {
+            foreach key {w l model} {
+                if {[d $x $key] ne [d $first $key]} { error "tdtb: $name's $half-fingers differ in $key" }
+            }
+            set total [expr {$total + [d $x w] * [d $x nf]}]
         }
+        set f($half) [expr {max(1, int(ceil($total / $room - 1e-9)))}]
+        set w($half) [drawn [expr {$total / $f($half)}]]
+        set l($half) [d $first l]
+        if {$w($half) < 0.42 - 1e-9} { error "tdtb: $name folds into fingers narrower than the kit allows" }
     }
     set in [d $n0 g]
     set out [d $n0 d]
-    set wn [d $n0 w]; set wp [d $p0 w]; set l [d $n0 l]
-    if {[d $p0 l] != $l} { error "tdtb: $name has n and p gates of different length" }
-    # Fingers: the fewest of equal width that fit their halves, so parallel
-    # devices of the schematic may be drawn as fewer, wider fingers
-    set wn_all [expr {$wn * $nf}]; set wp_all [expr {$wp * $nf}]
-    set nf [expr {max(1, int(ceil($wn_all / ($ntop - $nbot) - 1e-9)), int(ceil($wp_all / ($ptop - $pbot) - 1e-9)))}]
-    set wn [drawn [expr {$wn_all / $nf}]]
-    set wp [drawn [expr {$wp_all / $nf}]]
-    if {$wn < 0.42 - 1e-9 || $wp < 0.42 - 1e-9} { error "tdtb: $name folds into fingers narrower than the kit allows" }
-    lassign [nrow $wn] yn tall
-    set yp [prow $wp]
+    if {[d $p0 g] ne $in || [d $p0 d] ne $out} { error "tdtb: $name's n and p devices differ in input or output" }
+    set nf [expr {max($f(n), $f(p))}]
+    if {$l(n) != $l(p) && $nf > 1} { error "tdtb: $name has n and p gates of different length on more than one finger" }
+    set lmax [expr {max($l(n), $l(p))}]
+    lassign [nrow $w(n)] yn tall
+    set yp [prow $w(p)]
     set level [expr {[dict get $opt -level] eq "low" ? $ylow : $yhigh}]
     set other [expr {$level == $ylow ? $yhigh : $ylow}]
     if {$tall && $level == $ylow} { error "tdtb: $name is too wide for its gate bar on the lower level" }
 
     # Single fingers abutted on shared contacts, closer than the
-    # generator's own finger pitch
-    set pitch [zl::finger_pitch 1 $l]
+    # generator's own finger pitch; a half with fewer fingers stops short
+    set pitch [zl::finger_pitch 1 $lmax]
     set mirror [dict get $opt -mirror]
     set nets {}
     for {set i 0} {$i <= $nf} {incr i} { lappend nets [expr {($mirror ? $nf - $i : $i) % 2 ? $out : ""}] }
-    set cols {}; set gates {}
+    set first [expr {$mirror ? $nf - $f(n) : 0}]
+    set pfirst [expr {$mirror ? $nf - $f(p) : 0}]
+    set gates {}
     for {set i 0} {$i < $nf} {incr i} {
-        set xg [expr {0.29 + $l / 2.0 + $i * $pitch}]
+        set xg [expr {0.29 + $lmax / 2.0 + $i * $pitch}]
         set pair [lrange $nets $i [expr {$i + 1}]]
-        device [d $n0 model] $xg $yn $wn $l 1 [lmap n $pair {expr {$n eq "" ? "VGND" : $n}}] $in
-        device [d $p0 model] $xg $yp $wp $l 1 [lmap n $pair {expr {$n eq "" ? "VPWR" : $n}}] $in
+        if {$i >= $first && $i < $first + $f(n)} {
+            device [d $n0 model] $xg $yn $w(n) $l(n) 1 [lmap n $pair {expr {$n eq "" ? "VGND" : $n}}] $in
+        }
+        if {$i >= $pfirst && $i < $pfirst + $f(p)} {
+            device [d $p0 model] $xg $yp $w(p) $l(p) 1 [lmap n $pair {expr {$n eq "" ? "VPWR" : $n}}] $in
+        }
         lappend gates $xg
-        lappend cols [expr {$xg - $pitch / 2.0}]
     }
-    lappend cols [expr {[lindex $gates end] + $pitch / 2.0}]
-    set ntopd [expr {$yn + $wn / 2.0}]
-    set pbotd [expr {$yp - $wp / 2.0}]
-    set nlo [expr {$yn - $wn / 2.0 - 0.02}]
-    set phi [expr {$yp + $wp / 2.0 + 0.02}]
-    foreach g $gates { rect poly $in [expr {$g - $l / 2.0}] $ntopd [expr {$g + $l / 2.0}] $pbotd }
+    set ntopd [expr {$yn + $w(n) / 2.0}]
+    set pbotd [expr {$yp - $w(p) / 2.0}]
+    set nlo [expr {$yn - $w(n) / 2.0 - 0.02}]
+    set phi [expr {$yp + $w(p) / 2.0 + 0.02}]
+    set lbar [expr {min($l(n), $l(p))}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set g [lindex $gates $i]
+        set hasn [expr {$i >= $first && $i < $first + $f(n)}]
+        # each half's own gate width up to the bar
+        if {$hasn} { rect poly $in [expr {$g - $l(n) / 2.0}] $ntopd [expr {$g + $l(n) / 2.0}] [expr {$level + 0.135}] }
+        rect poly $in [expr {$g - $l(p) / 2.0}] [expr {$level - 0.135}] [expr {$g + $l(p) / 2.0}] $pbotd
+    }
+
+    # Contact columns of each half, at each half's own offset from its gate
+    set cn [expr {($l(n) + 0.29) / 2.0}]
+    set cp [expr {($l(p) + 0.29) / 2.0}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set g [lindex $gates [expr {min($i, $nf - 1)}]]
+        set sign [expr {$i < $nf ? -1 : 1}]
+        lappend xs [list [expr {$g + $sign * $cn}] [expr {$g + $sign * $cp}]]
+    }
+    set cols [lmap x $xs { lindex $x 1 }]
 
     # Input contact over the first column, bar across the gates
-    set xin [expr {$mirror ? [lindex $cols end] : [lindex $cols 0]}]
-    set gfar [expr {$mirror ? [lindex $gates 0] - $l / 2.0 : [lindex $gates end] + $l / 2.0}]
+    set xin [expr {$mirror ? max([lindex $xs end 0], [lindex $xs end 1]) : min([lindex $xs 0 0], [lindex $xs 0 1])}]
+    set gfar [expr {$mirror ? [lindex $gates 0] - $lbar / 2.0 : [lindex $gates end] + $lbar / 2.0}]
     polycontact $in $xin $level h
     rect poly $in $xin [expr {$level - 0.135}] $gfar [expr {$level + 0.135}]
 
-    # Columns: supplies to the rails, outputs across the gap
-    foreach x $cols n $nets {
+    # Columns: supplies to the rails, outputs across the gap (with a jog on
+    # the other level where the halves' contacts differ)
+    set nhi [expr {$ntopd + 0.02}]
+    set plo [expr {$pbotd - 0.02}]
+    set outs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lassign [lindex $xs $i] xn xp
+        set n [lindex $nets $i]
+        set hasn [expr {$i >= $first && $i <= $first + $f(n)}]
+        set hasp [expr {$i >= $pfirst && $i <= $pfirst + $f(p)}]
         if {$n eq ""} {
-            column $x VGND VPWR $nlo [expr {$ntopd + 0.02}] [expr {$pbotd - 0.02}] $phi
-        } else {
-            column $x $n $n $nlo [expr {$ntopd + 0.02}] [expr {$pbotd - 0.02}] $phi
+            if {$hasn} { vli VGND $xn 0 $nhi }
+            if {$hasp} { vli VPWR $xp $plo [zoted::tpl height] }
+            continue
         }
+        if {abs($xn - $xp) < 1e-6} {
+            vli $out $xn [expr {$hasn ? $nlo : $other - 0.085}] [expr {$hasp ? $phi : $other + 0.085}]
+        } else {
+            if {$hasn} { vli $out $xn $nlo [expr {max($nhi, $other + 0.085)}] }
+            if {$hasp} { vli $out $xp [expr {min($plo, $other - 0.085)}] $phi }
+            hli $out $xn $xp $other
+        }
+        lappend outs [expr {$hasp ? $xp : $xn}]
     }
-    set outs [lmap x $cols n $nets {expr {$n eq "" ? [continue] : $x}}]
     if {[llength $outs] > 1} { hli $out [lindex $outs 0] [lindex $outs end] $other }
     set xout [expr {$mirror ? [lindex $outs 0] : [lindex $outs end]}]
     ap in kind pad net $in x $xin y $level
-    ap out kind col net $out x $xout ylo $nlo yhi $phi nhi [expr {$ntopd + 0.02}] plo [expr {$pbotd - 0.02}]
+    ap out kind col net $out x $xout ylo [expr {min($nlo, $other - 0.085)}] yhi $phi nhi $nhi plo $plo
     return [finish_island]
 }
 
@@ -411,13 +470,34 @@ proc tdtb::stack {name n1 p1} {
     # clears N1's diffusion by 0.075, its K column beside N1's
     if {$tall} { set xp [expr {min($xp, -($c1 + 0.145 + 0.075 + $lp / 2.0))}] }
     device [d $n1 model] 0 $yn $w1 $l1 1 [list $k [d $n1 s]] [d $n1 g]
-    device [d $p1 model] $xp $yp $wp $lp 1 [list [d $p1 s] $k] [d $p1 g]
+    # P1's fingers leftward from the shared column: columns alternate K and
+    # VPWR; the K columns beyond the first are joined on li on the upper
+    # gap level, the gates by a poly bar on the lower one
+    set nfp [d $p1 nf]
+    set pitch [expr {2.0 * $cp}]
+    set x0 [expr {$xp + $cp}]
+    set pnet [list $k [d $p1 s]]
+    for {set j 0} {$j < $nfp} {incr j} {
+        set xg [expr {$x0 - $cp - $j * $pitch}]
+        device [d $p1 model] $xg $yp $wp $lp 1 [list [lindex $pnet [expr {($j + 1) % 2}]] [lindex $pnet [expr {$j % 2}]]] [d $p1 g]
+        lappend pgates $xg
+    }
     set nlo [expr {$yn - $w1 / 2.0 - 0.02}]
     set nhi [expr {$yn + $w1 / 2.0 + 0.02}]
     set plo [expr {$yp - $wp / 2.0 - 0.02}]
     set phi [expr {$yp + $wp / 2.0 + 0.02}]
-    rect li $k [expr {min(-$c1, $xp + $cp) - 0.085}] $nlo [expr {max(-$c1, $xp + $cp) + 0.085}] $phi
-    vli VPWR [expr {$xp - $cp}] $plo [zoted::tpl height]
+    rect li $k [expr {min(-$c1, $x0) - 0.085}] $nlo [expr {max(-$c1, $x0) + 0.085}] $phi
+    set kfar $x0
+    for {set j 1} {$j <= $nfp} {incr j} {
+        set x [expr {$x0 - $j * $pitch}]
+        if {$j % 2} {
+            vli VPWR $x $plo [zoted::tpl height]
+        } else {
+            vli $k $x [expr {$yhigh - 0.085}] $phi
+            set kfar $x
+        }
+    }
+    if {$kfar != $x0} { hli $k $kfar $x0 $yhigh }
     # N1's gate
     set beside [expr {$yhigh - 0.085 - 0.19 < $nhi - 0.02 - 1e-9}]
     set xg [expr {$beside ? $c1 + 0.42 : $c1}]
@@ -425,10 +505,13 @@ proc tdtb::stack {name n1 p1} {
     rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$nhi - 0.02}] [expr {$l1 / 2.0}] [expr {$yhigh + $hr}]
     rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$yhigh - $hr}] $xg [expr {$yhigh + $hr}]
     polycontact [d $n1 g] $xg $yhigh h
-    # P1's gate
-    set xq [expr {$xp - $cp}]
-    rect poly [d $p1 g] [expr {$xp - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {$xp + $lp / 2.0}] [expr {$plo + 0.02}]
-    rect poly [d $p1 g] $xq [expr {$ylow - 0.135}] [expr {$xp + $lp / 2.0}] [expr {$ylow + 0.135}]
+    # P1's gates down to a bar on the lower level, its contact under the
+    # first VPWR column
+    set xq [expr {$x0 - $pitch}]
+    foreach g $pgates {
+        rect poly [d $p1 g] [expr {$g - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {$g + $lp / 2.0}] [expr {$plo + 0.02}]
+    }
+    rect poly [d $p1 g] [expr {min($xq, [lindex $pgates end]) - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {[lindex $pgates 0] + $lp / 2.0}] [expr {$ylow + 0.135}]
     polycontact [d $p1 g] $xq $ylow h
     ap k kind col net $k x [expr {-$c1}] ylo $nlo yhi $phi
     ap ns kind col net [d $n1 s] x $c1 ylo $nlo yhi $nhi
@@ -1018,8 +1101,8 @@ proc tdtb::draw {} {
     place [inverter I1 XNI1 XPI1]
     place [tgate T1 XNT1 XPT1 -left R1 -npad left -tie 1]
     place [inverter I2 XNI2 XPI2 -level low]
-    set i3n {}; set i3p {}
-    for {set i 0} {$i < 9} {incr i} { lappend i3n XNI3$i; lappend i3p XPI3$i }
+    set i3n [lsort -dictionary [lsearch -all -inline -regexp [dict keys $dev] {^XNI3\d+$}]]
+    set i3p [lsort -dictionary [lsearch -all -inline -regexp [dict keys $dev] {^XPI3\d+$}]]
     place [inverter I3 $i3n $i3p]
     place [mirror [nand NAND XN4 XN3 XP3 XP2]]
 
@@ -1133,6 +1216,12 @@ proc tdtb::draw {} {
         }
     }
     puts "tdtb: $cell is $sites sites, [format %.2f $w] um wide"
+    foreach island $islands {
+        set xs {}
+        foreach r [dict get $island rects] { lappend xs [lindex $r 2] [lindex $r 4] }
+        set xs [lsort -real $xs]
+        puts [format "tdtb: island %-5s at %6.2f, %5.2f wide" [dict get $island name] [expr {[dict get $island x] + [lindex $xs 0]}] [expr {[lindex $xs end] - [lindex $xs 0]}]]
+    }
     zl::finish
 }
 
