@@ -453,14 +453,22 @@ proc tdtb::shares {ndev pdev in_n in_p} {
 
 # N1 with P1 above it to its left, sharing the column of K, which is taken
 # across the gap on li.  N1's gate contact sits over its right column on
-# the upper level (beside it when N1 is too wide), P1's over its VPWR
-# column on the lower level.
-proc tdtb::stack {name n1 p1} {
+# the upper level (beside it when N1 is too wide).  P1's gates are joined
+# by a poly bar above its diffusion, and the one next to K comes down to
+# P1's contact over its first VPWR column on the lower level.  N2 (VGND,
+# its gate, NS) stands under P1's far fingers, its gate contact over its
+# VGND column on the lower level; NS runs on li below N1 to N1's right
+# column.
+proc tdtb::stack {name n1 p1 n2} {
     variable ylow; variable yhigh
     island_new $name
     set l1 [d $n1 l]; set w1 [d $n1 w]; set lp [d $p1 l]; set wp [d $p1 w]
     if {[d $n1 d] ne [d $p1 d]} { error "tdtb: $name's devices share no drain" }
     set k [d $n1 d]
+    set ns [d $n1 s]
+    if {$ns ni [list [d $n2 d] [d $n2 s]] || "VGND" ni [list [d $n2 d] [d $n2 s]]} {
+        error "tdtb: $name's [string range $n2 1 end] does not stand between $ns and VGND"
+    }
     lassign [nrow $w1] yn tall
     set yp [prow $wp]
     set c1 [expr {0.145 + $l1 / 2.0}]
@@ -469,10 +477,10 @@ proc tdtb::stack {name n1 p1} {
     # A wide N1 reaches up beside P1's gate: P1 moves out until its gate
     # clears N1's diffusion by 0.075, its K column beside N1's
     if {$tall} { set xp [expr {min($xp, -($c1 + 0.145 + 0.075 + $lp / 2.0))}] }
-    device [d $n1 model] 0 $yn $w1 $l1 1 [list $k [d $n1 s]] [d $n1 g]
+    device [d $n1 model] 0 $yn $w1 $l1 1 [list $k $ns] [d $n1 g]
     # P1's fingers leftward from the shared column: columns alternate K and
     # VPWR; the K columns beyond the first are joined on li on the upper
-    # gap level, the gates by a poly bar on the lower one
+    # gap level
     set nfp [d $p1 nf]
     set pitch [expr {2.0 * $cp}]
     set x0 [expr {$xp + $cp}]
@@ -505,18 +513,45 @@ proc tdtb::stack {name n1 p1} {
     rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$nhi - 0.02}] [expr {$l1 / 2.0}] [expr {$yhigh + $hr}]
     rect poly [d $n1 g] [expr {-$l1 / 2.0}] [expr {$yhigh - $hr}] $xg [expr {$yhigh + $hr}]
     polycontact [d $n1 g] $xg $yhigh h
-    # P1's gates down to a bar on the lower level, its contact under the
-    # first VPWR column
-    set xq [expr {$x0 - $pitch}]
+    # P1's gates: a bar 0.08 above the diffusion, 0.15 high, under the VPWR
+    # rail; the gate next to K down to the contact under the first VPWR
+    # column
+    set ptopd [expr {$phi - 0.02}]
     foreach g $pgates {
-        rect poly [d $p1 g] [expr {$g - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {$g + $lp / 2.0}] [expr {$plo + 0.02}]
+        rect poly [d $p1 g] [expr {$g - $lp / 2.0}] $ptopd [expr {$g + $lp / 2.0}] [expr {$ptopd + 0.23}]
     }
-    rect poly [d $p1 g] [expr {min($xq, [lindex $pgates end]) - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {[lindex $pgates 0] + $lp / 2.0}] [expr {$ylow + 0.135}]
+    rect poly [d $p1 g] [expr {[lindex $pgates end] - $lp / 2.0}] [expr {$ptopd + 0.08}] [expr {[lindex $pgates 0] + $lp / 2.0}] [expr {$ptopd + 0.23}]
+    set xq [expr {$x0 - $pitch}]
+    set g0 [lindex $pgates 0]
+    rect poly [d $p1 g] [expr {$g0 - $lp / 2.0}] [expr {$ylow - 0.135}] [expr {$g0 + $lp / 2.0}] [expr {$plo + 0.02}]
+    rect poly [d $p1 g] [expr {$xq - 0.135}] [expr {$ylow - 0.135}] [expr {$g0 + $lp / 2.0}] [expr {$ylow + 0.135}]
     polycontact [d $p1 g] $xq $ylow h
+    # N2: its gate's poly 0.21 clear of P1's contact poly, its diffusion
+    # 0.27 clear of N1's
+    set l2 [d $n2 l]; set w2 [d $n2 w]
+    lassign [nrow $w2] y2 tall2
+    if {$tall2} { error "tdtb: $name's [string range $n2 1 end] is too wide to stand under P1" }
+    set c2 [expr {0.145 + $l2 / 2.0}]
+    set g2 [expr {min(-$c1 - 0.145 - 0.27 - 0.145 - $c2, $xq - 0.165 - 0.21 - $l2 / 2.0)}]
+    device [d $n2 model] $g2 $y2 $w2 $l2 1 [list VGND $ns] [d $n2 g]
+    set lo2 [expr {$y2 - $w2 / 2.0 - 0.02}]
+    set hi2 [expr {$y2 + $w2 / 2.0 + 0.02}]
+    set xv [expr {$g2 - $c2}]
+    set xs [expr {$g2 + $c2}]
+    vli VGND $xv 0 $hi2
+    set xpad [expr {min($xv, $xq - 0.165 - 0.21 - 0.165)}]
+    rect poly [d $n2 g] [expr {$g2 - $l2 / 2.0}] [expr {$hi2 - 0.02}] [expr {$g2 + $l2 / 2.0}] [expr {$ylow + 0.135}]
+    rect poly [d $n2 g] $xpad [expr {$ylow - 0.135}] [expr {$g2 + $l2 / 2.0}] [expr {$ylow + 0.135}]
+    polycontact [d $n2 g] $xpad $ylow h
+    # NS on li 0.55 above the cell's foot, below N1
+    set yns 0.55
+    vli $ns $xs [expr {$yns - 0.085}] $hi2
+    vli $ns $c1 [expr {$yns - 0.085}] $nhi
+    hli $ns $xs $c1 $yns
     ap k kind col net $k x [expr {-$c1}] ylo $nlo yhi $phi
-    ap ns kind col net [d $n1 s] x $c1 ylo $nlo yhi $nhi
     ap ngate kind pad net [d $n1 g] x $xg y $yhigh
     ap pgate kind pad net [d $p1 g] x $xq y $ylow
+    ap n2gate kind pad net [d $n2 g] x $xpad y $ylow
     return [finish_island]
 }
 
@@ -1077,8 +1112,7 @@ proc tdtb::draw {} {
     place $xor
 
     # Switching network
-    place [stack SW XN1 XP1]
-    place [single N2 XN2 -left NS -pad gate]
+    place [stack SW XN1 XP1 XN2]
 
     # Keeper
     place [inverter I9 XNI9 XPI9]
@@ -1132,11 +1166,7 @@ proc tdtb::draw {} {
     lijoin R3 $yhigh {I2 out} {I3 in}
     lijoin CLKLB $yhigh {I3 out} {NAND b}
 
-    # NS from N1 to N2 in the n half; RPB from T2's gate contact over the
-    # p-diffusions to RB's output
-    set a [at SW ns]; set b [at N2 left]
-    set yns [expr {(max([dict get $a ylo], [dict get $b ylo]) + min([dict get $a yhi], [dict get $b yhi])) / 2.0}]
-    lirun NS [dict get $a x] $yns [dict get $b x] $yns
+    # RPB from T2's gate contact over the p-diffusions to RB's output
     if {$tg2} {
         set g [at T2 pgate]; set o [at RB out]
         lirun RPB [dict get $o x] [dict get $o yhi] [dict get $o x] [dict get $g y]
@@ -1162,7 +1192,7 @@ proc tdtb::draw {} {
 
     # Ports
     foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {TI ngate} [at TI ngate y]] \
-                               CLKD [list {N2 gate} $yhigh {N2 gate} $ylow] Q [list {Q out} $ylow] ERROR [list {I9 out} $ylow]] {
+                               CLKD [list {SW n2gate} $ylow] Q [list {Q out} $ylow] ERROR [list {I9 out} $ylow]] {
         foreach {spec y} $specs {
             if {![catch {pinstub $name $spec $y} x]} break
         }
