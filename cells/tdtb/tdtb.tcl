@@ -441,6 +441,99 @@ proc tdtb::tgate {name ndev pdev args} {
     return [finish_island]
 }
 
+# The latch's output side on one diffusion: Q's inverter and LB on a shared
+# supply column, their gates joined by a bar on the upper level with MB's
+# contact over that column, then TF from MF to M and TI from M to D, the
+# columns of Q, MF, M and D taken across the gap on li.  Columns 0.075
+# further apart where the two inverters differ in width or threshold.
+# The transmission gates' contacts sit below the n- and above the
+# p-diffusion, TF's on rows 2 and 12, TI's on rows 3 and 13, TF's 0.04 to
+# the left so that the two clear each other by the poly spacing.
+proc tdtb::latch {name nq pq nlb plb ntf ptf nti pti} {
+    variable yhigh
+    island_new $name
+    set l [d $nq l]
+    foreach dv [list $pq $nlb $plb $ntf $ptf $nti $pti] {
+        if {[d $dv l] != $l} { error "tdtb: $name's gates differ in length" }
+    }
+    set mb [d $nq g]; set q [d $nq d]; set mf [d $nlb d]
+    if {[d $pq g] ne $mb || [d $nlb g] ne $mb || [d $plb g] ne $mb} { error "tdtb: $name's inverters have different inputs" }
+    set m [expr {[d $ntf s] eq $mf ? [d $ntf d] : [d $ntf s]}]
+    set dd [expr {[d $nti s] eq $m ? [d $nti d] : [d $nti s]}]
+    foreach dv [list $ntf $ptf] { if {[lsort [list [d $dv s] [d $dv d]]] ne [lsort [list $mf $m]]} { error "tdtb: $name's [string range $dv 1 end] does not join $mf and $m" } }
+    foreach dv [list $nti $pti] { if {[lsort [list [d $dv s] [d $dv d]]] ne [lsort [list $m $dd]]} { error "tdtb: $name's [string range $dv 1 end] does not join $m and $dd" } }
+    set half [expr {[zl::finger_pitch 1 $l] / 2.0}]
+    set shift 0
+    foreach {a b} [list $nq $nlb $pq $plb] {
+        if {[d $a w] != [d $b w] || [d $a model] ne [d $b model]} { set shift 0.075 }
+    }
+    set gq $half
+    set c1 [expr {2 * $half}]
+    set c1b [expr {$c1 + $shift}]
+    set glb [expr {$c1b + $half}]
+    set c2 [expr {$glb + $half}]
+    set gtf [expr {$c2 + $half}]
+    set c3 [expr {$gtf + $half}]
+    set gti [expr {$c3 + $half}]
+    set c4 [expr {$gti + $half}]
+    set ys {}
+    foreach {dv xg nets} [list $nq $gq [list $q VGND] $pq $gq [list $q VPWR] $nlb $glb [list VGND $mf] $plb $glb [list VPWR $mf] \
+                              $ntf $gtf [list $mf $m] $ptf $gtf [list $mf $m] $nti $gti [list $m $dd] $pti $gti [list $m $dd]] {
+        set w [d $dv w]
+        if {[string match nfet* [d $dv model]]} {
+            lassign [nrow $w] y tall
+            if {$tall} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
+        } else {
+            set y [prow $w]
+        }
+        device [d $dv model] $xg $y $w $l 1 $nets [d $dv g]
+        dict set ys $dv [list [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]]
+    }
+    lassign [dict get $ys $nq] nqlo nqhi
+    lassign [dict get $ys $pq] pqlo pqhi
+    lassign [dict get $ys $nlb] nblo nbhi
+    lassign [dict get $ys $plb] pblo pbhi
+    # Q's and LB's gates across the gap, the bar and MB's contact
+    foreach g [list $gq $glb] dn [list $nq $nlb] dp [list $pq $plb] {
+        rect poly $mb [expr {$g - $l / 2.0}] [lindex [dict get $ys $dn] 1] [expr {$g + $l / 2.0}] [lindex [dict get $ys $dp] 0]
+    }
+    set xmb [expr {($c1 + $c1b) / 2.0}]
+    rect poly $mb [expr {$gq - $l / 2.0}] [expr {$yhigh - 0.135}] [expr {$glb + $l / 2.0}] [expr {$yhigh + 0.135}]
+    polycontact $mb $xmb $yhigh h
+    # Supply column
+    rect li VGND [expr {$c1 - 0.085}] 0 [expr {$c1b + 0.085}] [expr {max($nqhi, $nbhi) + 0.02}]
+    rect li VPWR [expr {$c1 - 0.085}] [expr {min($pqlo, $pblo) - 0.02}] [expr {$c1b + 0.085}] [zoted::tpl height]
+    # Signal columns across the gap
+    set cols [dict create q [list 0 $q $nq $pq] mf [list $c2 $mf $ntf $ptf] m [list $c3 $m $ntf $ptf] d [list $c4 $dd $nti $pti]]
+    dict for {key col} $cols {
+        lassign $col x net dn dp
+        set lo [expr {[lindex [dict get $ys $dn] 0] - 0.02}]
+        set hi [expr {[lindex [dict get $ys $dp] 1] + 0.02}]
+        if {$key eq "mf"} {
+            set lo [expr {min($lo, $nblo - 0.02)}]
+            set hi [expr {max($hi, $pbhi + 0.02)}]
+        }
+        vli $net $x $lo $hi
+        ap $key kind col net $net x $x ylo $lo yhi $hi
+    }
+    # Transmission gates' contacts
+    foreach {key g dv row dx} [list tfn $gtf $ntf 2 -0.04 tin $gti $nti 3 0 tfp $gtf $ptf 12 -0.04 tip $gti $pti 13 0] {
+        set y [zoted::track_y $row]
+        lassign [dict get $ys $dv] lo hi
+        if {[string match n* [string index $key 2]]} {
+            if {$y + 0.085 > $lo - 0.19 + 1e-9} { error "tdtb: $name's [string range $dv 1 end] leaves no room for its gate contact on row $row" }
+            rect poly [d $dv g] [expr {$g - $l / 2.0}] $y [expr {$g + $l / 2.0}] $lo
+        } else {
+            if {$y - 0.085 < $hi + 0.235 - 1e-9} { error "tdtb: $name's [string range $dv 1 end] leaves no room for its gate contact on row $row" }
+            rect poly [d $dv g] [expr {$g - $l / 2.0}] $hi [expr {$g + $l / 2.0}] $y
+        }
+        polycontact [d $dv g] [expr {$g + $dx}] $y
+        ap $key kind pad net [d $dv g] x [expr {$g + $dx}] y $y
+    }
+    ap mb kind pad net $mb x $xmb y $yhigh
+    return [finish_island]
+}
+
 # Whether an inverter can share a transmission gate's diffusions: gates of
 # one length, and an n-device short enough to stand at the common top
 proc tdtb::shares {ndev pdev in_n in_p} {
@@ -1042,6 +1135,19 @@ proc tdtb::check {} {
     variable shapes; variable rule
     set bad 0
     set n [llength $shapes]
+    # A shape inside another of its layer and net adds nothing to their
+    # union, so it makes no notch
+    set inside {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
+        foreach c $shapes {
+            lassign $c lc nc cx1 cy1 cx2 cy2
+            if {$lc eq $la && $nc eq $na && $c ne [lindex $shapes $i] && $cx1 <= $ax1 + 1e-6 && $cy1 <= $ay1 + 1e-6 && $cx2 >= $ax2 - 1e-6 && $cy2 >= $ay2 - 1e-6} {
+                dict set inside $i 1
+                break
+            }
+        }
+    }
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
@@ -1055,6 +1161,7 @@ proc tdtb::check {} {
             # One net: only a gap narrower than the spacing that no other
             # shape fills (a notch) counts
             if {$na eq $nb} {
+                if {[dict exists $inside $i] || [dict exists $inside $j]} continue
                 if {!($dx > 1e-6 || $dy > 1e-6) || $dx >= $s - 1e-6 || $dy >= $s - 1e-6} continue
                 set gx1 [expr {$dx > 0 ? min($ax2, $bx2) : max($ax1, $bx1)}]
                 set gx2 [expr {$dx > 0 ? max($ax1, $bx1) : min($ax2, $bx2)}]
@@ -1093,17 +1200,8 @@ proc tdtb::draw {} {
 
     # Latch
     place [inverter CB XNCB XPCB -mirror 1]
-    if {[shares XNTF XPTF XNLB XPLB]} {
-        place [tgate TF XNTF XPTF -left M -nrow 2 -prow 12 -inv {XNLB XPLB}]
-        set lb {TF in}
-    } else {
-        place [tgate TF XNTF XPTF -left M -nrow 2 -prow 12]
-        place [inverter LB XNLB XPLB -mirror 1]
-        set lb {LB in}
-    }
-    place [inverter Q XNQ XPQ -mirror 1]
-    place [inverter LA XNLA XPLA -mirror 1 -level low]
-    place [tgate TI XNTI XPTI -left M -nrow 3 -prow 13]
+    place [inverter LA XNLA XPLA -level low]
+    place [latch LT XNQ XPQ XNLB XPLB XNTF XPTF XNTI XPTI]
 
     # Pulse generator
     place [inverter I6 XNI6 XPI6]
@@ -1153,10 +1251,7 @@ proc tdtb::draw {} {
     draw_islands
 
     # Neighbours on li
-    if {$lb eq {LB in}} { lijoin MF $yhigh {TF right} {LB out} }
-    lijoin MB $yhigh {LA out} {Q in}
-    lijoin M $ylow {LA in} {TI left}
-    lijoin D $yhigh {TI right} {I6 in}
+    lijoin D $yhigh {LT d} {I6 in}
     lijoin X1 $ylow {I6 out} {T3 left}
     lijoin X2 $yhigh {T3 right} {I7 in}
     lijoin ERROR $yhigh {I9 out} $i8
@@ -1174,13 +1269,13 @@ proc tdtb::draw {} {
     }
 
     # met1
-    route CLK 12 {CB in} {TF pgate}
-    route CLK 3 {CB in} {TI ngate}
-    route CLK 2 {TI ngate} {I1 in} {NAND a}
-    route CLKB 2 {CB out} {TF ngate}
-    route CLKB 13 {CB out} {TI pgate}
-    route MB 8 $lb {Q in}
-    route M 9 {TF left} {TI left}
+    route CLK 12 {CB in} {LT tfp}
+    route CLK 3 {CB in} {LT tin}
+    route CLK 2 {LT tin} {I1 in} {NAND a}
+    route CLKB 2 {CB out} {LT tfn}
+    route CLKB 13 {CB out} {LT tip}
+    route MB 8 {LA out} {LT mb}
+    route M 9 {LA in} {LT m}
     route D 10 {I6 in} {XPG a}
     route DD 11 {I7 out} {XPG b}
     set ypulse [route PULSE 7 {XPG x} {SW ngate}]
@@ -1191,8 +1286,8 @@ proc tdtb::draw {} {
     route RP 9 {RB in} {NAND outp} {NAND out}
 
     # Ports
-    foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {TI ngate} [at TI ngate y]] \
-                               CLKD [list {SW n2gate} $ylow] Q [list {Q out} $ylow] ERROR [list {I9 out} $ylow]] {
+    foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {LT tin} [at LT tin y]] \
+                               CLKD [list {SW n2gate} $ylow] Q [list {LT q} $ylow] ERROR [list {I9 out} $ylow]] {
         foreach {spec y} $specs {
             if {![catch {pinstub $name $spec $y} x]} break
         }
