@@ -201,31 +201,32 @@ proc tdtb::column {x nnet pnet nlo nhi plo phi} {
 }
 
 # ---------------------------------------------------------------------------
-# Inverter: NF fingers of one n- and one p-device, gates joined by a poly bar
-# on LEVEL with the input contact over the first (supply) column.  Odd
-# columns are the output, joined on li along the other gap level.  A device
-# too wide for its half is folded into more fingers.  -mirror puts the input
-# on the right.
+# Inverter: the schematic's fingers of one n- and one p-device, each drawn
+# at its own width, gates joined by a poly bar on LEVEL with the input
+# contact over the first (supply) column.  Odd columns are the output,
+# joined on li along the other gap level.  Where two fingers fit the height
+# of a half one above the other, its fingers stand in two strips, the one
+# next to the gap filled first; a gate runs through both.  -mirror puts the
+# input on the right.
 proc tdtb::inverter {name ndevs pdevs args} {
     variable ylow; variable yhigh; variable ntop; variable nbot; variable ptop; variable pbot
     set opt [dict merge {-level high -mirror 0} $args]
     island_new $name
-    # Each half: its devices alike, their total width drawn as the fewest
-    # fingers of equal width that fit the half
     set n0 [lindex $ndevs 0]; set p0 [lindex $pdevs 0]
     foreach half {n p} devs [list $ndevs $pdevs] room [list [expr {$ntop - $nbot}] [expr {$ptop - $pbot}]] {
         set first [lindex $devs 0]
-        set total 0.0
+        set count 0
         foreach x $devs {
             foreach key {w l model} {
                 if {[d $x $key] ne [d $first $key]} { error "tdtb: $name's $half-fingers differ in $key" }
             }
-            set total [expr {$total + [d $x w] * [d $x nf]}]
+            incr count [d $x nf]
         }
-        set f($half) [expr {max(1, int(ceil($total / $room - 1e-9)))}]
-        set w($half) [drawn [expr {$total / $f($half)}]]
+        set w($half) [d $first w]
         set l($half) [d $first l]
-        if {$w($half) < 0.42 - 1e-9} { error "tdtb: $name folds into fingers narrower than the kit allows" }
+        set strips($half) [expr {$count > 1 && 2 * $w($half) + 0.27 <= $room + 1e-9 ? 2 : 1}]
+        set f($half) [expr {int(ceil(double($count) / $strips($half)))}]
+        set far($half) [expr {$count - $f($half)}]
     }
     set in [d $n0 g]
     set out [d $n0 d]
@@ -234,7 +235,11 @@ proc tdtb::inverter {name ndevs pdevs args} {
     if {$l(n) != $l(p) && $nf > 1} { error "tdtb: $name has n and p gates of different length on more than one finger" }
     set lmax [expr {max($l(n), $l(p))}]
     lassign [nrow $w(n)] yn tall
+    if {$tall && $strips(n) > 1} { error "tdtb: $name's n-fingers are too wide for two strips" }
     set yp [prow $w(p)]
+    # the far strips
+    set yn2 [expr {$yn - $w(n) - 0.27}]
+    set yp2 [expr {$yp + $w(p) + 0.27}]
     set level [expr {[dict get $opt -level] eq "low" ? $ylow : $yhigh}]
     set other [expr {$level == $ylow ? $yhigh : $ylow}]
     if {$tall && $level == $ylow} { error "tdtb: $name is too wide for its gate bar on the lower level" }
@@ -247,22 +252,35 @@ proc tdtb::inverter {name ndevs pdevs args} {
     for {set i 0} {$i <= $nf} {incr i} { lappend nets [expr {($mirror ? $nf - $i : $i) % 2 ? $out : ""}] }
     set first [expr {$mirror ? $nf - $f(n) : 0}]
     set pfirst [expr {$mirror ? $nf - $f(p) : 0}]
+    # fingers in the far strip take the columns next to the input
+    set nfar1 [expr {$mirror ? $nf - $far(n) : 0}]
+    set pfar1 [expr {$mirror ? $nf - $far(p) : 0}]
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
         set xg [expr {0.29 + $lmax / 2.0 + $i * $pitch}]
         set pair [lrange $nets $i [expr {$i + 1}]]
+        set npair [lmap n $pair {expr {$n eq "" ? "VGND" : $n}}]
+        set ppair [lmap n $pair {expr {$n eq "" ? "VPWR" : $n}}]
         if {$i >= $first && $i < $first + $f(n)} {
-            device [d $n0 model] $xg $yn $w(n) $l(n) 1 [lmap n $pair {expr {$n eq "" ? "VGND" : $n}}] $in
+            device [d $n0 model] $xg $yn $w(n) $l(n) 1 $npair $in
+        }
+        if {$i >= $nfar1 && $i < $nfar1 + $far(n)} {
+            device [d $n0 model] $xg $yn2 $w(n) $l(n) 1 $npair $in
+            rect poly $in [expr {$xg - $l(n) / 2.0}] [expr {$yn2 + $w(n) / 2.0}] [expr {$xg + $l(n) / 2.0}] [expr {$yn - $w(n) / 2.0}]
         }
         if {$i >= $pfirst && $i < $pfirst + $f(p)} {
-            device [d $p0 model] $xg $yp $w(p) $l(p) 1 [lmap n $pair {expr {$n eq "" ? "VPWR" : $n}}] $in
+            device [d $p0 model] $xg $yp $w(p) $l(p) 1 $ppair $in
+        }
+        if {$i >= $pfar1 && $i < $pfar1 + $far(p)} {
+            device [d $p0 model] $xg $yp2 $w(p) $l(p) 1 $ppair $in
+            rect poly $in [expr {$xg - $l(p) / 2.0}] [expr {$yp + $w(p) / 2.0}] [expr {$xg + $l(p) / 2.0}] [expr {$yp2 - $w(p) / 2.0}]
         }
         lappend gates $xg
     }
     set ntopd [expr {$yn + $w(n) / 2.0}]
     set pbotd [expr {$yp - $w(p) / 2.0}]
-    set nlo [expr {$yn - $w(n) / 2.0 - 0.02}]
-    set phi [expr {$yp + $w(p) / 2.0 + 0.02}]
+    set nlo [expr {($far(n) ? $yn2 : $yn) - $w(n) / 2.0 - 0.02}]
+    set phi [expr {($far(p) ? $yp2 : $yp) + $w(p) / 2.0 + 0.02}]
     set lbar [expr {min($l(n), $l(p))}]
     for {set i 0} {$i < $nf} {incr i} {
         set g [lindex $gates $i]
@@ -290,7 +308,8 @@ proc tdtb::inverter {name ndevs pdevs args} {
     rect poly $in $xin [expr {$level - 0.135}] $gfar [expr {$level + 0.135}]
 
     # Columns: supplies to the rails, outputs across the gap (with a jog on
-    # the other level where the halves' contacts differ)
+    # the other level where the halves' contacts differ); a column that
+    # reaches a far strip takes its li over both strips
     set nhi [expr {$ntopd + 0.02}]
     set plo [expr {$pbotd - 0.02}]
     set outs {}
@@ -299,24 +318,29 @@ proc tdtb::inverter {name ndevs pdevs args} {
         set n [lindex $nets $i]
         set hasn [expr {$i >= $first && $i <= $first + $f(n)}]
         set hasp [expr {$i >= $pfirst && $i <= $pfirst + $f(p)}]
+        set farn [expr {$far(n) && $i >= $nfar1 && $i <= $nfar1 + $far(n)}]
+        set farp [expr {$far(p) && $i >= $pfar1 && $i <= $pfar1 + $far(p)}]
+        set cnlo [expr {$farn ? $nlo : $yn - $w(n) / 2.0 - 0.02}]
+        set cphi [expr {$farp ? $phi : $yp + $w(p) / 2.0 + 0.02}]
         if {$n eq ""} {
             if {$hasn} { vli VGND $xn 0 $nhi }
             if {$hasp} { vli VPWR $xp $plo [zoted::tpl height] }
             continue
         }
         if {abs($xn - $xp) < 1e-6} {
-            vli $out $xn [expr {$hasn ? $nlo : $other - 0.085}] [expr {$hasp ? $phi : $other + 0.085}]
+            vli $out $xn [expr {$hasn ? $cnlo : $other - 0.085}] [expr {$hasp ? $cphi : $other + 0.085}]
         } else {
-            if {$hasn} { vli $out $xn $nlo [expr {max($nhi, $other + 0.085)}] }
-            if {$hasp} { vli $out $xp [expr {min($plo, $other - 0.085)}] $phi }
+            if {$hasn} { vli $out $xn $cnlo [expr {max($nhi, $other + 0.085)}] }
+            if {$hasp} { vli $out $xp [expr {min($plo, $other - 0.085)}] $cphi }
             hli $out $xn $xp $other
         }
         lappend outs [expr {$hasp ? $xp : $xn}]
     }
     if {[llength $outs] > 1} { hli $out [lindex $outs 0] [lindex $outs end] $other }
     set xout [expr {$mirror ? [lindex $outs 0] : [lindex $outs end]}]
+    set ylo [expr {$yn - $w(n) / 2.0 - 0.02}]
     ap in kind pad net $in x $xin y $level
-    ap out kind col net $out x $xout ylo [expr {min($nlo, $other - 0.085)}] yhi $phi nhi $nhi plo $plo
+    ap out kind col net $out x $xout ylo [expr {min($ylo, $other - 0.085)}] yhi [expr {$yp + $w(p) / 2.0 + 0.02}] nhi $nhi plo $plo
     return [finish_island]
 }
 
