@@ -558,6 +558,89 @@ proc tdtb::latch {name nq pq nlb plb ntf ptf nti pti} {
     return [finish_island]
 }
 
+# Two inverters on one diffusion, sharing their supply column: the left one
+# faces left, its gates reach neither into the gap, their contacts sit
+# below its n- and above its p-diffusion, joined on met1 on the column
+# 0.02 inside its output; its p-device stands 0.125 higher, so that the
+# right one's input contact over the shared column on the upper level
+# clears its gate by the poly spacing.  The right one's devices sit 0.075
+# further out, clear of the step in the p-diffusion.  The left output's
+# column, which the met1 passes over, is only for li.
+proc tdtb::pair {name ln lp rn rp args} {
+    variable yhigh; variable pbot; variable ptop
+    set opt [dict merge {-nrow 3} $args]
+    island_new $name
+    set l [d $ln l]
+    foreach dv [list $lp $rn $rp] {
+        if {[d $dv l] != $l} { error "tdtb: $name's gates differ in length" }
+        if {[d $dv nf] != 1} { error "tdtb: $name's [string range $dv 1 end] has more than one finger" }
+    }
+    set inl [d $ln g]; set outl [d $ln d]; set inr [d $rn g]; set outr [d $rn d]
+    if {[d $lp g] ne $inl || [d $lp d] ne $outl || [d $rp g] ne $inr || [d $rp d] ne $outr} {
+        error "tdtb: $name's n and p devices differ in input or output"
+    }
+    set half [expr {[zl::finger_pitch 1 $l] / 2.0}]
+    set gl $half
+    set cs [expr {2 * $half}]
+    set cs2 [expr {$cs + 0.075}]
+    set gr [expr {$cs2 + $half}]
+    set cr [expr {$gr + $half}]
+    set ys {}
+    foreach {dv xg nets lift} [list $ln $gl [list $outl VGND] 0 $lp $gl [list $outl VPWR] 0.125 \
+                                   $rn $gr [list VGND $outr] 0 $rp $gr [list VPWR $outr] 0] {
+        set w [d $dv w]
+        if {[string match nfet* [d $dv model]]} {
+            lassign [nrow $w] y tall
+            if {$tall} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
+        } else {
+            set y [expr {[prow $w] + $lift}]
+            if {$y + $w / 2.0 > $ptop + 1e-9} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
+        }
+        device [d $dv model] $xg $y $w $l 1 $nets [d $dv g]
+        dict set ys $dv [list [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]]
+    }
+    lassign [dict get $ys $ln] lnlo lnhi
+    lassign [dict get $ys $lp] lplo lphi
+    lassign [dict get $ys $rn] rnlo rnhi
+    lassign [dict get $ys $rp] rplo rphi
+    # Columns
+    vli $outl 0 [expr {$lnlo - 0.02}] [expr {$lphi + 0.02}]
+    vli $outr $cr [expr {$rnlo - 0.02}] [expr {$rphi + 0.02}]
+    rect li VGND [expr {$cs - 0.085}] 0 [expr {$cs2 + 0.085}] [expr {max($lnhi, $rnhi) + 0.02}]
+    rect li VPWR [expr {$cs - 0.085}] [expr {min($lplo, $rplo) - 0.02}] [expr {$cs2 + 0.085}] [zoted::tpl height]
+    # The left gates' contacts, 0.17 of li clear of the supply column
+    set xp [expr {$cs - 0.085 - 0.17 - 0.165}]
+    set yn [expr {min([zoted::track_y [dict get $opt -nrow]], $lnlo - 0.275)}]
+    if {$yn < 0.425 - 1e-9} { error "tdtb: $name's [string range $ln 1 end] leaves no room for its gate contact below it" }
+    set yp ""
+    for {set r 8} {$r < [zoted::tpl tracks]} {incr r} {
+        if {[zoted::track_y $r] - 0.085 >= $lphi + 0.235 - 1e-9} { set yp [zoted::track_y $r]; break }
+    }
+    if {$yp eq "" || $yp > 4.705 + 1e-9} { error "tdtb: $name's [string range $lp 1 end] leaves no room for its gate contact above it" }
+    rect poly $inl [expr {$gl - $l / 2.0}] [expr {$yn - 0.165}] [expr {$gl + $l / 2.0}] $lnlo
+    rect poly $inl [expr {$xp - 0.135}] [expr {$yn - 0.165}] [expr {$gl + $l / 2.0}] [expr {$yn + 0.165}]
+    polycontact $inl $xp $yn
+    rect poly $inl [expr {$gl - $l / 2.0}] $lphi [expr {$gl + $l / 2.0}] [expr {$yp + 0.165}]
+    rect poly $inl [expr {$xp - 0.135}] [expr {$yp - 0.165}] [expr {$gl + $l / 2.0}] [expr {$yp + 0.165}]
+    polycontact $inl $xp $yp
+    foreach y [list $yn $yp] {
+        rect mcon $inl [expr {$xp - 0.085}] [expr {$y - 0.085}] [expr {$xp + 0.085}] [expr {$y + 0.085}]
+        rect m1 $inl [expr {$xp - 0.145}] [expr {$y - 0.115}] [expr {$xp + 0.145}] [expr {$y + 0.115}]
+    }
+    rect m1 $inl [expr {$xp - 0.07}] $yn [expr {$xp + 0.07}] $yp
+    # The right gate across the gap, its contact over the shared column
+    set xr [expr {($cs + $cs2) / 2.0}]
+    rect poly $inr [expr {$gr - $l / 2.0}] $rnhi [expr {$gr + $l / 2.0}] $rplo
+    rect poly $inr [expr {$xr - 0.165}] [expr {$yhigh - 0.135}] [expr {$gr + $l / 2.0}] [expr {$yhigh + 0.135}]
+    polycontact $inr $xr $yhigh h
+    ap outl kind col net $outl x 0 ylo [expr {$lnlo - 0.02}] yhi [expr {$lphi + 0.02}]
+    ap outr kind col net $outr x $cr ylo [expr {$rnlo - 0.02}] yhi [expr {$rphi + 0.02}]
+    ap inl kind m1 net $inl x $xp y $yn
+    ap inlp kind m1 net $inl x $xp y $yp
+    ap inr kind pad net $inr x $xr y $yhigh
+    return [finish_island]
+}
+
 # Whether an inverter can share a transmission gate's diffusions: gates of
 # one length, and an n-device short enough to stand at the common top
 proc tdtb::shares {ndev pdev in_n in_p} {
@@ -1217,7 +1300,7 @@ proc tdtb::check {} {
 # and 13 over the latch, MB 8 and M 9, D 10 and DD 11 to the XOR, PULSE 7,
 # K 9 and RP 3 over the switch and keeper, RP 9 from RB to the NAND.
 proc tdtb::draw {} {
-    variable here; variable cell; variable islands; variable shapes; variable dev
+    variable here; variable cell; variable islands; variable shapes; variable dev; variable edge
     variable ylow; variable yhigh
     read_cdl [file join $here zoted__tdtb_1.cdl]
     set xor [xor_island [file join $zl::outdir gds zoted__xor2_2.gds]]
@@ -1251,10 +1334,10 @@ proc tdtb::draw {} {
         place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11]
         set i8 {I8 in}
     }
-    place [inverter RB XNRB XPRB -mirror 1 -level low]
 
-    # Reset and delay, ending in the NAND's output column at the right side
-    place [inverter I1 XNI1 XPI1]
+    # Reset and delay, ending in the NAND's output column at the right side;
+    # RB shares its supply column with I1
+    place [pair RB XNRB XPRB XNI1 XPI1]
     place [tgate T1 XNT1 XPT1 -left R1 -npad left -tie 1]
     place [inverter I2 XNI2 XPI2 -level low]
     set i3n [lsort -dictionary [lsearch -all -inline -regexp [dict keys $dev] {^XNI3\d+$}]]
@@ -1264,6 +1347,13 @@ proc tdtb::draw {} {
 
     set pitch [zoted::tpl site_w]
     set sites [expr {int(ceil([right_edge] / $pitch - 1e-9))}]
+    puts [format "tdtb: the islands end %.3f um from the left side" [right_edge]]
+    foreach island [lrange $islands end-1 end] {
+        foreach r [dict get $island rects] {
+            lassign $r layer net x1 y1 x2 y2
+            if {[dict exists $edge $layer]} { puts [format "tdtb: %s %s %s %.3f..%.3f y %.3f..%.3f edge %.3f" [dict get $island name] $layer $net [expr {$x1+[dict get $island x]}] [expr {$x2+[dict get $island x]}] $y1 $y2 [expr {$x2 + [dict get $island x] + [dict get $edge $layer]}]] }
+        }
+    }
     zl::begin $cell $sites
     zl::rails
     set w $zl::width
@@ -1280,14 +1370,14 @@ proc tdtb::draw {} {
     lijoin X2 $yhigh {T3 right} {I7 in}
     lijoin ERROR $yhigh {I9 out} $i8
     if {$tg2 && $i8 eq {I8 in}} { lijoin KF $yhigh {I8 out} {T2 left} }
-    lijoin R1 $ylow {I1 out} {T1 left}
+    lijoin R1 $ylow {RB outr} {T1 left}
     lijoin R2 $ylow {T1 right} {I2 in}
     lijoin R3 $yhigh {I2 out} {I3 in}
     lijoin CLKLB $yhigh {I3 out} {NAND b}
 
     # RPB from T2's gate contact over the p-diffusions to RB's output
     if {$tg2} {
-        set g [at T2 pgate]; set o [at RB out]
+        set g [at T2 pgate]; set o [at RB outl]
         lirun RPB [dict get $o x] [dict get $o yhi] [dict get $o x] [dict get $g y]
         lirun RPB [dict get $g x] [dict get $g y] [dict get $o x] [dict get $g y]
     }
@@ -1295,7 +1385,7 @@ proc tdtb::draw {} {
     # met1
     route CLK 12 {CB in} {LT tfp}
     route CLK 3 {CB in} {LT tin}
-    route CLK 2 {LT tin} {I1 in} {NAND a}
+    route CLK 2 {LT tin} {RB inr} {NAND a}
     route CLKB 2 {CB out} {LT tfn}
     route CLKB 13 {CB out} {LT tip}
     route MB 8 {LA out} {LT mb}
@@ -1305,9 +1395,9 @@ proc tdtb::draw {} {
     set ypulse [route PULSE 7 {XPG x} {SW ngate}]
     set keeper [expr {$tg2 ? {T2 right} : {I8 out}}]
     set yk [route K 9 {SW k} {I9 in} $keeper]
-    set rpgate [expr {$tg2 ? {T2 ngate} : {RB in}}]
-    set yrp [route RP 3 {SW pgate} {*}[lsort -unique [list $rpgate {RB in}]]]
-    route RP 9 {RB in} {NAND outp} {NAND out}
+    set rpgate [expr {$tg2 ? {T2 ngate} : {RB inl}}]
+    set yrp [route RP 3 {SW pgate} {*}[lsort -unique [list $rpgate {RB inl}]]]
+    route RP 9 {RB inl} {NAND outp} {NAND out}
 
     # Ports
     foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {LT tin} [at LT tin y]] \
