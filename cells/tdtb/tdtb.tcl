@@ -1020,11 +1020,14 @@ proc tdtb::place {island} {
                 set s [need $a $b]
                 if {$s eq ""} continue
                 if {$by1 >= $ay2 + $s - 1e-9 || $ay1 >= $by2 + $s - 1e-9} continue
+                if {$ax2 + $s - $bx1 > $x} { set why [list [dict get $other name] $la $na [format %.3f $ax2] $lb $nb $s] }
                 set x [expr {max($x, $ax2 + $s - $bx1)}]
             }
         }
     }
     dict set island x [snap $x]
+    # what holds the island where it is, for the log
+    if {[info exists why]} { puts "tdtb: [dict get $island name] stands [lindex $why 6] from [lindex $why 0]'s [lindex $why 1] ([lindex $why 2]) with its [lindex $why 4] ([lindex $why 5])" }
     lappend islands $island
     return $island
 }
@@ -1300,7 +1303,7 @@ proc tdtb::check {} {
 # and 13 over the latch, MB 8 and M 9, D 10 and DD 11 to the XOR, PULSE 7,
 # K 9 and RP 3 over the switch and keeper, RP 9 from RB to the NAND.
 proc tdtb::draw {} {
-    variable here; variable cell; variable islands; variable shapes; variable dev; variable edge
+    variable here; variable cell; variable islands; variable shapes; variable dev
     variable ylow; variable yhigh
     read_cdl [file join $here zoted__tdtb_1.cdl]
     set xor [xor_island [file join $zl::outdir gds zoted__xor2_2.gds]]
@@ -1313,7 +1316,8 @@ proc tdtb::draw {} {
     # Pulse generator
     place [inverter I6 XNI6 XPI6]
     place [tgate T3 XNT3 XPT3 -left X1 -npad left -tie 1]
-    place [inverter I7 XNI7 XPI7]
+    # I7 faces left, its input contact away from T3's spine
+    place [inverter I7 XNI7 XPI7 -mirror 1]
     place $xor
 
     # Switching network
@@ -1339,7 +1343,8 @@ proc tdtb::draw {} {
     # RB shares its supply column with I1
     place [pair RB XNRB XPRB XNI1 XPI1]
     place [tgate T1 XNT1 XPT1 -left R1 -npad left -tie 1]
-    place [inverter I2 XNI2 XPI2 -level low]
+    # I2 faces left, its input contact away from T1's spine
+    place [inverter I2 XNI2 XPI2 -level low -mirror 1]
     set i3n [lsort -dictionary [lsearch -all -inline -regexp [dict keys $dev] {^XNI3\d+$}]]
     set i3p [lsort -dictionary [lsearch -all -inline -regexp [dict keys $dev] {^XPI3\d+$}]]
     place [inverter I3 $i3n $i3p]
@@ -1348,12 +1353,6 @@ proc tdtb::draw {} {
     set pitch [zoted::tpl site_w]
     set sites [expr {int(ceil([right_edge] / $pitch - 1e-9))}]
     puts [format "tdtb: the islands end %.3f um from the left side" [right_edge]]
-    foreach island [lrange $islands end-1 end] {
-        foreach r [dict get $island rects] {
-            lassign $r layer net x1 y1 x2 y2
-            if {[dict exists $edge $layer]} { puts [format "tdtb: %s %s %s %.3f..%.3f y %.3f..%.3f edge %.3f" [dict get $island name] $layer $net [expr {$x1+[dict get $island x]}] [expr {$x2+[dict get $island x]}] $y1 $y2 [expr {$x2 + [dict get $island x] + [dict get $edge $layer]}]] }
-        }
-    }
     zl::begin $cell $sites
     zl::rails
     set w $zl::width
@@ -1367,11 +1366,9 @@ proc tdtb::draw {} {
     # Neighbours on li
     lijoin D $yhigh {LT d} {I6 in}
     lijoin X1 $ylow {I6 out} {T3 left}
-    lijoin X2 $yhigh {T3 right} {I7 in}
     lijoin ERROR $yhigh {I9 out} $i8
     if {$tg2 && $i8 eq {I8 in}} { lijoin KF $yhigh {I8 out} {T2 left} }
     lijoin R1 $ylow {RB outr} {T1 left}
-    lijoin R2 $ylow {T1 right} {I2 in}
     lijoin R3 $yhigh {I2 out} {I3 in}
     lijoin CLKLB $yhigh {I3 out} {NAND b}
 
@@ -1392,6 +1389,8 @@ proc tdtb::draw {} {
     route M 9 {LA in} {LT m}
     route D 10 {I6 in} {XPG a}
     route DD 11 {I7 out} {XPG b}
+    route X2 9 {T3 right} {I7 in}
+    route R2 8 {T1 right} {I2 in}
     set ypulse [route PULSE 7 {XPG x} {SW ngate}]
     set keeper [expr {$tg2 ? {T2 right} : {I8 out}}]
     set yk [route K 9 {SW k} {I9 in} $keeper]
