@@ -1325,19 +1325,8 @@ proc tdtb::draw {} {
 
     # Keeper
     place [inverter I9 XNI9 XPI9]
-    # Without TG2 (the fault keeper_tg_removed) I8 drives K itself
-    set tg2 [dict exists $dev XNT2]
-    if {!$tg2} {
-        place [inverter I8 XNI8 XPI8]
-        set i8 {I8 in}
-    } elseif {[shares XNT2 XPT2 XNI8 XPI8]} {
-        place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11 -inv {XNI8 XPI8} -invside left]
-        set i8 {T2 in}
-    } else {
-        place [inverter I8 XNI8 XPI8]
-        place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11]
-        set i8 {I8 in}
-    }
+    if {![shares XNT2 XPT2 XNI8 XPI8]} { error "tdtb: I8 cannot share TG2's diffusions" }
+    place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11 -inv {XNI8 XPI8} -invside left]
 
     # Reset and delay, ending in the NAND's output column at the right side;
     # RB shares its supply column with I1
@@ -1366,18 +1355,15 @@ proc tdtb::draw {} {
     # Neighbours on li
     lijoin D $yhigh {LT d} {I6 in}
     lijoin X1 $ylow {I6 out} {T3 left}
-    lijoin ERROR $yhigh {I9 out} $i8
-    if {$tg2 && $i8 eq {I8 in}} { lijoin KF $yhigh {I8 out} {T2 left} }
+    lijoin ERROR $yhigh {I9 out} {T2 in}
     lijoin R1 $ylow {RB outr} {T1 left}
     lijoin R3 $yhigh {I2 out} {I3 in}
     lijoin CLKLB $yhigh {I3 out} {NAND b}
 
     # RPB from T2's gate contact over the p-diffusions to RB's output
-    if {$tg2} {
-        set g [at T2 pgate]; set o [at RB outl]
-        lirun RPB [dict get $o x] [dict get $o yhi] [dict get $o x] [dict get $g y]
-        lirun RPB [dict get $g x] [dict get $g y] [dict get $o x] [dict get $g y]
-    }
+    set g [at T2 pgate]; set o [at RB outl]
+    lirun RPB [dict get $o x] [dict get $o yhi] [dict get $o x] [dict get $g y]
+    lirun RPB [dict get $g x] [dict get $g y] [dict get $o x] [dict get $g y]
 
     # met1
     route CLK 12 {CB in} {LT tfp}
@@ -1392,10 +1378,8 @@ proc tdtb::draw {} {
     route X2 9 {T3 right} {I7 in}
     route R2 8 {T1 right} {I2 in}
     set ypulse [route PULSE 7 {XPG x} {SW ngate}]
-    set keeper [expr {$tg2 ? {T2 right} : {I8 out}}]
-    set yk [route K 9 {SW k} {I9 in} $keeper]
-    set rpgate [expr {$tg2 ? {T2 ngate} : {RB inl}}]
-    set yrp [route RP 3 {SW pgate} {*}[lsort -unique [list $rpgate {RB inl}]]]
+    set yk [route K 9 {SW k} {I9 in} {T2 right}]
+    set yrp [route RP 3 {SW pgate} {T2 ngate} {RB inl}]
     route RP 9 {RB inl} {NAND outp} {NAND out}
 
     # Ports
@@ -1411,7 +1395,7 @@ proc tdtb::draw {} {
     if {$bad} { error "tdtb: $bad spacing faults between nets" }
 
     # Inner nets that benches probe, on metal
-    foreach {net y a b} [list PULSE $ypulse {XPG x} {SW ngate} K $yk {SW k} {I9 in} RP $yrp {SW pgate} $rpgate] {
+    foreach {net y a b} [list PULSE $ypulse {XPG x} {SW ngate} K $yk {SW k} {I9 in} RP $yrp {SW pgate} {T2 ngate}] {
         set x [expr {([at {*}$a x] + [at {*}$b x]) / 2.0}]
         zl::setbox $x $y $x $y
         label $net c metal1
