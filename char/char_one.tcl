@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spice ngspice.tcl]
 source [file join $root char setup.tcl]
+source [file join $root sizing chain.tcl]
 source [file join $root char latch.tcl]
 
 namespace eval zoted::char {}

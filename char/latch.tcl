@@ -84,7 +84,8 @@ proc zoted::char::toggles {name node level phases} {
 # --- offset session --------------------------------------------------------
 
 # The margin bench's clock and data: CLK through zoted__clkbuf_8, CLKD
-# through eight zoted__dly4 and a zoted__clkbuf_8, D from zoted__inv_4, the
+# through the zoted__dly4 stages that cells/tdtb/clkd.tcl counts and a
+# zoted__clkbuf_8, D from zoted__inv_4, the
 # cell's outputs each loaded by zoted__inv_4, and its FO4 chain.  The window
 # starts at 100 ns and widens sixteenfold until t_d and the FO4 delay are
 # found; the last run uses 2000 steps over three t_d, with every source
@@ -105,7 +106,7 @@ proc zoted::char::offset_deck {cell corner} {
     append b "vds ds 0 pwl(0 $vdd {t0} $vdd {t0+ramp} 0 {t0+ramp+th} 0 {t0+2*ramp+th} $vdd)\n"
     append b "xclk cs clk vpwr 0 zoted__clkbuf_8\n"
     set from cs
-    for {set k 1} {$k <= 8} {incr k} {
+    for {set k 1} {$k <= [zoted::chain::stages]} {incr k} {
         append b "xdl$k $from cd$k vpwr 0 zoted__dly4\n"
         set from cd$k
     }

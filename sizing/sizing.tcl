@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 source [file join $root spice ngspice.tcl]
 source [file join $root benches tdtb_count.tcl]
 source [file join $root benches tdtb_margin.tcl]
+source [file join $root tech template.tcl]
 package require md5
 
 namespace eval zoted::sizing {
@@ -238,9 +239,18 @@ proc zoted::sizing::fingers {text n} {
 # session header, the session deck around the bench on every cell's
 # schematic (as signoff sim --schematic runs it, so that the counts can be
 # set beside signoff's own), those schematics (from CELLDIR where given)
-# and the latch schematic
-proc zoted::sizing::key {text {celldir ""}} {
+# and the latch schematic; or, given NET, the latch's extracted netlist
+# (drawn), with every other cell as signoff extracts it
+proc zoted::sizing::key {text {celldir ""} {net ""}} {
     variable corner; variable cdl
+    if {$net ne ""} {
+        # The latch as drawn, every other cell as signoff extracts it (as
+        # signoff sim runs it without --schematic)
+        set margin::use_extracted 1
+        set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $net] 1]
+        set fd [open $net]; set drawn [read $fd]; close $fd
+        return [digest "drawn\n$setup[cell_texts]\n$drawn"]
+    }
     set margin::use_extracted 0
     set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $cdl "" $celldir] 1]
     return [digest "$setup[cell_texts $celldir]\n$text"]
@@ -463,16 +473,22 @@ proc zoted::sizing::split_samples {text} {
 }
 
 # Screen one design with up to SAMPLES samples, seeds 1 to SAMPLES, in one
-# ngspice session a core, with the other cells from CELLDIR where given;
+# ngspice session a core, with the other cells from CELLDIR where given, or,
+# given NET (the latch's extracted netlist), on NET and the other cells as
+# signoff extracts them;
 # unless STOP is 0, the first failing sample stops the rest.  Logs of
 # finished samples are kept in the folder that the tally names (dir), so a
 # stopped screen resumes.
-proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
+proc zoted::sizing::screen {text samples {celldir ""} {stop 1} {net ""}} {
     variable out; variable corner; variable sessions; variable scr
-    set dir [file join $out [key $text $celldir]]
+    set dir [file join $out [key $text $celldir $net]]
     file mkdir $dir
     set path [file join $dir zoted__tdtb_1.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    if {$net ne ""} {
+        set path [file join $dir zoted__tdtb_1.spice]
+        file copy -force $net $path
+    }
     set rows [mc_rows]
     set mayfail [may_fail]
 
@@ -489,7 +505,7 @@ proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
     if {[llength $todo] && (!$stop || [dict get [tally $results $rows] failed] == 0)} {
         set n [expr {$sessions > 0 ? $sessions : [zoted::spice::cores]}]
         set n [expr {min($n, [llength $todo])}]
-        set margin::use_extracted 0
+        set margin::use_extracted [expr {$net ne ""}]
         set body [margin::body $corner $path "" $celldir]
         array unset scr
         set scr(open) 0
@@ -517,7 +533,7 @@ proc zoted::sizing::screen {text samples {celldir ""} {stop 1}} {
             incr scr(open)
             fileevent $chan readable [list zoted::sizing::session_read $chan $dir $rows $mayfail]
         }
-        puts "sizing: [key $text $celldir]: [llength $todo] samples in $n sessions"
+        puts "sizing: [key $text $celldir $net]: [llength $todo] samples in $n sessions"
         while {$scr(open) > 0} { vwait zoted::sizing::scr(open) }
         foreach name [array names scr result,*] { dict set results [lindex [split $name ,] 1] $scr($name) }
         if {[info exists scr(error)]} { error $scr(error) }
@@ -569,13 +585,18 @@ proc zoted::sizing::stop_sessions {} {
 }
 
 # Energy drawn by the cell's own supply in the main run's first two cycles
-# (D still, then D changing at CLK's rise), at the corner without mismatch
-proc zoted::sizing::energy {text name} {
+# (D still, then D changing at CLK's rise), at the corner without mismatch,
+# on the schematic TEXT or, given NET, on that extracted netlist
+proc zoted::sizing::energy {text name {net ""}} {
     variable out; variable corner
     set dir [file join $out energy]
     file mkdir $dir
     set path [file join $dir $name.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    if {$net ne ""} {
+        set path [file join $dir $name.spice]
+        file copy -force $net $path
+    }
     set margin::use_extracted 1
     set body [margin::body $corner $path]
     set n [regsub {(?n)^xdut (\S+ \S+ \S+ \S+ \S+) vpwr 0 zoted__tdtb_1$} $body \
@@ -753,6 +774,62 @@ proc zoted::sizing::point_failures {figures rows} {
     return $failed
 }
 
+# The latch drawn from the schematic TEXT and extracted: cells/tdtb/tdtb.tcl
+# draws it under Magic in a copy of the cells, layout, tech and signoff
+# folders (with the built zoted__xor2_2, which it flattens in), and signoff
+# extract extracts it as signoff's checks do.  The folder is named from the
+# schematic and every source the drawing reads; one already made is read
+# back.  Returns the extracted netlist's path; a candidate that cannot be
+# drawn is an error.
+proc zoted::sizing::drawn {text} {
+    variable root; variable out
+    set xor [file join $root build gds zoted__xor2_2.gds]
+    if {![file readable $xor]} { error "sizing: no $xor to draw the latch with (run make layout first)" }
+    set sources [lsort [concat [glob -directory [file join $root layout] *.tcl] [glob -directory [file join $root tech] *] \
+        [list [file join $root cells tdtb tdtb.tcl] [file join $root signoff zoted.toml] [file join $root signoff zoted.limits.toml] $xor]]]
+    set all $text
+    foreach path $sources {
+        set fd [open $path rb]; append all \n$path\n[read $fd]; close $fd
+    }
+    set dir [file join $out drawn [digest $all]]
+    set net [file join $dir extracted zoted__tdtb_1.spice]
+    if {[file exists $net]} { return $net }
+    set work $dir.part
+    file delete -force $work
+    file mkdir $work
+    foreach sub {cells layout tech signoff} { file copy [file join $root $sub] $work }
+    file mkdir [file join $work build gds]
+    file copy $xor [file join $work build gds]
+    set fd [open [file join $work cells tdtb zoted__tdtb_1.cdl] w]; puts -nonewline $fd $text; close $fd
+    set here [pwd]
+    cd $work
+    set rc [catch {
+        exec env ZOTED_SCRIPT=cells/tdtb/tdtb.tcl magic -dnull -noconsole \
+            -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] layout/run.tcl >& layout.log
+    } msg]
+    if {!$rc} {
+        set rc [catch { exec signoff extract signoff/zoted.toml zoted__tdtb_1 --to extracted --out extract >& extract.log } msg]
+        set msg "signoff extract failed ($msg); see [file join $work extract.log]"
+    } else {
+        set msg "the layout generator failed; see [file join $work layout.log]"
+    }
+    cd $here
+    if {$rc || ![file readable [file join $work extracted zoted__tdtb_1.spice]]} { error "sizing: cannot draw the candidate: $msg" }
+    file delete -force $dir
+    file rename $work $dir
+    return $net
+}
+
+# The drawn width of the latch whose extracted netlist is NET: sites and um,
+# from the LEF the drawing wrote beside it
+proc zoted::sizing::drawn_width {net} {
+    set lef [file join [file dirname [file dirname $net]] build lef zoted__tdtb_1.lef]
+    if {![file readable $lef]} { error "sizing: no $lef" }
+    set fd [open $lef]; set text [read $fd]; close $fd
+    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> w] || ![string is double -strict $w]} { error "sizing: $lef states no SIZE" }
+    return [list [expr {round($w / [zoted::tpl site_w])}] $w]
+}
+
 # The candidates in the order the second aim prefers them: fewest stages,
 # then fewest fingers of I3 (the shortest RP), then as listed
 proc zoted::sizing::candidates {loaded} {
@@ -770,21 +847,24 @@ proc zoted::sizing::candidate_text {template base candidate} {
     return [apply [fingers [apply $template $base] $fingers] $sizes]
 }
 
-# The margin bench at every point of the specification on a candidate's
-# schematic, every other cell as signoff extracts it: point -> figures
-proc zoted::sizing::points {text name stages} {
+# The margin bench at every point of the specification on a candidate as
+# drawn (NET, its extracted netlist), every other cell as signoff extracts
+# it: point -> figures
+proc zoted::sizing::points {text name stages net} {
     variable out
-    # The folder is named from all the runs depend on: the schematic, the
+    # The folder is named from all the runs depend on: the drawn latch, the
     # stages, the deck and every cell's netlist; a point already run there
     # is read back
     set saved [list $margin::stages $margin::use_extracted $margin::out]
     set margin::stages $stages
     set margin::use_extracted 1
-    set setup "$stages\n$text\n[margin::body tt $zoted::sizing::cdl][cell_texts]\n[zoted::spice::header tt "" "" 1]"
+    set fd [open $net]; set drawn [read $fd]; close $fd
+    set setup "$stages\n$drawn\n[margin::body tt $zoted::sizing::cdl][cell_texts]\n[zoted::spice::header tt "" "" 1]"
     set dir [file join $out points [digest $setup]]
     file mkdir $dir
     set path [file join $dir zoted__tdtb_1.cdl]
     set fd [open $path w]; puts -nonewline $fd $text; close $fd
+    file copy -force $net [file join $dir zoted__tdtb_1.spice]
     lassign $saved margin::stages margin::use_extracted margin::out
     # The points not yet run, each in a tclsh of its own, all at once
     set jobs {}
@@ -809,7 +889,7 @@ proc zoted::sizing::point_job {dir point stages} {
     set margin::use_extracted 1
     set margin::out $dir
     lassign [dict get $margin::points $point] corner temp
-    if {[catch {margin::run $point $corner $temp [file join $dir zoted__tdtb_1.cdl]} r]} {
+    if {[catch {margin::run $point $corner $temp [file join $dir zoted__tdtb_1.spice]} r]} {
         set r [dict create void $r]
     } else {
         set v [dict get $r values]
@@ -820,9 +900,10 @@ proc zoted::sizing::point_job {dir point stages} {
     file rename -force $kept.part $kept
 }
 
-# The second aim: the candidates in order, each run at every point and
-# screened like a step; the first to meet every row is kept.  Returns the
-# kept candidate (empty when none meets) and every record.
+# The second aim: the candidates in order, each drawn and extracted, run
+# at every point and screened like a step on its extracted netlist (as
+# signoff judges the rows); the first to meet every row is kept.  Returns
+# the kept candidate (empty when none meets) and every record.
 proc zoted::sizing::window_sweep {loaded template base} {
     variable samples
     set rows [nominal_rows]
@@ -832,7 +913,9 @@ proc zoted::sizing::window_sweep {loaded template base} {
         lassign $c name stages fingers sizes
         set text [candidate_text $template $base $c]
         set record [dict create candidate $c area [gate_area $text]]
-        set points [points $text $name $stages]
+        set net [drawn $text]
+        dict set record drawn [drawn_width $net]
+        set points [points $text $name $stages $net]
         dict set record points $points
         set failing {}
         dict for {point f} $points {
@@ -842,11 +925,11 @@ proc zoted::sizing::window_sweep {loaded template base} {
         dict set record point_failures $failing
         set saved $margin::stages
         set margin::stages $stages
-        dict set record energy [energy $text $name]
+        dict set record energy [energy $text $name $net]
         if {![llength $failing]} {
             puts "sizing: candidate $name ($stages stages, $fingers fingers) under mismatch"
-            dict set record tally [screen $text $samples]
-            dict set record key [key $text]
+            dict set record tally [screen $text $samples "" 1 $net]
+            dict set record key [key $text "" $net]
         }
         set margin::stages $saved
         set meets [expr {![llength $failing] && [meets [dict get $record tally] $samples]}]
@@ -881,23 +964,26 @@ proc zoted::sizing::shown {value {form %.4g}} {
 
 proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     variable window_report; variable samples; variable acceptance; variable corner
-    lassign [zoted::spice::runinfo {sizing/sizing.tcl sizing/steps.tcl sizing/chain.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl benches/tdtb_margin.tcl spice/ngspice.tcl}] head state
+    lassign [zoted::spice::runinfo {sizing/sizing.tcl sizing/steps.tcl sizing/chain.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl benches/tdtb_margin.tcl spice/ngspice.tcl cells/tdtb/tdtb.tcl}] head state
     set l {}
     lappend l "# TDTB_1 window sizing, the second aim (0.5 V)" ""
     lappend l "Generated by sizing/sizing.tcl (`make sizing`, or `tclsh sizing/sizing.tcl -window` from the first aim's accepted" \
               "choice) from the candidates of sizing/steps.tcl; do not edit by hand."
     lappend l "Run: [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}], commit $head, $state." ""
     lappend l "The candidates run in the order the aim prefers them: fewest zoted__dly4 stages in CLKD's chain, then" \
-              "fewest fingers of I3 (the shortest RP). Each runs the margin bench first at every point of the" \
-              "specification, on its schematic with every other cell as `signoff extract` gives them (as signoff runs" \
-              "the nominal rows); one that fails a nominal row there is not screened. The rest are screened like the" \
-              "first aim's steps: up to $samples samples at $corner, every cell on its schematic, ending at the first failing" \
+              "fewest fingers of I3 (the shortest RP). Each is drawn by cells/tdtb/tdtb.tcl from its schematic and" \
+              "extracted by `signoff extract`, as signoff judges the rows: the schematic leaves out the junction and" \
+              "wiring capacitance that lengthens PULSE and RP. Each then runs the margin bench at every point of the" \
+              "specification on its extracted netlist, with every other cell as `signoff extract` gives them (as signoff" \
+              "runs the nominal rows); one that fails a nominal row there is not screened. The rest are screened like" \
+              "the first aim's steps, on the same netlists: up to $samples samples at $corner, ending at the first failing" \
               "sample. The first candidate with no failure is kept. t_d, clkd_fo4, RP's end and K's reset are those of" \
-              "the tt 25 C nominal run; gate area is the sum of W L over the cell's transistors; energy is drawn from" \
+              "the tt 25 C nominal run; gate area is the sum of W L over the cell's transistors; the drawn width is the" \
+              "LEF's, in sites of [zoted::tpl site_w] um (a row of ted_reg8 has 62 free sites between its taps); energy is drawn from" \
               "the cell's own supply at $corner without mismatch over the bench's first cycle (D still) and second (D" \
               "changing at CLK's rise). Times in ns." ""
-    lappend l "| candidate | stages | I3 fingers | sizes W/L (um) | t_d | clkd_fo4 | RP's end | K's reset | least window margin over the points (point) | nominal rows failed | samples | failing samples | least window margin under mismatch | gate area (um^2) | energy, D still (fJ) | energy, D changing (fJ) | result |"
-    lappend l "|[string repeat ---| 17]"
+    lappend l "| candidate | stages | I3 fingers | sizes W/L (um) | t_d | clkd_fo4 | RP's end | K's reset | least window margin over the points (point) | nominal rows failed | samples | failing samples | least window margin under mismatch | gate area (um^2) | drawn width (sites) | energy, D still (fJ) | energy, D changing (fJ) | result |"
+    lappend l "|[string repeat ---| 18]"
     set notes {}
     foreach r $records {
         lassign [dict get $r candidate] name stages fingers sizes
@@ -932,7 +1018,7 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
             lappend cells "not screened" - -
         }
         set e [dict get $r energy]
-        lappend cells [format %.3f [dict get $r area]] [format %.4g [dict get $e still_fj]] [format %.4g [dict get $e toggle_fj]]
+        lappend cells [format %.3f [dict get $r area]] [lindex [dict get $r drawn] 0] [format %.4g [dict get $e still_fj]] [format %.4g [dict get $e toggle_fj]]
         lappend cells [expr {[dict get $r meets] ? "meets" : "fails"}]
         lappend l "| [join $cells { | }] |"
     }
@@ -979,13 +1065,13 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     if {$kept ne "" && $kept ne "first"} {
         lappend l "## Acceptance" ""
         if {$accepted eq ""} {
-            lappend l "The acceptance run (`signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance" \
+            lappend l "The acceptance run (`make layout extract`, then `signoff sim signoff/zoted.toml tdtb_margin --samples $acceptance" \
                       "--corner $corner`) has not been made on the kept candidate yet, so it is not accepted."
         } else {
             set rows [mc_rows]
             set a $accepted
-            lappend l "Run: `signoff sim signoff/zoted.toml tdtb_margin --schematic --samples [dict get $a samples] --corner $corner` on the" \
-                      "committed schematic and chain." "" "| row | samples | failures |" "|---|---|---|"
+            lappend l "Run: `make layout extract`, then `signoff sim signoff/zoted.toml tdtb_margin --samples [dict get $a samples] --corner $corner`" \
+                      "on the committed schematic and chain, the latch as drawn and extracted." "" "| row | samples | failures |" "|---|---|---|"
             set total 0
             dict for {figure row} $rows {
                 lappend l "| [lindex $row 0] | [dict get $a samples] | [dict get $a counts $figure] |"
@@ -1014,8 +1100,10 @@ proc zoted::sizing::write_candidate {text stages} {
 }
 
 # The acceptance run by signoff, its failures by row, and t_d of each of
-# the first SCREENED samples set beside the sweep's own
-proc zoted::sizing::acceptance {key screened} {
+# the first SCREENED samples set beside the sweep's own.  DRAWN: on the
+# committed latch as drawn, which make layout extract draws and extracts
+# first (signoff sim without --schematic); else on every cell's schematic.
+proc zoted::sizing::acceptance {key screened {drawn 0}} {
     variable root; variable acceptance; variable corner; variable out
     set kept [file join $out acceptance_$key.csv]
     set kept_td [file join $out acceptance_${key}_td.txt]
@@ -1025,10 +1113,18 @@ proc zoted::sizing::acceptance {key screened} {
     }
     set log [file join $out acceptance.log]
     set command [list signoff sim signoff/zoted.toml tdtb_margin --schematic --samples $acceptance --corner $corner]
-    puts "sizing: [join $command]"
+    if {$drawn} { set command [lsearch -all -inline -not -exact $command --schematic] }
     set here [pwd]
     cd $root
-    set status [catch {exec {*}$command >& $log} msg]
+    set status 0
+    if {$drawn} {
+        puts "sizing: make layout extract"
+        set status [catch {exec make layout extract >& [file join $out acceptance_build.log]} msg]
+    }
+    if {!$status} {
+        puts "sizing: [join $command]"
+        set status [catch {exec {*}$command >& $log} msg]
+    }
     cd $here
     set spec [file join $root build signoff zoted.sim.tdtb_margin spec]
     set csv [file join $spec values.csv]
@@ -1277,12 +1373,14 @@ proc zoted::sizing::accepted {a} {
     if {$total || [llength [dict get $a differ]]} { error "sizing: the acceptance run failed or disagrees with the sweep" }
 }
 
-# The whole sizing.  The first aim (unless FIRST is 0): the groups swept,
-# its sizes, energy and report.  The second aim, from the first aim's
-# choice (or, with FIRST 0, the choice steps.tcl records as accepted): the
-# candidates in order.  The kept candidate, or the first aim's choice where
-# none meets, is written into the schematic and CLKD's count, and unless
-# ACCEPT is 0 signoff's acceptance run judges it.
+# The whole sizing.  The first aim (unless FIRST is 0): the groups swept
+# on the schematics, its sizes, energy and report.  The second aim, from
+# the first aim's choice (or, with FIRST 0, the choice steps.tcl records as
+# accepted): the candidates in order, each as drawn and extracted.  The
+# kept candidate, or the first aim's choice where none meets, is written
+# into the schematic and CLKD's count, and unless ACCEPT is 0 signoff's
+# acceptance run judges it: the kept candidate as drawn, the first aim's
+# choice on the schematics.
 proc zoted::sizing::main {{accept 1} {first 1}} {
     variable cdl; variable samples
     set loaded [load_steps]
@@ -1324,8 +1422,13 @@ proc zoted::sizing::main {{accept 1} {first 1}} {
         puts "sizing: sweep done; the acceptance run was not asked for"
         return
     }
-    set a [acceptance [key $text] $samples]
-    dict set a least_margin [acceptance_margin [key $text]]
+    if {$kept eq ""} {
+        set key [key $text]
+    } else {
+        set key [key $text "" [drawn $text]]
+    }
+    set a [acceptance $key $samples [expr {$kept ne ""}]]
+    dict set a least_margin [acceptance_margin $key]
     if {$kept eq ""} {
         if {$first} {
             dict set final acceptance $a

@@ -46,12 +46,21 @@ accepted {pulse_generator 1 n1 0 n2 0 keeper 0 p1 0 rp 0}
 # pull-ups end them at 1.2 us, longer than two stages' t_d.
 set common {XP1 {2 0.15 fingers 4} XPI2 {2 0.15 fingers 4} XN1 {1 0.25}
             XPI6 {0.42 0.24 device pfet_01v8} XPI7 {0.65 0.21 device pfet_01v8}}
+# Drawn and extracted, the cell's junction and wiring capacitance lengthen
+# PULSE about twofold over the schematic's, so the pulse generator's
+# pull-ups at the kit's least L (fast) and at 0.2 (short) stand beside
+# the common ones at three stages, and a fourth stage with the common ones.
+set short [dict merge $common {XPI6 {0.42 0.2 device pfet_01v8} XPI7 {0.65 0.2 device pfet_01v8}}]
+set fast [dict merge $common {XPI6 {0.42 0.15 device pfet_01v8} XPI7 {0.65 0.15 device pfet_01v8}}]
 candidate s2_f3 2 3 $common
 candidate s2_f5 2 5 $common
-candidate s2_f3_short 2 3 [dict merge $common {XPI6 {0.42 0.2 device pfet_01v8} XPI7 {0.65 0.2 device pfet_01v8}}]
+candidate s2_f3_short 2 3 $short
 candidate s3_f3 3 3 $common
 candidate s3_f5 3 5 $common
+candidate s3_f5_short 3 5 $short
+candidate s3_f5_fast 3 5 $fast
 candidate s3_f7 3 7 $common
 candidate s3_f9 3 9 $common
+candidate s4_f5 4 5 $common
 candidate s4_f9 4 9 $common
 candidate s4_f12 4 12 $common

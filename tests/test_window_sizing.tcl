@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build test window_sizing]
+testConstraint built [file readable [file join $root build gds zoted__xor2_2.gds]]
 file delete -force $work
 file mkdir $work
 source [file join $root sizing sizing.tcl]
@@ -244,20 +245,22 @@ candidate one_fails 2 5 {}
 candidate meets 3 3 {}
 "]
 proc with_fakes {script} {
-    foreach p {points screen energy key} { rename zoted::sizing::$p real_$p }
-    proc zoted::sizing::points {text name stages} {
+    foreach p {points screen energy key drawn drawn_width} { rename zoted::sizing::$p real_$p }
+    proc zoted::sizing::drawn {text} { return drawn.spice }
+    proc zoted::sizing::drawn_width {net} { return {62 28.52} }
+    proc zoted::sizing::points {text name stages net} {
         set all [dict create tt_25 [fake_point 900] tt_m40 [fake_point 700] tt_100 [fake_point 40] ss_m40 [fake_point 800]]
         if {$name eq "hot"} { dict set all tt_100 [fake_point -0.5] }
         return $all
     }
-    proc zoted::sizing::screen {text samples} {
+    proc zoted::sizing::screen {text samples {celldir ""} {stop 1} {net ""}} {
         lappend ::screened [regexp -all -line {^XNI3\d+ } $text]/$margin::stages
         return [fake_tally [expr {[regexp -all -line {^XNI3\d+ } $text] == 5 && $margin::stages == 2}]]
     }
-    proc zoted::sizing::energy {text name} { dict create still_fj 10 toggle_fj 20 }
-    proc zoted::sizing::key {text {celldir ""}} { return key }
+    proc zoted::sizing::energy {text name {net ""}} { dict create still_fj 10 toggle_fj 20 }
+    proc zoted::sizing::key {text {celldir ""} {net ""}} { return key }
     set status [catch {uplevel 1 $script} result]
-    foreach p {points screen energy key} { rename zoted::sizing::$p {}; rename real_$p zoted::sizing::$p }
+    foreach p {points screen energy key drawn drawn_width} { rename zoted::sizing::$p {}; rename real_$p zoted::sizing::$p }
     return -code $status $result
 }
 
@@ -288,7 +291,7 @@ test window-sweep-3 {the least margin over the points is found whichever point h
     foreach order {{tt_25 5 tt_100 3} {tt_25 3 tt_100 5}} {
         set points [dict create]
         foreach {point m} $order { dict set points $point [fake_point $m] }
-        set record [dict create candidate {x 2 3 {}} area 1 points $points point_failures {} energy {still_fj 1 toggle_fj 2} meets 0]
+        set record [dict create candidate {x 2 3 {}} area 1 drawn {62 28.52} points $points point_failures {} energy {still_fj 1 toggle_fj 2} meets 0]
         zoted::sizing::write_window_report [list $record] ""
         regexp {\| (\d) \((tt_\d+)\) \|} [read_file $zoted::sizing::window_report] -> m point
         lappend found $m $point
@@ -302,5 +305,36 @@ test window-sweep-4 {when no candidate meets, none is kept} -body {
     }
     list $kept [llength $records]
 } -result {{} 2}
+
+# The drawn latch: its width read from the LEF beside the extracted netlist,
+# and a candidate that cannot be drawn
+proc lef_beside {name text} {
+    file mkdir $::work/$name/build/lef $::work/$name/extracted
+    write $::work/$name/build/lef/zoted__tdtb_1.lef $text
+    return $::work/$name/extracted/zoted__tdtb_1.spice
+}
+
+test window-drawn-1 {the drawn width in sites and um, from the LEF's SIZE} -body {
+    zoted::sizing::drawn_width [lef_beside lef62 "MACRO zoted__tdtb_1\n  SIZE 28.520 BY 5.440 ;\nEND zoted__tdtb_1\n"]
+} -result {62 28.520}
+
+test window-drawn-2 {a LEF with no SIZE, or none at all, fails} -body {
+    set net [lef_beside lefbad "MACRO zoted__tdtb_1\n  SIZE wide BY 5.440 ;\n"]
+    list [catch {zoted::sizing::drawn_width $net} m1] [string match "*states no SIZE*" $m1] \
+        [catch {zoted::sizing::drawn_width $::work/nolef/extracted/zoted__tdtb_1.spice} m2] [string match "*no *zoted__tdtb_1.lef*" $m2]
+} -result {1 1 1 1}
+
+test window-drawn-3 {with no built zoted__xor2_2 to flatten in, a candidate cannot be drawn} -body {
+    set saved $zoted::sizing::root
+    set zoted::sizing::root $::work/empty_root
+    set status [catch {zoted::sizing::drawn "* nothing\n"} msg]
+    set zoted::sizing::root $saved
+    list $status [string match "*no *zoted__xor2_2.gds to draw the latch with*" $msg]
+} -result {1 1}
+
+test window-drawn-4 {a schematic that the generator cannot draw fails, naming the generator's log} -constraints built -body {
+    list [catch {zoted::sizing::drawn "* garbled: no .SUBCKT here\nXN1 a b c d nothing w=1 l=0.15\n"} msg] \
+        [string match "*cannot draw the candidate: the layout generator failed; see *layout.log" $msg]
+} -result {1 1}
 
 cleanupTests
