@@ -7,8 +7,11 @@
 # the index slews at constraint_points, and each entry is found in
 # bisection_steps halvings of its bracket; phase_steps and trial_steps bound
 # its arc and constraint transients.  ERROR's tables take only the first
-# error_loads index loads: at tt, 0.256 pF on ERROR holds it up past RP's
-# end, and the keeper then undoes the reset (0.128 pF still resets).
+# error_loads index loads: a heavier load holds ERROR up past RP's end, and
+# the keeper then undoes the reset, since I8 reads ERROR itself.  As drawn
+# with the second aim's sizes at ss -40 C, 0.064 pF did so, and 0.016 pF
+# held ERROR up for longer than a phase of the arc grid (1.5 times RP's
+# end); 0.004 pF resets within it.
 #
 # Loads are pF.  The slews (20-80 % times of the input ramp, ns) come from
 # the ring oscillator's run of the same corner (benches/ring5.tcl, make
@@ -33,7 +36,7 @@ namespace eval zoted::char {
         zoted__fill2 {kind physical} \
         zoted__tdtb_1 {kind latch data D enable CLK window CLKD output Q error ERROR \
                        constraint_points {0 2 4} bisection_steps 10 phase_steps 500 trial_steps 1000 \
-                       error_loads 4} \
+                       error_loads 2} \
     ]
     variable index [dict create \
         tt {load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \

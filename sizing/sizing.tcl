@@ -830,6 +830,17 @@ proc zoted::sizing::drawn_width {net} {
     return [list [expr {round($w / [zoted::tpl site_w])}] $w]
 }
 
+# The sites free between two taps of a row: the template's tap pitch less
+# the tap cell's width, from its LEF (PATH, or the committed one)
+proc zoted::sizing::free_sites {{path ""}} {
+    variable root
+    if {$path eq ""} { set path [file join $root cells tap zoted__tap.lef] }
+    if {![file readable $path]} { error "sizing: no $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> w] || ![string is double -strict $w] || $w <= 0} { error "sizing: $path states no SIZE" }
+    return [expr {[zoted::tpl tap_pitch_sites] - round($w / [zoted::tpl site_w])}]
+}
+
 # The candidates in the order the second aim prefers them: fewest stages,
 # then fewest fingers of I3 (the shortest RP), then as listed
 proc zoted::sizing::candidates {loaded} {
@@ -902,7 +913,8 @@ proc zoted::sizing::point_job {dir point stages} {
 
 # The second aim: the candidates in order, each drawn and extracted, run
 # at every point and screened like a step on its extracted netlist (as
-# signoff judges the rows); the first to meet every row is kept.  Returns
+# signoff judges the rows); one drawn wider than the sites between two taps
+# fails unscreened; the first to meet every row is kept.  Returns
 # the kept candidate (empty when none meets) and every record.
 proc zoted::sizing::window_sweep {loaded template base} {
     variable samples
@@ -918,6 +930,11 @@ proc zoted::sizing::window_sweep {loaded template base} {
         set points [points $text $name $stages $net]
         dict set record points $points
         set failing {}
+        # A latch wider than the sites between two taps fits no row
+        set free [free_sites]
+        if {[lindex [dict get $record drawn] 0] > $free} {
+            lappend failing drawn [list "[lindex [dict get $record drawn] 0] sites, more than the $free between two taps"]
+        }
         dict for {point f} $points {
             set failed [point_failures $f $rows]
             if {[llength $failed]} { lappend failing $point $failed }

@@ -50,17 +50,39 @@ set common {XP1 {2 0.15 fingers 4} XPI2 {2 0.15 fingers 4} XN1 {1 0.25}
 # PULSE about twofold over the schematic's, so the pulse generator's
 # pull-ups at the kit's least L (fast) and at 0.2 (short) stand beside
 # the common ones at three stages, and a fourth stage with the common ones.
+# Extracted, K's reset also lengthens more than RP's end, and under
+# mismatch the keeper then undoes a reset: after RP's end, ERROR must fall
+# and I8's pull-up raise KF before TG2 joins KF to K.  So I8's pull-up on
+# pfet_01v8 (keeper) stands beside the common hvt one, and six fingers of
+# I3, which stand in the columns of five.
 set short [dict merge $common {XPI6 {0.42 0.2 device pfet_01v8} XPI7 {0.65 0.2 device pfet_01v8}}]
 set fast [dict merge $common {XPI6 {0.42 0.15 device pfet_01v8} XPI7 {0.65 0.15 device pfet_01v8}}]
+set keeper {XPI8 {0.42 0.15 device pfet_01v8}}
+# A timing copy of three fingers (i2x3) charges RP's load a third slower
+# than P1's four fingers charge K, so RP outlasts K's reset by more at
+# every corner, and frees a column for more fingers of I3.
+set i2x3 {XPI2 {2 0.15 fingers 3}}
 candidate s2_f3 2 3 $common
 candidate s2_f5 2 5 $common
 candidate s2_f3_short 2 3 $short
 candidate s3_f3 3 3 $common
 candidate s3_f5 3 5 $common
 candidate s3_f5_short 3 5 $short
+candidate s3_f5_short_keeper 3 5 [dict merge $short $keeper]
 candidate s3_f5_fast 3 5 $fast
+candidate s3_f6_short 3 6 $short
+candidate s3_f6_short_keeper 3 6 [dict merge $short $keeper]
+candidate s3_f5_short_i2x3 3 5 [dict merge $short $i2x3]
+candidate s3_f6_short_i2x3 3 6 [dict merge $short $i2x3]
+candidate s3_f8_short_i2x3 3 8 [dict merge $short $i2x3]
 candidate s3_f7 3 7 $common
 candidate s3_f9 3 9 $common
 candidate s4_f5 4 5 $common
+candidate s4_f5_keeper 4 5 [dict merge $common $keeper]
+candidate s4_f6 4 6 $common
+candidate s4_f6_keeper 4 6 [dict merge $common $keeper]
+candidate s4_f5_i2x3 4 5 [dict merge $common $i2x3]
+candidate s4_f6_i2x3 4 6 [dict merge $common $i2x3]
+candidate s4_f8_i2x3 4 8 [dict merge $common $i2x3]
 candidate s4_f9 4 9 $common
 candidate s4_f12 4 12 $common

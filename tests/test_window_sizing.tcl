@@ -337,4 +337,30 @@ test window-drawn-4 {a schematic that the generator cannot draw fails, naming th
         [string match "*cannot draw the candidate: the layout generator failed; see *layout.log" $msg]
 } -result {1 1}
 
+test window-width-1 {the sites free between two taps: the tap pitch less the tap's width; a garbled or missing tap LEF fails} -body {
+    set good [write $::work/tap/good.lef "MACRO zoted__tap\n  SIZE 0.920 BY 5.440 ;\n"]
+    set bad [write $::work/tap/bad.lef "MACRO zoted__tap\n  SIZE BY 5.440 ;\n"]
+    list [zoted::sizing::free_sites $good] [expr {[zoted::tpl tap_pitch_sites] - 2}] \
+        [catch {zoted::sizing::free_sites $bad} m1] [string match "*states no SIZE*" $m1] \
+        [catch {zoted::sizing::free_sites $::work/tap/none.lef} m2] [string match "*no *none.lef*" $m2]
+} -result {62 62 1 1 1 1}
+
+test window-width-2 {a candidate drawn one site wider than the sites between two taps fails unscreened; one at the bound is screened} -body {
+    set ::screened {}
+    set steps [write $::work/width_steps.tcl "$minimal\ncandidate wide 3 3 {}\ncandidate fits 3 5 {}\n"]
+    with_fakes {
+        # the first candidate drawn is one site too wide, the next fits
+        set ::widths {{63 28.98} {62 28.52}}
+        proc zoted::sizing::drawn_width {net} {
+            set w [lindex $::widths 0]
+            set ::widths [lrange $::widths 1 end]
+            return $w
+        }
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps $steps] $cell {}] kept records
+    }
+    set r0 [lindex $records 0]
+    list [lindex [dict get $r0 candidate] 0] [dict get $r0 meets] [dict exists $r0 tally] \
+        [dict get $r0 point_failures] [lindex [dict get [lindex $records 1] candidate] 0] [dict exists [lindex $records 1] tally]
+} -result {wide 0 0 {drawn {{63 sites, more than the 62 between two taps}}} fits 1}
+
 cleanupTests

@@ -23,11 +23,11 @@ XPQ Q MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * weak pull-ups of I6 and I7 put one slow edge in the delay for either
 * edge of D.
 XNI6 X1 D VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.24
+XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.2
 XNT3 X2 VPWR X1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPT3 X2 VGND X1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI7 DD X2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.21
+XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.2
 XPG D DD PULSE VPWR VGND zoted__xor2_2
 
 * Switching network: N1 on PULSE above N2 on CLKD; P1 resets K while RP is low
@@ -61,17 +61,22 @@ XNI2 R3 R2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPI2_0 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XPI2_1 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XPI2_2 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-XPI2_3 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XNI30 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI31 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI32 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI33 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI34 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNI35 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNI36 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNI37 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPI30 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XPI31 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XPI32 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XPI33 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XPI34 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XPI35 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XPI36 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XPI37 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XP3 RP CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XP2 RP CLKLB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XN4 RP CLK NR VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15

@@ -81,17 +81,26 @@ either side.  HVTP also stops 0.38 um short of the cell's sides, because a
 neighbour's LVTN may reach its n-well edge.
 
 The layout of zoted__tdtb_1 (cells/tdtb/tdtb.tcl) takes every device's
-model, W and L from cells/tdtb/zoted__tdtb_1.cdl when it runs, so a new
-sizing needs only `make layout`.  Its XOR is zoted__xor2_2's own layout,
-read from build/gds and flattened in.  Each stage is placed as far left as
-the spacing rules allow, and parallel devices may be drawn as fewer, wider
-fingers (I3's nine as three); LVS merges them.  The kit generator draws a
-width rounded to 0.01 um.  K, RP and PULSE are labelled on met1, so that
-benches can probe them in the extracted netlist.  At the present sizes the
-cell is 62 sites wide, the most that fits between taps at the tap pitch of
-64 sites.  The largest steps of the pulse_generator, n1, n2 and rp groups of
-`make sizing` each make it 63 sites, which no longer fits between taps, and
-all of them together 66.
+model, W, L and parallel fingers from cells/tdtb/zoted__tdtb_1.cdl when it
+runs, so a new sizing needs only `make layout`.  Each finger is drawn at the
+schematic's own width, since the kit's models are binned in W; where two
+fingers fit one above the other in a half of the cell, they stand in two
+strips on one gate (I3's five fingers take three columns).  Its XOR is
+zoted__xor2_2's own layout, read from build/gds and flattened in.  The
+other stages are islands of diffusion, each placed as far left as the
+spacing rules allow (the layout log names what holds each island where it
+is); some share a diffusion: Q's inverter, LB and the transmission gates TF
+and TI (their supply, MF and M columns), I8 and TG2, and RB with I1.  N2
+stands under P1's far fingers, whose gates are joined by a poly bar above
+their diffusion, and NS runs on li below N1.  The pins are on li at site
+centres; K, RP and PULSE are labelled on met1 in the top cell, so that
+benches can probe them in the extracted netlist.  The cell is 62 sites
+(28.52 um by 5.44 um, 155.15 um^2), the most that fits between two taps of
+a row at the tap pitch of 64 sites; the first floorplan of the
+same sizes, with no shared diffusions and I3's fingers folded, was 67
+sites, and its middle lay farther than the latch-up distance (15 um, LU.2
+and LU.3) from a tap.  `make sizing`'s second aim
+draws each candidate and gives its width in sites.
 
 The margin bench of zoted__tdtb_1 (benches/tdtb_margin.sp, signoff bench
 tdtb_margin) builds CLK and CLKD as ted_reg8 does, measures its own FO4
@@ -195,15 +204,21 @@ load) and sizes over the first aim's choice; a size may also name the
 device (one of the specification's four) and a count of parallel fingers,
 which the schematic then lists one line each, as they would be drawn.  The
 sweep runs them fewest stages first and, among equal stages, fewest
-fingers first.  Each runs the margin bench at the four points on its
-schematic (every other cell as signoff extracts it, the four runs at once);
+fingers first.  Each is drawn by cells/tdtb/tdtb.tcl from its schematic
+in a scratch copy and extracted by `signoff extract`, since signoff judges
+the rows after extraction and the schematic leaves out the junction and
+wiring capacitance, which doubles PULSE and lengthens K's reset more than
+RP's end.  A candidate drawn wider than the 62 sites between two taps
+fails.  Each runs the margin bench at the four points on its extracted
+netlist (every other cell as signoff extracts it, the four runs at once);
 one that fails a nominal row there is not screened.  The rest are screened
-like the first aim's steps, in 200 samples.  The first with no failure is
-kept: its sizes go into cells/tdtb/zoted__tdtb_1.cdl, its count into
-cells/tdtb/clkd.tcl, and signoff's 1000-sample acceptance run judges it.
-reports/tdtb_window_sizing.md gives each candidate's t_d, clkd_fo4, RP's
-end, K's reset, least window margin over the points, failing rows and
-samples, gate area and energy.  `make window` (`tclsh sizing/sizing.tcl
+like the first aim's steps, in 200 samples, on the same netlists.  The
+first with no failure is kept: its sizes go into
+cells/tdtb/zoted__tdtb_1.cdl, its count into cells/tdtb/clkd.tcl, and
+signoff's 1000-sample acceptance run judges it, after `make layout
+extract`, on the cell as drawn.  reports/tdtb_window_sizing.md gives each
+candidate's t_d, clkd_fo4, RP's end, K's reset, least window margin over
+the points, failing rows and samples, gate area, drawn width and energy.  `make window` (`tclsh sizing/sizing.tcl
 -window`) runs the second aim alone from the first aim's choice as
 accepted, which sizing/steps.tcl records.
 
