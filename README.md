@@ -227,56 +227,60 @@ sizing/chain.tcl`) writes the chain between its marker lines in
 benches/tdtb_margin.sp and block/ted_reg8.v, and a unit test fails when
 either file holds another chain.
 
-The committed schematic is the second aim's kept candidate, s3_f5: three
-zoted__dly4 stages, five fingers of I3, P1 and its timing copy in I2 as four
-pfet_01v8_hvt fingers of 2/0.15 um each, N1 back at 1/0.25 um, and the pulse
-generator's pull-ups on pfet_01v8 at a longer L (I6 0.42/0.24, I7
-0.65/0.21).  Every candidate with two stages failed at tt 100 C, where two
-stages give t_d of 82 ns: a PULSE long enough to catch an error there
-pushes the on-time case into the guard band before CLKD, and the shorter
-pulse generator missed an error.  With three stages and three fingers,
-sample 129 raised a false error: its RP pulse lasted 1.4 times K's reset to
-half the supply, too short for the keeper loop (I9, I8 and TG2) to settle
-high.  At tt 25 C t_d is now 3.7 us (43 FO4 delays) against 9.6 us (110)
-before, the RP pulse 0.71 us against 2.35 and K's reset 0.23 us against
-0.34 (reports/tdtb_timing.md, run at d3ccaa7, against the run at 4dd439e).
-That misses the aim of a quarter of the old t_d (2.4 us, 30 FO4), which
-stands in signoff/pending.  signoff's 1000-sample acceptance run gave no
-failure of any Monte-Carlo row, and its least window margin was 320 ns, in
-sample 548 (reports/tdtb_window_sizing.md, run at cf71c01).  The thinnest
-point is tt 100 C: its window margin is 52 ns with the other cells as
-signoff extracts them, and 13.8 ns with every cell on its schematic (a
-`signoff sim --schematic` run on a copy with the n1_lvt patch, which leaves
-t_d and RP as they are), where t_d clears PULSE's guard by about 2 ns.
+The committed schematic is the second aim's kept candidate as drawn and
+extracted, s3_f8_short_i2x3: three zoted__dly4 stages; eight fingers of I3
+(in four columns of two strips); P1 as four pfet_01v8_hvt fingers of
+2/0.15 um and its timing copy in I2 as three, so that RP outlasts K's reset
+by more; N1 at 1/0.25 um; and the pulse generator's pull-ups on pfet_01v8 at
+L 0.2 (I6 0.42/0.2, I7 0.65/0.2).  The earlier choice, s3_f5, was kept on
+its schematic; drawn and extracted, its PULSE ended at 124 ns at tt 100 C,
+past t_d (120 ns), so the on-time case fell in the guard band, and under
+mismatch its RP pulse no longer outlasted K's reset enough for the keeper
+to settle.  Extracted, every candidate with the common pulse generator
+fails at tt 100 C at three stages; a shorter pulse passes the points but
+lost samples to the keeper until the timing copy had three fingers and I3
+eight; I8's pull-up on pfet_01v8 lets N1 and N2 no longer win against the
+keeper (missed errors); and candidates of seven or more fingers with a
+four-finger copy are drawn wider than 62 sites (reports/tdtb_window_sizing.md).
+At tt 25 C t_d is 3.7 us (43 FO4 delays), RP's end 1.52 us and K's reset
+0.45 us after extraction.  That misses the aim of a quarter of the first
+aim's t_d (2.4 us, 30 FO4), which stands in signoff/pending.  The thinnest
+point is tt 100 C, where the window margin is 17 ns after extraction.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
 on the committed schematic for seeds 1 to 200 at tt 25 C, in the sessions
-of `make sizing`, and gives the least, median and greatest t_d, RP's end and
+of `make sizing` (on the schematics, not the drawn cell), and gives the
+least, median and greatest t_d, RP's end and
 K's reset, and the sample that sets the least window margin.  It then runs
 the same seeds with mismatch in one device group at a time.  Every other
 device gets `mult=1e12`, which removes its mismatch, since the kit's models
 scale each device's threshold mismatch by 1/sqrt(l w mult) and use mult for
 nothing else.  The sample that sets the least margin is run again alone, in
-a deck of its own, and must agree within 0.1 %.  On the kept candidate (run
-at 59cba2f) the DLY4 chain and its buffers set t_d's spread, 1.46 to 4.10
+a deck of its own, and must agree within 0.1 %.  It has not been run on
+the present sizes.  On the earlier candidate s3_f5 (run at 59cba2f) the DLY4 chain and its buffers set t_d's spread, 1.46 to 4.10
 us; RP's stage sets RP's end, 0.60 to 1.26 us; P1 sets K's reset, 0.19 to
 0.28 us; and the least margin, 557 ns, falls to sample 69, whose short
 chain gives t_d of 1.46 us.  With the first aim's sizes (run at 989de49)
 the same samples gave t_d 5.0 to 8.7 us, RP's end 1.28 to 4.84 us and K's
-reset 0.16 to 0.78 us.  So three stages of zoted__dly4 are now the largest
-spread of the window, and every two-stage candidate already fails at tt
-100 C (reports/tdtb_window_sizing.md).  The next step toward the aim is a
+reset 0.16 to 0.78 us.  So, on s3_f5's schematic, three stages of
+zoted__dly4 were the largest spread of the window, and every two-stage
+candidate fails at tt 100 C (reports/tdtb_window_sizing.md).  The next step toward the aim is a
 delay cell whose spread is smaller than zoted__dly4's, not a shorter RP;
 it has not been tried.
 
 ## Planted faults
 
-tests/faults/ holds three patches of the latch's schematic, each listed as
-a `[[fault]]` in signoff/zoted.toml with the nominal row that it must fail:
+tests/faults/ holds three patches of the latch, each listed as a
+`[[fault]]` in signoff/zoted.toml with the nominal row that it must fail:
 `n1_lvt` (N1 as nfet_01v8_lvt), `keeper_tg_removed` (I8 drives K through no
-TG2) and `d_clk_swapped` (D and CLK exchanged at the pins).  signoff's
-`faults` check applies each to a copy of the project.
+TG2) and `d_clk_swapped` (D and CLK exchanged at the pins).  Each changes
+the schematic and the layout alike: the generator reads its devices and
+port order from the schematic, keeper_tg_removed also edits the generator
+to draw I8 alone, and d_clk_swapped the LEF's pin order.  signoff's
+`faults` check applies each to a copy of the project, redraws and
+re-extracts it (`make layout extract`) and runs the row on the extracted
+netlist; LVS of each redrawn copy passes.
 
 ## Updating committed views
 
