@@ -1447,4 +1447,6 @@ proc tdtb::draw {} {
     zl::finish
 }
 
-tdtb::draw
+# Under Magic the script draws the cell; a test that sets tdtb_procs_only
+# before sourcing it reads the procedures alone
+if {![info exists ::tdtb_procs_only]} { tdtb::draw }
