@@ -31,12 +31,12 @@ module zoted__tdtb_1 (
         d_was = D;
     end
     specify
-        (CLK => Q) = (396.4, 282);
-        (D => Q) = (336, 273.5);
-        (CLK => ERROR) = (1808, 1808);
-        (D => ERROR) = (596.7, 596.7);
-        $setup(D, negedge CLK, 132);
-        $hold(negedge CLKD, D, -256.5);
+        (CLK => Q) = (388.9, 277.7);
+        (D => Q) = (322.5, 267.4);
+        (CLK => ERROR) = (984.9, 984.9);
+        (D => ERROR) = (789.8, 789.8);
+        $setup(D, negedge CLK, 129);
+        $hold(negedge CLKD, D, -392.9);
     endspecify
 endmodule
 `endcelldefine
