@@ -246,8 +246,9 @@ proc zoted::sizing::key {text {celldir ""} {net ""}} {
     if {$net ne ""} {
         # The latch as drawn, every other cell as signoff extracts it (as
         # signoff sim runs it without --schematic)
+        # The netlist by its text, not by the folder it is drawn in
         set margin::use_extracted 1
-        set setup [zoted::spice::header $corner "" "" 1][session_deck [margin::body $corner $net] 1]
+        set setup [zoted::spice::header $corner "" "" 1][session_deck [string map [list $net zoted__tdtb_1.spice] [margin::body $corner $net]] 1]
         set fd [open $net]; set drawn [read $fd]; close $fd
         return [digest "drawn\n$setup[cell_texts]\n$drawn"]
     }
@@ -914,9 +915,10 @@ proc zoted::sizing::point_job {dir point stages} {
 # The second aim: the candidates in order, each drawn and extracted, run
 # at every point and screened like a step on its extracted netlist (as
 # signoff judges the rows); one drawn wider than the sites between two taps
-# fails unscreened; the first to meet every row is kept.  Returns
+# fails unscreened, and one in REJECTED (name -> its acceptance) failed
+# signoff's acceptance run; the first to meet every row is kept.  Returns
 # the kept candidate (empty when none meets) and every record.
-proc zoted::sizing::window_sweep {loaded template base} {
+proc zoted::sizing::window_sweep {loaded template base {rejected ""}} {
     variable samples
     set rows [nominal_rows]
     set records {}
@@ -950,6 +952,11 @@ proc zoted::sizing::window_sweep {loaded template base} {
         }
         set margin::stages $saved
         set meets [expr {![llength $failing] && [meets [dict get $record tally] $samples]}]
+        # One that met the screen but failed signoff's acceptance run
+        if {$meets && [dict exists $rejected $name]} {
+            dict set record acceptance [dict get $rejected $name]
+            set meets 0
+        }
         dict set record meets $meets
         lappend records $record
         write_window_report $records ""
@@ -1036,12 +1043,19 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
         }
         set e [dict get $r energy]
         lappend cells [format %.3f [dict get $r area]] [lindex [dict get $r drawn] 0] [format %.4g [dict get $e still_fj]] [format %.4g [dict get $e toggle_fj]]
-        lappend cells [expr {[dict get $r meets] ? "meets" : "fails"}]
+        if {[dict exists $r acceptance]} {
+            set total 0
+            dict for {figure n} [dict get $r acceptance counts] { incr total $n }
+            lappend cells "not accepted"
+            lappend notes "- $name met the screen, but signoff's acceptance run gave $total failing samples of [dict get $r acceptance samples] ([join [lmap {figure n} [dict get $r acceptance counts] { expr {$n ? "$figure $n" : [continue]} }] {, }])"
+        } else {
+            lappend cells [expr {[dict get $r meets] ? "meets" : "fails"}]
+        }
         lappend l "| [join $cells { | }] |"
     }
     lappend l ""
     if {[llength $notes]} {
-        lappend l "Failing samples and void runs (a void run is one that the bench cannot judge, and counts as a failure):" "" {*}$notes ""
+        lappend l "Failing samples, void runs (a void run is one that the bench cannot judge, and counts as a failure) and failed acceptance runs:" "" {*}$notes ""
     }
     lappend l "## Each point" "" \
               "Where each candidate's window margin goes at each point, in its nominal run: the guard is the later" \
@@ -1145,14 +1159,29 @@ proc zoted::sizing::acceptance {key screened {drawn 0}} {
     cd $here
     set spec [file join $root build signoff zoted.sim.tdtb_margin spec]
     set csv [file join $spec values.csv]
-    if {$status || ![file readable $csv] || [file mtime $csv] < [file mtime $log] - 3600} {
+    # signoff sim exits with 1 when a row misses; its values then still
+    # stand, and read_acceptance counts the failures.  Anything else, or no
+    # fresh values, is a run that failed.
+    if {$status && !([acceptance_missed $log] && [file readable $csv])} {
         error "sizing: the acceptance run failed ($msg); see $log"
+    }
+    if {![file readable $csv] || [file mtime $csv] < [file mtime $log] - 3600} {
+        error "sizing: the acceptance run left no fresh values; see $log"
     }
     file copy -force $csv $kept
     set fd [open $kept_td w]
     dict for {seed td} [sample_td [file join $spec tdtb_margin] $corner $screened] { puts $fd "$seed $td" }
     close $fd
     return [read_acceptance $kept $kept_td $key $screened]
+}
+
+# Whether signoff sim's log (PATH) ends as a finished run whose rows missed:
+# its closing line, and a missed row
+proc zoted::sizing::acceptance_missed {path} {
+    if {![file readable $path]} { return 0 }
+    set fd [open $path]; set text [read $fd]; close $fd
+    set lines [split [string trim $text] \n]
+    return [expr {[string match "Not a sign-off.*" [lindex $lines end]] && [regexp -line {^row \S+, missed: } $text]}]
 }
 
 # The least of the margins (seed -> ns), and its seed; the first seed of a tie
@@ -1423,28 +1452,41 @@ proc zoted::sizing::main {{accept 1} {first 1}} {
     }
     set margin::stages $saved
 
-    lassign [window_sweep $loaded $template [sizes $loaded $choice]] kept wrecords
-    if {$kept eq ""} {
-        write_window_report $wrecords first
-        puts "sizing: no candidate of the second aim meets every row; the first aim's choice stands"
-        set text $chosen
-        set stages $stages0
-    } else {
-        write_window_report $wrecords $kept
-        set text [candidate_text $template [sizes $loaded $choice] $kept]
-        set stages [lindex $kept 1]
+    # The candidates in order; a kept one that signoff's acceptance run
+    # fails is rejected, and the sweep goes on from the next
+    set rejected [dict create]
+    while 1 {
+        lassign [window_sweep $loaded $template [sizes $loaded $choice] $rejected] kept wrecords
+        if {$kept eq ""} {
+            write_window_report $wrecords first
+            puts "sizing: no candidate of the second aim meets every row; the first aim's choice stands"
+            set text $chosen
+            set stages $stages0
+        } else {
+            write_window_report $wrecords $kept
+            set text [candidate_text $template [sizes $loaded $choice] $kept]
+            set stages [lindex $kept 1]
+        }
+        write_candidate $text $stages
+        if {!$accept} {
+            puts "sizing: sweep done; the acceptance run was not asked for"
+            return
+        }
+        if {$kept eq ""} {
+            set key [key $text]
+        } else {
+            set key [key $text "" [drawn $text]]
+        }
+        set a [acceptance $key $samples [expr {$kept ne ""}]]
+        set total 0
+        dict for {figure n} [dict get $a counts] { incr total $n }
+        if {$kept ne "" && $total} {
+            puts "sizing: [lindex $kept 0] failed the acceptance run ([dict get $a counts]); the sweep goes on"
+            dict set rejected [lindex $kept 0] $a
+            continue
+        }
+        break
     }
-    write_candidate $text $stages
-    if {!$accept} {
-        puts "sizing: sweep done; the acceptance run was not asked for"
-        return
-    }
-    if {$kept eq ""} {
-        set key [key $text]
-    } else {
-        set key [key $text "" [drawn $text]]
-    }
-    set a [acceptance $key $samples [expr {$kept ne ""}]]
     dict set a least_margin [acceptance_margin $key]
     if {$kept eq ""} {
         if {$first} {

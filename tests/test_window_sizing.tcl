@@ -363,4 +363,26 @@ test window-width-2 {a candidate drawn one site wider than the sites between two
         [dict get $r0 point_failures] [lindex [dict get [lindex $records 1] candidate] 0] [dict exists [lindex $records 1] tally]
 } -result {wide 0 0 {drawn {{63 sites, more than the 62 between two taps}}} fits 1}
 
+test window-accept-1 {a finished signoff sim log with a missed row counts as a run whose rows missed; one cut short, or with no missed row, or none, does not} -body {
+    set done "row tdtb_false_errors_mc, met: 0 (at most 0) at tt sample 1\nrow tdtb_missed_errors_mc, missed: 1 (at most 0) at tt sample 346\nNot a sign-off. Extracted netlists; runs in x\n"
+    set cut "row tdtb_missed_errors_mc, missed: 1 (at most 0) at tt sample 346\n"
+    set met "row tdtb_missed_errors_mc, met: 0 (at most 0) at tt\nNot a sign-off. Extracted netlists; runs in x\n"
+    list [zoted::sizing::acceptance_missed [write $::work/acc/done.log $done]] [zoted::sizing::acceptance_missed [write $::work/acc/cut.log $cut]] \
+        [zoted::sizing::acceptance_missed [write $::work/acc/met.log $met]] [zoted::sizing::acceptance_missed $::work/acc/none.log]
+} -result {1 0 0 0}
+
+test window-accept-2 {a candidate that met the screen but failed the acceptance is not kept; the sweep goes on to the next} -body {
+    set ::screened {}
+    set steps [write $::work/accept_steps.tcl "$minimal\ncandidate first 3 5 {}\ncandidate second 3 5 {XPI6 {0.42 0.2}}\n"]
+    with_fakes {
+        proc zoted::sizing::screen {text samples {celldir ""} {stop 1} {net ""}} { return [fake_tally 0] }
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps $steps] $cell {} \
+            [dict create first {counts {false_errors 0 missed_errors 2 wrong_q 0} samples 1000}]] kept records
+    }
+    zoted::sizing::write_window_report $records $kept
+    set r [read_file $zoted::sizing::window_report]
+    list [lindex $kept 0] [lmap x $records { dict get $x meets }] [regexp {\| first \|.*\| not accepted \|} $r] \
+        [regexp {first met the screen, but signoff's acceptance run gave 2 failing samples of 1000 \(missed_errors 2\)} $r]
+} -result {second {0 1} 1 1}
+
 cleanupTests
