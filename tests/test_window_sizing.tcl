@@ -4,7 +4,6 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build test window_sizing]
-testConstraint built [file readable [file join $root build gds zoted__xor2_2.gds]]
 file delete -force $work
 file mkdir $work
 source [file join $root sizing sizing.tcl]
@@ -332,9 +331,20 @@ test window-drawn-3 {with no built zoted__xor2_2 to flatten in, a candidate cann
     list $status [string match "*no *zoted__xor2_2.gds to draw the latch with*" $msg]
 } -result {1 1}
 
-test window-drawn-4 {a schematic that the generator cannot draw fails, naming the generator's log} -constraints built -body {
-    list [catch {zoted::sizing::drawn "* garbled: no .SUBCKT here\nXN1 a b c d nothing w=1 l=0.15\n"} msg] \
-        [string match "*cannot draw the candidate: the layout generator failed; see *layout.log" $msg]
+test window-drawn-4 {a schematic that the generator cannot draw fails, naming the generator's log} -body {
+    # a root of its own, whose XOR layout is a stand-in: the generator
+    # reads the schematic first and fails there
+    set fake $::work/fake_root
+    file delete -force $fake
+    file mkdir $fake/build/gds
+    foreach sub {cells layout tech signoff} { file copy [file join $root $sub] $fake }
+    write $fake/build/gds/zoted__xor2_2.gds "stand-in"
+    set saved [list $zoted::sizing::root $zoted::sizing::out]
+    set zoted::sizing::root $fake
+    set zoted::sizing::out $fake/build/sizing
+    set status [catch {zoted::sizing::drawn "* garbled: no .SUBCKT here\nXN1 a b c d nothing w=1 l=0.15\n"} msg]
+    lassign $saved zoted::sizing::root zoted::sizing::out
+    list $status [string match "*cannot draw the candidate: the layout generator failed; see *layout.log" $msg]
 } -result {1 1}
 
 test window-width-1 {the sites free between two taps: the tap pitch less the tap's width; a garbled or missing tap LEF fails} -body {
