@@ -135,9 +135,14 @@ a corner, one after the other:
 
 Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
 `statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
-high, and held otherwise.  ERROR's tables stop at 0.064 pF, because under a
-heavier load ERROR is still high when RP ends and the keeper undoes the
-reset (0.256 pF does so at tt).
+high, and held otherwise.  The cell is characterised as drawn and
+extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables stop at
+0.004 pF, and so does its max_capacitance: I8, which keeps K through TG2,
+reads ERROR itself, so under a heavier load ERROR is still high when RP
+ends and the keeper undoes the reset (0.064 pF does so at ss -40 C, and
+0.016 pF holds ERROR up past a phase of the arc grid, 1.5 times RP's end).
+ERROR wants a small gate next to it; a buffer inside the cell, between
+ERROR and I8's input, has not been drawn.
 
 Each setup or hold entry is found by bisection with a fixed count of
 halvings (10) of a bracket of plus and minus four D delays and both ramps.
