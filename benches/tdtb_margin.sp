@@ -21,7 +21,8 @@ xclk cs clk vpwr 0 zoted__clkbuf_8
 xdl1 cs cd1 vpwr 0 zoted__dly4
 xdl2 cd1 cd2 vpwr 0 zoted__dly4
 xdl3 cd2 cd3 vpwr 0 zoted__dly4
-xclkd cd3 clkd vpwr 0 zoted__clkbuf_8
+xdl4 cd3 cd4 vpwr 0 zoted__dly4
+xclkd cd4 clkd vpwr 0 zoted__clkbuf_8
 * End of the CLKD chain
 xdrv ds d vpwr 0 zoted__inv_4
 xdut d clk clkd q error vpwr 0 zoted__tdtb_1

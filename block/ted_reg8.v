@@ -30,11 +30,12 @@ module ted_reg8 (clk, d, q_n, parity, clkd, id);
     // CLKD: the delay chain and the CLKD spine's buffer, as the margin
     // bench makes it (benches/tdtb_margin.sp)
     // CLKD chain: written by sizing/chain.tcl from cells/tdtb/clkd.tcl; do not edit
-    wire [2:0] delayed;
+    wire [3:0] delayed;
     zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));
     zoted__dly4 delay_1 (.A(delayed[0]), .X(delayed[1]));
     zoted__dly4 delay_2 (.A(delayed[1]), .X(delayed[2]));
-    zoted__clkbuf_8 clkd_buffer (.A(delayed[2]), .X(clkd));
+    zoted__dly4 delay_3 (.A(delayed[2]), .X(delayed[3]));
+    zoted__clkbuf_8 clkd_buffer (.A(delayed[3]), .X(clkd));
     // End of the CLKD chain
 
     zoted__tiehi id_high (.HI(id[1]));

@@ -2,4 +2,4 @@
 # zoted__clkbuf_8.  The one statement of the count: sizing/chain.tcl writes
 # the chain into benches/tdtb_margin.sp and block/ted_reg8.v from it, and
 # make sizing's second aim (architecture, section 6, Window sizing) sets it.
-set dly4_stages 3
+set dly4_stages 4

@@ -23,11 +23,11 @@ XPQ Q MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * weak pull-ups of I6 and I7 put one slow edge in the delay for either
 * edge of D.
 XNI6 X1 D VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.2
+XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.24
 XNT3 X2 VPWR X1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPT3 X2 VGND X1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI7 DD X2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.2
+XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.21
 XPG D DD PULSE VPWR VGND zoted__xor2_2
 
 * Switching network: N1 on PULSE above N2 on CLKD; P1 resets K while RP is low

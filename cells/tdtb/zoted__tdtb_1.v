@@ -33,10 +33,10 @@ module zoted__tdtb_1 (
     specify
         (CLK => Q) = (388.9, 277.7);
         (D => Q) = (322.5, 267.4);
-        (CLK => ERROR) = (984.9, 984.9);
-        (D => ERROR) = (789.8, 789.8);
-        $setup(D, negedge CLK, 129);
-        $hold(negedge CLKD, D, -392.9);
+        (CLK => ERROR) = (985.2, 985.2);
+        (D => ERROR) = (786.2, 786.2);
+        $setup(D, negedge CLK, 128.2);
+        $hold(negedge CLKD, D, -396.2);
     endspecify
 endmodule
 `endcelldefine

@@ -233,24 +233,28 @@ benches/tdtb_margin.sp and block/ted_reg8.v, and a unit test fails when
 either file holds another chain.
 
 The committed schematic is the second aim's kept candidate as drawn and
-extracted, s3_f8_short_i2x3: three zoted__dly4 stages; eight fingers of I3
-(in four columns of two strips); P1 as four pfet_01v8_hvt fingers of
-2/0.15 um and its timing copy in I2 as three, so that RP outlasts K's reset
-by more; N1 at 1/0.25 um; and the pulse generator's pull-ups on pfet_01v8 at
-L 0.2 (I6 0.42/0.2, I7 0.65/0.2).  The earlier choice, s3_f5, was kept on
-its schematic; drawn and extracted, its PULSE ended at 124 ns at tt 100 C,
-past t_d (120 ns), so the on-time case fell in the guard band, and under
+extracted, s4_f8_i2x3: four zoted__dly4 stages; eight fingers of I3 (in
+four columns of two strips); P1 as four pfet_01v8_hvt fingers of 2/0.15 um
+and its timing copy in I2 as three, so that RP outlasts K's reset by more;
+N1 at 1/0.25 um; and the pulse generator's pull-ups on pfet_01v8 at I6
+0.42/0.24 and I7 0.65/0.21.  The earlier choice, s3_f5, was kept on its
+schematic; drawn and extracted, its PULSE ended at 124 ns at tt 100 C, past
+t_d (120 ns), so the on-time case fell in the guard band, and under
 mismatch its RP pulse no longer outlasted K's reset enough for the keeper
-to settle.  Extracted, every candidate with the common pulse generator
-fails at tt 100 C at three stages; a shorter pulse passes the points but
-lost samples to the keeper until the timing copy had three fingers and I3
-eight; I8's pull-up on pfet_01v8 lets N1 and N2 no longer win against the
-keeper (missed errors); and candidates of seven or more fingers with a
-four-finger copy are drawn wider than 62 sites (reports/tdtb_window_sizing.md).
-At tt 25 C t_d is 3.7 us (43 FO4 delays), RP's end 1.52 us and K's reset
-0.45 us after extraction.  That misses the aim of a quarter of the first
-aim's t_d (2.4 us, 30 FO4), which stands in signoff/pending.  The thinnest
-point is tt 100 C, where the window margin is 17 ns after extraction.
+to settle.  Drawn and extracted (reports/tdtb_window_sizing.md): at three
+stages every candidate with these pulse-generator pull-ups fails at tt
+100 C; pull-ups at L 0.2 pass the points, and s3_f8_short_i2x3 passed the
+200-sample screen, but signoff's acceptance run found 2 missed errors in
+1000 samples; at L 0.15 an error is missed at tt 100 C; I8's pull-up on
+pfet_01v8 lets N1 and N2 no longer win against the keeper (missed errors);
+fewer fingers of I3, or a timing copy of four fingers, lost samples to the
+keeper; and seven or more fingers with a four-finger copy are drawn wider
+than 62 sites.  At tt 25 C t_d is 4.9 us (56 FO4 delays), RP's end 1.52 us
+and K's reset 0.45 us after extraction, against 3.7 us, 0.71 us and 0.23 us
+on the s3_f5 schematic (reports/tdtb_timing.md, run at d3ccaa7).  That
+misses the aim of a quarter of the first aim's t_d (2.4 us, 30 FO4), which
+stands in signoff/pending.  The thinnest point is tt 100 C, where the
+window margin is 37 ns after extraction.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
