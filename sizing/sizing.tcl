@@ -1089,6 +1089,11 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
         lassign $kept name stages fingers
         lappend l "Kept: $name, $stages zoted__dly4 stages and $fingers fingers of I3, written into cells/tdtb/zoted__tdtb_1.cdl" \
                   "and cells/tdtb/clkd.tcl (and from it by sizing/chain.tcl into the margin bench and ted_reg8)."
+        set r [lsearch -inline -index 0 [lmap x $records { list [lindex [dict get $x candidate] 0] $x }] $name]
+        if {$r ne "" && [dict exists [lindex $r 1] acceptance]} {
+            lappend l "" "No candidate passed signoff's acceptance run. $name met the screen and failed the fewest samples of" \
+                      "its acceptance run, so it is kept, not accepted; the miss stands in signoff/pending."
+        }
     } else {
         lappend l "The sweep had not finished when this report was written."
     }
@@ -1409,6 +1414,15 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
     set fd [open $report w]; puts $fd [join $l \n]; close $fd
 }
 
+# The samples that failed in an acceptance run: those with any failure, from
+# the counts by row (a sample may fail more than one row, so this is at most
+# their sum)
+proc zoted::sizing::failed_samples {a} {
+    set total 0
+    dict for {figure n} [dict get $a counts] { incr total $n }
+    return $total
+}
+
 # The acceptance's counts as one total; an error where it failed or its
 # draws disagree with the sweep's
 proc zoted::sizing::accepted {a} {
@@ -1455,8 +1469,21 @@ proc zoted::sizing::main {{accept 1} {first 1}} {
     # The candidates in order; a kept one that signoff's acceptance run
     # fails is rejected, and the sweep goes on from the next
     set rejected [dict create]
+    set least ""
     while 1 {
         lassign [window_sweep $loaded $template [sizes $loaded $choice] $rejected] kept wrecords
+        # None left: the rejected candidate whose acceptance failed fewest
+        # samples is kept, not accepted, and its acceptance stands
+        if {$kept eq "" && $least ne ""} {
+            set kept [lindex $least 0]
+            set a [lindex $least 1]
+            set text [candidate_text $template [sizes $loaded $choice] $kept]
+            set stages [lindex $kept 1]
+            write_candidate $text $stages
+            set key [key $text "" [drawn $text]]
+            puts "sizing: no candidate passed the acceptance run; [lindex $kept 0] failed fewest samples and is kept"
+            break
+        }
         if {$kept eq ""} {
             write_window_report $wrecords first
             puts "sizing: no candidate of the second aim meets every row; the first aim's choice stands"
@@ -1483,6 +1510,7 @@ proc zoted::sizing::main {{accept 1} {first 1}} {
         if {$kept ne "" && $total} {
             puts "sizing: [lindex $kept 0] failed the acceptance run ([dict get $a counts]); the sweep goes on"
             dict set rejected [lindex $kept 0] $a
+            if {$least eq "" || $total < [failed_samples [lindex $least 1]]} { set least [list $kept $a] }
             continue
         }
         break

@@ -395,4 +395,10 @@ test window-accept-2 {a candidate that met the screen but failed the acceptance 
         [regexp {first met the screen, but signoff's acceptance run gave 2 failing samples of 1000 \(missed_errors 2\)} $r]
 } -result {second {0 1} 1 1}
 
+test window-accept-3 {the failed samples of an acceptance run are the sum of its counts by row; a run with none failed gives 0} -body {
+    list [zoted::sizing::failed_samples {counts {false_errors 1 missed_errors 0 wrong_q 0} samples 1000}] \
+        [zoted::sizing::failed_samples {counts {false_errors 0 missed_errors 2 wrong_q 1} samples 1000}] \
+        [zoted::sizing::failed_samples {counts {false_errors 0 missed_errors 0 wrong_q 0} samples 1000}]
+} -result {1 3 0}
+
 cleanupTests
