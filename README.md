@@ -233,7 +233,13 @@ benches/tdtb_margin.sp and block/ted_reg8.v, and a unit test fails when
 either file holds another chain.
 
 The committed schematic is the second aim's kept candidate as drawn and
-extracted, s4_f8_i2x3: four zoted__dly4 stages; eight fingers of I3 (in
+extracted, s4_f8_i2x3, which is not accepted: it met every nominal row and
+the 200-sample screen, but signoff's 1000-sample acceptance run gave one
+sample (946) with false errors: there RP's pulse lasted 1.8 times K's
+reset, and the keeper undid every reset.  No candidate passed the
+acceptance run, and this one failed fewest samples, so it stands, and the
+miss stands in signoff/pending.  It has four zoted__dly4 stages; eight
+fingers of I3 (in
 four columns of two strips); P1 as four pfet_01v8_hvt fingers of 2/0.15 um
 and its timing copy in I2 as three, so that RP outlasts K's reset by more;
 N1 at 1/0.25 um; and the pulse generator's pull-ups on pfet_01v8 at I6
