@@ -24,12 +24,13 @@ failed stands in `signoff/pending`; it is not a sign-off.
 `.ci/run` (CI) installs what it needs, runs the unit tests, builds every
 view, routes the block and runs `signoff run`, printing each stage's time.
 Most of it is signoff's spec rows, and most of those are the 200
-Monte-Carlo samples of the TDTB margin bench at tt 25 C.  On a clean clone
-with an empty HOME it took 1988 s on two cores (`taskset -c 0,1`, commit
-1a47af9, spec rows 1462 s), since the window's second aim cut CLKD's chain
-from eight zoted__dly4 to three, against 3081 s at commit 071b82b (spec
-rows 2296 s).  On eight cores it took 427 s at commit 652a5c5 (signoff 274
-s), against 1053 s at commit 4dd439e (spec rows 621 s).
+Monte-Carlo samples of the TDTB margin bench at tt 25 C, now on the latch
+as drawn and extracted; the latch's characterisation takes most of the
+views.  On a clean clone with an empty HOME at commit 2fde0f5 it took 2039 s
+on two cores (`taskset -c 0,1`: unit tests 86 s, views 711 s, signoff 1239
+s, of which spec rows 1131 s) and 1004 s on six (`taskset -c 2-7`, run at
+the same time: views 506 s, signoff 434 s).  Before the latch was drawn it
+took 1988 s on two cores at commit 1a47af9 and 427 s on eight at 652a5c5.
 
 ## Tools this project needs
 
@@ -255,12 +256,14 @@ stages every candidate with these pulse-generator pull-ups fails at tt
 pfet_01v8 lets N1 and N2 no longer win against the keeper (missed errors);
 fewer fingers of I3, or a timing copy of four fingers, lost samples to the
 keeper; and seven or more fingers with a four-finger copy are drawn wider
-than 62 sites.  At tt 25 C t_d is 4.9 us (56 FO4 delays), RP's end 1.52 us
-and K's reset 0.45 us after extraction, against 3.7 us, 0.71 us and 0.23 us
-on the s3_f5 schematic (reports/tdtb_timing.md, run at d3ccaa7).  That
-misses the aim of a quarter of the first aim's t_d (2.4 us, 30 FO4), which
-stands in signoff/pending.  The thinnest point is tt 100 C, where the
-window margin is 37 ns after extraction.
+than 62 sites.  At tt 25 C t_d is 4.9 us (56 FO4 delays), the RP pulse
+1.39 us and K's reset 0.45 us after extraction (reports/tdtb_timing.md, run
+at 850c51a, which sets them beside the schematic's: 4.9 us, 0.95 us and
+0.23 us), against 3.7 us, 0.71 us and 0.23 us on the s3_f5 schematic (run
+at d3ccaa7).  That misses the aim of a quarter of the first aim's t_d (2.4
+us, 30 FO4), which stands in signoff/pending.  The thinnest point is tt 100 C, where the
+window margin is 37 ns after extraction and 91 ns on the schematic: PULSE
+ends 124 ns after D's edge as drawn, 62 ns on the schematic.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
