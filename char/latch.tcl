@@ -59,11 +59,12 @@ namespace eval zoted::char {
     variable latch_pulse {error 2 error 5 side 2 side 3 side 5}
 }
 
-# The ports of the cell's netlist in the bench's node names of one copy.
-proc zoted::char::latch_map {info tag} {
+# The ports of the cell's netlist in the bench's node names: of one copy
+# (d_TAG, clk_TAG, ...), or untagged (d, clk, ...) for a bench of one cell.
+proc zoted::char::latch_map {info {tag ""}} {
     set map [dict create VPWR vpwr VGND 0]
     foreach {role pin} [list data D enable CLK window CLKD output Q error ERROR] {
-        dict set map [dict get $info $role] [string tolower $pin]_$tag
+        dict set map [dict get $info $role] [string tolower $pin][expr {$tag eq "" ? "" : "_$tag"}]
     }
     return $map
 }
@@ -112,8 +113,7 @@ proc zoted::char::offset_deck {cell corner} {
     }
     append b "xclkd $from clkd vpwr 0 zoted__clkbuf_8\n"
     append b "xdrv ds d vpwr 0 zoted__inv_4\n"
-    set map [dict create [dict get $info data] d [dict get $info enable] clk [dict get $info window] clkd \
-        [dict get $info output] q [dict get $info error] error VPWR vpwr VGND 0]
+    set map [latch_map $info]
     append b [instance xdut $cell $ports $map]\n
     append b "xqload q qn vpwr 0 zoted__inv_4\n"
     append b "xeload error en vpwr 0 zoted__inv_4\n"
@@ -423,8 +423,7 @@ proc zoted::char::latch_constraint_deck {cell corner netlist offset arcs} {
     append b "vclk clk 0 pwl(0 $vdd {tclk-rc/2} $vdd {tclk+rc/2} 0)\n"
     append b "vclkd clkd 0 pwl(0 $vdd {tclk+$tdf-rc/2} $vdd {tclk+$tdf+rc/2} 0)\n"
     append b "vd d 0 pwl(0 {d0} {tdat-rd/2} {d0} {tdat+rd/2} {d1})\n"
-    set map [dict create [dict get $info data] d [dict get $info enable] clk [dict get $info window] clkd \
-        [dict get $info output] q [dict get $info error] error VPWR vpwr VGND 0]
+    set map [latch_map $info]
     append b [instance xdut $cell $ports $map]\n
     append b "cq q 0 ${cmin}p\nce error 0 ${cmin}p\n"
     append b ".ic v(xdut.k)=$vdd\n"

@@ -31,8 +31,7 @@ proc latchreport::pulse {corner slew width} {
     append b "vpwr vpwr 0 $vdd\nvclkd clkd 0 $vdd\n"
     append b "vd d 0 pwl(0 0 [expr {$ph - $r / 2}] 0 [expr {$ph + $r / 2}] $vdd)\n"
     append b "vclk clk 0 pwl(0 0 [expr {2 * $ph - $r / 2}] 0 [expr {2 * $ph + $r / 2}] $vdd [expr {2 * $ph + $w - $r / 2}] $vdd [expr {2 * $ph + $w + $r / 2}] 0)\n"
-    set map [dict create [dict get $info data] d [dict get $info enable] clk [dict get $info window] clkd \
-        [dict get $info output] q [dict get $info error] error VPWR vpwr VGND 0]
+    set map [zoted::char::latch_map $info]
     append b [zoted::char::instance xdut $cell $ports $map]\n
     append b "cq q 0 0.001p\nce error 0 0.001p\n.ic v(xdut.k)=$vdd\n.option method=gear\n"
     set stop [expr {4 * $ph}]
