@@ -824,11 +824,16 @@ proc zoted::sizing::drawn {text} {
 # The drawn width of the latch whose extracted netlist is NET: sites and um,
 # from the LEF the drawing wrote beside it
 proc zoted::sizing::drawn_width {net} {
-    set lef [file join [file dirname [file dirname $net]] build lef zoted__tdtb_1.lef]
-    if {![file readable $lef]} { error "sizing: no $lef" }
-    set fd [open $lef]; set text [read $fd]; close $fd
-    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> w] || ![string is double -strict $w]} { error "sizing: $lef states no SIZE" }
+    set w [lef_width [file join [file dirname [file dirname $net]] build lef zoted__tdtb_1.lef]]
     return [list [expr {round($w / [zoted::tpl site_w])}] $w]
+}
+
+# A cell's width (um) as the LEF at PATH states it in SIZE
+proc zoted::sizing::lef_width {path} {
+    if {![file readable $path]} { error "sizing: no $path" }
+    set fd [open $path]; set text [read $fd]; close $fd
+    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> w] || ![string is double -strict $w] || $w <= 0} { error "sizing: $path states no SIZE" }
+    return $w
 }
 
 # The sites free between two taps of a row: the template's tap pitch less
@@ -836,10 +841,7 @@ proc zoted::sizing::drawn_width {net} {
 proc zoted::sizing::free_sites {{path ""}} {
     variable root
     if {$path eq ""} { set path [file join $root cells tap zoted__tap.lef] }
-    if {![file readable $path]} { error "sizing: no $path" }
-    set fd [open $path]; set text [read $fd]; close $fd
-    if {![regexp {SIZE\s+(\S+)\s+BY} $text -> w] || ![string is double -strict $w] || $w <= 0} { error "sizing: $path states no SIZE" }
-    return [expr {[zoted::tpl tap_pitch_sites] - round($w / [zoted::tpl site_w])}]
+    return [expr {[zoted::tpl tap_pitch_sites] - round([lef_width $path] / [zoted::tpl site_w])}]
 }
 
 # The candidates in the order the second aim prefers them: fewest stages,
