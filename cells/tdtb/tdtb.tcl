@@ -465,6 +465,27 @@ proc tdtb::tgate {name ndev pdev args} {
     return [finish_island]
 }
 
+# Single fingers of an island, each given as device, gate x, contact nets
+# and a lift of a p-device above the p-row's foot: n-devices top-aligned,
+# p-devices on the p-row.  Returns device -> {bottom top} of its diffusion.
+proc tdtb::lone_fingers {name specs} {
+    variable ptop
+    set ys {}
+    foreach {dv xg nets lift} $specs {
+        set w [d $dv w]
+        if {[string match nfet* [d $dv model]]} {
+            lassign [nrow $w] y tall
+            if {$tall} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
+        } else {
+            set y [expr {[prow $w] + $lift}]
+            if {$y + $w / 2.0 > $ptop + 1e-9} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
+        }
+        device [d $dv model] $xg $y $w [d $dv l] 1 $nets [d $dv g]
+        dict set ys $dv [list [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]]
+    }
+    return $ys
+}
+
 # The latch's output side on one diffusion: Q's inverter and LB on a shared
 # supply column, their gates joined by a bar on the upper level with MB's
 # contact over that column, then TF from MF to M and TI from M to D, the
@@ -500,19 +521,8 @@ proc tdtb::latch {name nq pq nlb plb ntf ptf nti pti} {
     set c3 [expr {$gtf + $half}]
     set gti [expr {$c3 + $half}]
     set c4 [expr {$gti + $half}]
-    set ys {}
-    foreach {dv xg nets} [list $nq $gq [list $q VGND] $pq $gq [list $q VPWR] $nlb $glb [list VGND $mf] $plb $glb [list VPWR $mf] \
-                              $ntf $gtf [list $mf $m] $ptf $gtf [list $mf $m] $nti $gti [list $m $dd] $pti $gti [list $m $dd]] {
-        set w [d $dv w]
-        if {[string match nfet* [d $dv model]]} {
-            lassign [nrow $w] y tall
-            if {$tall} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
-        } else {
-            set y [prow $w]
-        }
-        device [d $dv model] $xg $y $w $l 1 $nets [d $dv g]
-        dict set ys $dv [list [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]]
-    }
+    set ys [lone_fingers $name [list $nq $gq [list $q VGND] 0 $pq $gq [list $q VPWR] 0 $nlb $glb [list VGND $mf] 0 $plb $glb [list VPWR $mf] 0 \
+        $ntf $gtf [list $mf $m] 0 $ptf $gtf [list $mf $m] 0 $nti $gti [list $m $dd] 0 $pti $gti [list $m $dd] 0]]
     lassign [dict get $ys $nq] nqlo nqhi
     lassign [dict get $ys $pq] pqlo pqhi
     lassign [dict get $ys $nlb] nblo nbhi
@@ -567,7 +577,7 @@ proc tdtb::latch {name nq pq nlb plb ntf ptf nti pti} {
 # further out, clear of the step in the p-diffusion.  The left output's
 # column, which the met1 passes over, is only for li.
 proc tdtb::pair {name ln lp rn rp args} {
-    variable yhigh; variable pbot; variable ptop
+    variable yhigh
     set opt [dict merge {-nrow 3} $args]
     island_new $name
     set l [d $ln l]
@@ -585,20 +595,8 @@ proc tdtb::pair {name ln lp rn rp args} {
     set cs2 [expr {$cs + 0.075}]
     set gr [expr {$cs2 + $half}]
     set cr [expr {$gr + $half}]
-    set ys {}
-    foreach {dv xg nets lift} [list $ln $gl [list $outl VGND] 0 $lp $gl [list $outl VPWR] 0.125 \
-                                   $rn $gr [list VGND $outr] 0 $rp $gr [list VPWR $outr] 0] {
-        set w [d $dv w]
-        if {[string match nfet* [d $dv model]]} {
-            lassign [nrow $w] y tall
-            if {$tall} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
-        } else {
-            set y [expr {[prow $w] + $lift}]
-            if {$y + $w / 2.0 > $ptop + 1e-9} { error "tdtb: $name's [string range $dv 1 end] is too wide" }
-        }
-        device [d $dv model] $xg $y $w $l 1 $nets [d $dv g]
-        dict set ys $dv [list [expr {$y - $w / 2.0}] [expr {$y + $w / 2.0}]]
-    }
+    set ys [lone_fingers $name [list $ln $gl [list $outl VGND] 0 $lp $gl [list $outl VPWR] 0.125 \
+        $rn $gr [list VGND $outr] 0 $rp $gr [list VPWR $outr] 0]]
     lassign [dict get $ys $ln] lnlo lnhi
     lassign [dict get $ys $lp] lplo lphi
     lassign [dict get $ys $rn] rnlo rnhi
