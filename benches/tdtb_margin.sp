@@ -223,10 +223,22 @@ repeat 9
     if found > 0
       let refine = 1
       let steps = 2000
-      let w = 3*td
-      if tdf > td
-        let w = 3*tdf
+      * Size the refine from the slowest of CLKD's edges, PULSE and RP,
+      * because at a high supply PULSE and RP outlast t_d
+      let span = td
+      if tdf > span
+        let span = tdf
       end
+      if pd + pw > span
+        let span = pd + pw
+      end
+      if pdf + pwf > span
+        let span = pdf + pwf
+      end
+      if rpd + rpw > span
+        let span = rpd + rpw
+      end
+      let w = 3*span
     else
       let w = w*16
     end
@@ -237,9 +249,30 @@ echo "probe_points = $&probe_points"
 
 * Fall back on shares of t_d where the cell gave no PULSE or RP, so that a
 * planted fault gives wrong figures rather than a void run.  The flags tell
-* the counting script which figures stand on a substituted value.
+* the counting script which figures stand on a substituted value, and
+* fallbacks counts the measures that fell back.
 let pulse_fallback = 0
 let rp_fallback = 0
+let fallbacks = 0
+if pd <= 0
+  let fallbacks = fallbacks + 1
+end
+if pw <= 0
+  let fallbacks = fallbacks + 1
+end
+if pdf <= 0
+  let fallbacks = fallbacks + 1
+end
+if pwf <= 0
+  let fallbacks = fallbacks + 1
+end
+if rpd <= 0
+  let fallbacks = fallbacks + 1
+end
+if rpw <= 0
+  let fallbacks = fallbacks + 1
+end
+echo "fallbacks = $&fallbacks"
 if pd <= 0
   let pd = fo4
   let pulse_fallback = 1
