@@ -31,7 +31,7 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(MODELLED:%=build/verilog/%.v)
 
-.PHONY: all views layout extract ring lib verilog sizing window chain signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog sizing window chain stages signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
@@ -84,6 +84,11 @@ window: extract
 # CLKD's chain from cells/tdtb/clkd.tcl into the margin bench and ted_reg8
 chain:
 	tclsh sizing/chain.tcl
+
+# The fewest zoted__dlyl stages that clear every supply point for the
+# committed latch and zoted__dly4 count, into cells/tdtb/clkd.tcl
+stages: extract
+	tclsh sizing/sizing.tcl -chain
 
 signoff:
 	signoff run $(CONFIG)

@@ -15,15 +15,22 @@ namespace eval margin {
     # The cells the bench instantiates, and the XOR inside the latch; the
     # study takes the first three as signoff extracts them, as its own
     # spec runs do
-    variable cells {inv/zoted__inv_4 clkbuf/zoted__clkbuf_8 dly/zoted__dly4 xor2/zoted__xor2_2}
-    variable extracted {zoted__inv_4 zoted__clkbuf_8 zoted__dly4}
+    variable cells {inv/zoted__inv_4 clkbuf/zoted__clkbuf_8 dly/zoted__dly4 dly/zoted__dlyl xor2/zoted__xor2_2}
+    variable extracted {zoted__inv_4 zoted__clkbuf_8 zoted__dly4 zoted__dlyl}
     variable use_extracted 0
     variable tdtb [file join $::root cells tdtb zoted__tdtb_1.cdl]
-    # A count of zoted__dly4 stages for CLKD other than the deck's own, for
-    # the sizing's candidates; empty: the deck's chain
+    # A chain for CLKD other than the deck's own ({DLY4 ?DLYL?}, see
+    # sizing/chain.tcl), for the sizing's candidates; empty: the deck's chain
     variable stages ""
-    # The four points: corner and temperature (empty: the corner's own)
+    # The four points at 0.5 V: corner and temperature (empty: the corner's own)
     variable points {tt_25 {tt ""} tt_m40 {tt -40} tt_100 {tt 100} ss_m40 {ss ""}}
+    # The supply rows' points: corner, temperature and supply
+    variable supply_points {
+        tt_0v45_m40 {tt -40 0.45} tt_0v45_25 {tt 25 0.45} tt_0v45_100 {tt 100 0.45}
+        tt_0v6_m40 {tt -40 0.6} tt_0v6_25 {tt 25 0.6} tt_0v6_100 {tt 100 0.6}
+        tt_1v0_m40 {tt -40 1.0} tt_1v0_25 {tt 25 1.0} tt_1v0_100 {tt 100 1.0}
+        tt_1v8_m40 {tt -40 1.8} tt_1v8_25 {tt 25 1.8} tt_1v8_100 {tt 100 1.8}
+    }
     # Nets of the hand check's waveform
     variable wave {clk clkd f1 f2 d xdut.pulse}
 }
@@ -87,11 +94,19 @@ proc margin::body {corner tdtb {extra ""} {celldir ""}} {
     return $b
 }
 
-# One run: the figures of benches/tdtb_count.tcl and the printed values
-proc margin::run {name corner temp tdtb {extra ""}} {
+# Every point of the specification's nominal rows: the four at 0.5 V and
+# the supply rows'
+proc margin::all_points {} {
+    variable points; variable supply_points
+    return [dict merge $points $supply_points]
+}
+
+# One run: the figures of benches/tdtb_count.tcl and the printed values,
+# at the corner's supply or VDD
+proc margin::run {name corner temp tdtb {extra ""} {vdd ""}} {
     variable out
     set t0 [clock milliseconds]
-    set log [zoted::spice::run [file join $out $name] $name $corner [body $corner $tdtb $extra] $temp]
+    set log [zoted::spice::run [file join $out $name] $name $corner [body $corner $tdtb $extra] $temp 1 0 $vdd]
     set values [tdtb::read_log [file join $out $name $name.log]]
     set result [tdtb::figures $values $tdtb::schedule]
     dict set result values $values

@@ -18,6 +18,8 @@ namespace eval zoted::sizing {
     variable report [file join $::root reports tdtb_sizing.md]
     variable samples 200
     variable acceptance 1000
+    # The most zoted__dlyl stages a candidate's chain may take
+    variable most_long 16
     variable corner tt
     variable sessions 0
     variable min_width 0.42
@@ -882,15 +884,15 @@ proc zoted::sizing::points {text name stages net} {
     lassign $saved margin::stages margin::use_extracted margin::out
     # The points not yet run, each in a tclsh of its own, all at once
     set jobs {}
-    foreach {point where} $margin::points {
+    foreach {point where} [margin::all_points] {
         if {![file exists [file join $dir $point.dict]]} { lappend jobs [list -point $dir $point $stages] }
     }
     if {[llength $jobs]} {
         puts "sizing: candidate $name at [join [lmap j $jobs { lindex $j 2 }] {, }]"
-        zoted::spice::parallel [file join $::root sizing sizing.tcl] $jobs [llength $jobs]
+        zoted::spice::parallel [file join $::root sizing sizing.tcl] $jobs [expr {min([llength $jobs], [zoted::spice::cores])}]
     }
     set found [dict create]
-    foreach {point where} $margin::points {
+    foreach {point where} [margin::all_points] {
         set fd [open [file join $dir $point.dict]]; dict set found $point [read $fd]; close $fd
     }
     return $found
@@ -902,8 +904,8 @@ proc zoted::sizing::point_job {dir point stages} {
     set margin::stages $stages
     set margin::use_extracted 1
     set margin::out $dir
-    lassign [dict get $margin::points $point] corner temp
-    if {[catch {margin::run $point $corner $temp [file join $dir zoted__tdtb_1.spice]} r]} {
+    lassign [dict get [margin::all_points] $point] corner temp vdd
+    if {[catch {margin::run $point $corner $temp [file join $dir zoted__tdtb_1.spice] "" $vdd} r]} {
         set r [dict create void $r]
     } else {
         set v [dict get $r values]
@@ -914,24 +916,58 @@ proc zoted::sizing::point_job {dir point stages} {
     file rename -force $kept.part $kept
 }
 
-# The second aim: the candidates in order, each drawn and extracted, run
-# at every point and screened like a step on its extracted netlist (as
-# signoff judges the rows); one drawn wider than the sites between two taps
-# fails unscreened, and one in REJECTED (name -> its acceptance) failed
-# signoff's acceptance run; the first to meet every row is kept.  Returns
-# the kept candidate (empty when none meets) and every record.
+# The supply points' failures of a candidate's points: point -> figures
+# failed, for the points of margin::supply_points only
+proc zoted::sizing::supply_failures {points rows} {
+    set failing {}
+    foreach {point where} $margin::supply_points {
+        if {![dict exists $points $point]} { lappend failing $point void; continue }
+        set failed [point_failures [dict get $points $point] $rows]
+        if {[llength $failed]} { lappend failing $point $failed }
+    }
+    return $failing
+}
+
+# The fewest zoted__dlyl stages, from 0 to most_long, with which a
+# candidate of N zoted__dly4 stages clears every supply point: its chain
+# {N M}, its points, and 1; or the chain at most_long, its points and 0
+proc zoted::sizing::long_stages {text name n net rows} {
+    variable most_long
+    for {set m 0} {$m <= $most_long} {incr m} {
+        set found [points $text $name [list $n $m] $net]
+        if {![llength [supply_failures $found $rows]]} { return [list [list $n $m] $found 1] }
+    }
+    return [list [list $n $most_long] $found 0]
+}
+
+# t_d at tt 25 C of a record, or none where its run there was void
+proc zoted::sizing::record_td {record} {
+    set p [dict get $record points tt_25]
+    if {[dict exists $p void] || ![dict exists $p td_ns]} { return "" }
+    return [dict get $p td_ns]
+}
+
+# The second aim: every candidate drawn and extracted, its chain given the
+# fewest zoted__dlyl stages that clear every supply point for its
+# zoted__dly4 count, and run at every point of the specification on its
+# extracted netlist (as signoff judges the rows).  One that fails a point,
+# or is drawn wider than the sites between two taps, is not screened; the
+# rest are screened like a step, in the order of their t_d at tt 25 C, and
+# one in REJECTED (name -> its acceptance) failed signoff's acceptance run.
+# The first to meet every row is kept, as {name chain fingers sizes}.
+# Returns the kept candidate (empty when none meets) and every record.
 proc zoted::sizing::window_sweep {loaded template base {rejected ""}} {
-    variable samples
+    variable samples; variable most_long
     set rows [nominal_rows]
     set records {}
-    set kept ""
     foreach c [candidates $loaded] {
         lassign $c name stages fingers sizes
         set text [candidate_text $template $base $c]
         set record [dict create candidate $c area [gate_area $text]]
         set net [drawn $text]
         dict set record drawn [drawn_width $net]
-        set points [points $text $name $stages $net]
+        lassign [long_stages $text $name $stages $net $rows] chain points cleared
+        dict set record chain $chain
         dict set record points $points
         set failing {}
         # A latch wider than the sites between two taps fits no row
@@ -939,30 +975,54 @@ proc zoted::sizing::window_sweep {loaded template base {rejected ""}} {
         if {[lindex [dict get $record drawn] 0] > $free} {
             lappend failing drawn [list "[lindex [dict get $record drawn] 0] sites, more than the $free between two taps"]
         }
+        if {!$cleared} {
+            lappend failing supply [list "no count of zoted__dlyl up to $most_long clears every supply point"]
+        }
         dict for {point f} $points {
             set failed [point_failures $f $rows]
             if {[llength $failed]} { lappend failing $point $failed }
         }
         dict set record point_failures $failing
         set saved $margin::stages
-        set margin::stages $stages
+        set margin::stages $chain
         dict set record energy [energy $text $name $net]
-        if {![llength $failing]} {
-            puts "sizing: candidate $name ($stages stages, $fingers fingers) under mismatch"
-            dict set record tally [screen $text $samples "" 1 $net]
-            dict set record key [key $text "" $net]
-        }
         set margin::stages $saved
-        set meets [expr {![llength $failing] && [meets [dict get $record tally] $samples]}]
-        # One that met the screen but failed signoff's acceptance run
-        if {$meets && [dict exists $rejected $name]} {
-            dict set record acceptance [dict get $rejected $name]
-            set meets 0
-        }
-        dict set record meets $meets
+        dict set record meets 0
         lappend records $record
         write_window_report $records ""
-        if {$meets} { set kept $c; break }
+    }
+
+    # Screen the candidates that pass every point, earliest window first
+    set order {}
+    set i 0
+    foreach r $records {
+        if {![llength [dict get $r point_failures]] && [record_td $r] ne ""} { lappend order [list $i [record_td $r]] }
+        incr i
+    }
+    set kept ""
+    foreach entry [lsort -real -index 1 [lsort -integer -index 0 $order]] {
+        set i [lindex $entry 0]
+        set r [lindex $records $i]
+        lassign [dict get $r candidate] name stages fingers sizes
+        set text [candidate_text $template $base [dict get $r candidate]]
+        set chain [dict get $r chain]
+        set saved $margin::stages
+        set margin::stages $chain
+        puts "sizing: candidate $name ($chain stages, $fingers fingers) under mismatch"
+        set net [drawn $text]
+        dict set r tally [screen $text $samples "" 1 $net]
+        dict set r key [key $text "" $net]
+        set margin::stages $saved
+        set meets [meets [dict get $r tally] $samples]
+        # One that met the screen but failed signoff's acceptance run
+        if {$meets && [dict exists $rejected $name]} {
+            dict set r acceptance [dict get $rejected $name]
+            set meets 0
+        }
+        dict set r meets $meets
+        lset records $i $r
+        write_window_report $records ""
+        if {$meets} { set kept [list $name $chain $fingers $sizes]; break }
     }
     return [list $kept $records]
 }
@@ -996,24 +1056,26 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     lappend l "Generated by sizing/sizing.tcl (`make sizing`, or `tclsh sizing/sizing.tcl -window` from the first aim's accepted" \
               "choice) from the candidates of sizing/steps.tcl; do not edit by hand."
     lappend l "Run: [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}], commit $head, $state." ""
-    lappend l "The candidates run in the order the aim prefers them: fewest zoted__dly4 stages in CLKD's chain, then" \
-              "fewest fingers of I3 (the shortest RP). Each is drawn by cells/tdtb/tdtb.tcl from its schematic and" \
-              "extracted by `signoff extract`, as signoff judges the rows: the schematic leaves out the junction and" \
-              "wiring capacitance that lengthens PULSE and RP. Each then runs the margin bench at every point of the" \
-              "specification on its extracted netlist, with every other cell as `signoff extract` gives them (as signoff" \
-              "runs the nominal rows); one that fails a nominal row there is not screened. The rest are screened like" \
-              "the first aim's steps, on the same netlists: up to $samples samples at $corner, ending at the first failing" \
-              "sample. The first candidate with no failure is kept. t_d, clkd_fo4, RP's end and K's reset are those of" \
+    lappend l "Each candidate is drawn by cells/tdtb/tdtb.tcl from its schematic and extracted by `signoff extract`," \
+              "as signoff judges the rows: the schematic leaves out the junction and wiring capacitance that lengthens" \
+              "PULSE and RP. Its CLKD chain holds its zoted__dly4 stages and the fewest zoted__dlyl stages (0 to" \
+              "[set zoted::sizing::most_long]) with which the margin bench clears every supply point of the specification. Each then runs" \
+              "the margin bench at every point of the specification on its extracted netlist, with every other cell as" \
+              "`signoff extract` gives them (as signoff runs the nominal rows); one that fails a nominal row there is not" \
+              "screened. The rest are screened in the order of their t_d at tt 25 C, like the first aim's steps, on the" \
+              "same netlists: up to $samples samples at $corner, ending at the first failing sample. The first candidate" \
+              "screened with no failure is kept. t_d, clkd_fo4, RP's end and K's reset are those of" \
               "the tt 25 C nominal run; gate area is the sum of W L over the cell's transistors; the drawn width is the" \
               "LEF's, in sites of [zoted::tpl site_w] um (a row of ted_reg8 has 62 free sites between its taps); energy is drawn from" \
               "the cell's own supply at $corner without mismatch over the bench's first cycle (D still) and second (D" \
               "changing at CLK's rise). Times in ns." ""
-    lappend l "| candidate | stages | I3 fingers | sizes W/L (um) | t_d | clkd_fo4 | RP's end | K's reset | least window margin over the points (point) | nominal rows failed | samples | failing samples | least window margin under mismatch | gate area (um^2) | drawn width (sites) | energy, D still (fJ) | energy, D changing (fJ) | result |"
-    lappend l "|[string repeat ---| 18]"
+    lappend l "| candidate | zoted__dly4 stages | zoted__dlyl stages | I3 fingers | sizes W/L (um) | t_d | clkd_fo4 | RP's end | K's reset | least window margin over the points (point) | nominal rows failed | samples | failing samples | least window margin under mismatch | gate area (um^2) | drawn width (sites) | energy, D still (fJ) | energy, D changing (fJ) | result |"
+    lappend l "|[string repeat ---| 19]"
     set notes {}
     foreach r $records {
         lassign [dict get $r candidate] name stages fingers sizes
-        set cells [list $name $stages $fingers [size_list $sizes]]
+        set chain [expr {[dict exists $r chain] ? [dict get $r chain] : [list $stages 0]}]
+        set cells [list $name [lindex $chain 0] [lindex $chain 1] $fingers [size_list $sizes]]
         set p [dict get $r points tt_25]
         if {[dict exists $p void]} {
             lappend cells void void - -
@@ -1088,8 +1150,8 @@ proc zoted::sizing::write_window_report {records kept {accepted ""}} {
     if {$kept eq "first"} {
         lappend l "No candidate meets every row, so the cell keeps the first aim's sizes and CLKD's chain."
     } elseif {$kept ne ""} {
-        lassign $kept name stages fingers
-        lappend l "Kept: $name, $stages zoted__dly4 stages and $fingers fingers of I3, written into cells/tdtb/zoted__tdtb_1.cdl" \
+        lassign $kept name chain fingers
+        lappend l "Kept: $name, [lindex $chain 0] zoted__dly4 stages, [lindex $chain 1] zoted__dlyl stages and $fingers fingers of I3, written into cells/tdtb/zoted__tdtb_1.cdl" \
                   "and cells/tdtb/clkd.tcl (and from it by sizing/chain.tcl into the margin bench and ted_reg8)."
         set r [lsearch -inline -index 0 [lmap x $records { list [lindex [dict get $x candidate] 0] $x }] $name]
         if {$r ne "" && [dict exists [lindex $r 1] acceptance]} {
@@ -1537,6 +1599,37 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     exit 0
 }
+# The committed latch as drawn and extracted (build/extracted) with the
+# fewest zoted__dlyl stages that clear every supply point for the
+# committed zoted__dly4 count, written into cells/tdtb/clkd.tcl and from
+# it into the bench and ted_reg8; fails where none up to most_long does
+proc zoted::sizing::chain_stages {} {
+    variable cdl; variable root
+    set net [file join $root build extracted zoted__tdtb_1.spice]
+    if {![file readable $net]} { error "sizing: no $net (run `make extract` first)" }
+    set fd [open $cdl]; set text [read $fd]; close $fd
+    set rows [nominal_rows]
+    lassign [long_stages $text committed [zoted::chain::stages] $net $rows] chain points cleared
+    foreach {point where} [margin::all_points] {
+        set p [dict get $points $point]
+        set failed [point_failures $p $rows]
+        puts [format "sizing: %-12s %s" $point [expr {[dict exists $p void] ? "void: [dict get $p void]" : \
+            "t_d [shown [dict get $p td_ns]] ns, window margin [shown [expr {[dict exists $p window_margin_ns] ? [dict get $p window_margin_ns] : ""}]] ns, [expr {[llength $failed] ? "fails [join $failed {, }]" : "meets"}]"}]]
+    }
+    if {!$cleared} { error "sizing: no count of zoted__dlyl up to [set zoted::sizing::most_long] clears every supply point" }
+    zoted::chain::write_stages $chain
+    zoted::chain::main
+    puts "sizing: CLKD's chain is [lindex $chain 0] zoted__dly4 and [lindex $chain 1] zoted__dlyl stages"
+    return $chain
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && $argv eq "-chain"} {
+    if {[catch {zoted::sizing::chain_stages} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+    exit 0
+}
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set accept 1; set first 1
     foreach a $argv {
@@ -1547,7 +1640,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
     if {$accept < 0 || [llength $argv] != [llength [lsort -unique $argv]]} {
-        puts stderr "usage: tclsh sizing/sizing.tcl ?-window? ?-sweep?"
+        puts stderr "usage: tclsh sizing/sizing.tcl ?-window? ?-sweep? | -chain"
         exit 2
     }
     if {[catch {zoted::sizing::main $accept $first} msg]} {

@@ -81,9 +81,11 @@ proc zoted::spice::corner {name} {
 # section with mismatch (tt_mm for tt) draws each device from SEED.  An
 # empty SEED leaves .option seed out: with it in the deck, ngspice's reset
 # keeps that seed's draw and ignores a later setseed.
-proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
+proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0} {vdd ""}} {
     set c [corner $name]
     if {$temp eq ""} { set temp [dict get $c temp] }
+    if {$vdd eq ""} { set vdd [dict get $c vdd] }
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "spice: '$vdd' is no supply" }
     set section [dict get $c process]
     if {$mismatch} { append section _mm }
     if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
@@ -93,12 +95,13 @@ proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
         ".lib \"$lib\" $section" \
         ".option [expr {$seed eq "" ? "" : "seed=$seed "}][options]" \
         ".temp $temp" \
-        ".param vdd=[dict get $c vdd]"] \n]\n
+        ".param vdd=$vdd"] \n]\n
 }
 
 # Run BODY (no title, models or .end) at CORNER in FOLDER as NAME.sp,
-# with the kit's mismatch drawn by SEED where MISMATCH is set.
-proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0}} {
+# with the kit's mismatch drawn by SEED where MISMATCH is set, at the
+# corner's supply or VDD.
+proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0} {vdd ""}} {
     variable init_lines
     file mkdir $folder
     set fd [open [file join $folder .spiceinit] w]
@@ -108,7 +111,7 @@ proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0}}
     set log [file join $folder $name.log]
     set fd [open $deck w]
     puts $fd "* $name at $corner"
-    puts -nonewline $fd [header $corner $temp $seed $mismatch]
+    puts -nonewline $fd [header $corner $temp $seed $mismatch $vdd]
     puts $fd $body
     puts $fd ".end"
     close $fd

@@ -24,7 +24,7 @@ proc read_file {path} {
 test chain-1 {the project's count is stated once and the bench and ted_reg8 hold its chain} -body {
     set n [zoted::chain::stages]
     list [expr {$n >= 1 && $n <= 64}] [zoted::chain::main 1]
-} -result [list 1 [zoted::chain::stages]]
+} -result [list 1 [zoted::chain::makeup]]
 
 test chain-2 {a missing count file fails} -body {
     zoted::chain::stages [file join $work none.tcl]
@@ -33,7 +33,7 @@ test chain-2 {a missing count file fails} -body {
 test chain-3 {a count of 0, one of 65 and one that is no number fail; 1 and 64 stand} -body {
     set found {}
     foreach n {0 65 three 1 64} {
-        if {[catch {zoted::chain::stages [write $work/count_$n.tcl "set dly4_stages $n\n"]} msg]} {
+        if {[catch {zoted::chain::stages [write $work/count_$n.tcl "set dly4_stages $n\nset dlyl_stages 0\n"]} msg]} {
             lappend found error
         } else {
             lappend found $msg
@@ -43,14 +43,36 @@ test chain-3 {a count of 0, one of 65 and one that is no number fail; 1 and 64 s
 } -result {error error error 1 64}
 
 test chain-4 {a count file without the count, or one that runs commands of its own, fails} -body {
-    list [catch {zoted::chain::stages [write $work/count_none.tcl "set stages 3\n"]} a] \
-        [catch {zoted::chain::stages [write $work/count_exec.tcl "exec true\nset dly4_stages 3\n"]} b] [string match {*invalid command name "exec"*} $b]
+    list [catch {zoted::chain::stages [write $work/count_none.tcl "set stages 3\nset dlyl_stages 0\n"]} a] \
+        [catch {zoted::chain::stages [write $work/count_exec.tcl "exec true\nset dly4_stages 3\nset dlyl_stages 0\n"]} b] [string match {*invalid command name "exec"*} $b]
 } -result {1 1 1}
+
+test chain-4a {a zoted__dlyl count of -1, 65, one that is no number, or none fails; 0 and 64 stand} -body {
+    set found {}
+    foreach m {-1 65 six none 0 64} {
+        set line [expr {$m eq "none" ? "" : "set dlyl_stages $m\n"}]
+        if {[catch {zoted::chain::makeup [write $work/long_$m.tcl "set dly4_stages 2\n$line"]} msg]} {
+            lappend found error
+        } else {
+            lappend found $msg
+        }
+    }
+    set found
+} -result {error error error error {2 0} {2 64}}
 
 test chain-5 {the bench's chain of one stage and of three} -body {
     list [zoted::chain::lines spice 1] [lrange [zoted::chain::lines spice 3] 1 end-1]
 } -result [list [list "* $zoted::chain::begin" {xdl1 cs cd1 vpwr 0 zoted__dly4} {xclkd cd1 clkd vpwr 0 zoted__clkbuf_8} "* $zoted::chain::end"] \
     {{xdl1 cs cd1 vpwr 0 zoted__dly4} {xdl2 cd1 cd2 vpwr 0 zoted__dly4} {xdl3 cd2 cd3 vpwr 0 zoted__dly4} {xclkd cd3 clkd vpwr 0 zoted__clkbuf_8}}]
+
+test chain-5a {the bench's chain of two zoted__dly4 and two zoted__dlyl, and a chain that is not one or two counts} -body {
+    list [lrange [zoted::chain::lines spice {2 2}] 1 end-1] [catch {zoted::chain::lines spice {2 2 2}}] [catch {zoted::chain::lines spice {}}] \
+        [catch {zoted::chain::lines spice {2 -1}}]
+} -result [list {{xdl1 cs cd1 vpwr 0 zoted__dly4} {xdl2 cd1 cd2 vpwr 0 zoted__dly4} {xdll1 cd2 cl1 vpwr 0 zoted__dlyl} {xdll2 cl1 cl2 vpwr 0 zoted__dlyl} {xclkd cl2 clkd vpwr 0 zoted__clkbuf_8}} 1 1 1]
+
+test chain-6a {ted_reg8's chain of one zoted__dly4 and two zoted__dlyl} -body {
+    lrange [zoted::chain::lines verilog {1 2}] 1 end-1
+} -result {{    wire [0:0] delayed;} {    wire [1:0] delayed_long;} {    zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));} {    zoted__dlyl delay_long_0 (.A(delayed[0]), .X(delayed_long[0]));} {    zoted__dlyl delay_long_1 (.A(delayed_long[0]), .X(delayed_long[1]));} {    zoted__clkbuf_8 clkd_buffer (.A(delayed_long[1]), .X(clkd));}}
 
 test chain-6 {ted_reg8's chain of two stages} -body {
     lrange [zoted::chain::lines verilog 2] 1 end-1
@@ -72,25 +94,29 @@ test chain-8 {the check names the file whose chain differs from the count, and t
     set saved [list $zoted::chain::count $zoted::chain::files]
     set bench [write $work/chain/bench.sp [read_file [file join $root benches tdtb_margin.sp]]]
     set verilog [write $work/chain/ted_reg8.v [read_file [file join $root block ted_reg8.v]]]
-    set zoted::chain::count [write $work/chain/clkd.tcl "set dly4_stages $other\n"]
+    set zoted::chain::count [write $work/chain/clkd.tcl "set dly4_stages $other\nset dlyl_stages 3\n"]
     set zoted::chain::files [list $bench $verilog]
 } -body {
     set first [catch {zoted::chain::main 1} msg]
     set named [expr {[string match "*bench.sp*" $msg] && [string match "*ted_reg8.v*" $msg]}]
     zoted::chain::main
     list $first $named [zoted::chain::main 1] [regexp -all -line {^xdl\d+ } [read_file $bench]] \
-        [regexp -all {zoted__dly4 delay_} [read_file $verilog]]
+        [regexp -all {zoted__dly4 delay_} [read_file $verilog]] [regexp -all -line {^xdll\d+ } [read_file $bench]] \
+        [regexp -all {zoted__dlyl delay_long_} [read_file $verilog]]
 } -cleanup {
     lassign $saved zoted::chain::count zoted::chain::files
-} -result [list 1 1 $other $other $other]
+} -result [list 1 1 [list $other 3] $other $other 3 3]
 
 test chain-8a {the count is written into its file, and a file without the line fails} -body {
-    set path [write $work/count_write.tcl "# comment\nset dly4_stages 8\n"]
+    set path [write $work/count_write.tcl "# comment\nset dly4_stages 8\nset dlyl_stages 5\n"]
     zoted::chain::write_stages 3 $path
-    list [zoted::chain::stages $path] [string match "# comment\n*" [read_file $path]] \
+    set one [zoted::chain::makeup $path]
+    zoted::chain::write_stages {2 7} $path
+    list $one [zoted::chain::makeup $path] [string match "# comment\n*" [read_file $path]] \
         [catch {zoted::chain::write_stages 3 [write $work/count_noline.tcl "set stages 3\n"]}] \
-        [catch {zoted::chain::write_stages 0 $path}]
-} -result {3 1 1 1}
+        [catch {zoted::chain::write_stages {3 1} [write $work/count_nolong.tcl "set dly4_stages 3\n"]}] \
+        [catch {zoted::chain::write_stages 0 $path}] [catch {zoted::chain::write_stages {2 -1} $path}]
+} -result {{3 5} {2 7} 1 1 1 1 1}
 
 test chain-9 {the bench body takes a count of stages other than the deck's own} -body {
     set saved $margin::stages
@@ -193,7 +219,7 @@ test window-shown-1 {a figure keeps the report's form, large or missing} -body {
 set nrows [zoted::sizing::nominal_rows]
 test window-rows-1 {the nominal rows of the margin bench and their bounds} -body {
     set nrows
-} -result {false_errors {max 0} missed_errors {max 0} wrong_q {max 0} window_margin_ns {min 0} error_swing_pct {min 90}}
+} -result {false_errors {max 0} missed_errors {max 0} wrong_q {max 0} window_margin_ns {min 0} error_swing_pct {min 90} fallbacks {max 0}}
 
 test window-rows-2 {a missing limits file, a row without a bound and rows that bound a figure twice differently fail} -body {
     set r "\[\[spec\]\]\nname = \"a\"\nfigure = \"tdtb_margin.wrong_q\"\n"
@@ -203,18 +229,58 @@ test window-rows-2 {a missing limits file, a row without a bound and rows that b
 } -result {1 1 1}
 
 test window-point-1 {each figure one step past its bound fails, and on its bound meets} -body {
-    set on {false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 0 error_swing_pct 90}
+    set on {false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 0 error_swing_pct 90 fallbacks 0}
     set found [list [zoted::sizing::point_failures $on $nrows]]
-    foreach {figure past} {false_errors 1 window_margin_ns -0.001 error_swing_pct 89.999} {
+    foreach {figure past} {false_errors 1 window_margin_ns -0.001 error_swing_pct 89.999 fallbacks 1} {
         lappend found [zoted::sizing::point_failures [dict replace $on $figure $past] $nrows]
     }
     set found
-} -result {{} false_errors window_margin_ns error_swing_pct}
+} -result {{} false_errors window_margin_ns error_swing_pct fallbacks}
 
 test window-point-2 {a void run and a run without a figure fail} -body {
     list [zoted::sizing::point_failures {void "tdtb: no log"} $nrows] \
-        [zoted::sizing::point_failures {false_errors 0 missed_errors 0 wrong_q 0 error_swing_pct 99} $nrows]
+        [zoted::sizing::point_failures {false_errors 0 missed_errors 0 wrong_q 0 error_swing_pct 99 fallbacks 0} $nrows]
 } -result {void window_margin_ns}
+
+# Every point of the specification's nominal rows of the margin bench, as
+# {corner temp vdd}, the corner's own where a row names none
+proc spec_points {path} {
+    set corners [dict create]
+    set fd [open $path]; set text [read $fd]; close $fd
+    foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
+        regexp {name\s*=\s*"(\w+)"} $block -> name
+        regexp {\n\s*vdd\s*=\s*(\S+)} $block -> vdd
+        regexp {\n\s*temp\s*=\s*(\S+)} $block -> temp
+        dict set corners $name [list $temp $vdd]
+    }
+    set found {}
+    foreach block [zoted::sizing::spec_blocks $path] {
+        if {[regexp {\n\s*samples\s*=} $block] || [regexp {\n\s*stretch\s*=\s*true} $block]} continue
+        if {![regexp {\n\s*figure\s*=\s*"tdtb_margin\.} $block]} continue
+        set names [dict keys $corners]
+        if {[regexp {\n\s*corners\s*=\s*\[([^\]]*)\]} $block -> list]} { set names [regexp -all -inline {\w+} $list] }
+        foreach corner $names {
+            lassign [dict get $corners $corner] temps vdds
+            if {[regexp {temp\s*=\s*\[([^\]]*)\]} $block -> list]} { set temps [regexp -all -inline {[-0-9.]+} $list] }
+            if {[regexp {vdd\s*=\s*\[([^\]]*)\]} $block -> list]} { set vdds [regexp -all -inline {[-0-9.]+} $list] }
+            foreach t $temps { foreach v $vdds { lappend found [list $corner [expr {double($t)}] [expr {double($v)}]] } }
+        }
+    }
+    return [lsort -unique $found]
+}
+
+test window-points-1 {the sizing's points are every point of the specification's nominal rows, and no other} -body {
+    set corners {tt {25 0.5} ss {-40 0.5}}
+    set ours {}
+    foreach {point where} [margin::all_points] {
+        lassign $where corner temp vdd
+        lassign [dict get $corners $corner] t0 v0
+        if {$temp eq ""} { set temp $t0 }
+        if {$vdd eq ""} { set vdd $v0 }
+        lappend ours [list $corner [expr {double($temp)}] [expr {double($vdd)}]]
+    }
+    list [llength [margin::all_points]] [expr {[lsort -unique $ours] eq [spec_points $zoted::sizing::limits]}]
+} -result {32 1}
 
 # The acceptance's least margin
 test window-least-1 {the least of unequal margins in both orders, and a garbled or missing set fails} -body {
@@ -227,9 +293,9 @@ test window-least-2 {an acceptance without its kept values fails} -body {
 } -returnCodes error -match glob -result "*no *acceptance_nokey.csv*"
 
 # The second aim's sweep, on stand-ins for the bench runs
-proc fake_point {margin} {
-    dict create false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns $margin error_swing_pct 99 \
-        td_ns 3000 fo4_ns 90 clkd_fo4 33.3 k_reset_ns 200 values {rp_delay_ns 50 rp_width_ns 800 td_ns 3000 guard_ns 900}
+proc fake_point {margin {td 3000}} {
+    dict create false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns $margin error_swing_pct 99 fallbacks 0 \
+        td_ns $td fo4_ns 90 clkd_fo4 [expr {$td / 90.0}] k_reset_ns 200 values [list rp_delay_ns 50 rp_width_ns 800 td_ns $td guard_ns 900]
 }
 proc fake_tally {failed} {
     dict create samples [expr {$failed ? 17 : 200}] failed $failed \
@@ -243,21 +309,35 @@ candidate hot 2 3 {}
 candidate one_fails 2 5 {}
 candidate meets 3 3 {}
 "]
+# Each stand-in candidate's t_d at tt 25 C with no zoted__dlyl, and the
+# zoted__dlyl stages it needs to clear every supply point; each stage adds
+# 100 ns at tt 25 C
+set ::fake_td {far 3200 hot 2000 one_fails 2800 meets 3000 early 2500 late 2600 long 1000}
+set ::fake_need {far 1 hot 2 one_fails 1 meets 3 early 0 late 0 long 99}
 proc with_fakes {script} {
     foreach p {points screen energy key drawn drawn_width} { rename zoted::sizing::$p real_$p }
     proc zoted::sizing::drawn {text} { return drawn.spice }
     proc zoted::sizing::drawn_width {net} { return {62 28.52} }
     proc zoted::sizing::points {text name stages net} {
-        set all [dict create tt_25 [fake_point 900] tt_m40 [fake_point 700] tt_100 [fake_point 40] ss_m40 [fake_point 800]]
-        if {$name eq "hot"} { dict set all tt_100 [fake_point -0.5] }
+        lappend ::pointed $name/$stages
+        set m [lindex $stages 1]
+        set base [expr {[dict exists $::fake_td $name] ? [dict get $::fake_td $name] : 3000}]
+        set need [expr {[dict exists $::fake_need $name] ? [dict get $::fake_need $name] : 0}]
+        set td [expr {$base + 100 * $m}]
+        set all [dict create tt_25 [fake_point 900 $td] tt_m40 [fake_point 700 $td] tt_100 [fake_point 40 $td] ss_m40 [fake_point 800 $td]]
+        foreach {point where} $margin::supply_points {
+            dict set all $point [fake_point [expr {$m >= $need ? 50 : -1}] $td]
+        }
+        if {$name eq "hot"} { dict set all tt_100 [fake_point -0.5 $td] }
         return $all
     }
     proc zoted::sizing::screen {text samples {celldir ""} {stop 1} {net ""}} {
         lappend ::screened [regexp -all -line {^XNI3\d+ } $text]/$margin::stages
-        return [fake_tally [expr {[regexp -all -line {^XNI3\d+ } $text] == 5 && $margin::stages == 2}]]
+        return [fake_tally [expr {[regexp -all -line {^XNI3\d+ } $text] == 5 && [lindex $margin::stages 0] == 2}]]
     }
     proc zoted::sizing::energy {text name {net ""}} { dict create still_fj 10 toggle_fj 20 }
     proc zoted::sizing::key {text {celldir ""} {net ""}} { return key }
+    set ::pointed {}
     set status [catch {uplevel 1 $script} result]
     foreach p {points screen energy key drawn drawn_width} { rename zoted::sizing::$p {}; rename real_$p zoted::sizing::$p }
     return -code $status $result
@@ -268,9 +348,45 @@ test window-sweep-1 {a candidate failing a point is not screened; one with a fai
     with_fakes {
         lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps $sweep_steps] $cell {}] kept records
     }
-    list [lindex $kept 0] [lmap r $records { lindex [dict get $r candidate] 0 }] [lmap r $records { dict get $r meets }] \
-        [lmap r $records { dict exists $r tally }] $::screened
-} -result {meets {hot one_fails meets} {0 0 1} {0 1 1} {5/2 3/3}}
+    list $kept [lmap r $records { lindex [dict get $r candidate] 0 }] [lmap r $records { dict get $r meets }] \
+        [lmap r $records { dict exists $r tally }] $::screened [lmap r $records { dict get $r chain }]
+} -result {{meets {3 3} 3 {}} {hot one_fails meets far} {0 0 1 0} {0 1 1 0} {{5/2 1} {3/3 3}} {{2 2} {2 1} {3 3} {3 1}}}
+
+test window-sweep-1a {each chain takes the fewest zoted__dlyl stages that clear every supply point, counting up from none} -body {
+    with_fakes {
+        zoted::sizing::window_sweep [zoted::sizing::load_steps [write $work/one_meets.tcl "$minimal\ncandidate meets 3 3 {}\n"]] $cell {}
+    }
+    set ::pointed
+} -result {{meets/3 0} {meets/3 1} {meets/3 2} {meets/3 3}}
+
+test window-sweep-1b {a candidate that no count up to the most clears is not screened} -body {
+    set ::screened {}
+    set saved $zoted::sizing::most_long
+    set zoted::sizing::most_long 4
+    with_fakes {
+        lassign [zoted::sizing::window_sweep [zoted::sizing::load_steps [write $work/long.tcl "$minimal\ncandidate long 3 3 {}\n"]] $cell {}] kept records
+    }
+    set zoted::sizing::most_long $saved
+    set r [lindex $records 0]
+    list $kept [dict get $r chain] [lindex [dict get $r point_failures] 0] [llength $::pointed] $::screened
+} -result {{} {3 4} supply 5 {}}
+
+test window-sweep-1c {unequal candidates are screened earliest window first, whichever way they are listed} -body {
+    set found {}
+    foreach order {{early late} {late early}} {
+        set ::screened {}
+        set lines [join [lmap n $order { string cat "candidate $n 3 " [expr {$n eq "early" ? 4 : 3}] " {}" }] \n]
+        with_fakes {
+            proc zoted::sizing::screen {text samples {celldir ""} {stop 1} {net ""}} {
+                lappend ::screened [regexp -all -line {^XNI3\d+ } $text]
+                return [fake_tally 1]
+            }
+            zoted::sizing::window_sweep [zoted::sizing::load_steps [write $work/rank.tcl "$minimal\n$lines\n"]] $cell {}
+        }
+        lappend found $::screened
+    }
+    set found
+} -result {{4 3} {4 3}}
 
 test window-sweep-2 {the report gives each candidate's row, the least margin over the points with its point, and the failing sample} -body {
     with_fakes {
@@ -278,11 +394,11 @@ test window-sweep-2 {the report gives each candidate's row, the least margin ove
     }
     zoted::sizing::write_window_report $records $kept
     set r [read_file $zoted::sizing::window_report]
-    list [regexp {\| hot \| 2 \| 3 \| [^|]* \| 3000 \| 33.3 \| 850 \| 200 \| -0.5 \(tt_100\) \| tt_100: window_margin_ns \| not screened \|} $r] \
-        [regexp {\| one_fails \| 2 \| 5 \|.*\| 40 \(tt_100\) \| none \| 17 \| 1 \| 100 \|.*\| fails \|} $r] \
-        [regexp {one_fails, sample 17: false_errors} $r] [regexp {Kept: meets, 3 zoted__dly4 stages and 3 fingers} $r] \
-        [regexp {\| hot \| tt_100 \| 3000 \| 900 \| 850 \| 200 \| 4 \| -0.5 \| window_margin_ns \|} $r] \
-        [regexp {\| meets \| ss_m40 \| 3000 \| 900 \| 850 \| 200 \| 4 \| 800 \| none \|} $r]
+    list [regexp {\| hot \| 2 \| 2 \| 3 \| [^|]* \| 2200 \| 24.4 \| 850 \| 200 \| -0.5 \(tt_100\) \| tt_100: window_margin_ns \| not screened \|} $r] \
+        [regexp {\| one_fails \| 2 \| 1 \| 5 \|.*\| 40 \(tt_100\) \| none \| 17 \| 1 \| 100 \|.*\| fails \|} $r] \
+        [regexp {one_fails, sample 17: false_errors} $r] [regexp {Kept: meets, 3 zoted__dly4 stages, 3 zoted__dlyl stages and 3 fingers} $r] \
+        [regexp {\| hot \| tt_100 \| 2200 \| 900 \| 850 \| 200 \| 4 \| -0.5 \| window_margin_ns \|} $r] \
+        [regexp {\| meets \| ss_m40 \| 3300 \| 900 \| 850 \| 200 \| 4 \| 800 \| none \|} $r]
 } -result {1 1 1 1 1 1}
 
 test window-sweep-3 {the least margin over the points is found whichever point holds it} -body {
