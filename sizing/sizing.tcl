@@ -1602,7 +1602,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 # The committed latch as drawn and extracted (build/extracted) with the
 # fewest zoted__dlyl stages that clear every supply point for the
 # committed zoted__dly4 count, written into cells/tdtb/clkd.tcl and from
-# it into the bench and ted_reg8; fails where none up to most_long does
+# it into the bench and ted_reg8, and with its points into
+# build/sizing/chain.dict; fails where none up to most_long does
 proc zoted::sizing::chain_stages {} {
     variable cdl; variable root
     set net [file join $root build extracted zoted__tdtb_1.spice]
@@ -1616,6 +1617,11 @@ proc zoted::sizing::chain_stages {} {
         puts [format "sizing: %-12s %s" $point [expr {[dict exists $p void] ? "void: [dict get $p void]" : \
             "t_d [shown [dict get $p td_ns]] ns, window margin [shown [expr {[dict exists $p window_margin_ns] ? [dict get $p window_margin_ns] : ""}]] ns, [expr {[llength $failed] ? "fails [join $failed {, }]" : "meets"}]"}]]
     }
+    file mkdir $zoted::sizing::out
+    set fd [open [file join $zoted::sizing::out chain.dict] w]
+    puts $fd [dict create chain $chain cleared $cleared points $points \
+        none [points $text committed [list [lindex $chain 0] 0] $net]]
+    close $fd
     if {!$cleared} { error "sizing: no count of zoted__dlyl up to [set zoted::sizing::most_long] clears every supply point" }
     zoted::chain::write_stages $chain
     zoted::chain::main
