@@ -7,6 +7,8 @@ namespace eval tdtb {
     variable cycles 9
     variable d_edges 6
     variable schedule {none none none error error none error none none}
+    # The measures that place edges and may fall back to stand-ins
+    variable measures {pd pw pdf pwf rpd rpw}
 }
 
 # The last value printed under each name, as "name = number"
@@ -26,6 +28,30 @@ proc tdtb::read_log {path} {
 proc tdtb::need {values names} {
     set missing [lmap name $names { expr {[dict exists $values $name] ? [continue] : $name} }]
     if {[llength $missing]} { error "tdtb: the bench printed no [join $missing {, }]" }
+}
+
+# The count of edge-placing measures that fell back, checked against the
+# PULSE and RP flags
+proc tdtb::fallbacks {values} {
+    variable measures
+    need $values {fallbacks pulse_fallback rp_fallback}
+    set n [dict get $values fallbacks]
+    if {![string is integer -strict $n] || $n < 0 || $n > [llength $measures]} {
+        error "tdtb: fallbacks is $n, not a count from 0 to [llength $measures] ([join $measures {, }])"
+    }
+    set flags {}
+    foreach flag {pulse_fallback rp_fallback} {
+        set f [dict get $values $flag]
+        if {$f != 0 && $f != 1} { error "tdtb: $flag is $f, not 0 or 1" }
+        if {$f == 1} { lappend flags $flag }
+    }
+    if {$n == 0 && [llength $flags]} {
+        error "tdtb: fallbacks is 0, but [join $flags { and }] [expr {[llength $flags] > 1 ? "are" : "is"}] 1"
+    }
+    if {$n > 0 && ![llength $flags]} {
+        error "tdtb: fallbacks is $n, but pulse_fallback and rp_fallback are both 0"
+    }
+    return [expr {$n}]
 }
 
 # Every edge time (s) of the main run, checked for order
@@ -68,13 +94,12 @@ proc tdtb::region {t w x guard hold} {
 proc tdtb::figures {values {schedule ""}} {
     variable cycles; variable d_edges
     need $values {vdd_v d_level_0 guard_ns setup_ns fo4_ns td_ns pulse_delay_ns pulse_width_ns
-                  rp_delay_ns rp_width_ns pulse_fallback rp_fallback quiet_error quiet_clkd}
+                  rp_delay_ns rp_width_ns fallbacks pulse_fallback rp_fallback quiet_error quiet_clkd}
     edges $values
+    set fallbacks [fallbacks $values]
     set substituted {}
     foreach {flag net} {pulse_fallback PULSE rp_fallback RP} {
-        set f [dict get $values $flag]
-        if {$f != 0 && $f != 1} { error "tdtb: $flag is $f, not 0 or 1" }
-        if {$f == 1} { lappend substituted $net }
+        if {[dict get $values $flag] == 1} { lappend substituted $net }
     }
     set vdd [dict get $values vdd_v]
     if {$vdd <= 0} { error "tdtb: vdd_v is $vdd" }
@@ -133,7 +158,7 @@ proc tdtb::figures {values {schedule ""}} {
     set fo4 [dict get $values fo4_ns]
     if {$fo4 <= 0} { error "tdtb: fo4_ns is $fo4" }
     set result [dict create false_errors $false missed_errors $missed wrong_q $wrong \
-        clkd_fo4 [expr {$td / $fo4}] error_swing_pct $swing substituted $substituted cycles $report]
+        clkd_fo4 [expr {$td / $fo4}] error_swing_pct $swing substituted $substituted fallbacks $fallbacks cycles $report]
 
     # No margin from a substituted PULSE or RP
     if {![llength $substituted]} {

@@ -166,7 +166,7 @@ test sizing-tally-1 {failures by row, the failing samples, and the least margin 
 } -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9 {2 {false_errors, wrong_q} 3 {void: x}} {1 {void: x} 2 {false_errors, wrong_q}}}
 
 test sizing-judge-8 {a sample whose bench substituted PULSE is judged, with no window margin} -body {
-    set r [zoted::sizing::judge [sample_log $work/j8.log [dict replace $good pulse_fallback 1]] $rows $mayfail]
+    set r [zoted::sizing::judge [sample_log $work/j8.log [dict replace $good pulse_fallback 1 fallbacks 1]] $rows $mayfail]
     list [dict get $r void] [dict get $r window_margin_ns] [dict get $r substituted] [zoted::sizing::failures $r $rows]
 } -result {{} {} PULSE {}}
 

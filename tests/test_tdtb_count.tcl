@@ -143,8 +143,8 @@ test count-20 {a D edge one step inside Q's guard after CLK's fall leaves Q free
 } -result {{0 0 0} {0 0 1}}
 
 test count-21 {a run that fell back on a substituted PULSE or RP gives no window margin} -body {
-    set a [tdtb::figures [run_values $good_edges $good_errors $good_qs pulse_fallback 1]]
-    set b [tdtb::figures [run_values $good_edges $good_errors $good_qs rp_fallback 1]]
+    set a [tdtb::figures [run_values $good_edges $good_errors $good_qs pulse_fallback 1 fallbacks 1]]
+    set b [tdtb::figures [run_values $good_edges $good_errors $good_qs rp_fallback 1 fallbacks 2]]
     set c [tdtb::figures [run_values $good_edges $good_errors $good_qs]]
     list [dict exists $a window_margin_ns] [dict get $a substituted] \
         [dict exists $b window_margin_ns] [dict get $b substituted] \
@@ -155,7 +155,7 @@ test count-22 {the counting script on a log with the fallback flag prints no win
     file mkdir $work
     set log [file join $work fallback.log]
     set fd [open $log w]
-    dict for {k v} [run_values $good_edges $good_errors $good_qs pulse_fallback 1] { puts $fd "$k = $v" }
+    dict for {k v} [run_values $good_edges $good_errors $good_qs pulse_fallback 1 fallbacks 1] { puts $fd "$k = $v" }
     close $fd
 } -body {
     set out [exec tclsh [file join $root benches tdtb_count.tcl] $log]
@@ -168,5 +168,40 @@ test count-23 {a log without a fallback flag fails; a flag other than 0 or 1 fai
     list [catch {tdtb::figures [dict remove $v rp_fallback]} m1] [string match "*printed no rp_fallback*" $m1] \
         [catch {tdtb::figures [dict replace $v pulse_fallback 0.5]} m2] [string match "*pulse_fallback is 0.5*" $m2]
 } -result {1 1 1 1}
+
+test count-24 {fallbacks must be a count from 0 to 6: missing, fractional, negative or above 6 fails} -body {
+    set v [run_values $good_edges $good_errors $good_qs]
+    set f [dict replace $v pulse_fallback 1 rp_fallback 1]
+    list [catch {tdtb::figures [dict remove $v fallbacks]} m1] [string match "*printed no fallbacks*" $m1] \
+        [catch {tdtb::figures [dict replace $f fallbacks 1.5]} m2] [string match "*fallbacks is 1.5, not a count from 0 to 6*" $m2] \
+        [catch {tdtb::figures [dict replace $f fallbacks -1]} m3] [string match "*fallbacks is -1, not a count*" $m3] \
+        [catch {tdtb::figures [dict replace $f fallbacks 7]} m4] [string match "*fallbacks is 7, not a count*" $m4] \
+        [dict get [tdtb::figures [dict replace $f fallbacks 6]] fallbacks] [dict get [tdtb::figures $v] fallbacks]
+} -result {1 1 1 1 1 1 1 1 6 0}
+
+test count-25 {fallbacks against the flags: 0 with a flag set fails, above 0 with neither fails, one step in agreement passes} -body {
+    set v [run_values $good_edges $good_errors $good_qs]
+    list [catch {tdtb::figures [dict replace $v pulse_fallback 1]} m1] [string match "*fallbacks is 0, but pulse_fallback is 1" $m1] \
+        [catch {tdtb::figures [dict replace $v rp_fallback 1]} m2] [string match "*fallbacks is 0, but rp_fallback is 1" $m2] \
+        [catch {tdtb::figures [dict replace $v pulse_fallback 1 rp_fallback 1]} m3] [string match "*but pulse_fallback and rp_fallback are 1" $m3] \
+        [catch {tdtb::figures [dict replace $v fallbacks 1]} m4] [string match "*fallbacks is 1, but pulse_fallback and rp_fallback are both 0" $m4] \
+        [dict get [tdtb::figures [dict replace $v fallbacks 1 rp_fallback 1]] substituted]
+} -result {1 1 1 1 1 1 1 1 RP}
+
+test count-26 {the counting script on a log with a garbled or missing fallbacks exits 1, naming it} -setup {
+    file mkdir $work
+    set v [run_values $good_edges $good_errors $good_qs]
+    set garbled [file join $work fallbacks_garbled.log]
+    set fd [open $garbled w]; dict for {k x} [dict replace $v fallbacks two] { puts $fd "$k = $x" }; close $fd
+    set missing [file join $work fallbacks_missing.log]
+    set fd [open $missing w]; dict for {k x} [dict remove $v fallbacks] { puts $fd "$k = $x" }; close $fd
+    set right [file join $work fallbacks_right.log]
+    set fd [open $right w]; dict for {k x} $v { puts $fd "$k = $x" }; close $fd
+} -body {
+    set script [file join $root benches tdtb_count.tcl]
+    list [catch {exec tclsh $script $garbled} m1] [string match "*printed no fallbacks*" $m1] \
+        [catch {exec tclsh $script $missing} m2] [string match "*printed no fallbacks*" $m2] \
+        [catch {exec tclsh $script $right} m3] [regexp -line {^window_margin_ns = 17900$} $m3] [regexp -line {^fallbacks} $m3]
+} -result {1 1 1 1 0 1 0}
 
 cleanupTests

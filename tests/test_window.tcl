@@ -92,7 +92,7 @@ test window-sample-1 {t_d, RP's end, K's reset and the margin from a sample's lo
 test window-sample-2 {a missing log, a log without K's reset and one with a substituted RP fail} -body {
     list [catch {zoted::window::sample_figures $work/none.log} m1] [string match "*cannot read*" $m1] \
         [catch {zoted::window::sample_figures [log_of $work/s2.log [dict remove $good k_reset_raw]]} m2] [string match "*no k_reset_ns" $m2] \
-        [catch {zoted::window::sample_figures [log_of $work/s3.log [dict replace $good rp_fallback 1]]} m3] [string match "*no window_margin_ns" $m3]
+        [catch {zoted::window::sample_figures [log_of $work/s3.log [dict replace $good rp_fallback 1 fallbacks 1]]} m3] [string match "*no window_margin_ns" $m3]
 } -result {1 1 1 1 1 1}
 
 cleanupTests

@@ -6,7 +6,7 @@
 # levels (V) at the nine cycles' ends.
 proc run_values {edges errors qs args} {
     set v [dict create vdd_v 0.5 d_level_0 0.0 guard_ns 5000 setup_ns 2000 fo4_ns 100 \
-        td_ns 20000 pulse_delay_ns 100 pulse_width_ns 1000 rp_delay_ns 100 rp_width_ns 2000 pulse_fallback 0 rp_fallback 0 \
+        td_ns 20000 pulse_delay_ns 100 pulse_width_ns 1000 rp_delay_ns 100 rp_width_ns 2000 fallbacks 0 pulse_fallback 0 rp_fallback 0 \
         quiet_error 0.0 quiet_clkd 0.5 reset_ns_raw 1.2e-6 k_reset_raw 0.4e-6]
     for {set k 1} {$k <= 10} {incr k} { dict set v clk_rise_$k [expr {$k * 100e-6}] }
     for {set k 1} {$k <= 9} {incr k} {
