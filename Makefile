@@ -31,7 +31,7 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(MODELLED:%=build/verilog/%.v)
 
-.PHONY: all views layout extract ring lib verilog sizing window chain signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog sizing window chain supply signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
@@ -84,6 +84,10 @@ window: extract
 # CLKD's chain from cells/tdtb/clkd.tcl into the margin bench and ted_reg8
 chain:
 	tclsh sizing/chain.tcl
+
+# TDTB_1 across the supply, with the hand check of t_d: reports/tdtb_supply.md
+supply:
+	tclsh benches/tdtb_supply.tcl
 
 signoff:
 	signoff run $(CONFIG)
