@@ -458,12 +458,16 @@ proc supply::hand_compare {hand td} {
     return [dict create sum $sum ratio $ratio agrees [expr {abs($ratio - 1.0) <= $hand_tolerance}]]
 }
 
-# The tree's commit, with -dirty where it differs from HEAD
+# The tree's commit, with -dirty where it differs from HEAD in any file
+# but the report itself
 proc supply::commit {} {
-    variable root
+    variable root; variable report
     set head [string trim [exec git -C $root rev-parse --short HEAD]]
-    set dirty [string trim [exec git -C $root status --porcelain]]
-    return $head[expr {$dirty eq "" ? "" : "-dirty"}]
+    set own [shown $report]
+    set dirty [lmap line [split [exec git -C $root status --porcelain] \n] {
+        expr {[string range $line 3 end] in [list $own "" ] ? [continue] : $line}
+    }]
+    return $head[expr {[llength $dirty] ? "-dirty" : ""}]
 }
 
 proc supply::ns {value} {
