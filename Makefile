@@ -31,7 +31,7 @@ EXTRACTED:= $(CELLS:%=build/extracted/%.spice)
 BUILTLIB := $(LIBS:%=build/lib/%.lib)
 BUILTV   := $(MODELLED:%=build/verilog/%.v)
 
-.PHONY: all views layout extract ring lib verilog sizing window chain stages signoff test update limits template clean
+.PHONY: all views layout extract ring lib verilog sizing window chain stages supply signoff test update limits template clean
 .DELETE_ON_ERROR:
 
 all: views block signoff
@@ -89,6 +89,10 @@ chain:
 # committed latch and zoted__dly4 count, into cells/tdtb/clkd.tcl
 stages: extract
 	tclsh sizing/sizing.tcl -chain
+
+# TDTB_1 across the supply, with the hand check of t_d: reports/tdtb_supply.md
+supply:
+	tclsh benches/tdtb_supply.tcl
 
 signoff:
 	signoff run $(CONFIG)
