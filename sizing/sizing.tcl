@@ -1394,7 +1394,7 @@ proc zoted::sizing::write_report {loaded records choice {final ""}} {
               "failing sample ends a step, so a failing step shows the samples that had finished by then. The" \
               "group keeps its first step with no failure of any Monte-Carlo row in all $samples samples." ""
     lappend l "| group | step | sizes W/L (um) | samples | [join [dict keys $rows] { | }] | void | least window margin (ns) | least ERROR swing (%) | result |"
-    lappend l "|[string repeat ---| [expr {7 + [dict size $rows]}]]"
+    lappend l "|[string repeat ---| [expr {8 + [dict size $rows]}]]"
     foreach r $records {
         lassign $r name k devices sizes key t
         set cells [list $name $k [size_text $sizes $devices] [dict get $t samples]]

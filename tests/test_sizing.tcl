@@ -24,7 +24,7 @@ proc sample_log {path values {extra ""}} {
 }
 
 proc tally_of {failed {samples 200}} {
-    dict create samples $samples failed $failed failures [dict create void 0 false_errors $failed missed_errors 0 wrong_q 0] \
+    dict create samples $samples failed $failed failures [dict create void 0 fallbacks 0 false_errors $failed missed_errors 0 wrong_q 0] \
         least_margin_ns 1 least_swing_pct 99
 }
 
@@ -105,7 +105,7 @@ test sizing-apply-7 {groups not yet swept keep their starting sizes} -body {
 # Rows and measures read from the configuration
 test sizing-rows-1 {the Monte-Carlo rows and their limits} -body {
     set rows
-} -result {false_errors {tdtb_false_errors_mc 0} missed_errors {tdtb_missed_errors_mc 0} wrong_q {tdtb_wrong_q_mc 0}}
+} -result {fallbacks {tdtb_measured_mc 0} false_errors {tdtb_false_errors_mc 0} missed_errors {tdtb_missed_errors_mc 0} wrong_q {tdtb_wrong_q_mc 0}}
 
 test sizing-rows-2 {a Monte-Carlo row without max fails} -body {
     zoted::sizing::mc_rows [write $work/limits2.toml "\[\[spec\]\]\nname = \"x_mc\"\nfigure = \"tdtb_margin.false_errors\"\nsamples = 200\n"]
@@ -156,23 +156,23 @@ test sizing-judge-7 {a missing log voids the sample} -body {
 
 # Tallies and the pick
 test sizing-tally-1 {failures by row, the failing samples, and the least margin in either order} -body {
-    set a [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
-    set b [dict create void "" false_errors 2 missed_errors 0 wrong_q 1 window_margin_ns 200 error_swing_pct 99.99]
-    set c [dict create void "x" false_errors "" missed_errors "" wrong_q "" window_margin_ns "" error_swing_pct ""]
+    set a [dict create void "" fallbacks 0 false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
+    set b [dict create void "" fallbacks 0 false_errors 2 missed_errors 0 wrong_q 1 window_margin_ns 200 error_swing_pct 99.99]
+    set c [dict create void "x" fallbacks "" false_errors "" missed_errors "" wrong_q "" window_margin_ns "" error_swing_pct ""]
     set t1 [zoted::sizing::tally [dict create 1 $a 2 $b 3 $c] $rows]
     set t2 [zoted::sizing::tally [dict create 1 $c 2 $b 3 $a] $rows]
     list [dict get $t1 failed] [dict get $t1 failures] [dict get $t1 least_margin_ns] [dict get $t2 least_margin_ns] \
         [dict get $t1 least_swing_pct] [dict get $t2 least_swing_pct] [dict get $t1 failing] [dict get $t2 failing]
-} -result {2 {void 1 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9 {2 {false_errors, wrong_q} 3 {void: x}} {1 {void: x} 2 {false_errors, wrong_q}}}
+} -result {2 {void 1 fallbacks 0 false_errors 1 missed_errors 0 wrong_q 1} 200 200 99.9 99.9 {2 {false_errors, wrong_q} 3 {void: x}} {1 {void: x} 2 {false_errors, wrong_q}}}
 
-test sizing-judge-8 {a sample whose bench substituted PULSE is judged, with no window margin} -body {
+test sizing-judge-8 {a sample whose bench substituted PULSE is judged, with no window margin, and fails on its fallback} -body {
     set r [zoted::sizing::judge [sample_log $work/j8.log [dict replace $good pulse_fallback 1 fallbacks 1]] $rows $mayfail]
     list [dict get $r void] [dict get $r window_margin_ns] [dict get $r substituted] [zoted::sizing::failures $r $rows]
-} -result {{} {} PULSE {}}
+} -result {{} {} PULSE fallbacks}
 
 test sizing-tally-2 {a sample with no measured margin leaves the least margin out, in either order} -body {
-    set a [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
-    set b [dict create void "" false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns "" error_swing_pct 99.95]
+    set a [dict create void "" fallbacks 0 false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns 300 error_swing_pct 99.9]
+    set b [dict create void "" fallbacks 0 false_errors 0 missed_errors 0 wrong_q 0 window_margin_ns "" error_swing_pct 99.95]
     set t1 [zoted::sizing::tally [dict create 1 $a 2 $b] $rows]
     set t2 [zoted::sizing::tally [dict create 1 $b 2 $a] $rows]
     list [dict get $t1 least_margin_ns] [dict get $t1 unmeasured] [dict get $t2 least_margin_ns] [dict get $t2 unmeasured] \
@@ -276,7 +276,7 @@ test sizing-resume-2 {a stopped screen with a failing log resumes as failed with
     sample_log $dir2/seed_2.log [run_values $good_edges $good_errors [lreplace $good_qs 1 1 0]]
     set t [zoted::sizing::screen $text2 200]
     list [dict get $t samples] [dict get $t failures] [llength [glob -nocomplain -directory $dir2 session_*]]
-} -result {1 {void 0 false_errors 0 missed_errors 0 wrong_q 1} 0}
+} -result {1 {void 0 fallbacks 0 false_errors 0 missed_errors 0 wrong_q 1} 0}
 
 test sizing-resume-3 {a sweep stopped in its second step has reported its first} -setup {
     rename zoted::sizing::screen real_screen
@@ -289,12 +289,12 @@ test sizing-resume-3 {a sweep stopped in its second step has reported its first}
 } -body {
     catch {zoted::sizing::sweep $loaded $small_i3} msg
     set fd [open $work/report.md]; set r [read $fd]; close $fd
-    list $msg [regexp {\| n1 \| 0 \| N1 1/0.25 \| 200 \| 1 \| 0 \| 0 \| 0 \| 1 \| 99 \| fails \|} $r] [regexp {\| n1 \| 1 } $r]
+    list $msg [regexp {\| n1 \| 0 \| N1 1/0.25 \| 200 \| 0 \| 1 \| 0 \| 0 \| 0 \| 1 \| 99 \| fails \|} $r] [regexp {\| n1 \| 1 } $r] [regexp {\n\|---(\|---){11}\|\n} $r]
 } -cleanup {
     rename zoted::sizing::screen {}
     rename real_screen zoted::sizing::screen
     set zoted::sizing::report $saved
-} -result {stopped 1 0}
+} -result {stopped 1 0 1}
 
 set fake_case 1
 test sizing-sweep-1 {each group keeps its first meeting step, with the groups before it as chosen} -setup {
@@ -411,7 +411,7 @@ set zoted::sizing::acceptance 3
 foreach seed {1 2} { sample_log $work/accept/seed_$seed.log $good }
 set csvlines {}
 foreach seed {1 2 3} {
-    foreach row {tdtb_false_errors_mc tdtb_missed_errors_mc tdtb_wrong_q_mc} {
+    foreach row {tdtb_measured_mc tdtb_false_errors_mc tdtb_missed_errors_mc tdtb_wrong_q_mc} {
         lappend csvlines "$row,tt sample $seed,[expr {$row eq "tdtb_missed_errors_mc" && $seed == 3 ? 1.0 : 0.0}],,schematic"
     }
 }
@@ -422,7 +422,7 @@ set tdfile [write $work/accept_td.txt "1 20000\n2 20000\n"]
 test sizing-accept-1 {failures by row, and the screened seeds' t_d set beside the sweep's} -body {
     set a [zoted::sizing::read_acceptance [acceptance_csv $work/a1.csv $csvlines] $tdfile accept 2]
     list [dict get $a counts] [dict get $a same] [dict get $a differ] [dict get $a worst]
-} -result {{false_errors 0 missed_errors 1 wrong_q 0} 2 {} 0.0}
+} -result {{fallbacks 0 false_errors 0 missed_errors 1 wrong_q 0} 2 {} 0.0}
 
 # The sweep's t_d is 20000 ns; 0.1 % of signoff's t_d is the tolerance
 test sizing-accept-2 {a t_d one step past 0.1 % of signoff's is a different draw; one step inside is the same} -body {
@@ -439,7 +439,7 @@ test sizing-accept-2a {the largest difference of t_d, whichever seed holds it} -
 } -result {0.03846 0.03846 {1 2} {1 2}}
 
 test sizing-accept-3 {a row short of its samples fails} -body {
-    zoted::sizing::read_acceptance [acceptance_csv $work/a3.csv [lrange $csvlines 3 end]] $tdfile accept 2
+    zoted::sizing::read_acceptance [acceptance_csv $work/a3.csv [lrange $csvlines 4 end]] $tdfile accept 2
 } -returnCodes error -match glob -result "*holds 2 samples*"
 
 test sizing-accept-4 {a garbled line fails} -body {
