@@ -10,14 +10,15 @@ CONFIG   := signoff/zoted.toml
 
 # Cells by folder: one generator a function draws every drive of it.
 FUNCS    := inv clkbuf xor2 dly tap fill tie tdtb
-CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__dly4 zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo zoted__tdtb_1
+CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__dly4 zoted__dlyl zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo zoted__tdtb_1
 # Cells drawn but not yet characterised: no Liberty, so no Verilog model
-NOMODEL  :=
+NOMODEL  := zoted__dlyl
 MODELLED := $(filter-out $(NOMODEL),$(CELLS))
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__clkbuf_8 := clkbuf
 CELLDIR_zoted__xor2_2 := xor2
 CELLDIR_zoted__dly4 := dly
+CELLDIR_zoted__dlyl := dly
 CELLDIR_zoted__tap   := tap
 CELLDIR_zoted__fill1 := fill
 CELLDIR_zoted__fill2 := fill
@@ -54,6 +55,8 @@ endef
 $(foreach f,$(FUNCS),$(eval $(call layout_rule,$(f))))
 # The latch reads the XOR's GDS and flattens it in, and reads its own CDL for sizes
 build/stamp/layout_tdtb: build/stamp/layout_xor2 cells/tdtb/zoted__tdtb_1.cdl
+# The long-L delay cell takes its devices from its CDL
+build/stamp/layout_dly: cells/dly/zoted__dlyl.cdl
 
 # Extraction by signoff's own match (the netlist that its checks simulate).
 extract: layout
