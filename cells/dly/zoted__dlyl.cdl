@@ -1,8 +1,9 @@
-* zoted__dlyl -- long-L clock delay cell
-* Two inverter stages; the first stage's long-L pull-down slows the rise
-* of X, the edge that opens the latch's window, more at 1 to 1.8 V than at
-* 0.5 V, relative to the FO4 delay (reports/tdtb_supply.md).
-* Written by hand; never extracted from the layout.
+* zoted__dlyl -- long-L delay cell
+* Two inverter stages.  Stage 1's long-L pull-down slows X's rise, the edge
+* that opens the latch's window, more against the FO4 delay at 1.0 to 1.8 V
+* than at 0.5 V (the CLKD chain study, reports/tdtb_supply.md).
+* Written by hand; never extracted from the layout.  cells/dly/dly4.tcl
+* takes every device's model, W and L from these lines when it draws.
 .SUBCKT zoted__dlyl A X VPWR VGND
 XN1 AN A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 XP1 AN A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
