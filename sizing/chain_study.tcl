@@ -122,7 +122,7 @@ proc study::run_variant {name lines} {
         points [dict get $r points]]
 }
 
-proc study::write_report {results chosen} {
+proc study::write_report {results chosen {done 1}} {
     variable report; variable variants
     lassign [zoted::spice::runinfo {sizing/chain_study.tcl sizing/sizing.tcl sizing/chain.tcl cells/dly/zoted__dlyl.cdl cells/dly/dly4.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl}] head state
     set l {}
@@ -150,7 +150,9 @@ proc study::write_report {results chosen} {
             {*}[dict get $r margin] {*}[dict get $r slack] [expr {[dict get $r cleared] ? "yes" : "no"}]]
     }
     lappend l ""
-    if {$chosen eq ""} {
+    if {!$done} {
+        lappend l "The study had not finished when this report was written."
+    } elseif {$chosen eq ""} {
         lappend l "No variant clears every point."
     } else {
         lappend l "Chosen: $chosen, the variant that clears every point with the least t_d at tt 25 C."
@@ -165,7 +167,7 @@ proc study::main {} {
     set results [dict create]
     foreach {name what lines} $variants {
         dict set results $name [run_variant $name $lines]
-        write_report $results ""
+        write_report $results "" 0
     }
     set chosen [choose $results]
     write_report $results $chosen
