@@ -164,7 +164,7 @@ proc study::write_report {results chosen {done 1}} {
 
 proc study::main {} {
     variable variants; variable started
-    # Name the commit the study starts from: a variant's copy takes the files then
+    # Name the commit and time the study starts from
     set started [list {*}[zoted::spice::runinfo {sizing/chain_study.tcl sizing/sizing.tcl sizing/chain.tcl cells/dly/zoted__dlyl.cdl cells/dly/dly4.tcl benches/tdtb_margin.sp benches/tdtb_count.tcl}] \
         [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}]]
     set results [dict create]
