@@ -27,8 +27,7 @@ xdll2 cl1 cl2 vpwr 0 zoted__dlyl
 xdll3 cl2 cl3 vpwr 0 zoted__dlyl
 xdll4 cl3 cl4 vpwr 0 zoted__dlyl
 xdll5 cl4 cl5 vpwr 0 zoted__dlyl
-xdll6 cl5 cl6 vpwr 0 zoted__dlyl
-xclkd cl6 clkd vpwr 0 zoted__clkbuf_8
+xclkd cl5 clkd vpwr 0 zoted__clkbuf_8
 * End of the CLKD chain
 xdrv ds d vpwr 0 zoted__inv_4
 xdut d clk clkd q error vpwr 0 zoted__tdtb_1

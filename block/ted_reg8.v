@@ -31,7 +31,7 @@ module ted_reg8 (clk, d, q_n, parity, clkd, id);
     // bench makes it (benches/tdtb_margin.sp)
     // CLKD chain: written by sizing/chain.tcl from cells/tdtb/clkd.tcl; do not edit
     wire [3:0] delayed;
-    wire [5:0] delayed_long;
+    wire [4:0] delayed_long;
     zoted__dly4 delay_0 (.A(clk), .X(delayed[0]));
     zoted__dly4 delay_1 (.A(delayed[0]), .X(delayed[1]));
     zoted__dly4 delay_2 (.A(delayed[1]), .X(delayed[2]));
@@ -41,8 +41,7 @@ module ted_reg8 (clk, d, q_n, parity, clkd, id);
     zoted__dlyl delay_long_2 (.A(delayed_long[1]), .X(delayed_long[2]));
     zoted__dlyl delay_long_3 (.A(delayed_long[2]), .X(delayed_long[3]));
     zoted__dlyl delay_long_4 (.A(delayed_long[3]), .X(delayed_long[4]));
-    zoted__dlyl delay_long_5 (.A(delayed_long[4]), .X(delayed_long[5]));
-    zoted__clkbuf_8 clkd_buffer (.A(delayed_long[5]), .X(clkd));
+    zoted__clkbuf_8 clkd_buffer (.A(delayed_long[4]), .X(clkd));
     // End of the CLKD chain
 
     zoted__tiehi id_high (.HI(id[1]));

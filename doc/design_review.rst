@@ -3,8 +3,9 @@ Design review findings
 
 This table holds every finding of the plan's design review: the first round
 (O ordinary operation, L limits and mode changes, B budgets, and the note on
-tapcell), the second round's five cases (C) and the third round on the
-revised TDTB timing (R).  Each row gives the failing case, its severity, the
+tapcell), the second round's five cases (C), the third round on the
+revised TDTB timing (R) and the sixth round on the window across the
+supply (S).  Each row gives the failing case, its severity, the
 fix, and what covers it today.  Only a test or a run that exercises the
 finding counts as cover.  Where none does yet, the row names the pending row
 of ``signoff/pending`` that keeps it open.  CI runs ``make test`` and the
@@ -304,3 +305,47 @@ in every CI run.
        ss -40 C or track at 10.03, so zoted__dly4 has L 0.15 um hvt
        pull-ups at P1's width.  clkd_fo4 is the stretch row
        tdtb_clkd_fo4 of the specification, printed in every CI run.
+   * - S1
+     - At 1.8 V RP's low time alone (0.25 ns) exceeds t_d (0.23 ns), so no
+       change to the pulse generator alone can open the window after RP.
+     - high
+     - CLKD's chain gains zoted__dlyl stages after the zoted__dly4 stages:
+       a long-L lvt pull-down slows CLKD's rise more, against the FO4
+       delay, at 1.0 to 1.8 V than at 0.5 V.  Four variants were studied
+       drawn and extracted (reports/tdtb_chain_study.md); five stages of
+       zoted__dlyl at L 0.5 um clear every point.
+     - The specification's supply rows (tdtb_false_errors_supply,
+       tdtb_missed_errors_supply, tdtb_wrong_q_supply,
+       tdtb_window_margin_supply) at 0.45, 0.6, 1.0 and 1.8 V and -40, 25
+       and 100 C, in every CI run's ``signoff run``;
+       reports/tdtb_supply.md sets t_d, both PULSE ends, RP's end and the
+       guard side by side at each point, with t_d at 1.8 V and 25 C
+       checked against a hand sum of the chain's stage delays
+       (tests/test_tdtb_supply.tcl holds the report's reader).
+   * - S2
+     - At 1.0 V and 25 C the bench could not measure PULSE, placed its edges
+       from stand-in values, and the count rows passed.
+     - medium
+     - The bench prints ``fallbacks``, the count of edge-placing measures
+       that fell back, and rows hold it at 0.  The cause was the refining
+       run's window, three t_d long, which PULSE outlasts at 1.0 and 1.8 V;
+       the window is now three times the slowest of CLKD's edges, PULSE and
+       RP.
+     - Rows tdtb_measured, tdtb_measured_temp, tdtb_measured_supply and
+       tdtb_measured_mc in every CI run; tests/test_tdtb_count.tcl fails a
+       log without fallbacks, a garbled one, and one whose count disagrees
+       with the flags.
+   * - S3
+     - svt stages sized for four zoted__dly4 stages leave every candidate
+       with fewer stages failing its points, so it is never screened.
+     - medium
+     - Each candidate's chain takes the fewest zoted__dlyl stages that
+       clear every supply point for its zoted__dly4 count, and candidates
+       are screened in the order of their t_d at tt 25 C.
+     - tests/test_window_sizing.tcl (window-sweep-1, -1a, -1b, -1c: the
+       fewest count, counting up from none; a candidate that no count up
+       to the most clears is not screened; unequal candidates screened
+       earliest window first in both orders; window-points-1 holds the
+       sizing's points to every point of the specification).  ``make
+       stages`` sets the committed chain.  The whole second aim was not
+       rerun with the chain search.

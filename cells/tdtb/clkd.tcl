@@ -4,4 +4,4 @@
 # block/ted_reg8.v, and make sizing's second aim (architecture, section 6,
 # Window sizing) sets both counts.
 set dly4_stages 4
-set dlyl_stages 6
+set dlyl_stages 5
