@@ -285,7 +285,7 @@ proc supply::least {rows key} {
 # cell} a stage, from cs to clkd
 proc supply::chain {} {
     set stages {}
-    foreach line [zoted::chain::lines spice [zoted::chain::stages]] {
+    foreach line [zoted::chain::lines spice [zoted::chain::makeup]] {
         if {[string match "\\**" [string trim $line]]} continue
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 6 || [lrange $words 3 4] ne {vpwr 0}} { error "supply: cannot read the chain line '$line'" }

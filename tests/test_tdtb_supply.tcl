@@ -179,7 +179,7 @@ test supply-21 {a hand log with a missing, failed or garbled stage fails} -body 
 # A bench run folder as signoff writes it, with the chain that sizing/chain.tcl gives
 proc bench_folder {name {chain ""} {extra ""}} {
     set folder [file join $::work $name]
-    if {$chain eq ""} { set chain [zoted::chain::lines spice [zoted::chain::stages]] }
+    if {$chain eq ""} { set chain [zoted::chain::lines spice [zoted::chain::makeup]] }
     set sp [list "* run at tt, 1.8 V, 25 C" ".option seed=1 gmin=1e-15" ".temp 25.0" ".param vdd=1.8" ".include cells.spice" \
         "vpwr vpwr 0 {vdd}" "vclk cs 0 pulse(0 {vdd} {t0} {ramp} {ramp} {th} {per})" "xclk cs clk vpwr 0 zoted__clkbuf_8" \
         {*}[lmap line $chain { expr {[string match "\\**" $line] ? [continue] : $line} }] \
@@ -193,7 +193,7 @@ proc bench_folder {name {chain ""} {extra ""}} {
 
 test supply-22 {the chain follows sizing/chain.tcl from cs to clkd} -body {
     set stages [supply::chain]
-    list [expr {[llength $stages] == [llength [zoted::chain::lines spice [zoted::chain::stages]]] - 2}] \
+    list [expr {[llength $stages] == [llength [zoted::chain::lines spice [zoted::chain::makeup]]] - 2}] \
         [lindex $stages 0 1] [lindex $stages end 2]
 } -result {1 cs clkd}
 
@@ -212,7 +212,7 @@ test supply-23 {the hand deck holds each stage alone, driven by its predecessor 
 } -result [list [expr {[llength [supply::chain]] + 1}] [expr {[llength [supply::chain]] + 1}] 1 1 1 1 1 1 1]
 
 test supply-24 {a bench run with another chain, or another load on CLK, fails the hand deck} -body {
-    set chain [zoted::chain::lines spice [zoted::chain::stages]]
+    set chain [zoted::chain::lines spice [zoted::chain::makeup]]
     set short [lreplace $chain 1 1]
     set m1 [expr {[catch {supply::hand_deck [bench_folder h24a $short] [supply::chain]} m] ? $m : ""}]
     set m2 [expr {[catch {supply::hand_deck [bench_folder h24b "" {"xextra clk nx vpwr 0 zoted__inv_4"}] [supply::chain]} m] ? $m : ""}]
