@@ -12,7 +12,7 @@ CONFIG   := signoff/zoted.toml
 FUNCS    := inv clkbuf xor2 dly tap fill tie tdtb
 CELLS    := zoted__inv_4 zoted__clkbuf_8 zoted__xor2_2 zoted__dly4 zoted__dlyl zoted__tap zoted__fill1 zoted__fill2 zoted__tiehi zoted__tielo zoted__tdtb_1
 # Cells drawn but not yet characterised: no Liberty, so no Verilog model
-NOMODEL  := zoted__dlyl
+NOMODEL  :=
 MODELLED := $(filter-out $(NOMODEL),$(CELLS))
 CELLDIR_zoted__inv_4 := inv
 CELLDIR_zoted__clkbuf_8 := clkbuf

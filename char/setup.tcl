@@ -19,7 +19,9 @@
 # session, which measures the slowest delay; every later window is derived
 # from it.  A cell may give its own tprobe_ns for each corner, read through
 # probe_ns: the hvt pull-ups of zoted__dly4 at the largest load take 43 us
-# at tt and 0.14 s at ss -40 C, past the corners' windows.
+# at tt and 0.14 s at ss -40 C, past the corners' windows.  zoted__dlyl
+# drives the largest load through one pfet_01v8 of 0.42 um, a sixth of
+# zoted__inv_4's pull-up, so its windows are five times the corners'.
 
 source [file join [file dirname [file normalize [info script]]] .. benches ring5.tcl]
 
@@ -29,6 +31,7 @@ namespace eval zoted::char {
         zoted__clkbuf_8 {kind comb inputs A output X function {A}} \
         zoted__xor2_2 {kind comb inputs {A B} output X function {A^B}} \
         zoted__dly4 {kind comb inputs A output X function {A} tprobe_ns {tt 1e6 ss 3e9} steps 20000} \
+        zoted__dlyl {kind comb inputs A output X function {A} tprobe_ns {tt 1e5 ss 1e7} steps 20000} \
         zoted__tiehi {kind tie output HI function 1} \
         zoted__tielo {kind tie output LO function 0} \
         zoted__tap   {kind physical} \
@@ -49,6 +52,7 @@ namespace eval zoted::char {
     # share one step: at ss, 0.256 pF and a 3.2 us slew, the output of
     # zoted__dly4 rises 20-80 % in 0.2 s but falls in 0.78 ms, which 4000
     # steps put 6.7 % high (signoff's arcs); 20000 steps come within 1 %.
+    # zoted__dlyl, whose edges differ too, takes as many.
     variable steps 4000
 }
 

@@ -70,6 +70,7 @@ took 1988 s on two cores at commit 1a47af9 and 427 s on eight at 652a5c5.
 | `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
 | `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__dly4` | X = A, two stages, the clock-delay cell | stage 1 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 1.26/0.15, stage 2 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 0.42/0.15; its delay follows the reset of K by P1 (pfet_01v8_hvt) within a factor of 1.78 over tt, ss, -40 C and 100 C | reports/dly4_sizing.md |
+| `zoted__dlyl` | X = A, two stages, the long-L delay cell that follows the zoted__dly4 stages in CLKD's chain | stage 1 nfet_01v8_lvt 0.42/0.5 under pfet_01v8 0.42/0.15, stage 2 nfet_01v8_lvt 0.42/0.15 under pfet_01v8 0.42/0.15; stage 1's long pull-down slows X's rise, the edge that opens the window | the CLKD chain study, reports/tdtb_supply.md |
 | `zoted__tdtb_1` | transition-detector timing-error latch: Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
@@ -80,6 +81,30 @@ Every implant of a row cell stops 0.19 um short of the rails, so that rows
 which share a rail never meet implant to implant, whatever the cells on
 either side.  HVTP also stops 0.38 um short of the cell's sides, because a
 neighbour's LVTN may reach its n-well edge.
+
+The layout of zoted__dlyl is drawn by cells/dly/dly4.tcl after
+zoted__dly4's, and takes every device's model, W and L from
+cells/dly/zoted__dlyl.cdl when it runs.  To draw a variant of the CLKD chain
+study, change XN1's L in the CDL and run `make layout extract`.  The two
+stages share the VGND column of one n-diffusion, and the p-devices stand on
+one diffusion with their VPWR contacts a contact pitch apart.  A's contact
+stands on stage 1's long n-gate and AN's beside stage 2's gate.  Stage 1's
+p-gate must lie over its n-gate, so XN1's L must be at least XP1's plus
+0.34 um; both n-devices must be of one model and width, and the p-devices
+are pfet_01v8.  The generator refuses any other schematic, and a device
+line that is missing, unknown, doubled or garbled.  The A and X pins are on
+li at site centres, on track rows 6 and 7.
+
+| XN1 L (um) | sites | width (um) | area (um^2) |
+|---|---|---|---|
+| 0.5 (committed) | 4 | 1.84 | 10.01 |
+| 1.0 | 5 | 2.30 | 12.51 |
+| 2.0 | 8 | 3.68 | 20.02 |
+
+Each of the three passed signoff's drc, abutment, lvs, pex, lef and
+original checks (`--only`) at commit e6cf42f, with the CDL line changed for
+1.0 and 2.0 um, and so did nfet_01v8 for both n-devices at 0.5 um (4
+sites, with no LVTN).
 
 The layout of zoted__tdtb_1 (cells/tdtb/tdtb.tcl) takes every device's
 model, W, L and parallel fingers from cells/tdtb/zoted__tdtb_1.cdl when it
