@@ -56,9 +56,9 @@ proc dly::draw {name} {
     zl::finish
 }
 
-# Long-L delay cell: the same two stages, drawn from its schematic
+# Long-L delay cell: two stages, drawn from its schematic
 namespace eval dly {
-    # Devices by stage as the schematic names them: drain, gate, source, body
+    # Devices as the schematic names them: drain, gate, source, body, kind
     variable long_devices {
         XN1 {AN A VGND VGND n} XP1 {AN A VPWR VPWR p}
         XN2 {X AN VGND VGND n} XP2 {X AN VPWR VPWR p}
@@ -185,12 +185,10 @@ proc dly::long_plan {devs} {
     set xmax [expr {max($x_n, $x_p)}]
 
     # AN's contact as far right as li spacing to X allows; A's as far right
-    # as poly spacing to AN's pad allows
+    # as poly spacing to AN's pad allows, which keeps it clear of AN's
+    # column whenever XP1's gate lies over XN1's
     set c2 [expr {$xmin - 0.34}]
     set c1 [expr {$c2 - 0.135 - 0.21 - 0.135}]
-    if {$c1 - 0.085 < $an_n + 0.085 + 0.17 - 1e-9} {
-        error "dly: XN1's L $l(n1) leaves no room for A's contact between AN and AN's contact (L [format %.2f [expr {0.05 - $c1}]] or more)"
-    }
     if {[lindex $g1p 0] < [lindex $g1n 0] - 1e-9} {
         error "dly: XP1's gate must lie over XN1's, so XN1's L $l(n1) must be at least [format %.2f [expr {$l(p1) + 0.34}]]"
     }
