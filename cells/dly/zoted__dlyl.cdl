@@ -1,7 +1,7 @@
 * zoted__dlyl -- long-L delay cell
 * Two inverter stages.  Stage 1's long-L pull-down slows X's rise, the edge
 * that opens the latch's window, more against the FO4 delay at 1.0 to 1.8 V
-* than at 0.5 V (the CLKD chain study, reports/tdtb_supply.md).
+* than at 0.5 V (the CLKD chain study, reports/tdtb_chain_study.md).
 * Written by hand; never extracted from the layout.  cells/dly/dly4.tcl
 * takes every device's model, W and L from these lines when it draws.
 .SUBCKT zoted__dlyl A X VPWR VGND

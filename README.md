@@ -70,7 +70,7 @@ took 1988 s on two cores at commit 1a47af9 and 427 s on eight at 652a5c5.
 | `zoted__clkbuf_8` | X = A, two stages | 1 then 8 fingers of nfet_01v8_lvt 0.42/0.15 and pfet_01v8 2.1/0.15, equal output slews | reports/clkbuf_sizing.md |
 | `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__dly4` | X = A, two stages, the clock-delay cell | stage 1 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 1.26/0.15, stage 2 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 0.42/0.15; its delay follows the reset of K by P1 (pfet_01v8_hvt) within a factor of 1.78 over tt, ss, -40 C and 100 C | reports/dly4_sizing.md |
-| `zoted__dlyl` | X = A, two stages, the long-L delay cell that follows the zoted__dly4 stages in CLKD's chain | stage 1 nfet_01v8_lvt 0.42/0.5 under pfet_01v8 0.42/0.15, stage 2 nfet_01v8_lvt 0.42/0.15 under pfet_01v8 0.42/0.15; stage 1's long pull-down slows X's rise, the edge that opens the window | the CLKD chain study, reports/tdtb_supply.md |
+| `zoted__dlyl` | X = A, two stages, the long-L delay cell that follows the zoted__dly4 stages in CLKD's chain | stage 1 nfet_01v8_lvt 0.42/0.5 under pfet_01v8 0.42/0.15, stage 2 nfet_01v8_lvt 0.42/0.15 under pfet_01v8 0.42/0.15; stage 1's long pull-down slows X's rise, the edge that opens the window | the CLKD chain study, reports/tdtb_chain_study.md |
 | `zoted__tdtb_1` | transition-detector timing-error latch: Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
