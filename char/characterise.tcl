@@ -17,8 +17,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 if {![llength $cells]} { set cells [dict keys $zoted::char::cells] }
 set corners [dict keys [zoted::spice::corners]]
 
+set env(ZOTED_CHAR_JOBS) $jobs
 set queue {}
 foreach corner $corners { foreach cell $cells { lappend queue [list $cell $corner] } }
+set queue [zoted::char::job_order $queue]
 set start [clock milliseconds]
 if {$simulate} {
     if {[catch {zoted::spice::parallel [file join $root char char_one.tcl] $queue $jobs} done]} {
@@ -35,6 +37,10 @@ foreach corner $corners {
     set results [zoted::lib::load [file join $root build char $corner] $cells]
     dict for {cell r} $results {
         puts $fd [format "%-20s %-4s %8.1f s" $cell $corner [dict get $r seconds]]
+        # A latch's sessions (some of them side by side)
+        if {[dict exists $r sessions]} {
+            dict for {name seconds} [dict get $r sessions] { puts $fd [format "    %-22s %8.1f s" $name $seconds] }
+        }
         set total [expr {$total + [dict get $r seconds]}]
     }
     set lib [file join $root build lib [zoted::lib::name $corner].lib]

@@ -1,14 +1,18 @@
 # Timing-error latch characterisation
 
-# A corner takes three ngspice sessions, one after another:
+# A corner takes these ngspice sessions (latch_one):
 #   offset       CLK-to-CLKD (t_d) through the block's delay chain, the FO4
 #                delay and D's slew from its zoted__inv_4 driver, as the
 #                margin bench makes them: at most 9 widening runs and 1 fine run
-#   arcs         1 probe and 5 x 5 grid transients, each of 8 phases
-#   constraints  setup and hold, 2 kinds x 2 D edges x 3 x 3 slews, each
-#                2 bracket ends and bisection_steps halvings: 432 transients
-#                at 10 steps
-# so 3 sessions and at most 468 transients.
+#   arcs_first   1 probe and the first of the 5 x 5 grid transients, each of
+#                8 phases: the constraints' bracket and settling time
+#   then side by side:
+#   arcs_K       the other 24 grid transients, in one or more sessions
+#   constraints_K  setup and hold, 2 kinds x 2 D edges x 3 x 3 slews, each
+#                bisection_steps halvings and, only where no halving showed
+#                it, one bracket end: 360 to 396 transients at 10 steps, the
+#                hold trials cut short once ERROR is set
+# so at most 432 transients (468 before the ends were run only where needed).
 
 namespace eval zoted::char {
     # Arc runs: three copies of the cell, each input toggled at the phases
@@ -215,12 +219,30 @@ proc zoted::char::latch_measures {p vdd charges errors} {
     return $m
 }
 
-# The arc session: the three copies, a probe at the smallest slew and the
+# The probe's values that set every grid phase, in the order the probe
+# measures them: each edge's delay and transition, RP's and PULSE's ends.
+proc zoted::char::latch_probe_names {} {
+    variable latch_edges; variable latch_rp; variable latch_pulse
+    set names {}
+    foreach {name copy out edge phase table} $latch_edges { lappend names probe_${name}_t probe_${name}_tr }
+    foreach {copy phase} $latch_rp { lappend names probe_rp_${copy}_$phase }
+    foreach {copy phase} $latch_pulse { lappend names probe_pulse_${copy}_$phase }
+    return $names
+}
+
+# An arc session: the three copies, a probe at the smallest slew and the
 # largest load with phases of 1.5 t_d (which outlasts RP and PULSE by the
-# cell's design), then the grid.  Each grid phase is two ramps plus the
-# larger of 1.5 x RP's end, 1.5 x PULSE's end and 6 x the probe's slowest
-# delay plus transition, scaled by the load as for combinational cells.
-proc zoted::char::latch_arcs_deck {cell corner netlist offset} {
+# cell's design), then the grid points POINTS (a list of {i j}; all of
+# them when empty).  Each grid phase is two ramps plus the larger of 1.5 x
+# RP's end, 1.5 x PULSE's end and 6 x the probe's slowest delay plus
+# transition, scaled by the load as for combinational cells.
+#
+# The probe's values reach the phases through ngspice's shell variables,
+# as strings.  With PROBE empty the session runs the probe and prints each
+# of those strings as pv_NAME; a later session given them in PROBE (a dict
+# NAME -> string, as printed) sets the same variables in place of running
+# the probe, so that its points run exactly as in one session with it.
+proc zoted::char::latch_arcs_deck {cell corner netlist offset {points {}} {probe {}}} {
     variable latch_copies; variable latch_phases; variable latch_edges; variable latch_pulse
     set info [cell_info $cell]
     set steps [dict get $info phase_steps]
@@ -235,6 +257,22 @@ proc zoted::char::latch_arcs_deck {cell corner netlist offset} {
     set tmax [expr {max([dict get $offset td], [dict get $offset tdf]) * 1e-9}]
     set nerr [dict get $info error_loads]
     set emax [lindex $loads [expr {$nerr - 1}]]
+    if {![llength $points]} { set points [latch_points [llength $slews] [llength $loads]] }
+    foreach pt $points {
+        lassign $pt i j
+        if {[llength $pt] != 2 || ![string is integer -strict $i] || ![string is integer -strict $j] ||
+            $i < 0 || $i >= [llength $slews] || $j < 0 || $j >= [llength $loads]} {
+            error "char: '$pt' is no point of the [llength $slews] x [llength $loads] grid"
+        }
+    }
+    set names [latch_probe_names]
+    if {[dict size $probe]} {
+        foreach n $names {
+            if {![dict exists $probe $n]} { error "char: the probe's values lack $n" }
+            set v [dict get $probe $n]
+            if {![string is double -strict $v]} { error "char: the probe's $n is '$v', not a number" }
+        }
+    }
 
     set b ".include \"$netlist\"\n"
     set r0 [expr {$smin * 1e-9 / 0.6}]
@@ -260,21 +298,23 @@ proc zoted::char::latch_arcs_deck {cell corner netlist offset} {
     append b "let ph = [expr {1.5 * $tmax + 2 * $r0}]\nlet r = $r0\n"
     append b "let tstep = ph/$steps\nlet tstop = $latch_phases*ph\n"
     append b "set tstep = \"\$&tstep\"\nset tstop = \"\$&tstop\"\n"
-    append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
-    append b [latch_measures probe $vdd 0 1]
-    foreach {copy phase} $latch_pulse {
-        append b "let t = $phase*ph - r/2\nset ts = \"\$&t\"\nsetplot \$run\n"
-        append b "meas tran probe_pulse_${copy}_$phase when v(xc_$copy.pulse)=$half fall=1 td=\$ts\nsetplot const\n"
+    if {![dict size $probe]} {
+        append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
+        append b [latch_measures probe $vdd 0 1]
+        foreach {copy phase} $latch_pulse {
+            append b "let t = $phase*ph - r/2\nset ts = \"\$&t\"\nsetplot \$run\n"
+            append b "meas tran probe_pulse_${copy}_$phase when v(xc_$copy.pulse)=$half fall=1 td=\$ts\nsetplot const\n"
+        }
+        # Slowest delay plus transition, latest RP and PULSE ends, from the
+        # probe's printed values (read back through shell variables)
+        append b "setplot \$run\n"
+        foreach n $names { append b "set $n = \"\$&$n\"\n" }
+        foreach n $names { append b "echo \"pv_$n = \$$n\"\n" }
+        append b "setplot const\ndestroy all\n"
+    } else {
+        foreach n $names { append b "set $n = \"[dict get $probe $n]\"\n" }
     }
-    # Slowest delay plus transition, latest RP and PULSE ends, from the
-    # probe's printed values (read back through shell variables)
-    append b "setplot \$run\n"
-    set names {}
-    foreach {name copy out edge phase table} $latch_edges { lappend names probe_${name}_t probe_${name}_tr }
-    foreach {copy phase} $zoted::char::latch_rp { lappend names probe_rp_${copy}_$phase }
-    foreach {copy phase} $latch_pulse { lappend names probe_pulse_${copy}_$phase }
-    foreach n $names { append b "set $n = \"\$&$n\"\n" }
-    append b "setplot const\ndestroy all\nlet settle = 0\nlet rpend = 0\nlet pulseend = 0\n"
+    append b "let settle = 0\nlet rpend = 0\nlet pulseend = 0\n"
     foreach {name copy out edge phase table} $latch_edges {
         append b "let d = \$probe_${name}_t - $phase*ph + \$probe_${name}_tr\nlet settle = (settle + d)/2 + abs(settle - d)/2\n"
     }
@@ -290,47 +330,110 @@ proc zoted::char::latch_arcs_deck {cell corner netlist offset} {
     # Grid
     set c0 0.005
     set mid [expr {[llength $slews] / 2}]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
+    foreach pt $points {
+        lassign $pt i j
         set r [expr {[lindex $slews $i] * 1e-9 / 0.6}]
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            set c [lindex $loads $j]
-            set scale [expr {($c + $c0) / ($cmax + $c0)}]
-            append b "setplot const\nlet r = $r\nlet d = 6*settle*$scale\n"
-            append b "let ph = 2*r + (floor + d)/2 + abs(floor - d)/2\n"
-            append b "let tstep = ph/$steps\nlet tstop = $latch_phases*ph\n"
-            append b "set phv = \"\$&ph\"\nset tstep = \"\$&tstep\"\nset tstop = \"\$&tstop\"\n"
-            append b "alterparam ph = \$phv\nalterparam r = $r\nalterparam cload = ${c}p\nalterparam eload = [expr {min($c, $emax)}]p\nreset\n"
-            append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
-            append b "echo \"a_${i}_${j}_ph = \$&ph\"\n"
-            append b [latch_measures a_${i}_$j $vdd [expr {$i == $mid && $j == $mid}] [expr {$j < $nerr}]]
-            append b "destroy all\n"
-        }
+        set c [lindex $loads $j]
+        set scale [expr {($c + $c0) / ($cmax + $c0)}]
+        append b "setplot const\nlet r = $r\nlet d = 6*settle*$scale\n"
+        append b "let ph = 2*r + (floor + d)/2 + abs(floor - d)/2\n"
+        append b "let tstep = ph/$steps\nlet tstop = $latch_phases*ph\n"
+        append b "set phv = \"\$&ph\"\nset tstep = \"\$&tstep\"\nset tstop = \"\$&tstop\"\n"
+        append b "alterparam ph = \$phv\nalterparam r = $r\nalterparam cload = ${c}p\nalterparam eload = [expr {min($c, $emax)}]p\nreset\n"
+        append b "tran \$tstep \$tstop 0 \$tstep\nset run = \$curplot\nsetplot const\n"
+        append b "echo \"a_${i}_${j}_ph = \$&ph\"\n"
+        append b [latch_measures a_${i}_$j $vdd [expr {$i == $mid && $j == $mid}] [expr {$j < $nerr}]]
+        append b "destroy all\n"
     }
     append b ".endc\n"
-    set meta [dict create slews $slews loads $loads vdd $vdd mid $mid error_loads $nerr]
+    set meta [dict create slews $slews loads $loads vdd $vdd mid $mid error_loads $nerr points $points]
     return [list $b $meta]
 }
 
-# Tables of the arc session (ns, pF): every timing group's tables, the pin
+# Every point {i j} of an N x M grid, row by row.
+proc zoted::char::latch_points {n m} {
+    set points {}
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $m} {incr j} { lappend points [list $i $j] }
+    }
+    return $points
+}
+
+# The probe's strings as the first arc session printed them (pv_NAME),
+# for the sessions that follow it.
+proc zoted::char::latch_probe {values} {
+    set probe [dict create]
+    foreach n [latch_probe_names] {
+        zoted::spice::need $values [list pv_$n] "the latch's first arc session"
+        dict set probe $n [dict get $values pv_$n]
+    }
+    return $probe
+}
+
+# One grid point's figures from the arc sessions' values: a dict of the
+# slowest delay and transition (ns) of each table key ({out related edge}
+# and {out related edge tr}) at point (I, J), and RP's latest end (ns).
+proc zoted::char::latch_point {values meta i j} {
+    variable latch_edges; variable latch_rp
+    set vdd [dict get $meta vdd]
+    set nerr [dict get $meta error_loads]
+    set p a_${i}_$j
+    set need [list ${p}_ph]
+    foreach {name copy out edge phase table} $latch_edges {
+        if {$j >= $nerr && $out eq "ERROR"} continue
+        foreach k {t tr end} { lappend need ${p}_${name}_$k }
+    }
+    foreach {copy phase} $latch_rp { lappend need ${p}_rp_${copy}_$phase }
+    zoted::spice::need $values $need "the latch's arc session"
+    set ph [dict get $values ${p}_ph]
+    set worst [dict create]
+    foreach {name copy out edge phase table} $latch_edges {
+        if {$j >= $nerr && $out eq "ERROR"} continue
+        set target [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set end [dict get $values ${p}_${name}_end]
+        if {abs($end - $target) > 0.05 * $vdd} {
+            error "char: $name at point ($i, $j): $out ended at $end V, not within 5 % of $target V: the phase was too short"
+        }
+        set delay [expr {([dict get $values ${p}_${name}_t] - $phase * $ph) * 1e9}]
+        set slew [expr {[dict get $values ${p}_${name}_tr] * 1e9}]
+        if {$delay <= 0 || $slew <= 0} { error "char: $name at point ($i, $j): delay $delay ns, transition $slew ns, not both positive" }
+        foreach {key v} [list $table $delay [list {*}$table tr] $slew] {
+            if {![dict exists $worst $key] || $v > [dict get $worst $key]} { dict set worst $key $v }
+        }
+    }
+    set pulse 0.0
+    foreach {copy phase} $latch_rp {
+        set end [expr {([dict get $values ${p}_rp_${copy}_$phase] - $phase * $ph) * 1e9}]
+        if {$end > $pulse} { set pulse $end }
+    }
+    return [list $worst $pulse]
+}
+
+# What the constraint sessions take from the first grid point (smallest
+# slew and load) and the probe: {dq settle} (s), the larger D delay (Q's
+# and ERROR's, the slowest of each table's edges) and the latest PULSE end
+# plus the slowest delay and transition of the probe.
+proc zoted::char::latch_first {values meta} {
+    zoted::spice::need $values {probe_settle probe_pulseend} "the latch's arc session"
+    lassign [latch_point $values $meta 0 0] worst
+    set dq 0.0
+    dict for {key v} $worst {
+        if {[llength $key] == 3 && [lindex $key 1] eq "D"} { set dq [expr {max($dq, $v * 1e-9)}] }
+    }
+    if {!($dq > 0)} { error "char: no D delay at the first grid point" }
+    return [list $dq [expr {[dict get $values probe_pulseend] + [dict get $values probe_settle]}]]
+}
+
+# Tables of the arc sessions (ns, pF): every timing group's tables, the pin
 # capacitances at the middle point and CLK's least high time (RP's end).
+# VALUES holds every point's measures, from however many sessions.
 proc zoted::char::latch_tables {values meta} {
     variable latch_edges; variable latch_groups; variable latch_rp; variable latch_charges
     set vdd [dict get $meta vdd]
     set slews [dict get $meta slews]
     set loads [dict get $meta loads]
     set mid [dict get $meta mid]
-    set nerr [dict get $meta error_loads]
     set need {}
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            lappend need a_${i}_${j}_ph
-            foreach {name copy out edge phase table} $latch_edges {
-                if {$j >= $nerr && $out eq "ERROR"} continue
-                foreach k {t tr end} { lappend need a_${i}_${j}_${name}_$k }
-            }
-            foreach {copy phase} $latch_rp { lappend need a_${i}_${j}_rp_${copy}_$phase }
-        }
-    }
     foreach {pin copy edge phase} $latch_charges { lappend need a_${mid}_${mid}_q_[string tolower $pin]_${copy}_$edge }
     zoted::spice::need $values $need "the latch's arc session"
 
@@ -339,28 +442,9 @@ proc zoted::char::latch_tables {values meta} {
     for {set i 0} {$i < [llength $slews]} {incr i} {
         set row [dict create]
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            set p a_${i}_$j
-            set ph [dict get $values ${p}_ph]
-            set worst [dict create]
-            foreach {name copy out edge phase table} $latch_edges {
-                if {$j >= $nerr && $out eq "ERROR"} continue
-                set target [expr {$edge eq "rise" ? $vdd : 0.0}]
-                set end [dict get $values ${p}_${name}_end]
-                if {abs($end - $target) > 0.05 * $vdd} {
-                    error "char: $name at point ($i, $j): $out ended at $end V, not within 5 % of $target V: the phase was too short"
-                }
-                set delay [expr {([dict get $values ${p}_${name}_t] - $phase * $ph) * 1e9}]
-                set slew [expr {[dict get $values ${p}_${name}_tr] * 1e9}]
-                if {$delay <= 0 || $slew <= 0} { error "char: $name at point ($i, $j): delay $delay ns, transition $slew ns, not both positive" }
-                foreach {key v} [list $table $delay [list {*}$table tr] $slew] {
-                    if {![dict exists $worst $key] || $v > [dict get $worst $key]} { dict set worst $key $v }
-                }
-            }
+            lassign [latch_point $values $meta $i $j] worst end
             dict for {key v} $worst { dict lappend row $key $v }
-            foreach {copy phase} $latch_rp {
-                set end [expr {([dict get $values ${p}_rp_${copy}_$phase] - $phase * $ph) * 1e9}]
-                if {$end > $pulse} { set pulse $end }
-            }
+            if {$end > $pulse} { set pulse $end }
         }
         dict for {key v} $row { dict lappend rows $key $v }
     }
@@ -390,10 +474,10 @@ proc zoted::char::latch_tables {values meta} {
         }
     }
     return [dict create timing $timing capacitance $capacitance min_pulse_width $pulse \
-        error_loads [lrange $loads 0 [expr {$nerr - 1}]]]
+        error_loads [lrange $loads 0 [expr {[dict get $meta error_loads] - 1}]]]
 }
 
-# --- constraint session ----------------------------------------------------
+# --- constraint sessions ---------------------------------------------------
 
 # One copy of the cell, started from its operating point with CLK and CLKD
 # high (t_d after CLK's rise) and K held high, so that ERROR starts low.
@@ -401,10 +485,18 @@ proc zoted::char::latch_tables {values meta} {
 # measures), and D moves from d0 to d1 at tdat.
 #   setup: D at tclk - gap; passes when Q ends within 10 % of d1.
 #   hold:  D at tclk + t_d + gap; passes when ERROR stays under 10 % of vdd.
+#          A hold trial stops as soon as ERROR is over that level: it has
+#          failed, and the rest of its run could not change that.
 # The bracket of gap is +-B, where B is four of the larger D delay at the
-# first grid point plus both ramps; its low end must fail and its high end
-# pass, and each further trial halves it.
-proc zoted::char::latch_constraint_deck {cell corner netlist offset arcs} {
+# first grid point plus both ramps (FIRST, from latch_first: {dq settle}).
+# Each trial halves the bracket (trials 2 .. count + 1); its low end must
+# fail and its high end pass.  A halving that failed shows the low end
+# failing and one that passed the high end passing, a trial's result only
+# growing with gap, as the bisection takes it to, so an end is run (low
+# end trial 0, high end trial 1) only where no halving showed it.
+# BLOCKS lists the {kind edge} of the entries this session takes; every
+# entry is run as it would be in a session of them all.
+proc zoted::char::latch_constraint_deck {cell corner netlist offset first {blocks {setup rise setup fall hold rise hold fall}}} {
     set info [cell_info $cell]
     set steps [dict get $info trial_steps]
     set count [dict get $info bisection_steps]
@@ -415,7 +507,10 @@ proc zoted::char::latch_constraint_deck {cell corner netlist offset arcs} {
     set cmin [tcl::mathfunc::min {*}[dict get $idx load]]
     set ports [ports $netlist $cell]
     set tdf [expr {[dict get $offset tdf] * 1e-9}]
-    lassign [dict get $arcs first] dq settle
+    lassign $first dq settle
+    foreach {kind edge} $blocks {
+        if {$kind ni {setup hold} || $edge ni {rise fall}} { error "char: no constraint block '$kind $edge'" }
+    }
 
     set b ".include \"$netlist\"\n"
     append b ".param tclk=1u tdat=1u rd=1n rc=1n d0=0 d1=$vdd\n"
@@ -430,58 +525,61 @@ proc zoted::char::latch_constraint_deck {cell corner netlist offset arcs} {
     append b [step_options]
     append b ".control\n"
     set meta [dict create vdd $vdd count $count slews [lmap k $points { lindex $slews $k }] entries {}]
-    foreach kind {setup hold} {
-        foreach edge {rise fall} {
-            set d0 [expr {$edge eq "rise" ? 0 : $vdd}]
-            set d1 [expr {$edge eq "rise" ? $vdd : 0}]
-            set i 0
-            foreach pi $points {
-                set rd [expr {[lindex $slews $pi] * 1e-9 / 0.6}]
-                set j 0
-                foreach pj $points {
-                    set rc [expr {[lindex $slews $pj] * 1e-9 / 0.6}]
-                    set bound [expr {4 * $dq + $rd + $rc}]
-                    set after [expr {$bound + $rd + 2 * $settle}]
-                    if {$kind eq "setup"} {
-                        set tclk [expr {$bound + $rd + $rc}]
-                        set tdat "$tclk - gap"
-                        set stop [expr {$tclk + $after}]
-                    } else {
-                        set tclk [expr {max($rc, $bound + $rd + $rc - $tdf)}]
-                        set tdat "[expr {$tclk + $tdf}] + gap"
-                        set stop [expr {$tclk + $tdf + $after}]
-                    }
-                    set tstep [expr {$stop / $steps}]
-                    set p ${kind}_${edge}_${i}_$j
-                    dict lappend meta entries [dict create prefix $p kind $kind edge $edge i $i j $j bound $bound target $d1]
-                    append b "* $p\nsetplot const\n"
-                    append b "alterparam rd = $rd\nalterparam rc = $rc\nalterparam d0 = $d0\nalterparam d1 = $d1\nalterparam tclk = $tclk\n"
-                    append b "let lo = -$bound\nlet hi = $bound\nlet k = 0\n"
-                    append b "repeat [expr {$count + 2}]\n"
-                    append b "  setplot const\n"
-                    append b "  if k eq 0\n    let gap = lo\n  else\n    if k eq 1\n      let gap = hi\n    else\n      let gap = (lo + hi)/2\n    end\n  end\n"
-                    append b "  let t = $tdat\n  set tv = \"\$&t\"\n  alterparam tdat = \$tv\n  reset\n"
-                    append b "  tran $tstep $stop 0 $tstep\n"
-                    append b "  let m = 1e3\n"
-                    if {$kind eq "setup"} {
-                        append b "  meas tran m find v(q) at=[expr {$stop - $tstep}]\n"
-                    } else {
-                        append b "  meas tran m max v(error)\n"
-                    }
-                    append b "  set mv = \"\$&m\"\n  setplot const\n  destroy all\n  let m = \$mv\n  let pass = 0\n"
-                    if {$kind eq "setup"} {
-                        append b "  if abs(m - $d1) <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
-                    } else {
-                        append b "  if m <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
-                    }
-                    append b "  set kv = \"\$&k\"\n  echo \"${p}_g\$kv = \$&gap\"\n  echo \"${p}_m\$kv = \$&m\"\n"
-                    append b "  if k > 1\n    if pass > 0\n      let hi = gap\n    else\n      let lo = gap\n    end\n  end\n"
-                    append b "  let k = k + 1\nend\n"
-                    append b "echo \"${p}_n = \$&k\"\n"
-                    incr j
+    foreach {kind edge} $blocks {
+        set d0 [expr {$edge eq "rise" ? 0 : $vdd}]
+        set d1 [expr {$edge eq "rise" ? $vdd : 0}]
+        set i 0
+        foreach pi $points {
+            set rd [expr {[lindex $slews $pi] * 1e-9 / 0.6}]
+            set j 0
+            foreach pj $points {
+                set rc [expr {[lindex $slews $pj] * 1e-9 / 0.6}]
+                set bound [expr {4 * $dq + $rd + $rc}]
+                set after [expr {$bound + $rd + 2 * $settle}]
+                if {$kind eq "setup"} {
+                    set tclk [expr {$bound + $rd + $rc}]
+                    set tdat "$tclk - gap"
+                    set stop [expr {$tclk + $after}]
+                } else {
+                    set tclk [expr {max($rc, $bound + $rd + $rc - $tdf)}]
+                    set tdat "[expr {$tclk + $tdf}] + gap"
+                    set stop [expr {$tclk + $tdf + $after}]
                 }
-                incr i
+                set tstep [expr {$stop / $steps}]
+                set p ${kind}_${edge}_${i}_$j
+                dict lappend meta entries [dict create prefix $p kind $kind edge $edge i $i j $j bound $bound target $d1]
+                # One trial at gap, echoed as trial k
+                set trial ""
+                append trial "  let t = $tdat\n  set tv = \"\$&t\"\n  alterparam tdat = \$tv\n  reset\n"
+                if {$kind eq "hold"} { append trial "  stop when v(error) > [expr {0.1 * $vdd}]\n" }
+                append trial "  tran $tstep $stop 0 $tstep\n"
+                if {$kind eq "hold"} { append trial "  delete all\n" }
+                append trial "  let m = 1e3\n"
+                if {$kind eq "setup"} {
+                    append trial "  meas tran m find v(q) at=[expr {$stop - $tstep}]\n"
+                } else {
+                    append trial "  meas tran m max v(error)\n"
+                }
+                append trial "  set mv = \"\$&m\"\n  setplot const\n  destroy all\n  let m = \$mv\n  let pass = 0\n"
+                if {$kind eq "setup"} {
+                    append trial "  if abs(m - $d1) <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
+                } else {
+                    append trial "  if m <= [expr {0.1 * $vdd}]\n    let pass = 1\n  end\n"
+                }
+                append trial "  set kv = \"\$&k\"\n  echo \"${p}_g\$kv = \$&gap\"\n  echo \"${p}_m\$kv = \$&m\"\n"
+                append b "* $p\nsetplot const\n"
+                append b "alterparam rd = $rd\nalterparam rc = $rc\nalterparam d0 = $d0\nalterparam d1 = $d1\nalterparam tclk = $tclk\n"
+                append b "let lo = -$bound\nlet hi = $bound\nlet passed = 0\nlet failed = 0\nlet n = 0\nlet k = 2\n"
+                append b "repeat $count\n  setplot const\n  let gap = (lo + hi)/2\n"
+                append b $trial
+                append b "  if pass > 0\n    let hi = gap\n    let passed = 1\n  else\n    let lo = gap\n    let failed = 1\n  end\n"
+                append b "  let n = n + 1\n  let k = k + 1\nend\n"
+                append b "if passed eq 0\n  setplot const\n  let gap = hi\n  let k = 1\n$trial  let n = n + 1\nend\n"
+                append b "if failed eq 0\n  setplot const\n  let gap = lo\n  let k = 0\n$trial  let n = n + 1\nend\n"
+                append b "echo \"${p}_n = \$&n\"\n"
+                incr j
             }
+            incr i
         }
     }
     append b ".endc\n"
@@ -498,22 +596,32 @@ proc zoted::char::trial_passes {kind metric target vdd} {
     return [expr {$metric <= 0.1 * $vdd}]
 }
 
-# A constraint (s) from its trials as the session printed them: trial 0 at
-# -bound must fail and trial 1 at +bound pass, and each of the COUNT that
-# follow must lie halfway across what is left.  The result is the passing
-# end of the last bracket, so no more than one resolution above the edge.
+# A constraint (s) from its trials as the session printed them: the COUNT
+# halvings (trials 2 .. COUNT + 1) must each lie halfway across what is
+# left of the bracket +-BOUND; then, where no halving failed, trial 0 at
+# -bound must have run and failed, and where none passed, trial 1 at
+# +bound must have run and passed.  The result is the passing end of the
+# last bracket, so no more than one resolution above the edge.
 proc zoted::char::bisect {values prefix kind bound target vdd count} {
+    if {![string is integer -strict $count] || $count < 1} { error "char: a bisection takes at least one halving, not '$count'" }
     zoted::spice::need $values [list ${prefix}_n] "the constraint session"
     set n [dict get $values ${prefix}_n]
-    if {$n != $count + 2} { error "char: $prefix ran $n trials, not [expr {$count + 2}]" }
+    if {$n < $count} { error "char: $prefix ran $n trials, fewer than its $count halvings" }
     set names {}
-    for {set k 0} {$k < $count + 2} {incr k} { lappend names ${prefix}_g$k ${prefix}_m$k }
+    for {set k 2} {$k < $count + 2} {incr k} { lappend names ${prefix}_g$k ${prefix}_m$k }
     zoted::spice::need $values $names "the constraint session"
     set lo [expr {-$bound}]
     set hi $bound
     # ngspice echoes six significant digits
     set slack [expr {1e-5 * $bound}]
-    for {set k 0} {$k < $count + 2} {incr k} {
+    set passed 0
+    set failed 0
+    set trials {}
+    for {set k 2} {$k < $count + 2} {incr k} { lappend trials $k }
+    set ends 0
+    while {[llength $trials]} {
+        set trials [lassign $trials k]
+        if {$k < 2} { zoted::spice::need $values [list ${prefix}_g$k ${prefix}_m$k] "the constraint session" }
         set gap [dict get $values ${prefix}_g$k]
         set want [expr {$k == 0 ? $lo : ($k == 1 ? $hi : ($lo + $hi) / 2.0)}]
         if {![string is double -strict $gap] || abs($gap - $want) > $slack} {
@@ -529,9 +637,17 @@ proc zoted::char::bisect {values prefix kind bound target vdd count} {
             error "char: $prefix fails at the high end of its bracket ([expr {$hi * 1e9}] ns): the edge lies past the bracket"
         }
         if {$k > 1} {
-            if {$pass} { set hi $gap } else { set lo $gap }
+            if {$pass} { set hi $gap; set passed 1 } else { set lo $gap; set failed 1 }
+        }
+        if {$k == $count + 1} {
+            # The ends that no halving showed, high end first, as the
+            # session runs them
+            if {!$passed} { lappend trials 1 }
+            if {!$failed} { lappend trials 0 }
+            set ends [llength $trials]
         }
     }
+    if {$n != $count + $ends} { error "char: $prefix ran $n trials, not [expr {$count + $ends}]" }
     return [dict create value $hi resolution [expr {$hi - $lo}]]
 }
 
@@ -554,7 +670,12 @@ proc zoted::char::latch_constraints {values meta} {
             set rows {}
             for {set i 0} {$i < $n} {incr i} {
                 set row {}
-                for {set j 0} {$j < $n} {incr j} { lappend row [dict get $tables $kind ${edge}_constraint $i $j] }
+                for {set j 0} {$j < $n} {incr j} {
+                    if {![dict exists $tables $kind ${edge}_constraint $i $j]} {
+                        error "char: no $kind ${edge}_constraint entry ($i, $j) among the constraint sessions"
+                    }
+                    lappend row [dict get $tables $kind ${edge}_constraint $i $j]
+                }
                 lappend rows $row
             }
             dict set out $kind ${edge}_constraint $rows
@@ -565,36 +686,116 @@ proc zoted::char::latch_constraints {values meta} {
 
 # --- one corner ------------------------------------------------------------
 
-proc zoted::char::latch_one {cell corner folder netlist} {
+# UNITS cut into at most N runs of consecutive units, their sizes one
+# apart at most, the larger first.
+proc zoted::char::latch_split {units n} {
+    if {![string is integer -strict $n] || $n < 1} { error "char: cannot cut into '$n' sessions" }
+    set n [expr {min($n, [llength $units])}]
+    set parts {}
+    set from 0
+    for {set k 0} {$k < $n} {incr k} {
+        set size [expr {[llength $units] / $n + ($k < [llength $units] % $n ? 1 : 0)}]
+        lappend parts [lrange $units $from [expr {$from + $size - 1}]]
+        incr from $size
+    }
+    return $parts
+}
+
+# Sessions side by side for one corner of the latch: the job slots of the
+# characterisation (ZOTED_CHAR_JOBS, which char/characterise.tcl sets),
+# else the cores.  The two corners' latch jobs run side by side, each with
+# this many sessions at most.
+proc zoted::char::latch_jobs {} {
+    if {[info exists ::env(ZOTED_CHAR_JOBS)]} {
+        set n $::env(ZOTED_CHAR_JOBS)
+        if {![string is integer -strict $n] || $n < 1} { error "char: ZOTED_CHAR_JOBS is '$n', not a positive whole number" }
+        return $n
+    }
+    return [zoted::spice::cores]
+}
+
+# A corner's sessions:
+#   offset       alone (every later session needs t_d)
+#   arcs_first   the probe and the first grid point (the constraints'
+#                bracket and settling time come from them)
+#   then side by side, at most JOBS at once:
+#   arcs_K       the other grid points, in max(1, JOBS/2) sessions that
+#                set the probe's values as arcs_first printed them
+#   constraints_K  the 2 kinds x 2 D edges x 3 x 3 entries, in max(1,
+#                JOBS/2) sessions
+# Every transient runs as it did in one arc session and one constraint
+# session, so the figures do not depend on JOBS.
+proc zoted::char::latch_one {cell corner folder netlist {jobs ""}} {
+    if {$jobs eq ""} { set jobs [latch_jobs] }
+    set sessions [dict create]
+    set start [clock milliseconds]
     set text [zoted::spice::run [file join $folder ${cell}_offset] ${cell}_offset $corner [offset_deck $cell $corner]]
+    dict set sessions offset [expr {([clock milliseconds] - $start) / 1000.0}]
     set offset [offset_figures [zoted::spice::values $text]]
     puts [format "char: %s at %s: t_d %.4g ns (fall %.4g ns), FO4 %.4g ns, D slew %.4g / %.4g ns" $cell $corner \
         [dict get $offset td] [dict get $offset tdf] [dict get $offset fo4] [dict get $offset d_rise] [dict get $offset d_fall]]
 
-    lassign [latch_arcs_deck $cell $corner $netlist $offset] body meta
-    set text [zoted::spice::run [file join $folder ${cell}_arcs] ${cell}_arcs $corner $body]
-    set arcs [latch_tables [zoted::spice::values $text] $meta]
+    set start [clock milliseconds]
+    lassign [latch_arcs_deck $cell $corner $netlist $offset {{0 0}}] body meta
+    set text [zoted::spice::run [file join $folder ${cell}_arcs_first] ${cell}_arcs_first $corner $body]
+    dict set sessions arcs_first [expr {([clock milliseconds] - $start) / 1000.0}]
+    set values [zoted::spice::values $text]
+    set probe [latch_probe $values]
+    set first [latch_first $values $meta]
 
-    # The bracket and settling time of the constraints, from the first grid
-    # point (smallest slew and load): the larger D delay, and the latest
-    # PULSE end plus the slowest delay and transition of the probe
-    set v [zoted::spice::values $text]
-    zoted::spice::need $v {probe_settle probe_pulseend} "the latch's arc session"
-    set dq 0.0
-    foreach group {{Q D combinational positive_unate} {ERROR D combinational non_unate}} {
-        dict for {tab rows} [dict get $arcs timing $group] {
-            if {[string match cell_* $tab]} { set dq [expr {max($dq, [lindex $rows 0 0] * 1e-9)}] }
+    # The rest, arcs and constraints interleaved so that both start at once
+    set width [expr {max(1, $jobs / 2)}]
+    set points [lrange [latch_points [llength [dict get $meta slews]] [llength [dict get $meta loads]]] 1 end]
+    set apart [latch_split $points $width]
+    set cpart [latch_split {{setup rise} {setup fall} {hold rise} {hold fall}} $width]
+    set runs {}
+    set cmetas {}
+    set k 0
+    foreach pts $apart blocks $cpart {
+        if {[llength $pts]} {
+            lassign [latch_arcs_deck $cell $corner $netlist $offset $pts $probe] body -
+            lappend runs [list [file join $folder ${cell}_arcs_$k] ${cell}_arcs_$k $corner $body]
         }
+        if {[llength $blocks]} {
+            lassign [latch_constraint_deck $cell $corner $netlist $offset $first [concat {*}$blocks]] body cmeta
+            lappend runs [list [file join $folder ${cell}_constraints_$k] ${cell}_constraints_$k $corner $body]
+            lappend cmetas $cmeta
+        }
+        incr k
     }
-    dict set arcs first [list $dq [expr {[dict get $v probe_pulseend] + [dict get $v probe_settle]}]]
+    set texts [zoted::spice::run_many $runs $jobs]
+    foreach r $runs {
+        set name [lindex $r 1]
+        dict set sessions [string range $name [string length ${cell}_] end] $::zoted::spice::seconds($name)
+    }
 
-    lassign [latch_constraint_deck $cell $corner $netlist $offset $arcs] body cmeta
-    set text [zoted::spice::run [file join $folder ${cell}_constraints] ${cell}_constraints $corner $body]
-    set constraints [latch_constraints [zoted::spice::values $text] $cmeta]
+    # Arc values from every session; each later session must have set the
+    # probe's figures as arcs_first found them
+    dict for {name text} $texts {
+        if {![string match ${cell}_arcs_* $name]} continue
+        set v [zoted::spice::values $text]
+        foreach key {probe_settle probe_rpend probe_pulseend} {
+            zoted::spice::need $v [list $key] "the latch's arc session $name"
+            if {[dict get $v $key] ne [dict get $values $key]} {
+                error "char: $name has $key [dict get $v $key], not [dict get $values $key] as in the first arc session"
+            }
+        }
+        set values [dict merge $values $v]
+    }
+    set arcs [latch_tables $values $meta]
+
+    set cvalues [dict create]
+    dict for {name text} $texts {
+        if {[string match ${cell}_constraints_* $name]} { set cvalues [dict merge $cvalues [zoted::spice::values $text]] }
+    }
+    set cmeta [lindex $cmetas 0]
+    dict set cmeta entries [concat {*}[lmap m $cmetas { dict get $m entries }]]
+    set constraints [latch_constraints $cvalues $cmeta]
 
     return [dict create offset $offset timing [dict get $arcs timing] capacitance [dict get $arcs capacitance] \
         error_loads [dict get $arcs error_loads] \
         min_pulse_width [dict get $arcs min_pulse_width] constraints [dict remove $constraints resolution] \
         constraint_slews [dict get $cmeta slews] constraint_resolution [dict get $constraints resolution] \
-        max_transition [expr {max([dict get $offset d_rise], [dict get $offset d_fall])}]]
+        max_transition [expr {max([dict get $offset d_rise], [dict get $offset d_fall])}] \
+        sessions $sessions]
 }

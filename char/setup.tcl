@@ -107,3 +107,24 @@ proc zoted::char::steps_of {cell} {
     }
     return $value
 }
+
+# The characterisation's jobs ({cell corner}), the longest first so that
+# none is left running alone at the end: the latch's (a chain of sessions,
+# char/latch.tcl, that runs its later sessions side by side in as many
+# slots as the run has), then the combinational cells with more than one
+# input (more arcs a point), the other combinational cells, the tie cells
+# and the physical ones; in the order given within each (lsort is stable).
+proc zoted::char::job_order {queue} {
+    set ranked {}
+    foreach job $queue {
+        set info [cell_info [lindex $job 0]]
+        switch -- [dict get $info kind] {
+            latch { set rank 0 }
+            comb { set rank [expr {[llength [dict get $info inputs]] > 1 ? 1 : 2}] }
+            tie { set rank 3 }
+            default { set rank 4 }
+        }
+        lappend ranked [list $rank $job]
+    }
+    return [lmap r [lsort -integer -index 0 $ranked] { lindex $r 1 }]
+}

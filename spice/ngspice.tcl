@@ -99,24 +99,37 @@ proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0}} {
 # Run BODY (no title, models or .end) at CORNER in FOLDER as NAME.sp,
 # with the kit's mismatch drawn by SEED where MISMATCH is set.
 proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0}} {
+    set deck [write $folder $name $corner $body $temp $seed $mismatch]
+    if {[auto_execok ngspice] eq ""} { error "spice: ngspice is not on PATH" }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.log} msg]
+    cd $here
+    return [check $deck $status $msg]
+}
+
+# The deck FOLDER/NAME.sp and its .spiceinit; returns the deck's path.
+proc zoted::spice::write {folder name corner body {temp ""} {seed 1} {mismatch 0}} {
     variable init_lines
     file mkdir $folder
     set fd [open [file join $folder .spiceinit] w]
     puts $fd [join $init_lines \n]
     close $fd
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set fd [open $deck w]
     puts $fd "* $name at $corner"
     puts -nonewline $fd [header $corner $temp $seed $mismatch]
     puts $fd $body
     puts $fd ".end"
     close $fd
-    if {[auto_execok ngspice] eq ""} { error "spice: ngspice is not on PATH" }
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} msg]
-    cd $here
+    return $deck
+}
+
+# The log of DECK (its .log beside it) once ngspice has ended, with STATUS
+# and MSG as exec (or close on its pipe) left them: the log's text, or an
+# error naming what went wrong.
+proc zoted::spice::check {deck status msg} {
+    set log "[file rootname $deck].log"
     set fd [open $log]; set text [read $fd]; close $fd
     set bad [errors $text]
     if {[llength $bad]} {
@@ -127,6 +140,75 @@ proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0}}
     }
     if {$status} { error "spice: ngspice exited with an error on $deck (log $log)" }
     return $text
+}
+
+# Several sessions side by side: RUNS is a list of {folder name corner
+# body}, run at most MAXJOBS at once in the order given (each ngspice on
+# one thread, as .spiceinit sets).  Returns a dict name -> log text and
+# each session's seconds under ::zoted::spice::seconds(NAME).  Every
+# session is run to its end; then any that failed fails the call, naming
+# each with its reason.
+proc zoted::spice::run_many {runs maxjobs} {
+    variable many
+    variable seconds
+    if {$maxjobs < 1} { error "spice: run_many needs at least one job slot, not $maxjobs" }
+    if {[auto_execok ngspice] eq ""} { error "spice: ngspice is not on PATH" }
+    array unset many
+    set names {}
+    set queue {}
+    foreach r $runs {
+        if {[llength $r] != 4} { error "spice: a session to run is {folder name corner body}, not '[string range $r 0 60]'" }
+        lassign $r folder name corner body
+        if {$name in $names} { error "spice: two sessions are named $name" }
+        lappend names $name
+        lappend queue [list [write $folder $name $corner $body] $name]
+    }
+    set many(running) 0
+    set many(results) [dict create]
+    set many(failures) [dict create]
+    while {[llength $queue] || $many(running) > 0} {
+        while {$many(running) < $maxjobs && [llength $queue]} {
+            set queue [lassign $queue job]
+            lassign $job deck name
+            set here [pwd]
+            cd [file dirname $deck]
+            set status [catch {open |[list ngspice -b [file tail $deck] 2>@1] r} fd]
+            cd $here
+            if {$status} { dict set many(failures) $name "spice: ngspice did not start on $deck: $fd"; continue }
+            fconfigure $fd -blocking 0
+            set many(out,$fd) ""
+            set many(start,$name) [clock milliseconds]
+            fileevent $fd readable [list zoted::spice::run_read $fd $deck $name]
+            incr many(running)
+        }
+        if {$many(running) > 0} { vwait zoted::spice::many(running) }
+    }
+    if {[dict size $many(failures)]} {
+        set lines {}
+        dict for {name msg} $many(failures) { lappend lines "$name: $msg" }
+        error "spice: [dict size $many(failures)] of [llength $runs] session(s) failed:\n[join $lines \n]"
+    }
+    return $many(results)
+}
+
+proc zoted::spice::run_read {fd deck name} {
+    variable many
+    variable seconds
+    append many(out,$fd) [read $fd]
+    if {![eof $fd]} return
+    fconfigure $fd -blocking 1
+    set fl [open "[file rootname $deck].log" w]
+    puts -nonewline $fl $many(out,$fd)
+    close $fl
+    unset many(out,$fd)
+    set status [catch {close $fd} msg]
+    set seconds($name) [expr {([clock milliseconds] - $many(start,$name)) / 1000.0}]
+    if {[catch {check $deck $status $msg} text]} {
+        dict set many(failures) $name $text
+    } else {
+        dict set many(results) $name $text
+    }
+    incr many(running) -1
 }
 
 # The lines of a log that make its results worthless (a failed measure is

@@ -16,12 +16,20 @@ proc near {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # The values that the constraint session prints for a cell whose edge lies
 # at EDGE (s): a trial passes when its gap is at least EDGE.  Setup trials
-# print Q's final level (target 0.5 V), hold trials ERROR's peak.
+# print Q's final level (target 0.5 V), hold trials ERROR's peak.  The
+# halvings are trials 2 .. count + 1; then the high end (trial 1) where no
+# halving passed, the low end (trial 0) where none failed.
 proc session {prefix kind bound edge count} {
     set values [dict create]
     set lo [expr {-$bound}]
     set hi $bound
-    for {set k 0} {$k < $count + 2} {incr k} {
+    set passed 0
+    set failed 0
+    set n 0
+    set trials {}
+    for {set k 2} {$k < $count + 2} {incr k} { lappend trials $k }
+    while {[llength $trials]} {
+        set trials [lassign $trials k]
         set gap [expr {$k == 0 ? $lo : ($k == 1 ? $hi : ($lo + $hi) / 2.0)}]
         set pass [expr {$gap >= $edge}]
         if {$kind eq "setup"} {
@@ -31,9 +39,14 @@ proc session {prefix kind bound edge count} {
         }
         dict set values ${prefix}_g$k $gap
         dict set values ${prefix}_m$k $m
-        if {$k > 1} { if {$pass} { set hi $gap } else { set lo $gap } }
+        incr n
+        if {$k > 1} { if {$pass} { set hi $gap; set passed 1 } else { set lo $gap; set failed 1 } }
+        if {$k == $count + 1} {
+            if {!$passed} { lappend trials 1 }
+            if {!$failed} { lappend trials 0 }
+        }
     }
-    dict set values ${prefix}_n [expr {$count + 2}]
+    dict set values ${prefix}_n $n
     return $values
 }
 
@@ -93,7 +106,56 @@ test latch-9 {a trial off the midpoint of its bracket fails} -body {
 test latch-10 {a session with fewer trials than the fixed count fails} -body {
     set v [session p setup 2e-6 1e-7 10]
     zoted::char::bisect $v p setup 2e-6 0.5 0.5 11
-} -returnCodes error -match glob -result "*ran 12 trials, not 13*"
+} -returnCodes error -match glob -result "*ran 10 trials, fewer than its 11 halvings*"
+
+# The bracket's ends run only where no halving showed them
+test latch-12 {an edge inside the bracket runs no end trial: the halvings alone give the result} -body {
+    set v [session p hold 2e-6 3.3e-7 10]
+    set r [zoted::char::bisect $v p hold 2e-6 0.5 0.5 10]
+    list [dict exists $v p_g0] [dict exists $v p_g1] [dict get $v p_n] [expr {[dict get $r value] >= 3.3e-7}] \
+        [expr {[dict get $r value] - 3.3e-7 <= [dict get $r resolution]}]
+} -result {0 0 10 1 1}
+
+test latch-13 {where every halving failed, the high end ran and passed: the result is the bracket's end} -body {
+    set step [expr {4e-6 / 1024}]
+    set v [session p setup 2e-6 [expr {2e-6 - 0.5 * $step}] 10]
+    set r [zoted::char::bisect $v p setup 2e-6 0.5 0.5 10]
+    list [dict exists $v p_g1] [dict exists $v p_g0] [dict get $v p_n] [near [dict get $r value] 2e-6] \
+        [near [dict get $r resolution] $step 1e-6]
+} -result {1 0 11 1 1}
+
+test latch-14 {where every halving failed, a missing high end fails, naming it} -body {
+    set v [session p setup 2e-6 1.999e-6 10]
+    zoted::char::bisect [dict remove $v p_g1 p_m1] p setup 2e-6 0.5 0.5 10
+} -returnCodes error -match glob -result "*lacks p_g1, p_m1 *"
+
+test latch-15 {where every halving passed, a missing low end fails, naming it} -body {
+    set v [session p hold 2e-6 -1.999e-6 10]
+    zoted::char::bisect [dict remove $v p_m0] p hold 2e-6 0.5 0.5 10
+} -returnCodes error -match glob -result "*lacks p_m0 *"
+
+test latch-16 {an end trial run at the wrong gap fails} -body {
+    set v [session p hold 2e-6 -1.999e-6 10]
+    dict set v p_g0 -1.9e-6
+    zoted::char::bisect $v p hold 2e-6 0.5 0.5 10
+} -returnCodes error -match glob -result "*trial 0 ran at -1.9e-6 s, not at -2e-6 s*"
+
+test latch-17 {a count of trials that disagrees with the ends needed fails, either way} -body {
+    set inside [session p setup 2e-6 1e-7 10]
+    set edge [session p setup 2e-6 1.999e-6 10]
+    list [catch {zoted::char::bisect [dict set inside p_n 11] p setup 2e-6 0.5 0.5 10} m1] $m1 \
+        [catch {zoted::char::bisect [dict set edge p_n 10] p setup 2e-6 0.5 0.5 10} m2] $m2
+} -result {1 {char: p ran 11 trials, not 10} 1 {char: p ran 10 trials, not 11}}
+
+test latch-18 {a garbled end trial fails} -body {
+    set v [session p setup 2e-6 1.999e-6 10]
+    dict set v p_m1 abc
+    zoted::char::bisect $v p setup 2e-6 0.5 0.5 10
+} -returnCodes error -match glob -result "*trial 1*not a number*"
+
+test latch-19 {no halving at all is refused} -body {
+    zoted::char::bisect [session p setup 2e-6 1e-7 10] p setup 2e-6 0.5 0.5 0
+} -returnCodes error -match glob -result "*at least one halving*"
 
 test latch-11 {a falling setup passes on Q near 0 V, not near the rising target} -body {
     list [zoted::char::trial_passes setup 0.02 0.0 0.5] [zoted::char::trial_passes setup 0.48 0.0 0.5] \

@@ -252,6 +252,34 @@ test spice-parallel-3 {no job slot is an error} -body {
     zoted::spice::parallel $pjob {{a 1}} 0
 } -returnCodes error -match glob -result "*at least one job slot*"
 
+# run_many: sessions side by side, each log under its name and beside its
+# deck; a failing session fails the call, naming it, after the others ran.
+test spice-many-1 {run_many returns each session's log, one or two at once, and their seconds} -body {
+    set body2 [string map {1k 2k} $rc_body]
+    set runs [list [list [file join $work many a] a tt $rc_body] [list [file join $work many b] b tt $body2]]
+    set one [zoted::spice::run_many $runs 1]
+    set two [zoted::spice::run_many $runs 2]
+    set ta [dict get [zoted::spice::values [dict get $two a]] t50]
+    set tb [dict get [zoted::spice::values [dict get $two b]] t50]
+    list [lsort [dict keys $two]] [near $ta [expr {1e-9 + 1e3 * 1e-12 * log(2)}] 0.005] \
+        [near $tb [expr {1e-9 + 2e3 * 1e-12 * log(2)}] 0.005] \
+        [expr {[dict get $one a] eq [dict get $two a]}] [file exists [file join $work many b b.log]] \
+        [file exists [file join $work many b .spiceinit]] [expr {$zoted::spice::seconds(b) > 0}]
+} -result {{a b} 1 1 1 1 1 1}
+
+test spice-many-2 {a failing session fails the call, naming it and its reason, once the others have run} -body {
+    file delete -force [file join $work many c]
+    set runs [list [list [file join $work many bad] bad tt $bad_body] [list [file join $work many c] c tt $rc_body]]
+    list [catch {zoted::spice::run_many $runs 1} m] [string match "*1 of 2 session(s) failed*bad: spice: ngspice failed on*unknown subckt*" $m] \
+        [file exists [file join $work many c c.log]]
+} -result {1 1 1}
+
+test spice-many-3 {no job slot, two sessions of one name or a garbled run fail} -body {
+    set r [list [file join $work many a] a tt $rc_body]
+    list [catch {zoted::spice::run_many [list $r] 0} m1] $m1 [catch {zoted::spice::run_many [list $r $r] 2} m2] $m2 \
+        [catch {zoted::spice::run_many {{a b c}} 1} m3]
+} -result {1 {spice: run_many needs at least one job slot, not 0} 1 {spice: two sessions are named a} 1}
+
 test spice-within-1 {a figure within the tolerance of its check passes, one step past fails, a garbled one fails} -body {
     list [format %.4f [zoted::spice::within "x" 101.0 100.0 0.01]] [catch {zoted::spice::within "x" 101.0001 100.0 0.01} m1] $m1 \
         [catch {zoted::spice::within "x" 98.9999 100.0 0.01}] [catch {zoted::spice::within "x" abc 100.0 0.01} m2] $m2

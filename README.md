@@ -125,14 +125,28 @@ with a second simulation on an open chain of the same inverters.
 
 ## Liberty of the latch
 
-zoted__tdtb_1 is characterised by char/latch.tcl in three ngspice sessions
-a corner, one after the other:
+zoted__tdtb_1 is characterised by char/latch.tcl in these ngspice
+sessions a corner:
 
 | session | what it gives |
 |---|---|
 | offset | t_d (CLK to CLKD through the block's delay chain), the FO4 delay and D's slew, driven as the margin bench drives them |
-| arcs | CLK-to-Q and D-to-Q, CLK-to-ERROR and D-to-ERROR on the 5 x 5 index, pin capacitance, and CLK's least high time |
-| constraints | setup of D to CLK's fall and hold of D to CLKD's fall, 3 x 3 tables over the first, middle and last index slews |
+| arcs_first | the probe that sets every grid phase, and the first grid point (smallest slew and load), whose D delay and the probe's settling time set the constraints' bracket and run length |
+| arcs_K | the other 24 points: CLK-to-Q and D-to-Q, CLK-to-ERROR and D-to-ERROR on the 5 x 5 index, pin capacitance, and CLK's least high time |
+| constraints_K | setup of D to CLK's fall and hold of D to CLKD's fall, 3 x 3 tables over the first, middle and last index slews |
+
+offset and arcs_first run one after the other; then the arcs_K and
+constraints_K sessions run side by side, as many at once as the
+characterisation's job slots (`-jobs`, else the cores; the two corners'
+latch jobs each run that many), the arc points cut into max(1, slots / 2)
+sessions and the constraint entries into as many, 4 at most (one a kind
+and D edge).  The later arc sessions set the
+probe's values as arcs_first printed them, so every transient runs as it
+would in one session, and the figures do not depend on the count of
+slots (the arc values of every point and every bisection trial are the
+same as in one arc and one constraint session).  char/characterise.tcl
+starts the latch's jobs first.  build/char/times.txt lists each session's
+time under the latch's.
 
 Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
 `statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
@@ -150,9 +164,13 @@ halvings (10) of a bracket of plus and minus four D delays and both ramps.
 The bench starts from the operating point with CLK and CLKD high and K
 held high, lets CLK fall, and lets CLKD fall t_d later, as the offset
 session measured.  A setup trial passes when Q ends within 10 % of the new
-D, and a hold trial when ERROR stays under 10 % of the supply.  The low end
-of the bracket must fail and the high end pass, and the result is the
-passing end of the last bracket.  min_pulse_width_high on CLK is the time
+D, and a hold trial when ERROR stays under 10 % of the supply; a hold
+trial stops as soon as ERROR is over that level (it has failed, whatever
+follows).  The low end of the bracket must fail and the high end pass: a
+halving that failed shows the low end failing and one that passed the
+high end passing, so an end is run only where no halving showed it (most
+entries run their 10 halvings alone).  The result is the passing end of
+the last bracket.  min_pulse_width_high on CLK is the time
 from CLK's rise to the end of RP's low pulse, and D's max_transition is
 the slew of D in the offset session.  `tclsh char/latch_report.tcl tt ss`
 sets both beside a second simulation in reports/tdtb_liberty.md.
