@@ -31,7 +31,7 @@ module zoted__tdtb_1 (
         d_was = D;
     end
     specify
-        (CLK => Q) = (388.9, 277.7);
+        (CLK => Q) = (388.9, 277.8);
         (D => Q) = (322.5, 267.4);
         (CLK => ERROR) = (985.2, 985.2);
         (D => ERROR) = (786.2, 786.2);
