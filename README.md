@@ -135,9 +135,12 @@ cases of the specification; benches/tdtb_count.tcl turns its log into
 false_errors, missed_errors, wrong_q and the other figures.  Where PULSE or
 RP cannot be measured (under a planted fault, say), the bench places its
 edges from stand-in shares of t_d and prints pulse_fallback = 1 or
-rp_fallback = 1.  The counting then gives no window_margin_ns, so
-tdtb_window_margin fails as unmeasured, and `make sizing` reports no least
-margin for a step that holds such a sample.  Run
+rp_fallback = 1, and `fallbacks`, the count of its six edge-placing
+measures that fell back.  The counting then gives no window_margin_ns, so
+tdtb_window_margin fails as unmeasured, the tdtb_measured rows fail on
+the count, and `make sizing` reports no least margin for a step that holds
+such a sample.  The bench's refining run spans three times the slowest of
+CLKD's edges, PULSE and RP, because at 1.0 and 1.8 V PULSE outlasts t_d.  Run
 `tclsh benches/tdtb_margin.tcl -report` for reports/tdtb_timing.md.  The
 report is written only when t_d, the FO4 delay and clkd_fo4 read off the
 probe's waveform agree with the bench's within 0.5 %.
@@ -243,6 +246,41 @@ no failure of any Monte-Carlo row.  That report was made before the t_d
 comparison existed, so it shows no comparison of the draws, and before the
 bench measured PULSE on D's fall.
 
+### The window across the supply
+
+CLKD's chain is CLK through four zoted__dly4, then five zoted__dlyl, then a
+zoted__clkbuf_8.  The zoted__dly4 stages have hvt pull-ups and track P1's
+reset at 0.5 V, but as the supply or the temperature rises they speed up
+faster than the svt and lvt logic of PULSE and RP.  With the zoted__dly4
+stages alone, t_d at 1.8 V is 0.23 ns while PULSE ends 0.49 ns and RP
+0.31 ns after CLK's rise, and the window opens too early at 1.0 V (every
+temperature), 0.6 V and 100 C, and 1.8 V.  zoted__dlyl's long-L lvt
+pull-down slows CLKD's rise by about 1.6 FO4 delays a stage at 1.0 to
+1.8 V but by less than one at 0.5 V, so the stages cover PULSE and RP at
+the high supplies and cost nothing at 0.5 V and 25 C: there they lighten
+the last zoted__dly4's load, and t_d falls from 4.89 us (56.2 FO4) to
+4.75 us (54.6 FO4).
+
+reports/tdtb_chain_study.md (`tclsh sizing/chain_study.tcl`) compares four
+drawings of zoted__dlyl, each drawn and extracted in a copy of the project:
+the lvt pull-down at L 0.5, 1.0 and 2.0 um, and svt pull-downs.  For each,
+`tclsh sizing/sizing.tcl -chain` counts up from no zoted__dlyl to the
+fewest stages with which the margin bench on the committed latch clears
+every supply point of the specification.  L 0.5 um needs five stages and
+gives the least t_d at 0.5 V and 25 C, so it is the library's cell; L 1.0
+um needs three, with 0.08 ns between t_d and the guard at 1.0 V and 25 C.
+`make stages` runs the same count on the committed latch and writes it
+into cells/tdtb/clkd.tcl.
+
+reports/tdtb_supply.md (`make supply`, `tclsh benches/tdtb_supply.tcl`)
+runs the margin bench at every supply point and at 0.5 V, and gives t_d,
+both PULSE ends, RP's end, the guard, the window margin and clkd_fo4 at
+each.  Every point passes; the least window margin is 0.30 ns and the
+least t_d over the guard 0.15 ns (2.1 FO4), both at 1.8 V and -40 C.  It
+also sums the delays of the chain's stages, each simulated alone at its
+own load, against the bench's t_d at 1.8 V and 25 C: 0.8214 ns against
+0.8222 ns, within the report's 10 %.
+
 ### The second aim: an earlier window
 
 Once every row passes, `make sizing` goes on to the second aim of the
@@ -251,27 +289,31 @@ CLKD's chain and the shortest RP that still pass every row.  sizing/steps.tcl
 lists candidates, each a count of stages, a count of I3's fingers (RP's
 load) and sizes over the first aim's choice; a size may also name the
 device (one of the specification's four) and a count of parallel fingers,
-which the schematic then lists one line each, as they would be drawn.  The
-sweep runs them fewest stages first and, among equal stages, fewest
-fingers first.  Each is drawn by cells/tdtb/tdtb.tcl from its schematic
+which the schematic then lists one line each, as they would be drawn.  Each is drawn by cells/tdtb/tdtb.tcl from its schematic
 in a scratch copy and extracted by `signoff extract`, since signoff judges
 the rows after extraction and the schematic leaves out the junction and
 wiring capacitance, which doubles PULSE and lengthens K's reset more than
 RP's end.  A candidate drawn wider than the 62 sites between two taps
-fails.  Each runs the margin bench at the four points on its extracted
-netlist (every other cell as signoff extracts it, the four runs at once);
-one that fails a nominal row there is not screened.  The rest are screened
-like the first aim's steps, in 200 samples, on the same netlists.  The
+fails.  Each candidate's chain takes the fewest zoted__dlyl stages (up to
+16) with which it clears every supply point for its zoted__dly4 count.
+Each then runs the margin bench at every point of the specification on its
+extracted netlist (every other cell as signoff extracts it, as many runs at
+once as there are cores); one that fails a nominal row there is not
+screened.  The rest are screened like the first aim's steps, in 200
+samples, on the same netlists, in the order of their t_d at tt 25 C.  The
 first with no failure is kept: its sizes go into
-cells/tdtb/zoted__tdtb_1.cdl, its count into cells/tdtb/clkd.tcl, and
+cells/tdtb/zoted__tdtb_1.cdl, its counts into cells/tdtb/clkd.tcl, and
 signoff's 1000-sample acceptance run judges it, after `make layout
 extract`, on the cell as drawn.  reports/tdtb_window_sizing.md gives each
 candidate's t_d, clkd_fo4, RP's end, K's reset, least window margin over
 the points, failing rows and samples, gate area, drawn width and energy.  `make window` (`tclsh sizing/sizing.tcl
 -window`) runs the second aim alone from the first aim's choice as
-accepted, which sizing/steps.tcl records.
+accepted, which sizing/steps.tcl records.  The report was made before the
+chain search and the supply points existed, and the second aim has not
+been run again since: its candidates' figures are those of the zoted__dly4
+chains alone at the four 0.5 V points.
 
-CLKD's count is stated once, in cells/tdtb/clkd.tcl.  `make chain` (`tclsh
+CLKD's counts are stated once, in cells/tdtb/clkd.tcl.  `make chain` (`tclsh
 sizing/chain.tcl`) writes the chain between its marker lines in
 benches/tdtb_margin.sp and block/ted_reg8.v, and a unit test fails when
 either file holds another chain.
@@ -304,9 +346,12 @@ than 62 sites.  At tt 25 C t_d is 4.9 us (56 FO4 delays), the RP pulse
 at 850c51a, which sets them beside the schematic's: 4.9 us, 0.95 us and
 0.23 us), against 3.7 us, 0.71 us and 0.23 us on the s3_f5 schematic (run
 at d3ccaa7).  That misses the aim of a quarter of the first aim's t_d (2.4
-us, 30 FO4), which stands in signoff/pending.  The thinnest point is tt 100 C, where the
-window margin is 37 ns after extraction and 91 ns on the schematic: PULSE
-ends 124 ns after D's edge as drawn, 62 ns on the schematic.
+us, 30 FO4), which stands in signoff/pending.  With the five zoted__dlyl
+stages, t_d at tt 25 C is 4.75 us (54.6 FO4; reports/tdtb_supply.md).  Of
+the four 0.5 V points the thinnest is tt 100 C: without zoted__dlyl the
+window margin there was 37 ns after extraction and 91 ns on the schematic
+(PULSE ends 124 ns after D's edge as drawn, 62 ns on the schematic); with
+them it is 72 ns after extraction.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
