@@ -24,13 +24,12 @@ failed stands in `signoff/pending`; it is not a sign-off.
 `.ci/run` (CI) installs what it needs, runs the unit tests, builds every
 view, routes the block and runs `signoff run`, printing each stage's time.
 Most of it is signoff's spec rows, and most of those are the 200
-Monte-Carlo samples of the TDTB margin bench at tt 25 C, now on the latch
-as drawn and extracted; the latch's characterisation takes most of the
-views.  On a clean clone with an empty HOME at commit 2fde0f5 it took 2039 s
-on two cores (`taskset -c 0,1`: unit tests 86 s, views 711 s, signoff 1239
-s, of which spec rows 1131 s) and 1004 s on six (`taskset -c 2-7`, run at
-the same time: views 506 s, signoff 434 s).  Before the latch was drawn it
-took 1988 s on two cores at commit 1a47af9 and 427 s on eight at 652a5c5.
+Monte-Carlo samples of the TDTB margin bench at tt 25 C on the latch as
+drawn and extracted; the latch's characterisation takes most of the views.
+On clean clones of commit 124bccf with an empty HOME, run at the same time
+on one machine, it took 2479 s on two cores (`taskset -c 0,1`: unit tests
+138 s, views 661 s, block 4 s, signoff 1676 s) and 1108 s on six
+(`taskset -c 2-7`: unit tests 113 s, views 382 s, signoff 610 s).
 
 ## Tools this project needs
 
