@@ -7,7 +7,8 @@ start {
     XNI6 {0.42 0.15} XPI6 {1 0.15 device pfet_01v8_hvt} XNI7 {0.42 0.15} XPI7 {1 0.15 device pfet_01v8_hvt}
     XN1 {1 0.25 device nfet_01v8 fingers 1}
     XN2 {1 0.15 fingers 1}
-    XNI8 {0.42 0.15} XPI8 {0.42 0.15 device pfet_01v8_hvt} XNI9 {0.42 0.15} XPI9 {0.65 0.15} XNT2 {0.42 0.15} XPT2 {0.42 0.15}
+    XNI8 {0.42 0.15 device nfet_01v8_lvt} XPI8 {0.42 0.15 device pfet_01v8_hvt} XNI9 {0.42 0.15} XPI9 {0.65 0.15}
+    XNT2 {0.42 0.15 device nfet_01v8_lvt} XPT2 {0.42 0.15 device pfet_01v8}
     XP1 {1 0.15 fingers 1} XPI2 {1 0.15 fingers 1}
     XNI1 {0.42 0.15} XPI1 {0.65 0.15} XNT1 {0.42 0.15} XPT1 {0.42 0.15} XNI2 {0.42 0.15}
     XP3 {0.65 0.15} XP2 {0.65 0.15} XN4 {0.84 0.15} XN3 {0.84 0.15} XNRB {0.42 0.15} XPRB {0.65 0.15}
@@ -86,3 +87,16 @@ candidate s4_f6_i2x3 4 6 [dict merge $common $i2x3]
 candidate s4_f8_i2x3 4 8 [dict merge $common $i2x3]
 candidate s4_f9 4 9 $common
 candidate s4_f12 4 12 $common
+# At tt 100 C the hvt keeper gains on N1 and N2, and under mismatch it held
+# K through PULSE in about a quarter of the samples; at ss -40 C a slow RP
+# fall let the keeper undo P1's reset.  So the keeper's feedback is
+# weakened where it fights N1 and N2 (TG2's p-device on pfet_01v8_hvt) and
+# where it fights P1's reset (I8's and TG2's n-devices on nfet_01v8), N2
+# is three times as wide and N1 longer, N3 and N4 pull RP down harder, a
+# timing copy of two fingers ends RP later against K's reset, and I6's
+# pull-up at 0.21 keeps PULSE within t_d.
+set hot {XNI8 {0.42 0.15 device nfet_01v8} XNT2 {0.42 0.15 device nfet_01v8}
+         XPT2 {0.42 0.15 device pfet_01v8_hvt} XN1 {1 0.5} XN2 {1.26 0.15}
+         XN3 {1.26 0.15} XN4 {1.26 0.15} XPI2 {2 0.15 fingers 2}
+         XPI6 {0.42 0.21 device pfet_01v8}}
+candidate s4_f8_i2x2_hot 4 8 [dict merge $common $hot]

@@ -23,7 +23,7 @@ XPQ Q MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * weak pull-ups of I6 and I7 put one slow edge in the delay for either
 * edge of D.
 XNI6 X1 D VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.24
+XPI6 X1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.21
 XNT3 X2 VPWR X1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPT3 X2 VGND X1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI7 DD X2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -31,28 +31,31 @@ XPI7 DD X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.21
 XPG D DD PULSE VPWR VGND zoted__xor2_2
 
 * Switching network: N1 on PULSE above N2 on CLKD; P1 resets K while RP is low
-XN1 K PULSE NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.25
-XN2 NS CLKD VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XN1 K PULSE NS VGND sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XN2 NS CLKD VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
 XP1_0 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XP1_1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XP1_2 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XP1_3 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 
 * Keeper: I9 makes ERROR from K; I8 feeds it back through TG2, which is
-* open while RP is low so that P1 alone sets K
+* open while RP is low so that P1 alone sets K.  The feedback yields where
+* it fights: TG2's pull-up path (I8's and TG2's p-devices on pfet_01v8_hvt)
+* to N1 and N2 during PULSE, and its pull-down path (I8's and TG2's
+* n-devices on nfet_01v8) to P1's reset.
 XNI9 ERROR K VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPI9 ERROR K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XNI8 KF ERROR VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNI8 KF ERROR VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPI8 KF ERROR VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNT2 K RP KF VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPT2 K RPB KF VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XNT2 K RP KF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPT2 K RPB KF VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNRB RPB RP VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPRB RPB RP VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 * Reset and delay: RP = !(CLK & CLKLB), low for the CLK-L delay after each
-* CLK rise.  I2's pull-up is a copy of P1 (the same device and fingers)
-* charging the gates of I3's fingers, so the pulse outlasts P1's reset of K
-* by a like factor at every corner and temperature.
+* CLK rise.  I2's pull-up is a copy of P1 (the same device, half its
+* fingers) charging the gates of I3's fingers, so the pulse outlasts P1's
+* reset of K by a like factor at every corner and temperature.
 XNI1 R1 CLK VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPI1 R1 CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XNT1 R2 VPWR R1 VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -60,7 +63,6 @@ XPT1 R2 VGND R1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XNI2 R3 R2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XPI2_0 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XPI2_1 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-XPI2_2 R3 R2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XNI30 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI31 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNI32 CLKLB R3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -79,6 +81,6 @@ XPI36 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XPI37 CLKLB R3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XP3 RP CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XP2 RP CLKLB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XN4 RP CLK NR VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XN3 NR CLKLB VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XN4 RP CLK NR VGND sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+XN3 NR CLKLB VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
 .ENDS zoted__tdtb_1
