@@ -4,8 +4,9 @@ Design review findings
 This table holds every finding of the plan's design review: the first round
 (O ordinary operation, L limits and mode changes, B budgets, and the note on
 tapcell), the second round's five cases (C), the third round on the
-revised TDTB timing (R) and the sixth round on the window across the
-supply (S).  Each row gives the failing case, its severity, the
+revised TDTB timing (R), the sixth round on the window across the
+supply (S), and findings of the project's own benches after those rounds
+(K).  Each row gives the failing case, its severity, the
 fix, and what covers it today.  Only a test or a run that exercises the
 finding counts as cover.  Where none does yet, the row names the pending row
 of ``signoff/pending`` that keeps it open.  CI runs ``make test`` and the
@@ -289,7 +290,7 @@ in every CI run.
      - The quiet case is a transient of its own with a fixed point count;
        point counts logged against the budget.
      - The quiet case is a transient of its own whose steps are two FO4
-       delays while the cell switches and a thousand for the rest; every
+       delays while the cell switches and five hundred for the rest; every
        run prints its point counts (about 4 500 at tt 25 C and 20 000 at
        ss -40 C, the longest 68 s, in the timing report's run at d3ccaa7
        on eight cores, which shared them with a sizing run;
@@ -349,3 +350,10 @@ in every CI run.
        sizing's points to every point of the specification).  ``make
        stages`` sets the committed chain.  The whole second aim was not
        rerun with the chain search.
+   * - K1
+     - Under mismatch at tt 100 C, I8's hvt keeper held K against N1 and
+       N2 (44 of 200 samples).
+     - high
+     - Keeper weakened: TG2's p-device hvt, its n-devices nfet_01v8; N1
+       longer, N2 wider.
+     - Rows tdtb_*_mc_hot, 200 samples at tt 100 C.

@@ -5,6 +5,9 @@
 # applied in order; every pattern must match once.  "append" adds a line
 # before .ENDS; "every" takes a pattern and its replacement, applied to
 # every line it matches (at least one), such as each finger of a device.
+# With P1 cut off nothing sets K, so error_never_resets adds a pull-up
+# that holds K high at the operating point and lets go 1 ns later: the
+# stand-in then starts from a reset latch whatever the keeper's sizes.
 set standins {
     error_stuck_high {
         {^(XNI9) ERROR } {\1 EI }
@@ -22,6 +25,8 @@ set standins {
     }
     error_never_resets {
         every {{^(XP1(?:_\d+)? K) RP } {\1 VPWR }}
+        append {VSET KSETB VGND PWL(0 0 1n {vdd})}
+        append {XSET K KSETB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}
     }
     q_holds_old_d {
         {^(XNTI M) CLK } {\1 VGND }
