@@ -31,12 +31,12 @@ module zoted__tdtb_1 (
         d_was = D;
     end
     specify
-        (CLK => Q) = (388.9, 277.8);
+        (CLK => Q) = (389.1, 277.8);
         (D => Q) = (322.5, 267.4);
-        (CLK => ERROR) = (985.2, 985.2);
-        (D => ERROR) = (786.2, 786.2);
-        $setup(D, negedge CLK, 128.2);
-        $hold(negedge CLKD, D, -396.2);
+        (CLK => ERROR) = (917.1, 917.1);
+        (D => ERROR) = (530.3, 530.3);
+        $setup(D, negedge CLK, 126.1);
+        $hold(negedge CLKD, D, -260.2);
     endspecify
 endmodule
 `endcelldefine
