@@ -61,7 +61,7 @@ let vhigh = vdd_c*0.8
 * Find a window that holds one CLK pulse with CLKD's rise and fall: start
 * at 100 ns and widen sixteenfold, at most eight times, in coarse runs of
 * 500 steps; then run once more over three times the slower CLKD edge, in
-* steps of a 1000th of that window.  CLK rises at a tenth of the window and
+* steps of a 2000th of that window.  CLK rises at a tenth of the window and
 * falls at a half; D rises and falls with it.
 let w = 1e-7
 let found = 0
@@ -227,7 +227,7 @@ repeat 9
     end
     if found > 0
       let refine = 1
-      let steps = 1000
+      let steps = 2000
       * Size the refine from the slowest of CLKD's edges, PULSE and RP,
       * because at a high supply PULSE and RP outlast t_d
       let span = td
@@ -476,7 +476,7 @@ repeat 6
   let i = i + 1
 end
 * Steps of at most two FO4 delays while the cell is active, from CLK's
-* rise to two t_d after it, then five hundred for the rest.  Every corner of
+* rise to two t_d after it, then a thousand for the rest.  Every corner of
 * the tick source is a breakpoint after which ngspice restarts on a short
 * step, so the corners are placed exactly two FO4 apart, three a period.
 let qperiods = floor((cb + 2*td)/(6*fo4)) + 1
@@ -489,8 +489,8 @@ alterparam tick_td = $v3
 alterparam tick_per = $v1
 alterparam tick_n = $v2
 reset
-let quiet_points = 500 + qticks
-let tstep = qstop/500
+let quiet_points = 1000 + qticks
+let tstep = qstop/1000
 set tstep = "$&tstep"
 set tstop = "$&qstop"
 tran $tstep $tstop

@@ -290,7 +290,7 @@ in every CI run.
      - The quiet case is a transient of its own with a fixed point count;
        point counts logged against the budget.
      - The quiet case is a transient of its own whose steps are two FO4
-       delays while the cell switches and five hundred for the rest; every
+       delays while the cell switches and a thousand for the rest; every
        run prints its point counts (about 4 500 at tt 25 C and 20 000 at
        ss -40 C, the longest 68 s, in the timing report's run at d3ccaa7
        on eight cores, which shared them with a sizing run;
