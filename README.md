@@ -110,12 +110,12 @@ model, W, L and parallel fingers from cells/tdtb/zoted__tdtb_1.cdl when it
 runs, so a new sizing needs only `make layout`.  Each finger is drawn at the
 schematic's own width, since the kit's models are binned in W; where two
 fingers fit one above the other in a half of the cell, they stand in two
-strips on one gate (I3's five fingers take three columns).  Its XOR is
+strips on one gate (I3's eight fingers take four columns).  Its XOR is
 zoted__xor2_2's own layout, read from build/gds and flattened in.  The
 other stages are islands of diffusion, each placed as far left as the
 spacing rules allow (the layout log names what holds each island where it
 is); some share a diffusion: Q's inverter, LB and the transmission gates TF
-and TI (their supply, MF and M columns), I8 and TG2, and RB with I1.  N2
+and TI (their supply, MF and M columns), I8 and TG2 (the generator refuses gates of two lengths there), and RB with I1.  N2
 stands under P1's far fingers, whose gates are joined by a poly bar above
 their diffusion, and NS runs on li below N1.  The pins are on li at site
 centres; K, RP and PULSE are labelled on met1 in the top cell, so that
@@ -181,8 +181,10 @@ high, and held otherwise.  The cell is characterised as drawn and
 extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables stop at
 0.004 pF, and so does its max_capacitance: I8, which keeps K through TG2,
 reads ERROR itself, so under a heavier load ERROR is still high when RP
-ends and the keeper undoes the reset (0.064 pF does so at ss -40 C, and
-0.016 pF holds ERROR up past a phase of the arc grid, 1.5 times RP's end).
+ends and the keeper undoes the reset (with an earlier keeper,
+0.064 pF did so at ss -40 C, and 0.016 pF held ERROR up past a phase of
+the arc grid, 1.5 times RP's end; the present keeper has not been run at
+those loads).
 ERROR wants a small gate next to it; a buffer inside the cell, between
 ERROR and I8's input, has not been drawn.
 
@@ -274,11 +276,12 @@ into cells/tdtb/clkd.tcl.
 reports/tdtb_supply.md (`make supply`, `tclsh benches/tdtb_supply.tcl`)
 runs the margin bench at every supply point and at 0.5 V, and gives t_d,
 both PULSE ends, RP's end, the guard, the window margin and clkd_fo4 at
-each.  Every point passes; the least window margin is 0.30 ns and the
-least t_d over the guard 0.15 ns (2.1 FO4), both at 1.8 V and -40 C.  It
+each.  Every point passes; the least window margin is 0.31 ns and the
+least t_d over the guard 0.17 ns (2.3 FO4), both at 1.8 V and -40 C.  It
 also sums the delays of the chain's stages, each simulated alone at its
-own load, against the bench's t_d at 1.8 V and 25 C: 0.8214 ns against
-0.8222 ns, within the report's 10 %.
+own load, against the bench's t_d at 1.8 V and 25 C: 0.8223 ns against
+0.8232 ns, within the report's 10 % (run at 1879271, the README alone
+changed).
 
 ### The second aim: an earlier window
 
@@ -317,40 +320,61 @@ sizing/chain.tcl`) writes the chain between its marker lines in
 benches/tdtb_margin.sp and block/ted_reg8.v, and a unit test fails when
 either file holds another chain.
 
-The committed schematic is the second aim's kept candidate as drawn and
-extracted, s4_f8_i2x3, which is not accepted: it met every nominal row and
-the 200-sample screen, but signoff's 1000-sample acceptance run gave one
-sample (946) with false errors: there RP's pulse lasted 1.8 times K's
-reset, and the keeper undid every reset.  No candidate passed the
-acceptance run, and this one failed fewest samples, so it stands, and the
-miss stands in signoff/pending.  It has four zoted__dly4 stages; eight
-fingers of I3 (in
-four columns of two strips); P1 as four pfet_01v8_hvt fingers of 2/0.15 um
-and its timing copy in I2 as three, so that RP outlasts K's reset by more;
-N1 at 1/0.25 um; and the pulse generator's pull-ups on pfet_01v8 at I6
-0.42/0.24 and I7 0.65/0.21.  The earlier choice, s3_f5, was kept on its
-schematic; drawn and extracted, its PULSE ended at 124 ns at tt 100 C, past
-t_d (120 ns), so the on-time case fell in the guard band, and under
-mismatch its RP pulse no longer outlasted K's reset enough for the keeper
-to settle.  Drawn and extracted (reports/tdtb_window_sizing.md): at three
-stages every candidate with these pulse-generator pull-ups fails at tt
-100 C; pull-ups at L 0.2 pass the points, and s3_f8_short_i2x3 passed the
+The committed schematic is the candidate s4_f8_i2x2_hot of
+sizing/steps.tcl, drawn and extracted.  It has four zoted__dly4 stages;
+eight fingers of I3 (in four columns of two strips); P1 as four
+pfet_01v8_hvt fingers of 2/0.15 um and its timing copy in I2 as two, so
+that RP outlasts K's reset; N1 (nfet_01v8) at 1/0.5 um above N2
+(nfet_01v8_lvt) at 1.26/0.15 um; a keeper whose feedback yields where it
+fights, TG2's p-device on pfet_01v8_hvt (with I8's pull-up) to N1 and N2
+during PULSE, and I8's and TG2's n-devices on nfet_01v8 to P1's reset;
+N3 and N4 at 1.26 um, so that RP falls sooner after CLK's rise; and the
+pulse generator's pull-ups on pfet_01v8 at I6 0.42/0.21 and I7 0.65/0.21.
+The second aim's sweep has not been run with this candidate in its list,
+and its screens run at tt 25 C only; signoff's rows at tt 100 C (below)
+judge it there.  After extraction at tt 25 C, t_d is 4.75 us (54.6 FO4
+delays), the RP pulse 1.70 us and K's reset 0.41 us, against 4.77 us,
+1.22 us and 0.21 us on the schematic; at tt 100 C the window margin is
+92 ns after extraction and 124 ns on the schematic (reports/tdtb_timing.md,
+run at d85f4a9).
+
+Drawn and extracted, the earlier candidates of reports/tdtb_window_sizing.md
+gave these findings, with the keeper of the first aim (I8's and TG2's
+devices as the starting sizes of sizing/steps.tcl): at three stages every
+candidate with the common pulse-generator pull-ups fails at tt 100 C;
+pull-ups at L 0.2 pass the points, and s3_f8_short_i2x3 passed the
 200-sample screen, but signoff's acceptance run found 2 missed errors in
 1000 samples; at L 0.15 an error is missed at tt 100 C; I8's pull-up on
 pfet_01v8 lets N1 and N2 no longer win against the keeper (missed errors);
 fewer fingers of I3, or a timing copy of four fingers, lost samples to the
-keeper; and seven or more fingers with a four-finger copy are drawn wider
-than 62 sites.  At tt 25 C t_d is 4.9 us (56 FO4 delays), the RP pulse
-1.39 us and K's reset 0.45 us after extraction (reports/tdtb_timing.md, run
-at 850c51a, which sets them beside the schematic's: 4.9 us, 0.95 us and
-0.23 us), against 3.7 us, 0.71 us and 0.23 us on the s3_f5 schematic (run
-at d3ccaa7).  That misses the aim of a quarter of the first aim's t_d (2.4
-us, 30 FO4), which stands in signoff/pending.  With the five zoted__dlyl
-stages, t_d at tt 25 C is 4.75 us (54.6 FO4; reports/tdtb_supply.md).  Of
-the four 0.5 V points the thinnest is tt 100 C: without zoted__dlyl the
-window margin there was 37 ns after extraction and 91 ns on the schematic
-(PULSE ends 124 ns after D's edge as drawn, 62 ns on the schematic); with
-them it is 72 ns after extraction.
+keeper; seven or more fingers with a four-finger copy are drawn wider than
+62 sites; and s4_f8_i2x3, kept by that sweep, gave false errors in one of
+signoff's 1000 acceptance samples (946), where RP's pulse lasted 1.8
+times K's reset and the keeper undid every reset.  The aim of a quarter of
+the first aim's t_d (2.4 us, 30 FO4) is missed and stands in
+signoff/pending.
+
+### The keeper at 100 C and the reset at -40 C
+
+The keeper races N1 and N2 for the length of one PULSE, and P1 for the
+length of RP's low pulse.  I8's hvt pull-up gains on the pull-down stack
+as the temperature rises, and the kit's mismatch of these small devices
+decides the race, so signoff/zoted.toml holds the margin bench's count
+rows over 200 samples at tt 100 C (tdtb_*_mc_hot) beside the
+specification's at tt 25 C.  The table gives those rows, on the latch as
+drawn and extracted, for the committed cell and for s4_f8_i2x3 (I8's and
+TG2's n-devices on nfet_01v8_lvt, TG2's p-device on pfet_01v8, N1 at
+1/0.25 um, N2 at 0.42 um, N3 and N4 at 0.84 um, a timing copy of three
+fingers and I6's pull-up at L 0.24): each figure is a count of samples,
+and in brackets of D edges or cycles, where a row fails; a void sample is one that
+the bench cannot judge, because a D edge meant outside a guard band
+falls inside it.
+
+| corner | s4_f8_i2x3 (signoff sim at cb8e3dc) | s4_f8_i2x2_hot (tt: signoff run at a93d27d; ss: signoff sim at d85f4a9) |
+|---|---|---|
+| tt 0.5 V 100 C | 44 miss late D edges (101 of 576 edges), 3 lose a reset (9 false cycles), 8 void | none fails |
+| tt 0.5 V 25 C | none fails | none fails |
+| ss 0.5 V -40 C | 4 lose a reset (16 false cycles), 2 wrong Q, 2 void | 1 wrong Q (sample 199, the setup case), 1 void (sample 90) |
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
