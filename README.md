@@ -23,13 +23,17 @@ failed stands in `signoff/pending`; it is not a sign-off.
 
 `.ci/run` (CI) installs what it needs, runs the unit tests, builds every
 view, routes the block and runs `signoff run`, printing each stage's time.
-Most of it is signoff's spec rows, and most of those are the 200
-Monte-Carlo samples of the TDTB margin bench at tt 25 C on the latch as
-drawn and extracted; the latch's characterisation takes most of the views.
-On clean clones of commit 124bccf with an empty HOME, run at the same time
-on one machine, it took 2479 s on two cores (`taskset -c 0,1`: unit tests
-138 s, views 661 s, block 4 s, signoff 1676 s) and 1108 s on six
-(`taskset -c 2-7`: unit tests 113 s, views 382 s, signoff 610 s).
+Most of it is signoff's spec rows, and most of those are the 400
+Monte-Carlo samples of the TDTB margin bench (200 at tt 25 C and 200 at
+tt 100 C) on the latch as drawn and extracted; the latch's
+characterisation takes most of the views.  On clean clones with an empty
+HOME, run at the same time on one machine of eight cores, CI took 3019 s
+on six cores at 4afb6aa (`taskset -c 2-7`: unit tests 214 s, views 623 s,
+block 7 s, signoff 2175 s) and 7930 s on two at d85f4a9, which differs
+from it in documents, reports and the pending list alone (`taskset -c 0,1`: unit tests
+255 s, views 1529 s, block 7 s, signoff 6140 s), while other runs used the
+other cores.  Two cores are over CI's 60 minutes, and that miss stands in
+`signoff/pending`.
 
 ## Tools this project needs
 
@@ -370,7 +374,7 @@ and in brackets of D edges or cycles, where a row fails; a void sample is one th
 the bench cannot judge, because a D edge meant outside a guard band
 falls inside it.
 
-| corner | s4_f8_i2x3 (signoff sim at cb8e3dc) | s4_f8_i2x2_hot (tt: signoff run at a93d27d; ss: signoff sim at d85f4a9) |
+| corner | s4_f8_i2x3 (signoff sim at cb8e3dc) | s4_f8_i2x2_hot (tt: signoff run in CI at 4afb6aa; ss: signoff sim at d85f4a9) |
 |---|---|---|
 | tt 0.5 V 100 C | 44 miss late D edges (101 of 576 edges), 3 lose a reset (9 false cycles), 8 void | none fails |
 | tt 0.5 V 25 C | none fails | none fails |
