@@ -639,6 +639,63 @@ proc tdtb::pair {name ln lp rn rp args} {
     return [finish_island]
 }
 
+# Two inverters of one input on one diffusion, one finger each, sharing
+# their supply column between the gates: the left output's column, the
+# supply, the right output's column.  The gates are joined by a poly bar on
+# the upper level with the input contact over the supply column, and each
+# output column is taken across the gap on li.  Both inverters' n-devices
+# must match, as must their p-devices.
+proc tdtb::twin {name ln lp rn rp} {
+    variable yhigh
+    island_new $name
+    set in [d $ln g]
+    foreach {a b} [list $ln $rn $lp $rp] {
+        foreach key {w l model} {
+            if {[d $a $key] ne [d $b $key]} { error "tdtb: $name's [string range $a 1 end] and [string range $b 1 end] differ in $key" }
+        }
+    }
+    foreach dv [list $ln $lp $rn $rp] {
+        if {[d $dv nf] != 1} { error "tdtb: $name's [string range $dv 1 end] has more than one finger" }
+        if {[d $dv g] ne $in} { error "tdtb: $name's inverters differ in input" }
+    }
+    set outl [d $ln d]; set outr [d $rn d]
+    if {[d $lp d] ne $outl || [d $rp d] ne $outr} { error "tdtb: $name's n and p devices differ in output" }
+    if {$outl eq $outr} { error "tdtb: $name's two inverters drive one net, $outl" }
+    set wn [d $ln w]; set wp [d $lp w]; set l [d $ln l]
+    if {[d $lp l] != $l} { error "tdtb: $name's n and p gates differ in length" }
+    lassign [nrow $wn] yn tall
+    if {$tall} { error "tdtb: $name's n-devices are too wide for a gate bar in the gap" }
+    set yp [prow $wp]
+    set pitch [zl::finger_pitch 1 $l]
+    set g0 [expr {0.29 + $l / 2.0}]
+    set g1 [expr {$g0 + $pitch}]
+    set c0 [expr {$g0 - $pitch / 2.0}]
+    set cs [expr {$g0 + $pitch / 2.0}]
+    set c1 [expr {$g1 + $pitch / 2.0}]
+    device [d $ln model] $g0 $yn $wn $l 1 [list $outl VGND] $in
+    device [d $rn model] $g1 $yn $wn $l 1 [list VGND $outr] $in
+    device [d $lp model] $g0 $yp $wp $l 1 [list $outl VPWR] $in
+    device [d $rp model] $g1 $yp $wp $l 1 [list VPWR $outr] $in
+    set ntopd [expr {$yn + $wn / 2.0}]
+    set pbotd [expr {$yp - $wp / 2.0}]
+    foreach g [list $g0 $g1] {
+        rect poly $in [expr {$g - $l / 2.0}] $ntopd [expr {$g + $l / 2.0}] $pbotd
+    }
+    rect poly $in [expr {$g0 - $l / 2.0}] [expr {$yhigh - 0.135}] [expr {$g1 + $l / 2.0}] [expr {$yhigh + 0.135}]
+    polycontact $in $cs $yhigh h
+    # The supply column to both rails, the outputs across the gap
+    vli VGND $cs 0 [expr {$ntopd + 0.02}]
+    vli VPWR $cs [expr {$pbotd - 0.02}] [zoted::tpl height]
+    set ylo [expr {$yn - $wn / 2.0 - 0.02}]
+    set yhi [expr {$yp + $wp / 2.0 + 0.02}]
+    vli $outl $c0 $ylo $yhi
+    vli $outr $c1 $ylo $yhi
+    ap in kind pad net $in x $cs y $yhigh
+    ap outl kind col net $outl x $c0 ylo $ylo yhi $yhi
+    ap outr kind col net $outr x $c1 ylo $ylo yhi $yhi
+    return [finish_island]
+}
+
 # Whether an inverter can share a transmission gate's diffusions: gates of
 # one length, and an n-device short enough to stand at the common top
 proc tdtb::shares {ndev pdev in_n in_p} {
@@ -1321,8 +1378,9 @@ proc tdtb::draw {} {
     # Switching network
     place [stack SW XN1 XP1 XN2]
 
-    # Keeper
-    place [inverter I9 XNI9 XPI9]
+    # Keeper: ERROR's output stage I10 beside I9, which drives the loop's
+    # node KB, sharing its supply column
+    place [twin I9 XNI10 XPI10 XNI9 XPI9]
     if {![shares XNT2 XPT2 XNI8 XPI8]} { error "tdtb: I8 cannot share TG2's diffusions" }
     place [tgate T2 XNT2 XPT2 -left KF -nrow 3 -prow 11 -inv {XNI8 XPI8} -invside left]
 
@@ -1353,7 +1411,7 @@ proc tdtb::draw {} {
     # Neighbours on li
     lijoin D $yhigh {LT d} {I6 in}
     lijoin X1 $ylow {I6 out} {T3 left}
-    lijoin ERROR $yhigh {I9 out} {T2 in}
+    lijoin KB $yhigh {I9 outr} {T2 in}
     lijoin R1 $ylow {RB outr} {T1 left}
     lijoin R3 $yhigh {I2 out} {I3 in}
     lijoin CLKLB $yhigh {I3 out} {NAND b}
@@ -1382,7 +1440,7 @@ proc tdtb::draw {} {
 
     # Ports
     foreach {name specs} [list D [list {I6 in} $yhigh] CLK [list {CB in} $yhigh {LT tin} [at LT tin y]] \
-                               CLKD [list {SW n2gate} $ylow] Q [list {LT q} $ylow] ERROR [list {I9 out} $ylow]] {
+                               CLKD [list {SW n2gate} $ylow] Q [list {LT q} $ylow] ERROR [list {I9 outl} $ylow]] {
         foreach {spec y} $specs {
             if {![catch {pinstub $name $spec $y} x]} break
         }
@@ -1419,6 +1477,19 @@ proc tdtb::draw {} {
         set x [lindex $hole 1]
     }
     if {$w - $x >= 0.38} { lappend boxes $x [zoted::tpl implant_inset] $w $top }
+    # An lvt gate's own implant that stands higher than the box and nearer
+    # a side than the implant spacing runs on to that side, so that it
+    # leaves no notch against a neighbour's implant
+    foreach island $islands {
+        set ox [dict get $island x]
+        foreach r [dict get $island rects] {
+            lassign $r layer net x1 y1 x2 y2
+            if {$layer ne "lvtn" || $y2 <= $top + 1e-9} continue
+            set x1 [expr {$x1 + $ox}]; set x2 [expr {$x2 + $ox}]
+            if {$w - $x2 < 0.38} { lappend boxes $x1 $y1 $w $y2 }
+            if {$x1 < 0.38} { lappend boxes 0 $y1 $x2 $y2 }
+        }
+    }
     zl::hint LVTN $boxes
 
     # Ports in the schematic's order, so that a netlist reading them by

@@ -38,15 +38,19 @@ XP1_1 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XP1_2 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 XP1_3 K RP VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
 
-* Keeper: I9 makes ERROR from K; I8 feeds it back through TG2, which is
-* open while RP is low so that P1 alone sets K.  The feedback yields where
+* Keeper: I9 makes KB from K; I8 feeds it back through TG2, which is
+* open while RP is low so that P1 alone sets K.  I10 makes ERROR from K
+* outside the loop, so that ERROR's load does not slow the loop when TG2
+* closes at RP's end.  The feedback yields where
 * it fights: TG2's pull-up path (I8's and TG2's p-devices on pfet_01v8_hvt)
 * to N1 and N2 during PULSE, and its pull-down path (I8's and TG2's
 * n-devices on nfet_01v8) to P1's reset.
-XNI9 ERROR K VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPI9 ERROR K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
-XNI8 KF ERROR VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPI8 KF ERROR VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNI9 KB K VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XPI9 KB K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XNI10 ERROR K VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XPI10 ERROR K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XNI8 KF KB VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPI8 KF KB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNT2 K RP KF VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPT2 K RPB KF VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNRB RPB RP VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
