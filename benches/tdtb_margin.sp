@@ -372,8 +372,11 @@ let t_4 = s4 + cb - drvf + td + guard + 4*fo4
 let t_5 = s6 + ramp + thigh + cbf - drv - setup
 let t_6 = s8 + ramp + thigh + cbf - drvf + tdf + guard + 4*fo4
 let tstop = start + 9*period + cb + 4*fo4
-* Steps of at most two FO4 delays
-let main_points = floor(tstop/(2*fo4)) + 1
+* Steps of at most two FO4 delays, and at most 4000 steps: at tt 25 C and
+* 100 C the run takes about 1100 and 450 steps of two FO4, while at ss
+* -40 C, where t_d is about 1200 FO4 delays, two FO4 would take 18 000
+* and cost most of a sample's time
+let main_points = min(floor(tstop/(2*fo4)) + 1, 4000)
 let tstep = tstop/main_points
 echo "main_points = $&main_points"
 set v1 = "$&start"

@@ -17,7 +17,7 @@ namespace eval zoted::window {
         rp {latch {XNI1 XPI1 XNT1 XPT1 XNI2 XPI2 XPI2_* XNI3* XPI3* XP2 XP3 XN3 XN4 XNRB XPRB} cells {}}
         clock_delay {latch {} cells {zoted__dly4 zoted__dlyl zoted__clkbuf_8}}
         other {latch {XNCB XPCB XNTI XPTI XNLA XPLA XNLB XPLB XNTF XPTF XNQ XPQ XNI6 XPI6 XNT3 XPT3 XNI7 XPI7
-                      XN1 XN1_* XN2 XN2_* XNI8 XPI8 XNI9 XPI9 XNT2 XPT2} cells {zoted__xor2_2 zoted__inv_4}}
+                      XN1 XN1_* XN2 XN2_* XNI8 XPI8 XNI9 XPI9 XNI10 XPI10 XNT2 XPT2} cells {zoted__xor2_2 zoted__inv_4}}
     }
     # A device's mismatch scales as 1/sqrt(l w mult) in the kit's models,
     # and mult enters nothing else, so this factor removes it

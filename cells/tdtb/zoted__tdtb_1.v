@@ -31,12 +31,12 @@ module zoted__tdtb_1 (
         d_was = D;
     end
     specify
-        (CLK => Q) = (389.1, 277.8);
+        (CLK => Q) = (389.1, 277.7);
         (D => Q) = (322.5, 267.4);
-        (CLK => ERROR) = (917.1, 917.1);
-        (D => ERROR) = (530.3, 530.3);
-        $setup(D, negedge CLK, 126.1);
-        $hold(negedge CLKD, D, -260.2);
+        (CLK => ERROR) = (978.9, 978.9);
+        (D => ERROR) = (542.2, 542.2);
+        $setup(D, negedge CLK, 127.3);
+        $hold(negedge CLKD, D, -266.8);
     endspecify
 endmodule
 `endcelldefine

@@ -5,22 +5,20 @@
 # applied in order; every pattern must match once.  "append" adds a line
 # before .ENDS; "every" takes a pattern and its replacement, applied to
 # every line it matches (at least one), such as each finger of a device.
+# The stuck stand-ins take ERROR's output stage I10 off ERROR, which a
+# resistor then holds at a rail; the keeper loop is left as drawn.
 # With P1 cut off nothing sets K, so error_never_resets adds a pull-up
 # that holds K high at the operating point and lets go 1 ns later: the
 # stand-in then starts from a reset latch whatever the keeper's sizes.
 set standins {
     error_stuck_high {
-        {^(XNI9) ERROR } {\1 EI }
-        {^(XPI9) ERROR } {\1 EI }
-        {^(XNI8 KF) ERROR } {\1 EI }
-        {^(XPI8 KF) ERROR } {\1 EI }
+        {^(XNI10) ERROR } {\1 EI }
+        {^(XPI10) ERROR } {\1 EI }
         append {RSTUCK ERROR VPWR 1}
     }
     error_stuck_low {
-        {^(XNI9) ERROR } {\1 EI }
-        {^(XPI9) ERROR } {\1 EI }
-        {^(XNI8 KF) ERROR } {\1 EI }
-        {^(XPI8 KF) ERROR } {\1 EI }
+        {^(XNI10) ERROR } {\1 EI }
+        {^(XPI10) ERROR } {\1 EI }
         append {RSTUCK ERROR VGND 1}
     }
     error_never_resets {
