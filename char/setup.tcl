@@ -7,11 +7,9 @@
 # the index slews at constraint_points, and each entry is found in
 # bisection_steps halvings of its bracket; phase_steps and trial_steps bound
 # its arc and constraint transients.  ERROR's tables take only the first
-# error_loads index loads: a heavier load holds ERROR up past RP's end, and
-# the keeper then undoes the reset, since I8 reads ERROR itself.  As drawn
-# with the second aim's sizes at ss -40 C, 0.064 pF did so, and 0.016 pF
-# held ERROR up for longer than a phase of the arc grid (1.5 times RP's
-# end); 0.004 pF resets within it.
+# error_loads index loads, which also set its max_capacitance.  ERROR comes
+# from the output stage I10, outside the keeper loop; heavier loads have
+# not been characterised on it.
 #
 # Loads are pF.  The slews (20-80 % times of the input ramp, ns) come from
 # the ring oscillator's run of the same corner (benches/ring5.tcl, make

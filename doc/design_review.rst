@@ -4,10 +4,10 @@ Design review findings
 This table holds every finding of the plan's design review: the first round
 (O ordinary operation, L limits and mode changes, B budgets, and the note on
 tapcell), the second round's five cases (C), the third round on the
-revised TDTB timing (R), the sixth round on the window across the
-supply (S), and findings of the project's own benches after those rounds
-(K).  Each row gives the failing case, its severity, the
-fix, and what covers it today.  Only a test or a run that exercises the
+revised TDTB timing (R), the fifth round on ERROR's load and the keeper
+loop (E), the sixth round on the window across the supply (S), and
+findings of the project's own benches after those rounds (K).  Each row
+gives the failing case, its severity, the fix, and what covers it today.  Only a test or a run that exercises the
 finding counts as cover.  Where none does yet, the row names the pending row
 of ``signoff/pending`` that keeps it open.  CI runs ``make test`` and the
 whole ``signoff run`` on every change, so a signoff check named below runs
@@ -350,6 +350,28 @@ in every CI run.
        sizing's points to every point of the specification).  ``make
        stages`` sets the committed chain.  The whole second aim was not
        rerun with the chain search.
+   * - E1
+     - ERROR was the keeper loop's own node, so its load slowed the
+       handover at RP's end and samples lost their reset.
+     - high
+     - Output stage I10 drives ERROR from K; I9 drives the loop's node KB,
+       which only I8 reads.  Drawn within the 62 sites.
+     - Rows tdtb_*_mc_ss, 200 samples at ss -40 C.
+   * - E2
+     - A bench loaded by the Liberty's max_capacitance proves what the last
+       characterisation wrote.
+     - medium
+     - ERROR_LOAD as one project constant, loaded by the bench and written
+       as max_capacitance.
+     - None yet: ``plan:bench:error_load`` and ``plan:char:error_load``.
+   * - E3
+     - The ratio of the RP pulse to K's reset leaves the loop's own delay
+       out, so it does not decide the handover.
+     - medium
+     - A handover figure at every point and sample; make sizing screens on
+       it; failing acceptance samples kept as cases.
+     - None yet: ``plan:bench:handover``, ``plan:sizing:handover_screen``
+       and ``plan:sizing:acceptance_cases``.
    * - K1
      - Under mismatch at tt 100 C, I8's hvt keeper held K against N1 and
        N2 (44 of 200 samples).

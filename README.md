@@ -119,7 +119,7 @@ zoted__xor2_2's own layout, read from build/gds and flattened in.  The
 other stages are islands of diffusion, each placed as far left as the
 spacing rules allow (the layout log names what holds each island where it
 is); some share a diffusion: Q's inverter, LB and the transmission gates TF
-and TI (their supply, MF and M columns), I8 and TG2 (the generator refuses gates of two lengths there), and RB with I1.  N2
+and TI (their supply, MF and M columns), I8 and TG2 (the generator refuses gates of two lengths there), I9 and I10 (their supply column, with ERROR's column on the left and KB's on the right), and RB with I1.  N2
 stands under P1's far fingers, whose gates are joined by a poly bar above
 their diffusion, and NS runs on li below N1.  The pins are on li at site
 centres; K, RP and PULSE are labelled on met1 in the top cell, so that
@@ -183,14 +183,12 @@ Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
 `statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
 high, and held otherwise.  The cell is characterised as drawn and
 extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables stop at
-0.004 pF, and so does its max_capacitance: I8, which keeps K through TG2,
-reads ERROR itself, so under a heavier load ERROR is still high when RP
-ends and the keeper undoes the reset (with an earlier keeper,
-0.064 pF did so at ss -40 C, and 0.016 pF held ERROR up past a phase of
-the arc grid, 1.5 times RP's end; the present keeper has not been run at
-those loads).
-ERROR wants a small gate next to it; a buffer inside the cell, between
-ERROR and I8's input, has not been drawn.
+0.004 pF, and so does its max_capacitance (the first two index loads,
+char/setup.tcl).  ERROR comes from an output stage, I10, beside I9, which
+drives the keeper loop's own node KB: I8 reads KB, so ERROR's load lies
+outside the loop.  The architecture's ERROR_LOAD of 0.016 pF, written as
+max_capacitance and loaded by the margin bench, is not set up yet and
+stands in signoff/pending.
 
 Each setup or hold entry is found by bisection with a fixed count of
 halvings (10) of a bracket of plus and minus four D delays and both ramps.
@@ -332,15 +330,19 @@ that RP outlasts K's reset; N1 (nfet_01v8) at 1/0.5 um above N2
 (nfet_01v8_lvt) at 1.26/0.15 um; a keeper whose feedback yields where it
 fights, TG2's p-device on pfet_01v8_hvt (with I8's pull-up) to N1 and N2
 during PULSE, and I8's and TG2's n-devices on nfet_01v8 to P1's reset;
-N3 and N4 at 1.26 um, so that RP falls sooner after CLK's rise; and the
-pulse generator's pull-ups on pfet_01v8 at I6 0.42/0.21 and I7 0.65/0.21.
+N3 and N4 at 1.26 um, so that RP falls sooner after CLK's rise; the
+pulse generator's pull-ups on pfet_01v8 at I6 0.42/0.21 and I7 0.65/0.21;
+and ERROR's output stage I10, a copy of I9 on K, so that I9 drives only
+the keeper loop's node KB and ERROR's load lies outside the loop (I10 is
+in the schematic that the candidates' sizes apply to, so it is drawn in
+every candidate).
 The second aim's sweep has not been run with this candidate in its list,
 and its screens run at tt 25 C only; signoff's rows at tt 100 C (below)
 judge it there.  After extraction at tt 25 C, t_d is 4.75 us (54.6 FO4
 delays), the RP pulse 1.70 us and K's reset 0.41 us, against 4.77 us,
 1.22 us and 0.21 us on the schematic; at tt 100 C the window margin is
 92 ns after extraction and 124 ns on the schematic (reports/tdtb_timing.md,
-run at d85f4a9).
+run at d85f4a9, before I10 was drawn; that report has not been run again).
 
 Drawn and extracted, the earlier candidates of reports/tdtb_window_sizing.md
 gave these findings, with the keeper of the first aim (I8's and TG2's
