@@ -382,6 +382,8 @@ falls inside it.
 | tt 0.5 V 25 C | none fails | none fails |
 | ss 0.5 V -40 C | 4 lose a reset (16 false cycles), 2 wrong Q, 2 void | 1 wrong Q (sample 199, the setup case), 1 void (sample 90) |
 
+With ERROR's output stage I10 (the committed cell), the first 53 samples at ss 0.5 V -40 C of a side run (signoff sim at ddb214a, stopped early) and sample 199 run alone fail no row; sample 90, run alone, is still void.  signoff/zoted.toml holds those 200 samples as rows of their own (tdtb_*_mc_ss), pending while sample 90 is void.
+
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
 on the committed schematic for seeds 1 to 200 at tt 25 C, in the sessions
