@@ -373,9 +373,10 @@ let t_5 = s6 + ramp + thigh + cbf - drv - setup
 let t_6 = s8 + ramp + thigh + cbf - drvf + tdf + guard + 4*fo4
 let tstop = start + 9*period + cb + 4*fo4
 * Steps of at most two FO4 delays, and at most 4000 steps: at tt 25 C and
-* 100 C the run takes about 1100 and 450 steps of two FO4, while at ss
-* -40 C, where t_d is about 1200 FO4 delays, two FO4 would take 18 000
-* and cost most of a sample's time
+* 100 C the run took 1143 and 487 steps of two FO4 nominally and at most
+* 1561 and 618 over 200 samples (CI at 6e3d1f5), while at ss -40 C, where
+* t_d is about 1200 FO4 delays, two FO4 took 17 922 steps, most of a
+* sample's time
 let main_points = min(floor(tstop/(2*fo4)) + 1, 4000)
 let tstep = tstop/main_points
 echo "main_points = $&main_points"

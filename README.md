@@ -382,7 +382,7 @@ falls inside it.
 | tt 0.5 V 25 C | none fails | none fails |
 | ss 0.5 V -40 C | 4 lose a reset (16 false cycles), 2 wrong Q, 2 void | 1 wrong Q (sample 199, the setup case), 1 void (sample 90) |
 
-With ERROR's output stage I10 (the committed cell), the first 53 samples at ss 0.5 V -40 C of a side run (signoff sim at ddb214a, stopped early) and sample 199 run alone fail no row; sample 90, run alone, is still void.  signoff/zoted.toml holds those 200 samples as rows of their own (tdtb_*_mc_ss), pending while sample 90 is void.
+With ERROR's output stage I10 (the committed cell), CI's signoff run at 6e3d1f5 gave 3 failing samples of the 200 at ss 0.5 V -40 C: samples 57 and 90 are void, and sample 153 gives 2 false errors (cycles 2 and 6; later cycles reset), whose cause is not found.  signoff/zoted.toml holds those 200 samples as rows of their own (tdtb_*_mc_ss), pending.
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
