@@ -2,8 +2,12 @@
 
 * The clock and data as ted_reg8 makes them: CLK through zoted__clkbuf_8,
 * CLKD through the zoted__dly4 chain and a zoted__clkbuf_8, D from zoted__inv_4.
-* Q and ERROR each drive a zoted__inv_4.  Every edge is placed by .control
-* from delays measured first in the same sample.
+* Q drives a zoted__inv_4 and ERROR drives ERROR_LOAD, the project's one
+* stated load on it (architecture, section 6: an OR2 input and its local
+* route); the characteriser reads it from the line below and writes it as
+* ERROR's max_capacitance.  Every edge is placed by .control from delays
+* measured first in the same sample.
+.param error_load=0.016p
 .param ramp=1n t0=10n th=1u per=10u
 .param dt1=1u dt2=2u dt3=3u dt4=4u dt5=5u dt6=6u
 .param tick_td=1e3 tick_per=1 tick_n=1
@@ -32,7 +36,7 @@ xclkd cl5 clkd vpwr 0 zoted__clkbuf_8
 xdrv ds d vpwr 0 zoted__inv_4
 xdut d clk clkd q error vpwr 0 zoted__tdtb_1
 xqload q qn vpwr 0 zoted__inv_4
-xeload error en vpwr 0 zoted__inv_4
+cerror error 0 {error_load}
 
 * FO4 chain: each stage drives four inputs; stage 2 is measured
 xf1 cs f1 vpwr 0 zoted__inv_4
@@ -346,17 +350,20 @@ echo "period_ns = $&v"
 * pins lag the sources by cb and cbf (CLK's rise and fall) and drv and drvf
 * (D's rise and fall at the pin), and each D edge is placed so that it
 * reaches the pin where its case wants it.  The main run's CLKD
-* edges come up to two FO4 later than the probe's t_d, so an edge meant just
-* past a band is placed four FO4 past it.
+* edges do not come exactly where the probe's t_d and t_d fall put them,
+* because its steps are coarser: at ss -40 C, in steps of four FO4, up to
+* 7.7 FO4 off (0.5 % of t_d) over seeds 1 to 12, 57, 90, 153 and 199.  So
+* an edge meant just past a band is placed four FO4 and a hundredth of that
+* CLKD delay past it.
 *   0 warm-up, no D change
 *   1 on time: D at CLK's rise
 *   2 early: D four FO4 more than guard before CLK's rise, CLKD low
 *   3 late: D halfway between CLKD's rise and CLK's fall
-*   4 late, window just open: D four FO4 past CLKD's rise + guard
+*   4 late, window just open: D past CLKD's rise + guard, as above
 *   5 clean
 *   6 setup: D at setup before CLK's fall
 *   7 clean
-*   8 after hold: D four FO4 past CLKD's fall + guard
+*   8 after hold: D past CLKD's fall + guard, as above
 let start = guard + 4*fo4
 let ramp = fo4
 let s1 = start + period
@@ -368,16 +375,19 @@ let s8 = start + 8*period
 let t_1 = s1 + cb - drv
 let t_2 = s2 + cb - drvf - guard - 4*fo4
 let t_3 = s3 + cb - drv + (td + thigh)/2
-let t_4 = s4 + cb - drvf + td + guard + 4*fo4
+let t_4 = s4 + cb - drvf + td + guard + 4*fo4 + td/100
 let t_5 = s6 + ramp + thigh + cbf - drv - setup
-let t_6 = s8 + ramp + thigh + cbf - drvf + tdf + guard + 4*fo4
+let t_6 = s8 + ramp + thigh + cbf - drvf + tdf + guard + 4*fo4 + tdf/100
 let tstop = start + 9*period + cb + 4*fo4
-* Steps of at most two FO4 delays, and at most 4000 steps: at tt 25 C and
-* 100 C the run took 1143 and 487 steps of two FO4 nominally and at most
-* 1561 and 618 over 200 samples (CI at 6e3d1f5), while at ss -40 C, where
-* t_d is about 1200 FO4 delays, two FO4 took 17 922 steps, most of a
-* sample's time
-let main_points = min(floor(tstop/(2*fo4)) + 1, 4000)
+* Steps of at most two FO4 delays where that takes at most 4000 steps, as
+* at tt (at most 1561 over the 200 samples of CI's run at 6e3d1f5), and
+* else of at most four: at ss -40 C, where t_d is 1100 to 2300 FO4 delays,
+* two FO4 take up to 28 713 steps, while steps of 9.6 FO4 or more let
+* ngspice flip the keeper loop as CLKD switches, with PULSE low
+let main_points = floor(tstop/(2*fo4)) + 1
+if main_points > 4000
+  let main_points = floor(tstop/(4*fo4)) + 1
+end
 let tstep = tstop/main_points
 echo "main_points = $&main_points"
 set v1 = "$&start"

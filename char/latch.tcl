@@ -115,7 +115,7 @@ proc zoted::char::offset_deck {cell corner} {
     set map [latch_map $info]
     append b [instance xdut $cell $ports $map]\n
     append b "xqload q qn vpwr 0 zoted__inv_4\n"
-    append b "xeload error en vpwr 0 zoted__inv_4\n"
+    append b "cerror error 0 [error_load]p\n"
     append b "xf1 cs f1 vpwr 0 zoted__inv_4\n"
     foreach s {{} a b c} { append b "xf2$s f1 f2$s vpwr 0 zoted__inv_4\n" }
     foreach s {{} a b c} { append b "xf3$s f2 f3$s vpwr 0 zoted__inv_4\n" }
@@ -250,7 +250,7 @@ proc zoted::char::latch_arcs_deck {cell corner netlist offset {points {}} {probe
     set smin [lindex $slews 0]
     set cmax [tcl::mathfunc::max {*}$loads]
     set tmax [expr {max([dict get $offset td], [dict get $offset tdf]) * 1e-9}]
-    set nerr [dict get $info error_loads]
+    set nerr [error_load_count $loads]
     set emax [lindex $loads [expr {$nerr - 1}]]
     if {![llength $points]} { set points [latch_points [llength $slews] [llength $loads]] }
     foreach pt $points {
@@ -470,6 +470,26 @@ proc zoted::char::latch_tables {values meta} {
     }
     return [dict create timing $timing capacitance $capacitance min_pulse_width $pulse \
         error_loads [lrange $loads 0 [expr {[dict get $meta error_loads] - 1}]]]
+}
+
+# ERROR must be reset before the window opens with ERROR_LOAD on it: every
+# delay of its fall from CLK's rise (ns, over the index slews and the loads
+# up to ERROR_LOAD) must end before CLKD rises, t_d (ns) after CLK.
+proc zoted::char::latch_error_check {timing td} {
+    set group {ERROR CLK rising_edge {}}
+    if {![dict exists $timing $group cell_fall]} { error "char: no table of ERROR's fall from CLK" }
+    set worst ""
+    foreach row [dict get $timing $group cell_fall] {
+        foreach v $row {
+            if {![string is double -strict $v]} { error "char: ERROR's fall from CLK holds '$v', not a number" }
+            if {$worst eq "" || $v > $worst} { set worst $v }
+        }
+    }
+    if {$worst eq ""} { error "char: the table of ERROR's fall from CLK is empty" }
+    if {!($worst < $td)} {
+        error "char: ERROR falls $worst ns after CLK's rise under ERROR_LOAD, not before CLKD rises $td ns after it: the cell cannot drive ERROR_LOAD"
+    }
+    return $worst
 }
 
 # --- constraint sessions ---------------------------------------------------
@@ -778,6 +798,7 @@ proc zoted::char::latch_one {cell corner folder netlist {jobs ""}} {
         set values [dict merge $values $v]
     }
     set arcs [latch_tables $values $meta]
+    latch_error_check [dict get $arcs timing] [dict get $offset td]
 
     set cvalues [dict create]
     dict for {name text} $texts {

@@ -6,10 +6,10 @@
 # timing-error latch, char/latch.tcl).  A latch's setup and hold tables take
 # the index slews at constraint_points, and each entry is found in
 # bisection_steps halvings of its bracket; phase_steps and trial_steps bound
-# its arc and constraint transients.  ERROR's tables take only the first
-# error_loads index loads, which also set its max_capacitance.  ERROR comes
-# from the output stage I10, outside the keeper loop; heavier loads have
-# not been characterised on it.
+# its arc and constraint transients.  ERROR's tables take the index loads up
+# to ERROR_LOAD, its max_capacitance: the project's one stated load on
+# ERROR (architecture, section 6), which the margin bench sets and loads
+# itself and error_load reads from there.
 #
 # Loads are pF.  The slews (20-80 % times of the input ramp, ns) come from
 # the ring oscillator's run of the same corner (benches/ring5.tcl, make
@@ -36,8 +36,7 @@ namespace eval zoted::char {
         zoted__fill1 {kind physical} \
         zoted__fill2 {kind physical} \
         zoted__tdtb_1 {kind latch data D enable CLK window CLKD output Q error ERROR \
-                       constraint_points {0 2 4} bisection_steps 10 phase_steps 500 trial_steps 1000 \
-                       error_loads 2} \
+                       constraint_points {0 2 4} bisection_steps 10 phase_steps 500 trial_steps 1000} \
     ]
     variable index [dict create \
         tt {load {0.001 0.004 0.016 0.064 0.256} tprobe_ns 2e4} \
@@ -45,6 +44,8 @@ namespace eval zoted::char {
     ]
     # Thresholds (percent of vdd): delay at 50 %, slew from 20 to 80 %.
     variable thresholds {delay 50 slew_low 20 slew_high 80}
+    # The deck that holds ERROR_LOAD
+    variable margin_bench [file normalize [file join [file dirname [file normalize [info script]]] .. benches tdtb_margin.sp]]
     # Steps per transient window: each run is bounded by a count, not by time.
     # A cell may give its own, read through steps_of.  Both edges of a run
     # share one step: at ss, 0.256 pF and a 3.2 us slew, the output of
@@ -58,6 +59,33 @@ proc zoted::char::cell_info {cell} {
     variable cells
     if {![dict exists $cells $cell]} { error "char: no description of cell '$cell' in char/setup.tcl" }
     return [dict get $cells $cell]
+}
+
+# ERROR_LOAD (pF), from the line ".param error_load=VALUEp" of the margin
+# bench, or of the deck at PATH.
+proc zoted::char::error_load {{path ""}} {
+    variable margin_bench
+    if {$path eq ""} { set path $margin_bench }
+    if {[catch {open $path} fd]} { error "char: cannot read ERROR_LOAD: no deck $path" }
+    set text [read $fd]; close $fd
+    set found [regexp -all -inline -line {^\.param\s+error_load\s*=\s*(\S+)\s*$} $text]
+    if {[llength $found] != 2} {
+        error "char: $path holds [expr {[llength $found] / 2}] lines \".param error_load=VALUEp\", not one"
+    }
+    set value [lindex $found 1]
+    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)p$} $value -> pf] || !($pf > 0)} {
+        error "char: ERROR_LOAD in $path is '$value', not a positive number of pF written as NUMBERp"
+    }
+    return [expr {double($pf)}]
+}
+
+# How many of the index LOADS (pF, rising) ERROR's tables take: those up to
+# ERROR_LOAD, which must be one of them.
+proc zoted::char::error_load_count {loads {eload ""}} {
+    if {$eload eq ""} { set eload [error_load] }
+    set n [lsearch -exact -real $loads $eload]
+    if {$n < 0} { error "char: ERROR_LOAD $eload pF is no index load ([join $loads {, }] pF)" }
+    return [expr {$n + 1}]
 }
 
 # A corner's index; its slews from the ring's result unless the entry

@@ -361,9 +361,13 @@ in every CI run.
      - A bench loaded by the Liberty's max_capacitance proves what the last
        characterisation wrote.
      - medium
-     - ERROR_LOAD as one project constant, loaded by the bench and written
-       as max_capacitance.
-     - None yet: ``plan:bench:error_load`` and ``plan:char:error_load``.
+     - ERROR_LOAD (0.016 pF) is one line of the margin bench, which loads
+       it; the characteriser reads it, writes it as max_capacitance and
+       fails where ERROR's reset ends after CLKD's rise.
+     - tests/test_error_load.tcl (both Liberties hold the constant; a
+       missing, doubled, unitless, garbled or zero line fails; a load just
+       past an index load fails; the slowest reset found in both orders; a
+       reset just past CLKD's rise fails).
    * - E3
      - The ratio of the RP pulse to K's reset leaves the loop's own delay
        out, so it does not decide the handover.

@@ -23,7 +23,9 @@ close $fd
 set saved_index $zoted::char::index
 dict set zoted::char::index tt slew {2 8 32 128 512}
 set offset {td 4890 tdf 5352 fo4 87 d_rise 29.6 d_fall 21.5}
-set meta {vdd 0.5 slews {2 8 32 128 512} loads {0.001 0.004 0.016 0.064 0.256} mid 2 error_loads 2}
+# ERROR's tables take the index loads up to ERROR_LOAD (the margin bench's)
+set nerr [zoted::char::error_load_count {0.001 0.004 0.016 0.064 0.256}]
+set meta [dict create vdd 0.5 slews {2 8 32 128 512} loads {0.001 0.004 0.016 0.064 0.256} mid 2 error_loads $nerr]
 
 # --- one grid point's values, as an arc session prints them ---------------
 
@@ -34,7 +36,7 @@ set meta {vdd 0.5 slews {2 8 32 128 512} loads {0.001 0.004 0.016 0.064 0.256} m
 proc point_values {i j ph {delays {}}} {
     set v [dict create a_${i}_${j}_ph $ph]
     foreach {name copy out edge phase table} $zoted::char::latch_edges {
-        if {$j >= 2 && $out eq "ERROR"} continue
+        if {$j >= $::nerr && $out eq "ERROR"} continue
         set d [expr {[dict exists $delays $name] ? [dict get $delays $name] : 1e-7}]
         dict set v a_${i}_${j}_${name}_t [expr {$phase * $ph + $d}]
         dict set v a_${i}_${j}_${name}_tr 2e-8

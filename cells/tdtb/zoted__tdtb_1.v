@@ -34,8 +34,8 @@ module zoted__tdtb_1 (
         (CLK => Q) = (389.1, 277.7);
         (D => Q) = (322.5, 267.4);
         (CLK => ERROR) = (978.9, 978.9);
-        (D => ERROR) = (542.2, 542.2);
-        $setup(D, negedge CLK, 127.3);
+        (D => ERROR) = (542.3, 542.3);
+        $setup(D, negedge CLK, 127.2);
         $hold(negedge CLKD, D, -266.8);
     endspecify
 endmodule

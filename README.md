@@ -182,13 +182,17 @@ time under the latch's.
 Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
 `statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
 high, and held otherwise.  The cell is characterised as drawn and
-extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables stop at
-0.004 pF, and so does its max_capacitance (the first two index loads,
-char/setup.tcl).  ERROR comes from an output stage, I10, beside I9, which
-drives the keeper loop's own node KB: I8 reads KB, so ERROR's load lies
-outside the loop.  The architecture's ERROR_LOAD of 0.016 pF, written as
-max_capacitance and loaded by the margin bench, is not set up yet and
-stands in signoff/pending.
+extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables take
+the index loads up to ERROR_LOAD, 0.016 pF, and ERROR_LOAD is its
+max_capacitance: the architecture's one stated load on ERROR (an OR2 input
+and its local route).  The margin bench states it on one line
+(`.param error_load=0.016p`) and loads ERROR with it at every point and in
+every sample; char/setup.tcl reads it from that line.  The characteriser
+fails when ERROR's fall after CLK's rise, at any index slew and any load up
+to ERROR_LOAD, does not end before CLKD's rise (t_d of the offset session),
+and tests/test_error_load.tcl holds both Liberties to the constant.  ERROR
+comes from an output stage, I10, beside I9, which drives the keeper loop's
+own node KB: I8 reads KB, so ERROR's load lies outside the loop.
 
 Each setup or hold entry is found by bisection with a fixed count of
 halvings (10) of a bracket of plus and minus four D delays and both ramps.
