@@ -492,6 +492,29 @@ proc zoted::char::latch_error_check {timing td} {
     return $worst
 }
 
+# CLK's least high time (ns): the later of RP's end (RPEND, the reset of K)
+# and t_d (TD, CLK's rise to CLKD's rise in the offset session) plus the
+# largest setup to CLK's fall in SETUP (its rise_constraint and
+# fall_constraint tables), so that every D edge after the latch closes
+# falls inside the detection window.  Returns {width setup}.
+proc zoted::char::latch_width {rpend td setup} {
+    set worst ""
+    foreach edge {rise_constraint fall_constraint} {
+        if {![dict exists $setup $edge]} { error "char: no setup $edge table" }
+        foreach row [dict get $setup $edge] {
+            foreach v $row {
+                if {![string is double -strict $v]} { error "char: the setup $edge table holds '$v', not a number" }
+                if {$worst eq "" || $v > $worst} { set worst $v }
+            }
+        }
+    }
+    if {$worst eq ""} { error "char: the setup tables are empty" }
+    foreach {name v} [list "RP's end" $rpend t_d $td] {
+        if {![string is double -strict $v] || !($v > 0)} { error "char: $name is '$v', not a positive time" }
+    }
+    return [list [expr {max($rpend, $td + $worst)}] $worst]
+}
+
 # --- constraint sessions ---------------------------------------------------
 
 # One copy of the cell, started from its operating point with CLK and CLKD
@@ -808,9 +831,11 @@ proc zoted::char::latch_one {cell corner folder netlist {jobs ""}} {
     dict set cmeta entries [concat {*}[lmap m $cmetas { dict get $m entries }]]
     set constraints [latch_constraints $cvalues $cmeta]
 
+    lassign [latch_width [dict get $arcs min_pulse_width] [dict get $offset td] [dict get $constraints setup]] width setup
+
     return [dict create offset $offset timing [dict get $arcs timing] capacitance [dict get $arcs capacitance] \
-        error_loads [dict get $arcs error_loads] \
-        min_pulse_width [dict get $arcs min_pulse_width] constraints [dict remove $constraints resolution] \
+        error_loads [dict get $arcs error_loads] rp_end [dict get $arcs min_pulse_width] setup_max $setup \
+        min_pulse_width $width constraints [dict remove $constraints resolution] \
         constraint_slews [dict get $cmeta slews] constraint_resolution [dict get $constraints resolution] \
         max_transition [expr {max([dict get $offset d_rise], [dict get $offset d_fall])}] \
         sessions $sessions]
