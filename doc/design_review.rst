@@ -383,3 +383,10 @@ in every CI run.
      - Keeper weakened: TG2's p-device hvt, its n-devices nfet_01v8; N1
        longer, N2 wider.
      - Rows tdtb_*_mc_hot, 200 samples at tt 100 C.
+   * - K2
+     - min_pulse_width_high on CLK covered RP's end only, so a clock that
+       met it closed the latch before CLKD rose: a D edge between was
+       neither latched nor flagged.
+     - high
+     - The width is the later of RP's end and t_d plus the largest setup.
+     - Row tdtb_clk_high_flagged at tt and ss; tests/test_clk_high.tcl.

@@ -205,10 +205,19 @@ follows).  The low end of the bracket must fail and the high end pass: a
 halving that failed shows the low end failing and one that passed the
 high end passing, so an end is run only where no halving showed it (most
 entries run their 10 halvings alone).  The result is the passing end of
-the last bracket.  min_pulse_width_high on CLK is the time
-from CLK's rise to the end of RP's low pulse, and D's max_transition is
-the slew of D in the offset session.  `tclsh char/latch_report.tcl tt ss`
-sets both beside a second simulation in reports/tdtb_liberty.md.
+the last bracket.  min_pulse_width_high on CLK covers two needs: the
+reset, up to the end of RP's low pulse after CLK's rise, and the window,
+up to t_d of the offset session (CLK's rise to CLKD's rise through the
+drawn chain) plus the largest setup to CLK's fall.  It is the later of
+the two, so a CLK that meets it keeps the latch open until CLKD has risen,
+and every D edge after the latch closes falls inside the window and
+raises ERROR.  At 0.5 V the window's figure is the later at both corners.
+It holds for CLKD from the committed chain: a clock with a slower chain
+needs a longer high time.  The bench tdtb_clk_high holds CLK high for 1.05
+times the width and a D edge after CLK's fall to that, at tt and ss.  D's
+max_transition is the slew of D in the offset session.  `tclsh
+char/latch_report.tcl tt ss` sets both figures beside a second simulation
+in reports/tdtb_liberty.md.
 Internal energy and leakage of the latch are not characterised yet.
 
 ## Sizing the latch under mismatch
