@@ -104,6 +104,9 @@ proc zoted::verilog::latch {libfile cell info head} {
     lappend l "    input $d," "    input $clk," "    input $clkd," "    output $q," "    output $err"
     lappend l ");"
     lappend l "    reg stored;" "    reg flagged;" "    reg clk_was;" "    reg d_was;"
+    lappend l "    // A level that came without an event (under IEEE 1800, a declaration's" \
+              "    // initializer) is read at time 0, so a rise from it counts as one from 0" \
+              "    initial begin" "        clk_was = $clk;" "        d_was = $d;" "    end"
     lappend l "    assign $q = stored;" "    assign $err = flagged;"
     lappend l "    always @($clk or $d)" "        if ($clk === 1'b1) stored = $d;"
     lappend l "    always @($clk) begin" "        if (clk_was === 1'b0 && $clk === 1'b1) flagged = 1'b0;" "        clk_was = $clk;" "    end"

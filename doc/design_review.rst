@@ -390,3 +390,10 @@ in every CI run.
      - high
      - The width is the later of RP's end and t_d plus the largest setup.
      - Row tdtb_clk_high_flagged at tt and ss; tests/test_clk_high.tcl.
+   * - K3
+     - The latch's model cleared ERROR only after CLK's 0 came as an event;
+       a testbench's declared 0 gives none, so ERROR was x after the first
+       rise.
+     - low
+     - The model reads CLK and D at time 0.
+     - tests/test_verilog.tcl (verilog-start-1 to -4, Icarus Verilog).

@@ -72,4 +72,47 @@ test verilog-10 {a lib that does not exist fails for a comb cell} -body {
     zoted::verilog::model [file join $root lib nokit.lib] zoted__inv_4
 } -returnCodes error -match glob -result "*cannot read*nokit.lib*"
 
+# The committed latch model from start-up under Icarus Verilog
+# (tests/cases/tdtb_start_tb.v): ERROR after CLK's first rise, after a D
+# edge while CLKD is high, and after CLK's second rise, for a testbench in
+# STYLE 1 (first 0 in the declaration), 2 (in an initial block) or 3 (CLK
+# unknown until its first rise).
+proc start_run {style} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} { error "$tool is not on PATH" }
+    }
+    set out [file join $::root build test verilog_start]
+    file mkdir $out
+    set vvp [file join $out tb$style.vvp]
+    exec iverilog -g2012 -gspecify -DSTYLE$style -o $vvp \
+        [file join $::root tests cases tdtb_start_tb.v] [file join $::root cells tdtb zoted__tdtb_1.v] 2>@1
+    set text [exec vvp -n $vvp]
+    set found {}
+    foreach name {error_first_rise error_d_edge error_second_rise} {
+        if {![regexp "$name = (\\S+)" $text -> v]} { error "the testbench printed no $name: $text" }
+        lappend found $v
+    }
+    return $found
+}
+
+test verilog-start-1 {a CLK rise from a 0 given in the declaration clears ERROR, and a D edge from such a 0 sets it} -body {
+    start_run 1
+} -result {0 1 0}
+
+test verilog-start-2 {a CLK rise from a 0 given in an initial block clears ERROR} -body {
+    start_run 2
+} -result {0 1 0}
+
+test verilog-start-3 {a CLK rise from an unknown level leaves ERROR unknown; the second rise clears it} -body {
+    start_run 3
+} -result {x 1 0}
+
+test verilog-start-4 {a testbench that does not compile fails} -body {
+    set out [file join $::root build test verilog_start]
+    file mkdir $out
+    set bad [file join $out bad_tb.v]
+    set fd [open $bad w]; puts $fd "module tb; zoted__tdtb_1 dut (.D(d), .NOPIN(x)); endmodule"; close $fd
+    exec iverilog -g2012 -gspecify -o [file join $out bad.vvp] $bad [file join $::root cells tdtb zoted__tdtb_1.v] 2>@1
+} -returnCodes error -match glob -result {*NOPIN*}
+
 cleanupTests

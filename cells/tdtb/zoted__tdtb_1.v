@@ -18,6 +18,12 @@ module zoted__tdtb_1 (
     reg flagged;
     reg clk_was;
     reg d_was;
+    // A level that came without an event (under IEEE 1800, a declaration's
+    // initializer) is read at time 0, so a rise from it counts as one from 0
+    initial begin
+        clk_was = CLK;
+        d_was = D;
+    end
     assign Q = stored;
     assign ERROR = flagged;
     always @(CLK or D)

@@ -44,7 +44,8 @@ other cores.  Two cores are over CI's 60 minutes, and that miss stands in
   writes none of these checks.
 - Magic 8.3 with the kit's sky130A tech file and device generators, ngspice
   45, OpenSTA (`sta`, for a Liberty test), KLayout (through signoff),
-  netgen (through signoff), OpenROAD (`openroad`, the block flow), tclsh
+  netgen (through signoff), OpenROAD (`openroad`, the block flow), Icarus
+  Verilog (`iverilog` and `vvp`, for a test of the latch's model), tclsh
   8.6, GNU make.
 - The kit: `$PDK_ROOT/sky130A`; PDK_ROOT must be set.
 
