@@ -23,17 +23,15 @@ failed stands in `signoff/pending`; it is not a sign-off.
 
 `.ci/run` (CI) installs what it needs, runs the unit tests, builds every
 view, routes the block and runs `signoff run`, printing each stage's time.
-Most of it is signoff's spec rows, and most of those are the 400
-Monte-Carlo samples of the TDTB margin bench (200 at tt 25 C and 200 at
-tt 100 C) on the latch as drawn and extracted; the latch's
-characterisation takes most of the views.  On clean clones with an empty
-HOME, run at the same time on one machine of eight cores, CI took 3019 s
-on six cores at 4afb6aa (`taskset -c 2-7`: unit tests 214 s, views 623 s,
-block 7 s, signoff 2175 s) and 7930 s on two at d85f4a9, which differs
-from it in documents, reports and the pending list alone (`taskset -c 0,1`: unit tests
-255 s, views 1529 s, block 7 s, signoff 6140 s), while other runs used the
-other cores.  Two cores are over CI's 60 minutes, and that miss stands in
-`signoff/pending`.
+Most of it is signoff's spec rows, and most of those are the 600
+Monte-Carlo samples of the TDTB margin bench (200 each at tt 25 C, tt
+100 C and ss -40 C) on the latch as drawn and extracted; the latch's
+characterisation takes most of the views.  On a clean clone of afa02e5
+with an empty HOME and all eight cores of the machine, CI took 2360 s
+(unit tests 112 s, views 228 s, block 4 s, signoff 2016 s).  On two cores
+(`taskset -c 0,1`) it took 7930 s at d85f4a9, before the samples at ss
+-40 C were added, while other runs used the other six cores; two cores
+are over CI's 60 minutes, and that miss stands in `signoff/pending`.
 
 ## Tools this project needs
 
@@ -75,7 +73,7 @@ other cores.  Two cores are over CI's 60 minutes, and that miss stands in
 | `zoted__xor2_2` | X = A^B, input inverters, XNOR core, two output fingers | inverters 0.84/1.3, core pull-downs nfet_01v8_lvt 1.26, pull-ups pfet_01v8 0.42 on A and B and 2.0 on AN and BN, output 2 x 0.42/0.65 (l 0.15), similar pulses on D rising and falling in the TDTB pulse generator | reports/xor2_sizing.md |
 | `zoted__dly4` | X = A, two stages, the clock-delay cell | stage 1 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 1.26/0.15, stage 2 pfet_01v8_hvt 1/0.15 over nfet_01v8_lvt 0.42/0.15; its delay follows the reset of K by P1 (pfet_01v8_hvt) within a factor of 1.78 over tt, ss, -40 C and 100 C | reports/dly4_sizing.md |
 | `zoted__dlyl` | X = A, two stages, the long-L delay cell that follows the zoted__dly4 stages in CLKD's chain | stage 1 nfet_01v8_lvt 0.42/0.5 under pfet_01v8 0.42/0.15, stage 2 nfet_01v8_lvt 0.42/0.15 under pfet_01v8 0.42/0.15; stage 1's long pull-down slows X's rise, the edge that opens the window | the CLKD chain study, reports/tdtb_chain_study.md |
-| `zoted__tdtb_1` | transition-detector timing-error latch: Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
+| `zoted__tdtb_1` | transition-detector timing-error latch: Q follows D while CLK is high; ERROR rises when D moves while CLKD is high, or less than PULSE's delay and width before CLKD rises (D must settle that long before), and resets at CLK's rise | cells/tdtb/zoted__tdtb_1.cdl, cells/tdtb/clkd.tcl | benches/tdtb_margin.sp, reports/tdtb_timing.md, reports/tdtb_sizing.md, reports/tdtb_window_sizing.md, reports/tdtb_window.md |
 | `zoted__tiehi` | HI = 1 | pfet_01v8 0.42/0.15 whose gate is held low by nfet_01v8_lvt 0.42/0.15 | |
 | `zoted__tielo` | LO = 0 | nfet_01v8_lvt 0.42/0.15 whose gate is held high by pfet_01v8 0.42/0.15 | |
 | `zoted__tap` | n-tap to VPWR, p-tap to VGND | the library's only well tie | |
@@ -182,7 +180,10 @@ time under the latch's.
 
 Q is a Liberty `latch` (enable CLK, data D).  ERROR is the state of a
 `statetable`: cleared by CLK's rise, set by either edge of D while CLKD is
-high, and held otherwise.  The cell is characterised as drawn and
+high, and held otherwise.  A D edge that comes less than PULSE's delay and
+width before CLKD rises sets ERROR too, because its PULSE overlaps CLKD
+high, so D must also settle that long before CLKD's rise; the statetable
+and the Verilog model show only the CLKD-high part of the window.  The cell is characterised as drawn and
 extracted (build/extracted/zoted__tdtb_1.spice).  ERROR's tables take
 the index loads up to ERROR_LOAD, 0.016 pF, and ERROR_LOAD is its
 max_capacitance: the architecture's one stated load on ERROR (an OR2 input
@@ -251,7 +252,9 @@ seed's t_d differs by more than 0.1 %.  A different draw moves t_d by
 several per cent.  The energy per cycle is checked against a trapezoid
 integral of the same supply current, within 5 %.
 `tclsh sizing/sizing.tcl -sweep` stops before the acceptance run.  A whole sweep takes hours on 8 cores, so CI runs only its unit tests
-(tests/test_sizing.tcl) and signoff's 200-sample rows.
+(tests/test_sizing.tcl) and signoff's 200-sample rows, which pass at tt
+25 C, tt 100 C and ss -40 C (no failing sample in CI at afa02e5); the
+sweep's own screens run at tt 25 C alone.
 
 reports/tdtb_sizing.md is the first aim's run (made at commit d9c1b11, with
 eight zoted__dly4 in CLKD's chain and nine fingers of I3, the counts that
@@ -277,6 +280,15 @@ pull-down slows CLKD's rise by about 1.6 FO4 delays a stage at 1.0 to
 the high supplies and cost nothing at 0.5 V and 25 C: there they lighten
 the last zoted__dly4's load, and t_d falls from 4.89 us (56.2 FO4) to
 4.75 us (54.6 FO4).
+
+At ss -40 C the chain's own edges lie beyond the library's tables:
+zoted__dly4's output rises in 1.75 ms even at the least index load
+(0.001 pF), against a max_transition of 118 us on every input (the
+committed Liberty), so every stage after the first zoted__dly4 sees an
+input slew past the index.  OpenSTA reports those nets and extrapolates
+the chain's delay off the tables: t_d comes from the margin bench, not
+from STA.  At tt 25 C the stages' loads (1.6 to 2.5 fF of input) lie
+where zoted__dly4's rise tables stay under the 1.21 us max_transition.
 
 reports/tdtb_chain_study.md (`tclsh sizing/chain_study.tcl`) compares four
 drawings of zoted__dlyl, each drawn and extracted in a copy of the project:
@@ -380,7 +392,8 @@ The keeper races N1 and N2 for the length of one PULSE, and P1 for the
 length of RP's low pulse.  I8's hvt pull-up gains on the pull-down stack
 as the temperature rises, and the kit's mismatch of these small devices
 decides the race, so signoff/zoted.toml holds the margin bench's count
-rows over 200 samples at tt 100 C (tdtb_*_mc_hot) beside the
+rows over 200 samples at tt 100 C (tdtb_*_mc_hot) and at ss -40 C
+(tdtb_*_mc_ss), where P1's reset is slowest against RP's end, beside the
 specification's at tt 25 C.  The table gives those rows, on the latch as
 drawn and extracted, for the committed cell and for s4_f8_i2x3 (I8's and
 TG2's n-devices on nfet_01v8_lvt, TG2's p-device on pfet_01v8, N1 at
@@ -390,13 +403,17 @@ and in brackets of D edges or cycles, where a row fails; a void sample is one th
 the bench cannot judge, because a D edge meant outside a guard band
 falls inside it.
 
-| corner | s4_f8_i2x3 (signoff sim at cb8e3dc) | s4_f8_i2x2_hot (tt: signoff run in CI at 4afb6aa; ss: signoff sim at d85f4a9) |
+| corner | s4_f8_i2x3 (signoff sim at cb8e3dc) | s4_f8_i2x2_hot with I10, the committed cell (signoff run in CI at afa02e5) |
 |---|---|---|
 | tt 0.5 V 100 C | 44 miss late D edges (101 of 576 edges), 3 lose a reset (9 false cycles), 8 void | none fails |
 | tt 0.5 V 25 C | none fails | none fails |
-| ss 0.5 V -40 C | 4 lose a reset (16 false cycles), 2 wrong Q, 2 void | 1 wrong Q (sample 199, the setup case), 1 void (sample 90) |
+| ss 0.5 V -40 C | 4 lose a reset (16 false cycles), 2 wrong Q, 2 void | none fails |
 
-With ERROR's output stage I10 (the committed cell), CI's signoff run at 6e3d1f5 gave 3 failing samples of the 200 at ss 0.5 V -40 C: samples 57 and 90 are void, and sample 153 gives 2 false errors (cycles 2 and 6; later cycles reset), whose cause is not found.  signoff/zoted.toml holds those 200 samples as rows of their own (tdtb_*_mc_ss), pending.
+In that run every sample of the three points was judged (none void) and
+none fell back on a stand-in figure (fallbacks 0).  At ss -40 C the margin
+bench's main run takes steps of four FO4 delays and places the late-window
+and after-hold edges four FO4 and a hundredth of the CLKD delay past their
+bands (benches/tdtb_margin.sp says why).
 
 `tclsh sizing/window.tcl` writes reports/tdtb_window.md, which shows where
 the detection window's margin goes under mismatch.  It runs the margin bench
