@@ -289,7 +289,8 @@ test latch-v-1 {the model has the latch, the error flag and delays and limits fr
 } -result {1 1 1 1 1 1}
 
 # The model run by Icarus: D moving while CLKD is high sets ERROR, CLK's
-# rise clears it, and Q holds while CLK is low.
+# rise clears it (the first one too, from the declared 0), and Q holds
+# while CLK is low.
 test latch-v-2 {Icarus: ERROR set in the window, cleared at CLK's rise; Q holds while CLK is low} -body {
     if {[auto_execok iverilog] eq ""} { error "iverilog is not on PATH" }
     set fd [open [file join $work zoted__tdtb_1.v] w]; puts -nonewline $fd [zoted::verilog::model $lib zoted__tdtb_1]; close $fd
@@ -311,6 +312,6 @@ endmodule}
     exec iverilog -g2012 -o [file join $work bench.vvp] [file join $work bench.v] [file join $work zoted__tdtb_1.v]
     set out [exec vvp -n [file join $work bench.vvp]]
     regexp -all -inline {(?:open|window|closed|cleared) \S+ \S+} $out
-} -result {{open 1 x} {window 0 1} {closed 0 1} {cleared 1 0}}
+} -result {{open 1 0} {window 0 1} {closed 0 1} {cleared 1 0}}
 
 cleanupTests
