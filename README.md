@@ -29,9 +29,9 @@ Monte-Carlo samples of the TDTB margin bench (200 each at tt 25 C, tt
 characterisation takes most of the views.  On a clean clone of afa02e5
 with an empty HOME and all eight cores of the machine, CI took 2360 s
 (unit tests 112 s, views 228 s, block 4 s, signoff 2016 s).  On two cores
-(`taskset -c 0,1`) it took 7930 s at d85f4a9, before the samples at ss
--40 C were added, while other runs used the other six cores; two cores
-are over CI's 60 minutes, and that miss stands in `signoff/pending`.
+(`taskset -c 0,1`, a clean clone of 4c81508) it took 8347 s (unit tests
+173 s, views 944 s, block 5 s, signoff 7225 s); two cores are over CI's
+60 minutes, and that miss stands in `signoff/pending`.
 
 ## Tools this project needs
 
