@@ -37,8 +37,8 @@ namespace eval clkhigh {
 # the Makefile names them (tt_025C_0v50, ss_n40C_0v50)
 proc clkhigh::lib_path {process temp vdd} {
     variable root
-    foreach {name value} [list process $process temp $temp vdd $vdd] {
-        if {$name ne "process" && ![string is double -strict $value]} { error "clk high: $name is '$value', not a number" }
+    foreach {name value} [list temp $temp vdd $vdd] {
+        if {![string is double -strict $value]} { error "clk high: $name is '$value', not a number" }
     }
     if {![regexp {^[a-z]{2}$} $process]} { error "clk high: process is '$process', not a corner such as tt" }
     set t [expr {round($temp)}]
@@ -106,11 +106,7 @@ proc clkhigh::run {folder name header netlist vdd t0 ramp th td tstop} {
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set fd [open $deck w]; puts -nonewline $fd $b; close $fd
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.log} msg]
-    cd $here
-    return [zoted::spice::values [zoted::spice::check $deck $status $msg]]
+    return [zoted::spice::values [zoted::spice::run_deck $deck]]
 }
 
 proc clkhigh::env {name} {

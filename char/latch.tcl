@@ -472,19 +472,26 @@ proc zoted::char::latch_tables {values meta} {
         error_loads [lrange $loads 0 [expr {[dict get $meta error_loads] - 1}]]]
 }
 
+# The largest entry of a table's ROWS, or of them and WORST where WORST is
+# not empty; empty for an empty table.  WHAT names the table in the error
+# on an entry that is no number.
+proc zoted::char::table_max {rows what worst} {
+    foreach row $rows {
+        foreach v $row {
+            if {![string is double -strict $v]} { error "char: $what holds '$v', not a number" }
+            if {$worst eq "" || $v > $worst} { set worst $v }
+        }
+    }
+    return $worst
+}
+
 # ERROR must be reset before the window opens with ERROR_LOAD on it: every
 # delay of its fall from CLK's rise (ns, over the index slews and the loads
 # up to ERROR_LOAD) must end before CLKD rises, t_d (ns) after CLK.
 proc zoted::char::latch_error_check {timing td} {
     set group {ERROR CLK rising_edge {}}
     if {![dict exists $timing $group cell_fall]} { error "char: no table of ERROR's fall from CLK" }
-    set worst ""
-    foreach row [dict get $timing $group cell_fall] {
-        foreach v $row {
-            if {![string is double -strict $v]} { error "char: ERROR's fall from CLK holds '$v', not a number" }
-            if {$worst eq "" || $v > $worst} { set worst $v }
-        }
-    }
+    set worst [table_max [dict get $timing $group cell_fall] "ERROR's fall from CLK" ""]
     if {$worst eq ""} { error "char: the table of ERROR's fall from CLK is empty" }
     if {!($worst < $td)} {
         error "char: ERROR falls $worst ns after CLK's rise under ERROR_LOAD, not before CLKD rises $td ns after it: the cell cannot drive ERROR_LOAD"
@@ -501,12 +508,7 @@ proc zoted::char::latch_width {rpend td setup} {
     set worst ""
     foreach edge {rise_constraint fall_constraint} {
         if {![dict exists $setup $edge]} { error "char: no setup $edge table" }
-        foreach row [dict get $setup $edge] {
-            foreach v $row {
-                if {![string is double -strict $v]} { error "char: the setup $edge table holds '$v', not a number" }
-                if {$worst eq "" || $v > $worst} { set worst $v }
-            }
-        }
+        set worst [table_max [dict get $setup $edge] "the setup $edge table" $worst]
     }
     if {$worst eq ""} { error "char: the setup tables are empty" }
     foreach {name v} [list "RP's end" $rpend t_d $td] {

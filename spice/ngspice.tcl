@@ -102,10 +102,16 @@ proc zoted::spice::header {name {temp ""} {seed 1} {mismatch 0} {vdd ""}} {
 # with the kit's mismatch drawn by SEED where MISMATCH is set, at the
 # corner's supply or VDD.
 proc zoted::spice::run {folder name corner body {temp ""} {seed 1} {mismatch 0} {vdd ""}} {
-    set deck [write $folder $name $corner $body $temp $seed $mismatch $vdd]
+    return [run_deck [write $folder $name $corner $body $temp $seed $mismatch $vdd]]
+}
+
+# Run the written DECK (NAME.sp) in its own folder, its log NAME.log beside
+# it; returns the log's text, or fails as check does.
+proc zoted::spice::run_deck {deck} {
     if {[auto_execok ngspice] eq ""} { error "spice: ngspice is not on PATH" }
     set here [pwd]
-    cd $folder
+    cd [file dirname $deck]
+    set name [file rootname [file tail $deck]]
     set status [catch {exec ngspice -b $name.sp >& $name.log} msg]
     cd $here
     return [check $deck $status $msg]
